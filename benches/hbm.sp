@@ -1,0 +1,48 @@
+sevrail hbm: 1.5 kV human-body model on VDD
+* ==========================================================================
+* hbm.sp : 1.5 kV HBM, peak rail and hold time
+* ==========================================================================
+.include ../cells/sevrail.spice
+.param rsup  = 10
+.param rfix  = {rsup}
+.param tramp = 2u
+.param t0    = 5u
+.include fixture.inc
+
+* device under test
+Xdut   vdd  0    tm   sevrail
+Rtm    tm   0    50
+
+* HBM network, a 1.5 kV step behind an uncharged 100 pF
+* The step stands for the charged capacitor's switch, which an ideal
+* switch would make stall the time step.
+Vhbm   h0   0    PWL(0 0 {t0} 0 {t0+1n} 1500)
+Chbm   h0   h1   100p
+Rhbm   h1   h2   1.5k
+Lhbm   h2   h3   7.5u
+Dhbm   h3   vdd  dcouple
+.model dcouple D(is=1e-14 n=1)
+
+.control
+save v(vdd) v(xdut.gate) v(xdut.xthy.g1) i(vsense)
+tran 100p 10u 0 2n
+let margin = v(vdd) - v(xdut.gate)
+
+* peak rail, and the rail when the gate passes |Vtp|
+meas tran vpeak_v max v(vdd) from=4.9u
+meas tran v_at_gate_v find v(vdd) when margin=dc1.vtp_v rise=1 from=5u
+
+* hold, to the first of gate release and thyristor reset
+let t_moff = 10u
+meas tran t_moff when margin=dc1.vtp_v fall=1 from=5u
+let t_reset = 10u
+meas tran t_reset when v(xdut.xthy.g1)=0.25 fall=1 from=5u
+let t_end = t_moff
+if t_reset < t_moff
+  let t_end = t_reset
+end
+let t_hold_ns = (t_end - 5u)*1e9
+meas tran gate_margin_v find margin at=5.6u
+echo "t_hold_ns = $&t_hold_ns"
+.endc
+.end

@@ -1,0 +1,30 @@
+sevrail ramp: supply ramp from 0 V, peak supply current
+* ==========================================================================
+* ramp.sp : power-up ramp, no trigger
+* ==========================================================================
+.include ../cells/sevrail.spice
+.param rate  = 1e6
+.param rsup  = 10
+.param rfix  = {rsup}
+.param tramp = {vdd/rate}
+.csparam tr = {vdd/rate}
+.include fixture.inc
+
+* device under test, TM floating
+Xdut   vdd  0    tm   sevrail
+
+.control
+save v(vdd) v(xdut.gate) i(vsense)
+let tstop = tr + 5u
+set tstop = "$&tstop"
+let tmax = tr/200
+if tmax > 5n
+  let tmax = 5n
+end
+set tmax = "$&tmax"
+tran 100p $tstop 0 $tmax
+meas tran i_peak_a max i(vsense)
+let i_peak_ma = i_peak_a*1e3
+echo "i_peak_ma = $&i_peak_ma"
+.endc
+.end

@@ -1,0 +1,32 @@
+* ==========================================================================
+* release.inc : release time, TRIG after release, GATE falls
+* ==========================================================================
+* Needs the control variables tend (the stress end), tstop and ttail
+* (tstop less 2 us), and the vector margin. The release is the last falling crossing of 10 uA in the supply
+* current; a run whose current is not below 10 uA over its last 2 us reads
+* as the whole run length.
+.control
+let isup = i(vsense)
+let t_fall = $tstop
+meas tran t_fall when isup=10u fall=last from=$tend
+meas tran i_tail_max max isup from=$ttail to=$tstop
+let t_release_us = (t_fall - $tend)*1e6
+if i_tail_max >= 10u
+  let t_release_us = ($tstop - $tend)*1e6
+end
+echo "t_release_us = $&t_release_us"
+
+* TRIG peak after the thyristor resets
+let t_reset = $tend + 1u
+meas tran t_reset when v(xdut.xthy.g1)=0.25 fall=last from=$tend
+let t_after = t_reset
+meas tran trig_after_v max v(xdut.trig) from=$&t_after to=$tstop
+
+* GATE falls, each a rising crossing of |Vtp| by VDD - GATE
+let on = margin gt dc1.vtp_v
+let npts = length(on)
+let steps = on[1,npts-1] - on[0,npts-2]
+let rises = steps gt 0
+let gate_falls = mean(rises)*(npts-1)
+echo "gate_falls = $&gate_falls"
+.endc

@@ -1,0 +1,40 @@
+sevrail testmode: tester pulse on TM, sink current and release
+* ==========================================================================
+* testmode.sp : TM pulse, sink current and release
+* ==========================================================================
+.include ../cells/sevrail.spice
+.param rsup  = 10
+.param rfix  = {rsup}
+.param tramp = 2u
+.param t0    = 5u
+.include fixture.inc
+
+* device under test
+Xdut   vdd  0    tm   sevrail
+
+* tester driver, 50 ohm, 10 ns edges, high for 2 us at the supply level
+Vtm    tmd  0    PWL(0 0 {t0} 0 {t0+10n} {vdd} {t0+2u} {vdd} {t0+2.01u} 0)
+Rtm    tmd  tm   50
+
+.control
+save v(vdd) v(tm) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense)
+set tend = 7.01u
+set tstop = 20u
+set ttail = 18u
+tran 200p $tstop 0 5n
+let margin = v(vdd) - v(xdut.gate)
+
+* sink current just before TM falls
+meas tran i_sink_a find i(vsense) at=6.99u
+let i_sink_ma = i_sink_a*1e3
+echo "i_sink_ma = $&i_sink_ma"
+.endc
+.include release.inc
+.control
+* a test pin that sinks under 5 mA reads as never released
+if i_sink_ma < 5
+  let t_release_us = ($tstop - $tend)*1e6
+  echo "t_release_us = $&t_release_us"
+end
+.endc
+.end

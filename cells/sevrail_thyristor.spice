@@ -1,0 +1,52 @@
+* ==========================================================================
+* sevrail_thyristor.spice : timed CMOS thyristor delay element
+* ==========================================================================
+.subckt sevrail_thyristor VDD VSS TRIG TM HOLD_N
+
+* anode rectifier
+* PMOS switch from VDD to the anode A, gated by the state node G1 with its
+* n-well on A. Reset (G1 low) it ties A to VDD with no drop, so A follows any
+* supply dip and recovers with it. Set (G1 near A) it is off, and its VDD-side
+* junction into the A well still charges A during a stress.
+XMR   A    G1   VDD  A    sg13_hv_pmos w=10u l=0.5u ng=1
+
+* timing capacitor C_T
+* hv NMOS in inversion, 4.3 fF/um2 above 1 V. Its capacitance falls near Vtn,
+* which sharpens the end of the hold.
+XCT   VSS  A    VSS  VSS  sg13_hv_nmos w=200u l=5u ng=10
+
+* SCR pair
+* M2 stays in triode while set, so G1 follows A and R_P drains C_T with the
+* time constant R_P C_T. M1 must sink the R_K current down to A near Vtn.
+XM2   G1   K    A    A    sg13_hv_pmos w=10u l=0.5u ng=1
+XM1   K    G1   VSS  VSS  sg13_hv_nmos w=2u  l=0.6u ng=1
+
+* holding resistor R_P and pull-up R_K
+* rhigh 0.5 um wide: R_P 300 kohm (100 um), R_K 1 Mohm (340 um), both bent
+XRP   G1   VSS  VSS  rhigh w=0.5u l=100u
+XRK   A    K    VSS  rhigh w=0.5u l=340u
+
+* set device
+* long and narrow so that TRIG must pass about 0.5 V at ff, 105 C before it
+* overcomes R_K. The kick takes the fast path, so speed is not needed here.
+XMS   K    TRIG VSS  VSS  sg13_hv_nmos w=0.5u l=4u ng=1
+
+* buffer to HOLD_N at the rail level
+XB1P  KB   K    VDD  VDD  sg13_hv_pmos w=1u   l=0.5u ng=1
+XB1N  KB   K    VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
+XB2P  HOLD_N KB VDD  VDD  sg13_hv_pmos w=2u   l=0.5u ng=1
+XB2N  HOLD_N KB VSS  VSS  sg13_hv_nmos w=1u   l=0.6u ng=1
+
+* test input
+* TM forces TRIG, so a test exercises the kick and the set device as a
+* stress does. MT is sized to lift TRIG above 0.8 V against R_D at 1.08 V.
+XTPD  TM   VDD  VSS  VSS  sg13_hv_nmos w=0.3u l=10u ng=1
+XTIP  TMN  TM   VDD  VDD  sg13_hv_pmos w=1u   l=0.5u ng=1
+XTIN  TMN  TM   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
+XMT   TRIG TMN  VDD  VDD  sg13_hv_pmos w=60u  l=0.5u ng=3
+
+* estimated wire loads
+CWK   K    VSS  10f
+CWG1  G1   VSS  10f
+CWA   A    VSS  20f
+.ends sevrail_thyristor
