@@ -7,6 +7,7 @@ sevrail cdm: 3 V, 100 ps step through 10 ohm, clamp turn-on
 .param rfix  = {rsup}
 .param tramp = 2u
 .param t0    = 5u
+.param tref  = 5.02u
 .include fixture.inc
 
 * device under test
@@ -20,11 +21,13 @@ Bcdm   0    ncd  I = (max(v(cd)-v(vdd),0) + 1e-5*ln(1+exp(-abs(v(cd)-v(vdd))/1e-
 Vscdm  ncd  vdd  0
 
 .control
-save v(vdd) v(xdut.gate) v(xdut.trig)
-tran 1p 5.02u 4.99u 2p
+save v(vdd) v(xdut.gate) v(xdut.trig) v(svt) i(vvt)
+tran 5p 5.02u 0 100p uic
+let ivt = -i(vvt)
+meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
 let margin = v(vdd) - v(xdut.gate)
-meas tran t_cross when margin=dc1.vtp_v rise=1 from=5u
-meas tran v_at_on_v find v(vdd) when margin=dc1.vtp_v rise=1 from=5u
+meas tran t_cross when margin=vtp_v rise=1 from=5u
+meas tran v_at_on_v find v(vdd) when margin=vtp_v rise=1 from=5u
 meas tran trig_peak_v max v(xdut.trig) from=5u
 let t_on_ps = (t_cross - 5u)*1e12
 echo "t_on_ps = $&t_on_ps"

@@ -10,12 +10,9 @@ Bsup   0    nsup I = (max(v(sup)-v(vdd),0) + 1e-5*ln(1+exp(-abs(v(sup)-v(vdd))/1
 Vsense nsup vdd  0
 
 * clamp threshold reference
-* one 20 um finger of the clamp, drain at gate, |Vtp| at 100 nA W/L
-Vvt    svt  0    0
+* One 20 um finger of the clamp, drain at gate, |Vtp| at 100 nA W/L. Its
+* source ramps slowly over the whole run (tref, the deck's stop time), so
+* the threshold is read from the transient and no DC sweep has to solve the
+* unpowered clamp.
+Vvt    svt  0    PWL(0 0 {tref} 2)
 XVT    0    0    svt  svt  sg13_hv_pmos w=20u l=0.5u ng=1
-
-.control
-dc Vvt 0 2 2m
-let ivt = -i(vvt)
-meas dc vtp_v when ivt=4e-6
-.endc

@@ -7,6 +7,7 @@ sevrail hbm: 1.5 kV human-body model on VDD
 .param rfix  = {rsup}
 .param tramp = 2u
 .param t0    = 5u
+.param tref  = 10u
 .include fixture.inc
 
 * device under test
@@ -24,17 +25,19 @@ Dhbm   h3   vdd  dcouple
 .model dcouple D(is=1e-14 n=1)
 
 .control
-save v(vdd) v(xdut.gate) v(xdut.xthy.g1) i(vsense)
-tran 100p 10u 0 2n
+save v(vdd) v(xdut.gate) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
+tran 100p 10u 0 2n uic
+let ivt = -i(vvt)
+meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
 let margin = v(vdd) - v(xdut.gate)
 
 * peak rail, and the rail when the gate passes |Vtp|
 meas tran vpeak_v max v(vdd) from=4.9u
-meas tran v_at_gate_v find v(vdd) when margin=dc1.vtp_v rise=1 from=5u
+meas tran v_at_gate_v find v(vdd) when margin=vtp_v rise=1 from=5u
 
 * hold, to the first of gate release and thyristor reset
 let t_moff = 10u
-meas tran t_moff when margin=dc1.vtp_v fall=1 from=5u
+meas tran t_moff when margin=vtp_v fall=1 from=5u
 let t_reset = 10u
 meas tran t_reset when v(xdut.xthy.g1)=0.25 fall=1 from=5u
 let t_end = t_moff
@@ -44,5 +47,9 @@ end
 let t_hold_ns = (t_end - 5u)*1e9
 meas tran gate_margin_v find margin at=5.6u
 echo "t_hold_ns = $&t_hold_ns"
+
+* waveforms for the datasheet plot, in this run's own folder
+set wr_singlescale
+wrdata hbm_wave.txt v(vdd) v(xdut.gate) v(xdut.xthy.g1)
 .endc
 .end

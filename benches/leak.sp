@@ -9,6 +9,7 @@ sevrail leak: standby supply current after power-up
 .param rfix  = {rsup}
 .param tramp = {vdd/1e4}
 .csparam tr = {vdd/1e4}
+.param tref  = {vdd/1e4+1m}
 .include fixture.inc
 
 * device under test, TM floating
@@ -20,7 +21,7 @@ let tstop = tr + 1m
 let tfrom = tstop - 20u
 set tstop = "$&tstop"
 set tfrom = "$&tfrom"
-tran 10n $tstop 0 1u
+tran 10n $tstop 0 1u uic
 meas tran i_leak_a avg i(vsense) from=$tfrom to=$tstop
 let i_leak_na = i_leak_a*1e9
 echo "i_leak_na = $&i_leak_na"

@@ -8,6 +8,7 @@ sevrail ramp: supply ramp from 0 V, peak supply current
 .param rfix  = {rsup}
 .param tramp = {vdd/rate}
 .csparam tr = {vdd/rate}
+.param tref  = {vdd/rate+5u}
 .include fixture.inc
 
 * device under test, TM floating
@@ -22,7 +23,7 @@ if tmax > 5n
   let tmax = 5n
 end
 set tmax = "$&tmax"
-tran 100p $tstop 0 $tmax
+tran 100p $tstop 0 $tmax uic
 meas tran i_peak_a max i(vsense)
 let i_peak_ma = i_peak_a*1e3
 echo "i_peak_ma = $&i_peak_ma"

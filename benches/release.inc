@@ -23,7 +23,7 @@ let t_after = t_reset
 meas tran trig_after_v max v(xdut.trig) from=$&t_after to=$tstop
 
 * GATE falls, each a rising crossing of |Vtp| by VDD - GATE
-let on = margin gt dc1.vtp_v
+let on = margin gt vtp_v
 let npts = length(on)
 let steps = on[1,npts-1] - on[0,npts-2]
 let rises = steps gt 0

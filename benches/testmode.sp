@@ -7,6 +7,7 @@ sevrail testmode: tester pulse on TM, sink current and release
 .param rfix  = {rsup}
 .param tramp = 2u
 .param t0    = 5u
+.param tref  = 20u
 .include fixture.inc
 
 * device under test
@@ -17,11 +18,13 @@ Vtm    tmd  0    PWL(0 0 {t0} 0 {t0+10n} {vdd} {t0+2u} {vdd} {t0+2.01u} 0)
 Rtm    tmd  tm   50
 
 .control
-save v(vdd) v(tm) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense)
+save v(vdd) v(tm) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
 set tend = 7.01u
 set tstop = 20u
 set ttail = 18u
-tran 200p $tstop 0 5n
+tran 200p $tstop 0 5n uic
+let ivt = -i(vvt)
+meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
 let margin = v(vdd) - v(xdut.gate)
 
 * sink current just before TM falls

@@ -7,6 +7,7 @@ sevrail tlp: 1 A, 100 ns pulse on the powered rail
 .param rfix  = {rsup}
 .param tramp = 2u
 .param t0    = 5u
+.param tref  = 20u
 .include fixture.inc
 
 * device under test
@@ -20,11 +21,13 @@ Btlp   0    ntl  I = (max(v(tl)-v(vdd),0) + 1e-4*ln(1+exp(-abs(v(tl)-v(vdd))/1e-
 Vstlp  ntl  vdd  0
 
 .control
-save v(vdd) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) i(vstlp)
+save v(vdd) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) i(vstlp) v(svt) i(vvt)
 set tend = 5.11u
 set tstop = 20u
 set ttail = 18u
-tran 200p $tstop 0 5n
+tran 200p $tstop 0 5n uic
+let ivt = -i(vvt)
+meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
 let margin = v(vdd) - v(xdut.gate)
 
 * clamp voltage and pulse current
@@ -33,7 +36,7 @@ meas tran i_pulse_a avg i(vstlp) from=5.07u to=5.09u
 
 * rail before the pulse and at the end
 meas tran vrail_pre_v find v(vdd) at=4u
-meas tran vrail_end_v find v(vdd) at=$tstop
+meas tran vrail_end_v find v(vdd) at=19.99u
 .endc
 .include release.inc
 .end

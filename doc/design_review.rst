@@ -1,0 +1,159 @@
+.. ==========================================================================
+.. design_review.rst : design review findings and their coverage
+.. ==========================================================================
+
+sevrail design review
+=====================
+
+1. Findings on the plan
+-----------------------
+
+The plan was read against the specification before any circuit was drawn,
+and each fault below was shown with a worked case. The table gives the
+failing case, its severity, the fix taken, and the run that covers it. A
+run marked *not covered* is still open. Every figure quoted in this table
+comes from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - R1
+     - Powered HBM at slow, -40 C, 1.32 V. The rail climbs 2 V in about
+       0.4 ns into the clamp's own capacitance while the gate waits for the
+       thyristor and driver chain.
+     - fatal
+     - Kick NMOS on GATE driven straight from TRIG (400 um at 0.6 um), no
+       added rail or gate-coupling capacitance. The combinations tried are
+       in the design note on the powered HBM turn-on.
+     - hbm at slow, vdd 1.32, -40 C prints ``v_at_gate_v`` (rail when GATE
+       passes the clamp's threshold) and ``vpeak_v``, row hbm_peak.
+   * - R2
+     - CDM at slow, -40 C. A tapered chain to a 31 pF gate takes 0.6 to
+       1 ns.
+     - serious
+     - The kick takes the CDM path. C_D is about 8 times the kick gate.
+     - Block bench driver_kick at slow; cdm at vdd 0, 1.08 and 1.32 V, row
+       cdm_on.
+   * - R3
+     - Release at fast, 105 C. A fast release steps TRIG past the set
+       threshold and the thyristor sets again.
+     - serious
+     - GATE is pulled up through a switch and rhigh (about 600 ns with the
+       gate load). The set device is long and narrow.
+     - tlp and testmode at every corner print ``trig_after_v`` and
+       ``gate_falls``.
+   * - R4
+     - HBM hold at fast, -40 C. The anode current follows V_T/R, so the
+       hold follows a log law and comes out shorter than a linear budget.
+     - serious
+     - Sized from simulation, not from the formula.
+     - Block bench thyristor_hold at fast and slow; hbm at fast, -40 C,
+       vdd 0, row hbm_hold.
+   * - R5
+     - Release at slow, 105 C. A wide hold spread leaves no room inside
+       5 us.
+     - serious
+     - No anode clip in this cut. The spread is measured instead.
+     - tlp at every corner, row release_stress; thyristor_hold prints the
+       hold against V_T0.
+   * - R6
+     - Release rows. The idle TLP line across the rail draws current for
+       ever.
+     - fatal as written
+     - The pulse and the supply are one-way sources, so nothing loads the
+       rail outside the stress.
+     - tlp prints ``vrail_pre_v`` and ``vrail_end_v``. The run with GATE
+       tied to VDD is *not covered*.
+   * - R7
+     - Release rows. The rising crossing of 10 uA passes a clamp that never
+       lets go.
+     - serious
+     - Last falling crossing, 15 us runs, whole run length unless the
+       current stays below 10 uA over the last 2 us.
+     - Planted fault with the rectifier gate on VSS fails release_stress.
+   * - R8
+     - HBM hold at slow, -40 C, vdd 0. A hold read on GATE misleads once
+       the rail collapses.
+     - serious
+     - Hold ends at the first of thyristor reset (G1 below 0.25 V) and gate
+       margin below the clamp's threshold. Gate margin at 600 ns printed.
+     - Planted fault with C_T at a quarter fails hbm_hold.
+   * - R9
+     - CI time with one extracted device a finger.
+     - serious
+     - 600 fingers of 20 um. The schematic run time is recorded.
+     - Wall time of ``signoff run`` recorded. The extracted run is *not
+       covered* (no layout yet).
+   * - R10
+     - TLP source too weak for 1 A into 3.3 V.
+     - minor
+     - 53.3 V behind 50 ohm through a one-way source with no drop.
+     - tlp prints ``i_pulse_a``.
+   * - R11
+     - Clamp too narrow at ss, 105 C.
+     - serious if 8 mm is chosen
+     - 12 mm (600 fingers of 20 um) at 0.5 um.
+     - Block bench clamp_iv at slow, 105 C.
+   * - R12
+     - Leakage read too early, while the anode still recharges.
+     - minor
+     - 1 ms settle after a 1e4 V/s ramp. The rectifier is a switch that is
+       fully on at reset, so there is no diode tail.
+     - leak at tt. The 100 us settle comparison is *not covered*.
+   * - R13
+     - Detector time constant spread wider than its window.
+     - minor
+     - Window of 24 to 61 ns.
+     - Block bench detect_tau at bcs, 105 C and wcs, -40 C.
+
+2. Cases from the second review
+-------------------------------
+
+A second reading of the plan gave five more cases. Each is listed with what
+was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Fix
+     - Covering run
+   * - S1
+     - An extraction with capacitance only hides the rail, via and gate-bus
+       resistance from the extracted HBM and CDM rows.
+     - Not built yet. The layout must be simulated with resistance
+       extracted, or with rail, via and gate-bus resistances computed from
+       the drawn geometry.
+     - *not covered*, listed in the pending list under ``layout``.
+   * - S2
+     - The HBM hold, read on the thyristor alone, passes a clamp whose gate
+       has let go.
+     - The hold ends at the first of gate margin below the clamp's
+       threshold and thyristor reset.
+     - hbm, rows hbm_hold and hold_mismatch.
+   * - S3
+     - A slow supply dip sets the thyristor with TRIG quiet, because the
+       anode stays charged while HOLD_N follows VDD.
+     - The anode rectifier is a switch gated by the state node, so a reset
+       anode follows the rail down. The pull-up of M2's gate returns to the
+       anode and HOLD_N is a buffer at the rail level.
+     - dip, own row dip_quiet (vdd to 0.4 V and back at 1e6 V/s).
+   * - S4
+     - A dead test pin meets the test-mode release row.
+     - testmode prints the whole run length as the release unless the
+       supply current before TM falls exceeds 5 mA.
+     - testmode, row release_test.
+   * - S5
+     - TM sets the thyristor directly, so a production test cannot find an
+       open kick or set device.
+     - TM pulls TRIG towards VDD through a 60 um PMOS, so both the kick and
+       the set device act. Its drain load is part of every detector run.
+     - testmode, cdm and ramp, with the TM device in the netlist.
