@@ -35,18 +35,20 @@ def main():
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    for run in args.runs:
+    for index, run in enumerate(args.runs):
         data = read_wave(os.path.join(run, "hbm_wave.txt"))
         label = os.path.basename(os.path.normpath(run))
+        color = f"C{index}"
         time_us = (data[:, 0] - 5e-6) * 1e6
-        axes[0].plot(time_us, data[:, 1], label=f"VDD, {label}")
-        axes[0].plot(time_us, data[:, 2], "--", label=f"GATE, {label}")
-        axes[1].plot(time_us, data[:, 3], label=f"G1, {label}")
+        axes[0].plot(time_us, data[:, 1], color=color, label=f"VDD, {label}")
+        axes[0].plot(time_us, data[:, 2], "--", color=color, label=f"GATE, {label}")
+        axes[1].plot(time_us, data[:, 3], color=color, label=f"G1, {label}")
 
     axes[0].set_ylabel("V")
     axes[0].set_title("sevrail, 1.5 kV HBM on VDD (schematic)")
     axes[0].legend(fontsize=7)
     axes[1].set_ylabel("thyristor state G1 (V)")
+    axes[1].legend(fontsize=7)
     axes[1].set_xlabel("time from the HBM step (us)")
     axes[1].set_xlim(-0.1, 3.0)
     for axis in axes:

@@ -4,9 +4,10 @@
 .subckt sevrail_detect VDD VSS TRIG
 
 * coupling capacitor C_D
-* hv PMOS in inversion (gate on TRIG, channel and well on VDD), 4.4 fF/um2 at
-* |Vgb| > 1.2 V and 1.7 fF/um2 in depletion. 600 um x 4 um gives about 10 pF
-* powered, about 8x the kick gate. L = 4 um keeps the channel RC near 10 ps.
+* hv PMOS in inversion (gate on TRIG, channel and well on VDD). hv_cgate.csv
+* gives 4.5 fF/um2 at |Vgb| > 1.2 V and 1.7 fF/um2 in depletion. 600 um x 4 um
+* is about 10 pF powered, about 8x the kick gate. L = 4 um keeps the channel
+* RC near 10 ps.
 XCD   VDD  TRIG VDD  VDD  sg13_hv_pmos w=600u l=4u ng=30
 
 * discharge resistor R_D

@@ -27,8 +27,10 @@ XRP   G1   VSS  VSS  rhigh w=0.5u l=100u
 XRK   A    K    VSS  rhigh w=0.5u l=340u
 
 * set device
-* long and narrow so that TRIG must pass about 0.5 V at ff, 105 C before it
-* overcomes R_K. The kick takes the fast path, so speed is not needed here.
+* Long and narrow so that it overcomes R_K only well above its own |Vth|
+* (0.43 V at L = 4 um, ff, 105 C, hv_vth.csv). A slow TRIG ramp sets the
+* thyristor at 0.84 V at ff, 105 C, above the 0.5 V floor. The kick takes
+* the fast path, so speed is not needed here.
 XMS   K    TRIG VSS  VSS  sg13_hv_nmos w=0.5u l=4u ng=1
 
 * buffer to HOLD_N at the rail level

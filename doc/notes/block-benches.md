@@ -50,13 +50,13 @@ The detector figures are given below. The budgets are a time constant of 24 to 6
 
 | Command | Corner | tau_ns (ns) | trig_1e6_v (V) |
 |---|---|---|---|
-| `signoff sim signoff/sevrail.toml detect_tau --corner tt -j 1` | tt, 27 C | 44.6 | 0.042 |
-| `signoff sim signoff/sevrail.toml detect_tau --corner slow -j 1` | slow, −40 C | 61.4 | 0.056 |
-| `signoff sim signoff/sevrail.toml detect_tau --corner fast -j 1` | fast, 105 C | 29.4 | 0.028 |
-| `signoff sim signoff/sevrail.toml detect_tau --corner slow --at temp=105 -j 1` | slow, 105 C | 43.7 | 0.041 |
-| `signoff sim signoff/sevrail.toml detect_tau --corner fast --at temp=-40 -j 1` | fast, −40 C | 41.4 | 0.039 |
+| `signoff sim signoff/sevrail.toml detect_tau --corner tt` | tt, 27 C | 40.8 | 0.038 |
+| `signoff sim signoff/sevrail.toml detect_tau --corner slow` | slow, −40 C | 56.1 | 0.051 |
+| `signoff sim signoff/sevrail.toml detect_tau --corner fast` | fast, 105 C | 26.9 | 0.025 |
+| `signoff sim signoff/sevrail.toml detect_tau --corner slow --at temp=105` | slow, 105 C | 39.9 | 0.037 |
+| `signoff sim signoff/sevrail.toml detect_tau --corner fast --at temp=-40` | fast, −40 C | 37.8 | 0.036 |
 
-The time constant misses its upper bound by 0.4 ns at slow and −40 C. The ramp level is met at every corner. The TRIG loads add 6 to 10 % to the time constant but nothing to the ramp level, which is R_D·C_D times the ramp rate.
+These figures are for R_D of 5.1 um. The first cut, with R_D of 5.6 um, read 61.4 ns at slow and −40 C and missed the upper bound by 0.4 ns (design note on the detector time constant). Both budgets are now met at every corner. The TRIG loads add 6 to 10 % to the time constant but nothing to the ramp level, which is R_D·C_D times the ramp rate.
 
 ### 2.4 Thyristor
 
@@ -86,11 +86,11 @@ The budget is met for V_T0 of 2.0 V and above at every corner. It is missed at V
 
 ## 3. Budgets missed
 
-The cells are unchanged. The changes below are proposed and have not been made.
+The changes below were proposed from these runs. Only the detector change has been made.
 
-**Kick.** Under this stimulus the 50 Ω source charges the gate of the kick, and that edge sets most of the delay. A scratch copy of the driver, run directly in ngspice at slow and −40 C, gave 358, 363 and 391 ps with the kick at 600, 800 and 1200 µm, so widening the kick alone does not help. With TRIG driven from 1 Ω the 400 µm kick gave 291 ps and a 600 µm kick 247 ps, and with TRIG stepping to 2.5 V through 50 Ω the 400 µm kick gave 187 ps. In the clamp TRIG is driven by C_D, not by 50 Ω. The kick should therefore be judged against the TRIG swing and source that the cdm bench shows. If that is no better than this stimulus, the kick should go to about 600 µm with C_D raised to keep seven times its gate (sevrail architecture, section 4).
+**Kick.** Under this stimulus the 50 Ω source charges the gate of the kick, and that edge sets most of the delay. A scratch copy of the driver, run directly in ngspice at slow and −40 C, gave 358, 363 and 391 ps with the kick at 600, 800 and 1200 µm, so widening the kick alone does not help. With TRIG driven from 1 Ω the 400 µm kick gave 291 ps and a 600 µm kick 247 ps, and with TRIG stepping to 2.5 V through 50 Ω the 400 µm kick gave 187 ps. In the clamp TRIG is driven by C_D, not by 50 Ω. The kick should therefore be judged against the TRIG swing and source that the cdm bench shows. In the whole clamp the cdm bench reads 106 to 121 ps from the CDM step to the clamp's threshold at the slow corner and −40 C (`signoff sim signoff/sevrail.toml cdm --corner slow`), so the 400 µm kick is kept. The block budget stays missed under the 50 Ω stimulus of this bench.
 
-**Detector.** The time constant spans 29.4 to 61.4 ns and sits high in its window. Shortening R_D by about 10 % (rhigh length 5.6 µm to near 5.0 µm) centres it at about 26 to 55 ns and lowers TRIG at 10^6 V/s to about 0.05 V. C_D must not shrink, because it also drives the kick.
+**Detector.** The first cut spanned 29.4 to 61.4 ns. R_D was then shortened from 5.6 µm to 5.1 µm, and section 2.3 gives the figures after that change.
 
 **Thyristor.** The hold misses its floor only at V_T0 = 1.32 V, an anode that starts at the supply. The anode clip near 1.6 V described in sevrail architecture, section 3, is not in sevrail_thyristor, so V_T0 follows the stress up to the peak rail. With a clip, the fits above give 692 to 1087 ns at 1.6 V, and raising R_P·C_T by about 20 % (R_P from 100 µm to 120 µm) would put the hold at about 830 to 1300 ns. That change needs the clip, because without it a 3.3 V anode would hold for about 2.7 µs at slow and −40 C. The whole-clamp hbm and tlp benches give the V_T0 that each stress really reaches.
 
