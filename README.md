@@ -1,0 +1,116 @@
+# sevrail
+
+sevrail is a transient, RC-triggered power-rail ESD clamp for the 1.2 V core
+supply of a microcontroller on IHP SG13G2, built from the kit's thick-oxide
+sg13_hv devices. A fast edge on VDD lifts the detector output TRIG, which
+kicks the clamp gate low at once and sets a CMOS thyristor. The thyristor,
+not the detector, holds the clamp on for about a microsecond and then lets
+it go slowly, so the detector keeps a 40 ns time constant and stays blind to
+power-up ramps. Its main figure is leakage. A test pin TM lets a production
+tester fire the clamp at nominal supply, see it sink current and watch it
+release.
+
+## 1. Block diagram
+
+The signal path is shown below.
+
+```
+ VDD ──┬─────────────────┬───────────────────┬──────────────────┐
+       │                 │                   │                  │ source, n-well
+  ┌────┴─────┐ TRIG  ┌───┴──────────┐ HOLD_N ┌┴─────────┐  GATE ┌┴────────────┐
+  │ detect   ├───┬──►│ thyristor    ├───────►│ driver   ├──────►│ clamp PMOS  │
+  │ rhigh +  │   │   │ set, timer,  │        │ kick on  │       │ 600 fingers │
+  │ MOS cap  │   │TM►│ TM pulls     │   ┌───►│ TRIG     │       │ of 20 um    │
+  └────┬─────┘   │   │ TRIG up      │   │    └┬─────────┘       └┬────────────┘
+       │         │   └───┬──────────┘   │     │                  │
+       │         └──────────────────────┘     │                  │ drain
+ VSS ──┴─────────────────┴────────────────────┴──────────────────┘
+```
+
+The blocks are one hand-written SPICE subcircuit each, in cells/.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| sevrail | VDD VSS TM | top level, wiring only |
+| sevrail_detect | VDD VSS TRIG | hv PMOS capacitor C_D (about 10 pF) and rhigh R_D (about 3.6 kohm), tau near 40 ns |
+| sevrail_thyristor | VDD VSS TRIG TM HOLD_N | anode switch, timing capacitor C_T, SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N, TM input pulling TRIG up |
+| sevrail_driver | VDD VSS HOLD_N TRIG GATE | 400 um kick NMOS on TRIG, hold pull-down from HOLD_N, pull-up through a switch and rhigh |
+| sevrail_clamp | VDD VSS GATE | sg13_hv_pmos, 12 mm at L = 0.5 um in 600 fingers |
+
+TM is active high at the rail's level, with a weak pull-down. Nothing in
+sevrail is clocked, so it has no logic. The check's logic rows (logic,
+liberty, arcs, reference) do not apply and print N/A.
+
+## 2. Results
+
+The table below is from `signoff run signoff/sevrail.toml` (signoff 1.6c),
+run on this tree on 2026-12-24. Every figure is from the schematic, with
+estimated wire loads and no layout. The worst figure over the row's corners,
+temperatures, supplies and mismatch samples is given. The verdict of that
+run was SIGNOFF OPEN, because the model row is not built yet.
+
+| Row | Limit | Worst (schematic) | Where |
+|---|---|---|---|
+| leak_typ, leakage at 1.2 V, 27 C, tt | at most 50 nA | 0.42 nA | tt |
+| leak_fast_hot, leakage at 1.32 V, 105 C, ff | at most 10000 nA | 266 nA | fast |
+| leak_typ_stretch (stretch) | at most 5 nA | 0.42 nA | tt |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 3.02 V | slow, 105 C, 1.32 V |
+| hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 787 ns | fast, -40 C, unpowered |
+| cdm_on, gate past threshold after the CDM step | at most 500 ps | 121 ps | slow, unpowered |
+| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.033 mA | fast, 105 C, 1.08 V, 1e6 V/s |
+| release_stress, release after 1 A, 100 ns | at most 5 us | 2.15 us | slow, -40 C |
+| release_test, release after a test pulse | at most 5 us | 0.63 us | slow, 105 C |
+| test_sink (stretch), sink at 1.08 V | at least 20 mA | 62.2 mA | tt |
+| function_tt, rail at 1 A, 100 ns, typical | at most 3.3 V | 2.35 V | tt |
+| function, rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.65 V | slow, 105 C, 1.32 V |
+| model_vpeak, model against transistors | at most 10 % | not measured | model not built |
+| hold_mismatch, 16 samples | at least 600 ns | 1222 ns | tt |
+| release_mismatch, 16 samples | at most 5 us | 1.77 us | tt |
+| ramp_mismatch, 16 samples | at most 1 mA | 0.019 mA | tt |
+| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.020 mA | fast, 105 C, 1.32 V |
+
+Three planted circuit faults (tests/faults/) were each caught in that run:
+a timing capacitor at a quarter of its size fails hbm_hold, an anode switch
+with its gate on VSS fails release_stress, and a dead test pull-up fails
+release_test. The run took 54 s of wall time on 8 cores. The layout, the
+model and the datasheet are not built yet. Every open item is listed in
+signoff/pending.
+
+The plot below shows the rail, the clamp gate and the thyristor's state
+node under a 1.5 kV HBM at tt, -40 C, unpowered and at 1.32 V (schematic,
+from `make hbm`).
+
+![HBM at tt](doc/hbm_tt.png)
+
+## 3. Use
+
+The project needs these tools on the machine: `signoff`, the project's
+sign-off command, ngspice 45 and the IHP SG13G2 0.3.0 kit under
+`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A
+SIGNOFF OPEN verdict means that everything that failed stands in
+signoff/pending.
+
+Two commands do the whole set-up on a fresh machine. The first runs the
+main job, the HBM bench at the typical corner, and prints its figures and
+writes build/hbm_tt.png. The second passes the tests.
+
+    make setup hbm
+    make setup test
+
+`make test` runs the unit tests of the project's own measurement code and
+then `signoff run signoff/sevrail.toml`, whole. `bash .ci/run` does the same
+in CI and prints signoff/pending at the end. `make tables` remakes the
+device tables in tables/.
+
+## 4. Files
+
+The tree is laid out as follows.
+
+| Path | Holds |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and the top level |
+| benches/ | ngspice decks: leak, hbm, cdm, ramp, tlp, testmode, dip, and the block benches clamp_iv, driver_kick, detect_tau, thyristor_hold |
+| tables/ | gm/ID, threshold, leakage, capacitance and delay tables of sg13_hv devices, with their generator |
+| signoff/ | the configuration, the locked limits copy and the pending list |
+| doc/ | design review table, design notes and plots |
+| tests/faults/ | deliberate test bugs, applied to a copy by signoff |
