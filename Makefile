@@ -23,6 +23,7 @@ tables:
 # unit tests of the project's own measurement code
 check:
 	$(PYTHON) -m unittest discover -s tables -p 'test_*.py'
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # sign-off, whole
 signoff:

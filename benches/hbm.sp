@@ -26,7 +26,9 @@ Dhbm   h3   vdd  dcouple
 
 .control
 save v(vdd) v(xdut.gate) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
-tran 100p 10u 0 2n uic
+set tstress = 5u
+set tstop = 10u
+tran 100p $tstop 0 2n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
 let margin = v(vdd) - v(xdut.gate)
@@ -35,21 +37,12 @@ let margin = v(vdd) - v(xdut.gate)
 meas tran vpeak_v max v(vdd) from=4.9u
 meas tran v_at_gate_v find v(vdd) when margin=vtp_v rise=1 from=5u
 
-* hold, to the first of gate release and thyristor reset
-let t_moff = 10u
-meas tran t_moff when margin=vtp_v fall=1 from=5u
-let t_reset = 10u
-meas tran t_reset when v(xdut.xthy.g1)=0.25 fall=1 from=5u
-let t_end = t_moff
-if t_reset < t_moff
-  let t_end = t_reset
-end
-let t_hold_ns = (t_end - 5u)*1e9
+* gate margin 600 ns into the stress
 meas tran gate_margin_v find margin at=5.6u
-echo "t_hold_ns = $&t_hold_ns"
 
 * waveforms for the datasheet plot, in this run's own folder
 set wr_singlescale
 wrdata hbm_wave.txt v(vdd) v(xdut.gate) v(xdut.xthy.g1)
 .endc
+.include hold.inc
 .end

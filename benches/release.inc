@@ -2,16 +2,21 @@
 * release.inc : release time, TRIG after release, GATE falls
 * ==========================================================================
 * Needs the control variables tend (the stress end), tstop and ttail
-* (tstop less 2 us), and the vector margin. The release is the last falling crossing of 10 uA in the supply
-* current; a run whose current is not below 10 uA over its last 2 us reads
-* as the whole run length.
+* (tstop less 2 us), and the vector margin. The release is the last falling
+* crossing of 10 uA in the supply current. A run whose current is not below
+* 10 uA over its last 2 us reads as the whole run length, and one whose
+* current never reaches 10 uA after the stress reads 0.
 .control
 let isup = i(vsense)
 let t_fall = $tstop
 meas tran t_fall when isup=10u fall=last from=$tend
+meas tran i_after_max max isup from=$tend to=$tstop
 meas tran i_tail_max max isup from=$ttail to=$tstop
 let t_release_us = (t_fall - $tend)*1e6
-if i_tail_max >= 10u
+if i_after_max lt 10u
+  let t_release_us = 0
+end
+if i_tail_max ge 10u
   let t_release_us = ($tstop - $tend)*1e6
 end
 echo "t_release_us = $&t_release_us"

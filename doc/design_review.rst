@@ -68,8 +68,10 @@ comes from the schematic.
      - fatal as written
      - The pulse and the supply are one-way sources, so nothing loads the
        rail outside the stress.
-     - tlp prints ``vrail_pre_v`` and ``vrail_end_v``. The run with GATE
-       tied to VDD is *not covered*.
+     - tlp prints ``vrail_pre_v`` and ``vrail_end_v``. A scratch copy
+       with the clamp gate tied to VDD read ``t_release_us`` = 0 at tt (run
+       once, not kept in CI). The unit test ``test_never_above_threshold``
+       holds the measurement to that answer.
    * - R7
      - Release rows. The rising crossing of 10 uA passes a clamp that never
        lets go.
@@ -77,18 +79,22 @@ comes from the schematic.
      - Last falling crossing, 15 us runs, whole run length unless the
        current stays below 10 uA over the last 2 us.
      - Planted fault with the rectifier gate on VSS fails release_stress.
+       The release measurement is unit-tested on known waveforms in
+       tests/test_bench_measures.py.
    * - R8
      - HBM hold at slow, -40 C, vdd 0. A hold read on GATE misleads once
        the rail collapses.
      - serious
      - Hold ends at the first of thyristor reset (G1 below 0.25 V) and gate
        margin below the clamp's threshold. Gate margin at 600 ns printed.
-     - Planted fault with C_T at a quarter fails hbm_hold.
+     - Planted fault with C_T at a quarter fails hbm_hold. The hold
+       measurement is unit-tested on known waveforms.
    * - R9
      - CI time with one extracted device a finger.
      - serious
      - 600 fingers of 20 um. The schematic run time is recorded.
-     - Wall time of ``signoff run`` recorded. The extracted run is *not
+     - ``signoff run`` took 57 s of wall time on 8 cores with the faults,
+       and one schematic HBM run about 3 s. The extracted run is *not
        covered* (no layout yet).
    * - R10
      - TLP source too weak for 1 A into 3.3 V.

@@ -1,0 +1,25 @@
+* ==========================================================================
+* hold.inc : clamp hold time under a stress
+* ==========================================================================
+* Needs the control variables tstress (stress start) and tstop, the vector
+* margin (VDD - GATE) and vtp_v. The hold ends at the first of two events:
+* the gate margin falling below the clamp's threshold, or the thyristor's
+* state node G1 falling through 0.25 V. A clamp that never turned on holds
+* for 0 ns.
+.control
+let t_turn_on = 0
+meas tran t_turn_on when margin=vtp_v rise=1 from=$tstress
+let t_moff = $tstop
+meas tran t_moff when margin=vtp_v fall=1 from=$tstress
+let t_reset = $tstop
+meas tran t_reset when v(xdut.xthy.g1)=0.25 fall=1 from=$tstress
+let t_end = t_moff
+if t_reset lt t_moff
+  let t_end = t_reset
+end
+let t_hold_ns = (t_end - $tstress)*1e9
+if t_turn_on eq 0
+  let t_hold_ns = 0
+end
+echo "t_hold_ns = $&t_hold_ns"
+.endc
