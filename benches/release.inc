@@ -22,9 +22,15 @@ end
 echo "t_release_us = $&t_release_us"
 
 * TRIG peak after the thyristor resets
-let t_reset = $tend + 1u
+* Read from the reset, or from 300 ns (7 detector time constants) after the
+* stress where the thyristor reset earlier, so the stress's own TRIG is out.
+let t_quiet = $tend + 3e-7
+let t_reset = t_quiet
 meas tran t_reset when v(xdut.xthy.g1)=0.25 fall=last from=$tend
 let t_after = t_reset
+if t_after lt t_quiet
+  let t_after = t_quiet
+end
 meas tran trig_after_v max v(xdut.trig) from=$&t_after to=$tstop
 
 * GATE falls, each a rising crossing of |Vtp| by VDD - GATE

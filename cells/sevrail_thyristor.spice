@@ -22,9 +22,10 @@ XM2   G1   K    A    A    sg13_hv_pmos w=10u l=0.5u ng=1
 XM1   K    G1   VSS  VSS  sg13_hv_nmos w=2u  l=0.6u ng=1
 
 * holding resistor R_P and pull-up R_K
-* rhigh 0.5 um wide: R_P 300 kohm (100 um), R_K 1 Mohm (340 um), both bent
-XRP   G1   VSS  VSS  rhigh w=0.5u l=100u
-XRK   A    K    VSS  rhigh w=0.5u l=340u
+* rhigh 0.5 um wide, folded: R_P about 300 kohm (5 segments of 20 um),
+* R_K about 1 Mohm (10 segments of 34 um)
+XRP   G1   VSS  VSS  rhigh w=0.5u l=20u b=4
+XRK   A    K    VSS  rhigh w=0.5u l=34u b=9
 
 * set device
 * Long and narrow so that it overcomes R_K only well above its own |Vth|

@@ -47,7 +47,8 @@ comes from the schematic.
      - GATE is pulled up through a switch and rhigh (about 600 ns with the
        gate load). The set device is long and narrow.
      - tlp and testmode at every corner print ``trig_after_v`` and
-       ``gate_falls``.
+       ``gate_falls``, held by the own rows release_trig_stress,
+       release_trig_test, gate_falls_stress and gate_falls_test.
    * - R4
      - HBM hold at fast, -40 C. The anode current follows V_T/R, so the
        hold follows a log law and comes out shorter than a linear budget.
