@@ -18,8 +18,8 @@ Xdut   vdd  0    tm   sevrail
 save v(vdd) v(xdut.gate) i(vsense)
 let tstop = tr + 5u
 set tstop = "$&tstop"
-let tmax = tr/200
-if tmax > 5n
+let tmax = tr/10
+if tmax gt 5n
   let tmax = 5n
 end
 set tmax = "$&tmax"
@@ -27,5 +27,11 @@ tran 100p $tstop 0 $tmax uic
 meas tran i_peak_a max i(vsense)
 let i_peak_ma = i_peak_a*1e3
 echo "i_peak_ma = $&i_peak_ma"
+
+* supply current 5 us after the ramp, for ramps fast enough to trigger
+let tlast = $tstop - 10n
+meas tran i_end_a find i(vsense) at=$&tlast
+let i_end_ua = i_end_a*1e6
+echo "i_end_ua = $&i_end_ua"
 .endc
 .end

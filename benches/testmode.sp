@@ -35,7 +35,7 @@ echo "i_sink_ma = $&i_sink_ma"
 .include release.inc
 .control
 * a test pin that sinks under 5 mA reads as never released
-if i_sink_ma < 5
+if i_sink_ma lt 5
   let t_release_us = ($tstop - $tend)*1e6
   echo "t_release_us = $&t_release_us"
 end
