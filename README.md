@@ -103,8 +103,11 @@ writes build/hbm_tt.png. The second passes the tests.
 
 `make test` runs the unit tests of the project's own measurement code and
 then `signoff run signoff/sevrail.toml`, whole. `bash .ci/run` does the same
-in CI and prints signoff/pending at the end. `make tables` remakes the
-device tables in tables/.
+in CI and prints signoff/pending at the end. Three longer targets run
+outside CI, and their results are recorded in doc/notes/: `make tables`
+remakes the device tables in tables/, `make crossings` runs the benches at
+the corner crossings, and `make sweeps` runs the ramp map, leakage against
+temperature and the negative HBM.
 
 ## 4. Files
 
@@ -113,8 +116,8 @@ The tree is laid out as follows.
 | Path | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level |
-| benches/ | ngspice decks: leak, hbm, cdm, ramp, tlp, testmode, dip, and the block benches clamp_iv, driver_kick, detect_tau, thyristor_hold |
+| benches/ | ngspice decks: leak, hbm, hbm_neg, cdm, ramp, tlp, testmode, dip, the block benches clamp_iv, driver_kick, detect_tau, thyristor_hold, and the crossing corners |
 | tables/ | gm/ID, threshold, leakage, capacitance and delay tables of sg13_hv devices, with their generator |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | doc/ | design review table, design notes and plots |
-| tests/faults/ | deliberate test bugs, applied to a copy by signoff |
+| tests/ | tests of the benches' measurements on known waveforms (cases/), and deliberate test bugs that signoff applies to a copy (faults/) |
