@@ -31,6 +31,9 @@ let margin = v(vdd) - v(xdut.gate)
 meas tran i_sink_a find i(vsense) at=6.99u
 let i_sink_ma = i_sink_a*1e3
 echo "i_sink_ma = $&i_sink_ma"
+
+* thyristor state during the pulse, so that the test exercises the set device
+meas tran g1_test_v max v(xdut.xthy.g1) from=5u to=7u
 .endc
 .include release.inc
 .control

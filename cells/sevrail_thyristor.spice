@@ -28,11 +28,11 @@ XRP   G1   VSS  VSS  rhigh w=0.5u l=20u b=4
 XRK   A    K    VSS  rhigh w=0.5u l=34u b=9
 
 * set device
-* Long and narrow so that it overcomes R_K only well above its own |Vth|
-* (0.43 V at L = 4 um, ff, 105 C, hv_vth.csv). A slow TRIG ramp sets the
-* thyristor at 0.84 V at ff, 105 C, above the 0.5 V floor. The kick takes
-* the fast path, so speed is not needed here.
-XMS   K    TRIG VSS  VSS  sg13_hv_nmos w=0.5u l=4u ng=1
+* A slow TRIG ramp sets the thyristor at 0.58 V at ff, 105 C (above the
+* 0.5 V floor that keeps a release from setting it again) and at 0.74 V at
+* ss, -40 C, so that a test pulse still sets it on a rail that sags to
+* 0.8 V behind 10 ohm.
+XMS   K    TRIG VSS  VSS  sg13_hv_nmos w=1u l=1u ng=1
 
 * buffer to HOLD_N at the rail level
 XB1P  KB   K    VDD  VDD  sg13_hv_pmos w=1u   l=0.5u ng=1
@@ -42,11 +42,14 @@ XB2N  HOLD_N KB VSS  VSS  sg13_hv_nmos w=1u   l=0.6u ng=1
 
 * test input
 * TM forces TRIG, so a test exercises the kick and the set device as a
-* stress does. MT is sized to lift TRIG above 0.8 V against R_D at 1.08 V.
+* stress does. MT holds TRIG within about 0.1 V of a rail that sags to
+* 0.85 V behind 10 ohm, even against bcs R_D at 105 C, so that a test pulse
+* sets the thyristor at 1.08 V at every corner and crossing. XTPD is the
+* weak TM pull-down.
 XTPD  TM   VDD  VSS  VSS  sg13_hv_nmos w=0.3u l=10u ng=1
 XTIP  TMN  TM   VDD  VDD  sg13_hv_pmos w=1u   l=0.5u ng=1
 XTIN  TMN  TM   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
-XMT   TRIG TMN  VDD  VDD  sg13_hv_pmos w=60u  l=0.5u ng=3
+XMT   TRIG TMN  VDD  VDD  sg13_hv_pmos w=300u l=0.5u ng=12
 
 * estimated wire loads
 CWK   K    VSS  10f

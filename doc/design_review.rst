@@ -94,7 +94,7 @@ comes from the schematic.
      - CI time with one extracted device a finger.
      - serious
      - 600 fingers of 20 um. The schematic run time is recorded.
-     - ``signoff run`` took 57 s of wall time on 8 cores with the faults,
+     - ``signoff run`` took 54 s of wall time on 8 cores with the faults,
        and one schematic HBM run about 3 s. The extracted run is *not
        covered* (no layout yet).
    * - R10
@@ -161,6 +161,10 @@ was done about it.
    * - S5
      - TM sets the thyristor directly, so a production test cannot find an
        open kick or set device.
-     - TM pulls TRIG towards VDD through a 60 um PMOS, so both the kick and
-       the set device act. Its drain load is part of every detector run.
-     - testmode, cdm and ramp, with the TM device in the netlist.
+     - TM pulls TRIG towards VDD through a 300 um PMOS, so both the kick
+       and the set device act. Its drain load is part of every detector
+       run. The first cut (60 um, and a set device of 0.5 um by 4 um) did
+       not set the thyristor on a 1.08 V rail behind 10 ohm (design note
+       on the test pulse).
+     - Own row test_sets_thyristor (thyristor state during a test pulse at
+       1.08, 1.2 and 1.32 V); planted fault set_device_open fails it.

@@ -52,31 +52,33 @@ run was SIGNOFF OPEN, because the model row is not built yet.
 | Row | Limit | Worst (schematic) | Where |
 |---|---|---|---|
 | leak_typ, leakage at 1.2 V, 27 C, tt | at most 50 nA | 0.42 nA | tt |
-| leak_fast_hot, leakage at 1.32 V, 105 C, ff | at most 10000 nA | 266 nA | fast |
+| leak_fast_hot, leakage at 1.32 V, 105 C, ff | at most 10000 nA | 271 nA | fast |
 | leak_typ_stretch (stretch) | at most 5 nA | 0.42 nA | tt |
 | hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 3.02 V | slow, 105 C, 1.32 V |
-| hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 808 ns | fast, -40 C, unpowered |
-| cdm_on, gate past threshold after the CDM step | at most 500 ps | 121 ps | slow, unpowered |
-| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.033 mA | fast, 105 C, 1.08 V, 1e6 V/s |
-| release_stress, release after 1 A, 100 ns | at most 5 us | 2.20 us | slow, -40 C |
-| release_test, release after a test pulse | at most 5 us | 0.63 us | slow, 105 C |
-| test_sink (stretch), sink at 1.08 V | at least 20 mA | 62.2 mA | tt |
+| hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 807 ns | fast, -40 C, unpowered |
+| cdm_on, gate past threshold after the CDM step | at most 500 ps | 120 ps | slow, unpowered |
+| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.034 mA | fast, 105 C, 1.08 V, 1e6 V/s |
+| release_stress, release after 1 A, 100 ns | at most 5 us | 1.98 us | slow, 105 C |
+| release_test, release after a test pulse | at most 5 us | 0.77 us | slow, 105 C |
+| test_sink (stretch), sink at 1.08 V | at least 20 mA | 62.5 mA | tt |
 | function_tt, rail at 1 A, 100 ns, typical | at most 3.3 V | 2.35 V | tt |
 | function, rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.65 V | slow, 105 C, 1.32 V |
 | model_vpeak, model against transistors | at most 10 % | not measured | model not built |
-| hold_mismatch, 16 samples | at least 600 ns | 1252 ns | tt |
-| release_mismatch, 16 samples | at most 5 us | 1.80 us | tt |
+| hold_mismatch, 16 samples | at least 600 ns | 1031 ns | tt |
+| release_mismatch, 16 samples | at most 5 us | 1.66 us | tt |
 | ramp_mismatch, 16 samples | at most 1 mA | 0.019 mA | tt |
 | dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.020 mA | fast, 105 C, 1.32 V |
-| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.070 V | fast, -40 C |
-| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.041 V | slow, -40 C |
+| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.071 V | fast, -40 C |
+| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.071 V | tt, -40 C |
 | gate_falls_stress (own row), GATE falls | exactly 1 | 1 | every run |
 | gate_falls_test (own row), GATE falls | exactly 1 | 1 | every run |
+| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.97 V | fast, 105 C, 1.08 V |
 
-Three planted circuit faults (tests/faults/) were each caught in that run:
+Four planted circuit faults (tests/faults/) were each caught in that run:
 a timing capacitor at a quarter of its size fails hbm_hold, an anode switch
-with its gate on VSS fails release_stress, and a dead test pull-up fails
-release_test. The run took 49 s of wall time on 8 cores. The layout, the
+with its gate on VSS fails release_stress, a dead test pull-up fails
+release_test, and an open set device fails test_sets_thyristor. The run
+took 54 s of wall time on 8 cores. The layout, the
 model and the datasheet are not built yet. Every open item is listed in
 signoff/pending.
 

@@ -50,39 +50,39 @@ The detector figures are given below. The budgets are a time constant of 24 to 6
 
 | Command | Corner | tau_ns (ns) | trig_1e6_v (V) |
 |---|---|---|---|
-| `signoff sim signoff/sevrail.toml detect_tau --corner tt` | tt, 27 C | 40.8 | 0.038 |
-| `signoff sim signoff/sevrail.toml detect_tau --corner slow` | slow, −40 C | 56.1 | 0.051 |
-| `signoff sim signoff/sevrail.toml detect_tau --corner fast` | fast, 105 C | 26.9 | 0.025 |
-| `signoff sim signoff/sevrail.toml detect_tau --corner slow --at temp=105` | slow, 105 C | 39.9 | 0.037 |
-| `signoff sim signoff/sevrail.toml detect_tau --corner fast --at temp=-40` | fast, −40 C | 37.8 | 0.036 |
+| `signoff sim signoff/sevrail.toml detect_tau --corner tt` | tt, 27 C | 41.0 | 0.039 |
+| `signoff sim signoff/sevrail.toml detect_tau --corner slow` | slow, −40 C | 56.4 | 0.051 |
+| `signoff sim signoff/sevrail.toml detect_tau --corner fast` | fast, 105 C | 27.0 | 0.026 |
+| `signoff sim signoff/sevrail.toml detect_tau --corner slow --at temp=105` | slow, 105 C | 40.2 | 0.038 |
+| `signoff sim signoff/sevrail.toml detect_tau --corner fast --at temp=-40` | fast, −40 C | 38.1 | 0.036 |
 
-These figures are for R_D of 5.1 um. The first cut, with R_D of 5.6 um, read 61.4 ns at slow and −40 C and missed the upper bound by 0.4 ns (design note on the detector time constant). Both budgets are now met at every corner. The TRIG loads add 6 to 10 % to the time constant but nothing to the ramp level, which is R_D·C_D times the ramp rate.
+These figures are for R_D of 5.1 um and the final test pull-up (300 um). The first cut, with R_D of 5.6 um, read 61.4 ns at slow and −40 C and missed the upper bound by 0.4 ns (design note on the detector time constant). Both budgets are now met at every corner. The TRIG loads add 6 to 10 % to the time constant but nothing to the ramp level, which is R_D·C_D times the ramp rate.
 
 ### 2.4 Thyristor
 
-These figures are for R_P and R_K drawn folded (b = 4 and b = 9), which adds 2 to 3 % to both. The hold against the anode start voltage V_T0 is given below, with one column for each of t_hold_1p32_ns to t_hold_3p0_ns. The budget for the hold is 0.8 to 2.5 µs.
+These figures are for R_P and R_K drawn folded (b = 4 and b = 9), which adds 2 to 3 % to both, and for the final set device (1 um by 1 um). The hold against the anode start voltage V_T0 is given below, with one column for each of t_hold_1p32_ns to t_hold_3p0_ns. The budget for the hold is 0.8 to 2.5 µs.
 
 | Command | Corner | 1.32 V (ns) | 2.0 V (ns) | 2.5 V (ns) | 3.0 V (ns) | Rail during hold (V) |
 |---|---|---|---|---|---|---|
-| `signoff sim signoff/sevrail.toml thyristor_hold --corner tt` | tt, 27 C | 705 | 1176 | 1433 | 1645 | 0.777 |
-| `signoff sim signoff/sevrail.toml thyristor_hold --corner fast --at temp=-40,105` | fast, −40 C | 658 | 1089 | 1324 | 1516 | 0.769 |
-| same run | fast, 105 C | 569 | 873 | 1040 | 1177 | 0.702 |
-| `signoff sim signoff/sevrail.toml thyristor_hold --corner slow --at temp=-40,105` | slow, −40 C | 807 | 1470 | 1832 | 2130 | 0.836 |
-| same run | slow, 105 C | 726 | 1194 | 1451 | 1662 | 0.771 |
+| `signoff sim signoff/sevrail.toml thyristor_hold --corner tt` | tt, 27 C | 701 | 1172 | 1429 | 1641 | 0.777 |
+| `signoff sim signoff/sevrail.toml thyristor_hold --corner fast --at temp=-40,105` | fast, −40 C | 655 | 1086 | 1320 | 1513 | 0.769 |
+| same run | fast, 105 C | 564 | 869 | 1036 | 1173 | 0.702 |
+| `signoff sim signoff/sevrail.toml thyristor_hold --corner slow --at temp=-40,105` | slow, −40 C | 802 | 1466 | 1828 | 2126 | 0.836 |
+| same run | slow, 105 C | 720 | 1189 | 1446 | 1657 | 0.771 |
 
 In every run G1 sat below 0.1 mV before the set and the anode stood at V_T0 at the set. The rail during the hold sits below 0.9 V because the latched clamp draws 6 to 20 mA through the 10 Ω source.
 
-The log law t_hold = τ_T·ln(V_T0/V_off) fits every corner to within 7 ns. The fitted parameters below are taken from the 1.32 V and 3.0 V points, and the 2.0 V and 2.5 V points check them.
+The log law t_hold = τ_T·ln(V_T0/V_off) fits every corner to within 6 ns. The fitted parameters below are taken from the 1.32 V and 3.0 V points, and the 2.0 V and 2.5 V points check them.
 
 | Corner | τ_T (ns) | V_off (V) | Hold at 1.6 V (ns) | Hold at 3.3 V (ns) |
 |---|---|---|---|---|
-| tt, 27 C | 1145 | 0.713 | 926 | 1754 |
-| fast, −40 C | 1045 | 0.704 | 859 | 1615 |
-| fast, 105 C | 740 | 0.612 | 711 | 1247 |
-| slow, −40 C | 1612 | 0.800 | 1117 | 2284 |
-| slow, 105 C | 1141 | 0.699 | 945 | 1771 |
+| tt, 27 C | 1145 | 0.716 | 921 | 1750 |
+| fast, −40 C | 1046 | 0.706 | 856 | 1613 |
+| fast, 105 C | 741 | 0.617 | 707 | 1244 |
+| slow, −40 C | 1612 | 0.803 | 1112 | 2279 |
+| slow, 105 C | 1142 | 0.703 | 939 | 1766 |
 
-The budget is met for V_T0 of 2.0 V and above at every corner. It is missed at V_T0 = 1.32 V at every corner, down to 569 ns at fast and 105 C.
+The budget is met for V_T0 of 2.0 V and above at every corner. It is missed at V_T0 = 1.32 V at every corner, down to 564 ns at fast and 105 C.
 
 ## 3. Budgets missed
 
@@ -92,7 +92,7 @@ The changes below were proposed from these runs. Only the detector change has be
 
 **Detector.** The first cut spanned 29.4 to 61.4 ns. R_D was then shortened from 5.6 µm to 5.1 µm, and section 2.3 gives the figures after that change.
 
-**Thyristor.** The hold misses its floor only at V_T0 = 1.32 V, an anode that starts at the supply. The anode clip near 1.6 V described in sevrail architecture, section 3, is not in sevrail_thyristor, so V_T0 follows the stress up to the peak rail. With a clip, the fits above give 711 to 1117 ns at 1.6 V, and raising R_P·C_T by about 15 % would put the hold at about 820 to 1280 ns. That change needs the clip, because without it a 3.3 V anode would hold for about 2.6 µs at slow and −40 C. The locked rows do not bind the hold from a 1.32 V anode (the test pulse keeps TRIG high for its whole 2 µs), so this change is left for a later cut. The whole-clamp hbm and tlp benches give the V_T0 that each stress really reaches.
+**Thyristor.** The hold misses its floor only at V_T0 = 1.32 V, an anode that starts at the supply. The anode clip near 1.6 V described in sevrail architecture, section 3, is not in sevrail_thyristor, so V_T0 follows the stress up to the peak rail. With a clip, the fits above give 707 to 1112 ns at 1.6 V, and raising R_P·C_T by about 15 % would put the hold at about 820 to 1280 ns. That change needs the clip, because without it a 3.3 V anode would hold for about 2.6 µs at slow and −40 C. The locked rows do not bind the hold from a 1.32 V anode (the test pulse keeps TRIG high for its whole 2 µs), so this change is left for a later cut. The whole-clamp hbm and tlp benches give the V_T0 that each stress really reaches.
 
 ## 4. Other observations
 

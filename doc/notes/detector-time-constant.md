@@ -17,6 +17,6 @@ test pull-up drain) add 6 to 10 % to C_D.
 ## 3. Fix
 
 R_D was shortened to 5.1 um, about 3.6 kohm. C_D was left alone because it
-also drives the kick. The same bench then reads 26.9 ns (fast, 105 C),
-40.8 ns (tt) and 56.1 ns (slow, -40 C), and TRIG on a 1e6 V/s ramp stays
-at or below 0.051 V.
+also drives the kick. With the final cells the same bench reads 27.0 ns
+(fast, 105 C), 41.0 ns (tt) and 56.4 ns (slow, -40 C), and TRIG on a
+1e6 V/s ramp stays at or below 0.052 V.

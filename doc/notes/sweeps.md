@@ -18,11 +18,11 @@ supply and temperature and how many of the nine runs triggered (peak over
 | Rate (V/s) | tt peak (mA) | tt triggered | slow peak (mA) | slow triggered | fast peak (mA) | fast triggered |
 |---|---|---|---|---|---|---|
 | 1e5 | 0.0021 | 0 of 9 | 0.0019 | 0 of 9 | 0.0028 | 0 of 9 |
-| 1e6 | 0.033 | 0 of 9 | 0.020 | 0 of 9 | 0.033 | 0 of 9 |
-| 3e6 | 0.31 | 0 of 9 | 0.37 | 0 of 9 | 0.23 | 0 of 9 |
-| 1e7 | 36.5 | 9 of 9 | 34.1 | 9 of 9 | 37.7 | 9 of 9 |
-| 1e8 | 42.3 | 9 of 9 | 38.0 | 9 of 9 | 46.2 | 9 of 9 |
-| 1e9 | 42.6 | 9 of 9 | 38.1 | 9 of 9 | 47.1 | 9 of 9 |
+| 1e6 | 0.033 | 0 of 9 | 0.021 | 0 of 9 | 0.034 | 0 of 9 |
+| 3e6 | 0.32 | 0 of 9 | 0.39 | 0 of 9 | 0.24 | 0 of 9 |
+| 1e7 | 36.5 | 9 of 9 | 34.2 | 9 of 9 | 38.0 | 9 of 9 |
+| 1e8 | 42.6 | 9 of 9 | 38.1 | 9 of 9 | 47.0 | 9 of 9 |
+| 1e9 | 42.6 | 9 of 9 | 38.1 | 9 of 9 | 47.2 | 9 of 9 |
 
 The clamp stays quiet up to 3e6 V/s and fires from 1e7 V/s on, so the
 margin above the specification's 1e6 V/s is a factor of 3 to 10. Every
@@ -36,9 +36,9 @@ supply. The supply current in nA is given below.
 
 | Corner (supply) | -40 C | 0 C | 27 C | 50 C | 85 C | 105 C |
 |---|---|---|---|---|---|---|
-| tt (1.2 V) | 0.00014 | 0.035 | 0.42 | 2.6 | 28.7 | 97.3 |
-| slow (1.08 V) | 0.00023 | 0.0083 | 0.11 | 0.79 | 10.4 | 39.0 |
-| fast (1.32 V) | 0.0036 | 0.17 | 1.6 | 9.0 | 85.2 | 266 |
+| tt (1.2 V) | 0.00014 | 0.036 | 0.42 | 2.6 | 29.2 | 99.2 |
+| slow (1.08 V) | 0.00024 | 0.0085 | 0.12 | 0.80 | 10.6 | 39.7 |
+| fast (1.32 V) | 0.0037 | 0.17 | 1.7 | 9.2 | 86.8 | 271 |
 
 ## 4. Negative HBM
 
