@@ -37,7 +37,8 @@ meas tran g1_test_v max v(xdut.xthy.g1) from=5u to=7u
 .endc
 .include release.inc
 .control
-* a test pin that sinks under 5 mA reads as never released
+* A test pin that sinks under 5 mA reads as never released. The figure is
+* then printed a second time, and every value printed is judged.
 if i_sink_ma lt 5
   let t_release_us = ($tstop - $tend)*1e6
   echo "t_release_us = $&t_release_us"
