@@ -5,14 +5,22 @@ PYTHON  ?= python3
 CONFIG  := signoff/sevrail.toml
 HBM_RUN := build/signoff/sevrail.sim.hbm/spec/hbm
 
-.PHONY: setup hbm tables check test signoff crossings sweeps clean
+.PHONY: setup hbm layout layout-png tables check test signoff crossings sweeps clean
 
 # tools the project needs beyond the machine's EDA set
 setup:
 	bash scripts/setup
 
+# layout of the whole clamp from the cell netlists
+layout:
+	$(PYTHON) layout/sevrail.py --cells cells --out build/gds/sevrail.gds
+
+# picture of the layout for the documents
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/gds/sevrail.gds doc/sevrail_layout.png 500 760
+
 # main job: HBM at the typical corner, figures and a plot
-hbm:
+hbm: layout
 	signoff sim $(CONFIG) hbm --corner tt --samples 0
 	$(PYTHON) benches/plot_hbm.py $(HBM_RUN)/tt_temp_-40_vdd_0 $(HBM_RUN)/tt_temp_-40_vdd_1.32 --out build/hbm_tt.png
 
@@ -25,39 +33,37 @@ check:
 	$(PYTHON) -m unittest discover -s tables -p 'test_*.py'
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# sign-off, whole
-signoff:
+# sign-off, whole: the drawn clamp, then every row
+signoff: layout
+	signoff run signoff/sevrail_layout.toml
 	signoff run $(CONFIG)
 
 test: check signoff
 
-# block and whole-clamp benches at the corner crossings, outside CI
-CROSSINGS := fast_low slow_fastpass fast_slowpass
+# Block and whole-clamp benches at the corner crossings, outside CI. One call
+# extracts the drawn clamp once for every bench and crossing.
+CROSSINGS := fast_low,slow_fastpass,fast_slowpass
 CROSS_BENCHES := clamp_iv driver_kick detect_tau thyristor_hold hbm tlp testmode ramp leak cdm
-crossings:
+crossings: layout
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-	    > build/crossings/$$bench.$$corner.log 2>&1; \
-	  if grep -q 'not measured\|gave no value\|rror' build/crossings/$$bench.$$corner.log; then \
-	    cat build/crossings/$$bench.$$corner.log; exit 1; fi; \
-	  grep "^row\|^$$bench " build/crossings/$$bench.$$corner.log; \
-	done; done
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings/run > build/crossings/crossings.log 2>&1 || true
+	if grep -q 'not measured\|gave no value\|rror' build/crossings/crossings.log; then \
+	  cat build/crossings/crossings.log; exit 1; fi
+	grep -E '^(row|[a-z_]+ (fast_low|slow_fastpass|fast_slowpass))' build/crossings/crossings.log
 
 # Longer sweeps, outside CI: ramp map, leakage against temperature, negative
 # HBM. signoff sim exits 1 wherever a row is judged away from its own corner,
 # so a sweep fails only on a run that gave no figure.
-sweeps:
+sweeps: layout
 	mkdir -p build/sweeps
-	for corner in tt slow fast; do \
-	  signoff sim $(CONFIG) ramp --corner $$corner --samples 0 \
-	    --at rate=1e5,1e6,3e6,1e7,1e8,1e9 --at vdd=1.08,1.2,1.32 --at temp=-40,27,105 \
-	    > build/sweeps/ramp.$$corner.log 2>&1; \
-	  signoff sim $(CONFIG) leak --corner $$corner --samples 0 --at temp=-40,0,27,50,85,105 \
-	    > build/sweeps/leak.$$corner.log 2>&1; \
-	  signoff sim $(CONFIG) hbm_neg --corner $$corner --samples 0 --at vdd=0,1.08,1.32 --at temp=-40,105 \
-	    > build/sweeps/hbm_neg.$$corner.log 2>&1; \
-	done
+	signoff sim $(CONFIG) ramp --corner tt,slow,fast --samples 0 --out build/sweeps/ramp \
+	  --at rate=1e5,1e6,3e6,1e7,1e8,1e9 --at vdd=1.08,1.2,1.32 --at temp=-40,27,105 \
+	  > build/sweeps/ramp.log 2>&1 || true
+	signoff sim $(CONFIG) leak --corner tt,slow,fast --samples 0 --out build/sweeps/leak \
+	  --at temp=-40,0,27,50,85,105 > build/sweeps/leak.log 2>&1 || true
+	signoff sim $(CONFIG) hbm_neg --corner tt,slow,fast --samples 0 --out build/sweeps/hbm_neg \
+	  --at vdd=0,1.08,1.32 --at temp=-40,105 > build/sweeps/hbm_neg.log 2>&1 || true
 	if grep -q 'not measured\|gave no value\|rror' build/sweeps/*.log; then exit 1; fi
 	grep -h '^ramp \|^leak \|^hbm_neg ' build/sweeps/*.log
 

@@ -22,13 +22,16 @@ Vscdm  ncd  vdd  0
 
 .control
 save v(vdd) v(xdut.gate) v(xdut.trig) v(svt) i(vvt)
-tran 5p 5.02u 0 100p uic
+tran 5p 5.02u 0 10n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
 let margin = v(vdd) - v(xdut.gate)
 meas tran t_cross when margin=vtp_v rise=1 from=5u
 meas tran v_at_on_v find v(vdd) when margin=vtp_v rise=1 from=5u
 meas tran trig_peak_v max v(xdut.trig) from=5u
+
+* rail peak, for the datasheet
+meas tran vpeak_v max v(vdd) from=5u
 let t_on_ps = (t_cross - 5u)*1e12
 echo "t_on_ps = $&t_on_ps"
 .endc

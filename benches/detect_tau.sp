@@ -20,6 +20,13 @@ Xthy   vdd  0    trig 0    holdn sevrail_thyristor
 Xdrv   vdd  0    vdd  trig gate  sevrail_driver
 Xclamp vdd  0    gate sevrail_clamp
 
+* wiring of TRIG, GATE and HOLD_N, from the extracted layout of the whole clamp
+Cwtd   trig vdd  0.45p
+Cwts   trig 0    0.15p
+Cwgd   gate vdd  1.3p
+Cwgs   gate 0    1.6p
+Cwh    holdn 0   0.09p
+
 .control
 save v(vdd) v(trig)
 let tstop = tstep + 500n

@@ -21,7 +21,7 @@ Xdut   vdd  0    tm   sevrail
 
 .control
 save v(vdd) v(xdut.gate) i(vsense)
-tran 1n 30u 0 5n uic
+tran 1n 30u 0 10n uic
 meas tran i_peak_a max i(vsense) from=20u to=30u
 let i_peak_ma = i_peak_a*1e3
 echo "i_peak_ma = $&i_peak_ma"

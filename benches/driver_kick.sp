@@ -15,6 +15,12 @@ Xdrv   vdd  0    vdd  trig gated sevrail_driver
 Vsgate gated gate 0
 Xclamp vdd  0    gate sevrail_clamp
 
+* wiring of GATE and TRIG, from the extracted layout of the whole clamp
+Cwgd   gate vdd  1.3p
+Cwgs   gate 0    1.6p
+Cwtd   trig vdd  0.45p
+Cwts   trig 0    0.15p
+
 * TRIG step to 1.5 V through 50 ohm, 125 ps linear (100 ps 10-90 %)
 Vtrig  ts   0    PWL(0 0 {t0} 0 {t0+125p} 1.5)
 Rtrig  ts   trig 50

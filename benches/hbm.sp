@@ -28,21 +28,22 @@ Dhbm   h3   vdd  dcouple
 save v(vdd) v(xdut.gate) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
 set tstress = 5u
 set tstop = 10u
-tran 100p $tstop 0 2n uic
+tran 100p $tstop 0 10n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
 let margin = v(vdd) - v(xdut.gate)
 
-* peak rail, and the rail when the gate passes |Vtp|
-meas tran vpeak_v max v(vdd) from=4.9u
+* rail when the gate passes |Vtp|, and the gate margin 600 ns into the
+* stress. GATE is labelled at the clamp finger farthest from the kick, so
+* the margin is the slowest one.
 meas tran v_at_gate_v find v(vdd) when margin=vtp_v rise=1 from=5u
-
-* gate margin 600 ns into the stress
 meas tran gate_margin_v find margin at=5.6u
+set tpeak_from = 4.9u
 
 * waveforms for the datasheet plot, in this run's own folder
 set wr_singlescale
 wrdata hbm_wave.txt v(vdd) v(xdut.gate) v(xdut.xthy.g1)
 .endc
+.include peak.inc
 .include hold.inc
 .end

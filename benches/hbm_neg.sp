@@ -26,7 +26,7 @@ Dhbm   vdd  h3   dcouple
 
 .control
 save v(vdd) i(vsense)
-tran 100p 10u 0 2n uic
+tran 100p 10u 0 10n uic
 meas tran v_low min v(vdd) from=4.9u
 let v_neg_peak_v = -v_low
 echo "v_neg_peak_v = $&v_neg_peak_v"

@@ -19,8 +19,8 @@ save v(vdd) v(xdut.gate) i(vsense)
 let tstop = tr + 5u
 set tstop = "$&tstop"
 let tmax = tr/10
-if tmax gt 5n
-  let tmax = 5n
+if tmax gt 20n
+  let tmax = 20n
 end
 set tmax = "$&tmax"
 tran 100p $tstop 0 $tmax uic

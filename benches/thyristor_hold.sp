@@ -21,6 +21,13 @@ Xthy   vdd  0    trig 0    holdn sevrail_thyristor
 Xdrv   vdd  0    holdn 0   gate  sevrail_driver
 Xclamp vdd  0    gate sevrail_clamp
 
+* wiring of TRIG, GATE and HOLD_N, from the extracted layout of the whole clamp
+Cwtd   trig vdd  0.45p
+Cwts   trig 0    0.15p
+Cwgd   gate vdd  1.3p
+Cwgs   gate 0    1.6p
+Cwh    holdn 0   0.09p
+
 * set pulse, 2 V for 20 ns through 1 kohm
 Vtrg   ts   0    PWL(0 0 {tset} 0 {tset+2n} 2 {tset+22n} 2 {tset+24n} 0)
 Rtrg   ts   trig 1k

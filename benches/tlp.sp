@@ -25,7 +25,7 @@ save v(vdd) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) i(vstlp) v(svt) 
 set tend = 5.11u
 set tstop = 20u
 set ttail = 18u
-tran 200p $tstop 0 5n uic
+tran 200p $tstop 0 10n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
 let margin = v(vdd) - v(xdut.gate)

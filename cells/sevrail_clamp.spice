@@ -9,6 +9,4 @@
 * margin. hv_ioff.csv gives 0.035 pA/um at tt, 27 C, 0.42 nA for the array.
 XMC   VSS  GATE VDD  VDD  sg13_hv_pmos w=12000u l=0.5u ng=600
 
-* estimated wire load, gate bus
-CWGATE GATE VSS 0.3p
 .ends sevrail_clamp

@@ -14,6 +14,4 @@ XCD   VDD  TRIG VDD  VDD  sg13_hv_pmos w=600u l=4u ng=30
 * rhigh, 1360 ohm/sq: 2 um x 5.1 um is about 3.6 kohm, tau = R_D C_D near 40 ns
 XRD   TRIG VSS  VSS  rhigh w=2u l=5.1u
 
-* estimated wire load
-CWTRIG TRIG VSS 50f
 .ends sevrail_detect

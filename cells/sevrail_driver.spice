@@ -4,10 +4,15 @@
 .subckt sevrail_driver VDD VSS HOLD_N TRIG GATE
 
 * kick
-* 400 um at L = 0.6 um, 438 uA/um at 2.9 V (hv_idsat.csv, tt, -40 C). The
-* width comes from the powered HBM runs at slow, -40 C, 1.32 V, where wider
-* kicks gain little.
-XMK   GATE TRIG VSS  VSS  sg13_hv_nmos w=400u l=0.6u ng=20
+* 800 um at L = 0.6 um, 438 uA/um at 2.9 V (hv_idsat.csv, tt, -40 C). Sized
+* with the drawn clamp, whose 600 finger devices let GATE follow VDD closely
+* on a powered HBM edge (design note on the extracted turn-on).
+XMK   GATE TRIG VSS  VSS  sg13_hv_nmos w=800u l=0.6u ng=40
+
+* gate coupling capacitor C_G
+* hv NMOS in inversion, 4.4 fF/um2 above 1 V, about 17.6 pF. It holds GATE
+* back by about half of a fast rail edge before the kick conducts.
+XCG   VSS  GATE VSS  VSS  sg13_hv_nmos w=800u l=5u ng=40
 
 * hold path, HOLD_N low pulls GATE low
 XIHP  H    HOLD_N VDD VDD sg13_hv_pmos w=4u  l=0.5u ng=1
@@ -15,14 +20,11 @@ XIHN  H    HOLD_N VSS VSS sg13_hv_nmos w=2u  l=0.6u ng=1
 XMD   GATE H    VSS  VSS  sg13_hv_nmos w=20u l=0.6u ng=2
 
 * current-limited pull-up
-* switch MU in series with rhigh R_U (about 20 kohm). With the 15 to 19 pF
-* that the clamp gate presents over the supply swing, GATE rises over several
-* hundred ns on release, so the rail steps slowly and TRIG stays below the
-* set threshold. A resistor, not a long PMOS, because the latched
-* rail can sit below |Vtp| + 0.2 V at ss, -40 C.
+* switch MU in series with rhigh R_U (about 10 kohm). With the 33 to 37 pF
+* on GATE (clamp and C_G), GATE rises over several hundred ns on release,
+* so the rail steps slowly and TRIG stays below the set threshold. A
+* resistor, not a long PMOS, because the latched rail can sit below
+* |Vtp| + 0.2 V at ss, -40 C.
 XMU   PU   H    VDD  VDD  sg13_hv_pmos w=4u  l=0.5u ng=1
-XRU   PU   GATE VSS  rhigh w=1u l=14u
-
-* estimated wire loads
-CWH   H    VSS  10f
+XRU   PU   GATE VSS  rhigh w=1u l=7u
 .ends sevrail_driver

@@ -11,9 +11,13 @@
 XMR   A    G1   VDD  A    sg13_hv_pmos w=10u l=0.5u ng=1
 
 * timing capacitor C_T
-* hv NMOS in inversion, 4.3 fF/um2 above 1 V. Its capacitance falls near Vtn,
-* which sharpens the end of the hold.
-XCT   VSS  A    VSS  VSS  sg13_hv_nmos w=200u l=5u ng=10
+* hv NMOS in inversion, 4.3 fF/um2 above 1 V, about 5.2 pF. Its capacitance
+* falls near Vtn, which sharpens the end of the hold. 240 um keeps the hold
+* after a 1.5 kV HBM above 0.8 us at ss devices with bcs passives (hbm at
+* slow_fastpass, 814 ns unpowered) and the hold after the 1 A pulse under
+* 2.5 us (tlp at fast_slowpass, 105 C, 2.08 us). C_T is widened rather than
+* R_P because A also drains through R_K and M1, a path R_P does not set.
+XCT   VSS  A    VSS  VSS  sg13_hv_nmos w=240u l=5u ng=12
 
 * SCR pair
 * M2 stays in triode while set, so G1 follows A and R_P drains C_T with the
@@ -51,8 +55,4 @@ XTIP  TMN  TM   VDD  VDD  sg13_hv_pmos w=1u   l=0.5u ng=1
 XTIN  TMN  TM   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
 XMT   TRIG TMN  VDD  VDD  sg13_hv_pmos w=300u l=0.5u ng=12
 
-* estimated wire loads
-CWK   K    VSS  10f
-CWG1  G1   VSS  10f
-CWA   A    VSS  20f
 .ends sevrail_thyristor

@@ -168,3 +168,139 @@ was done about it.
        on the test pulse).
      - Own row test_sets_thyristor (thyristor state during a test pulse at
        1.08, 1.2 and 1.32 V); planted fault set_device_open fails it.
+
+3. Cases from the review of the first circuit
+---------------------------------------------
+
+The first circuit and the revised layout plan were read against the
+specification. The table gives each case with its fix and the run that
+covers it. Figures marked *rc* come from the drawn clamp extracted with
+wiring resistance, the others from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covering run
+   * - L1
+     - The plan's 31 to 35 pF clamp gate is the inversion value (15 to
+       19 pF over the swing), and a kick bench with TRIG behind 50 ohm
+       measures the source, not the detector.
+     - plan error
+     - The kick's share is judged by the whole-clamp cdm bench.
+     - cdm at slow, -40 C, vdd 0, 1.08 and 1.32 V, *rc*, row cdm_on.
+   * - L2
+     - The hold budget assumed an anode clip that was not built, and the
+       hold under the 1.5 kV HBM fell to 807 ns at fast and 706 ns at ss
+       devices with bcs passives.
+     - serious
+     - C_T widened by 20 % (240 um), which raises R_P C_T by the same share.
+       A longer R_P gained only 12 to 16 %, because the anode also drains
+       through R_K and M1.
+     - hbm and tlp at every corner, row hbm_hold; hbm at the crossings
+       (design note on the corner crossings).
+   * - L3
+     - The negative HBM reads 4.4 to 6.0 V on the schematic, whose single
+       clamp instance has one junction current limit (IMAX).
+     - serious for the figure
+     - Measured on the extracted netlist, a device a finger, outside CI.
+     - hbm_neg in ``make sweeps`` (design note on the sweeps).
+   * - L4
+     - TRIG swings 1.8 V below VSS at the end of a fast stress, and an N+
+       diffusion on TRIG would inject into the substrate.
+     - minor
+     - TRIG is drawn on poly and p+ only.
+     - The extracted netlist was read: TRIG reaches the gates of the kick,
+       C_D and the set device, the rhigh R_D and the p+ drain of the test
+       pull-up MT, and no N+ diffusion.
+   * - L5
+     - On a powered rail the CDM step lifts the rail well above 3.3 V before
+       the clamp conducts. No row bounds it.
+     - minor
+     - The cdm bench prints the rail's peak (``vpeak_v``).
+     - cdm at slow, *rc*.
+   * - L6
+     - After a powered HBM the one-way supply leaves the rail above vdd,
+       because nothing sinks the generator's last charge.
+     - minor, bench property
+     - Stated where the hbm bench is described in the README.
+     - none needed
+   * - L7
+     - A circuit fault that patches a cell does not reach an extracted
+       netlist drawn from a fixed GDS.
+     - serious
+     - The layout script reads every w, l, ng and b from the cell
+       netlists, and every circuit fault rebuilds the layout.
+     - The four circuit faults, each with ``build = "make layout"``,
+       caught on the extracted netlist.
+   * - L8
+     - Resistors in the project's own extracted netlist cannot match the
+       schematic, and with capacitance only GATE is one node.
+     - serious
+     - signoff's ``parasitics = "rc"`` on sevrail, GATE labelled at the
+       clamp finger farthest from the kick.
+     - Every whole-clamp row on the *rc* netlist; design note on the
+       layout with the computed gate lag.
+   * - L9
+     - The hbm_peak margin is a turn-on margin, spent by gate lag.
+     - serious
+     - Gate lag to the farthest finger kept far under 40 ps.
+     - hbm prints ``gate_margin_peak_v``, the far finger's margin at the
+       peak.
+   * - L10
+     - About 210 extracted runs at 119 s each would take 209 minutes on
+       2 cores.
+     - serious
+     - The decks' step caps were raised from 0.1 to 5 ns to 10 to 20 ns,
+       with the figures unchanged, so an extracted run takes about 10 to
+       40 s. The negative HBM runs outside CI.
+     - Recorded run times (design note on the extracted run time).
+   * - L11
+     - LVS refuses the cells' estimated wire-load capacitors.
+     - serious
+     - The cells lose them. The block benches carry the loads of GATE,
+       TRIG and HOLD_N read from the extracted layout.
+     - lvs match.
+
+4. Cases found on the drawn clamp
+---------------------------------
+
+Three more cases came from the first extracted runs. The design notes on
+the extracted turn-on and on the run time give their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covering run
+   * - D1
+     - Extracted as 600 one-finger devices, the clamp couples 93 % of its
+       gate capacitance to VDD, against 74 % for the schematic's single
+       instance, so its gate follows a powered HBM edge. hbm_peak read
+       3.64 V at slow, 105 C, 1.32 V.
+     - fatal
+     - C_G of about 17.6 pF from GATE to VSS, the kick widened to 800 um,
+       R_U halved.
+     - hbm at every corner, *rc*, row hbm_peak in both configurations.
+   * - D2
+     - The wiring of TRIG and GATE cost 0.21 V and 0.18 V of hbm_peak in
+       the first drawn clamp.
+     - serious
+     - Gate bars strapped on Metal2 and Metal3, Metal4 risers, a 2 um TRIG
+       trunk, gate spine to TopMetal1, detector next to the driver.
+     - hbm at slow, 105 C, 1.32 V, *rc*.
+   * - D3
+     - The cdm deck capped its step at 100 ps over a 5 us run and took
+       about 8 minutes a run on the extracted clamp.
+     - serious for CI
+     - Step cap of 10 ns; the step's breakpoints still force fine steps at
+       the edge, and t_on_ps did not move.
+     - cdm at slow, *rc*, with its run time recorded.

@@ -183,5 +183,52 @@ class ReleaseTest(unittest.TestCase):
                                0.5, delta=0.002)
 
 
+class PeakTest(unittest.TestCase):
+    MARGIN = "let margin = v(vdd) - v(xdut.gate)"
+
+    def peak(self, vdd, gate, margin=MARGIN):
+        return run_deck("measure_peak.sp", {"VDD": vdd, "GATE": gate, "MARGIN": margin})
+
+    @staticmethod
+    def two_peaks(first, second):
+        """Rail peaks of the given heights at 5.5 us and 7.0 us."""
+        return pwl([(0, 1.32), (5.4e-6, 1.32), (5.5e-6, first), (5.6e-6, 1.32),
+                    (6.9e-6, 1.32), (7.0e-6, second), (7.1e-6, 1.32), (10e-6, 1.32)])
+
+    # GATE sits 1.0 V under the first peak and 0.3 V under the second
+    GATE = pwl([(0, 1.32), (5.4e-6, 1.32), (5.5e-6, 1.9), (5.6e-6, 1.32),
+                (6.9e-6, 1.32), (7.0e-6, 2.6), (7.1e-6, 1.32), (10e-6, 1.32)])
+
+    def test_first_peak_higher(self):
+        figures = self.peak(self.two_peaks(2.9, 2.5), self.GATE)
+        self.assertAlmostEqual(figures["vpeak_v"], 2.9, delta=0.005)
+        self.assertAlmostEqual(figures["gate_margin_peak_v"], 1.0, delta=0.005)
+
+    def test_second_peak_higher(self):
+        figures = self.peak(self.two_peaks(2.5, 2.9), self.GATE)
+        self.assertAlmostEqual(figures["vpeak_v"], 2.9, delta=0.005)
+        self.assertAlmostEqual(figures["gate_margin_peak_v"], 0.3, delta=0.005)
+
+    def test_gate_above_rail_gives_negative_margin(self):
+        gate = pwl([(0, 1.32), (5.4e-6, 1.32), (5.5e-6, 3.4), (5.6e-6, 1.32), (10e-6, 1.32)])
+        figures = self.peak(self.two_peaks(2.9, 2.5), gate)
+        self.assertAlmostEqual(figures["gate_margin_peak_v"], -0.5, delta=0.005)
+
+    def test_spike_before_window_ignored(self):
+        vdd = pwl([(0, 1.32), (1.0e-6, 1.32), (1.1e-6, 5.0), (1.2e-6, 1.32),
+                   (5.4e-6, 1.32), (5.5e-6, 2.9), (5.6e-6, 1.32), (10e-6, 1.32)])
+        figures = self.peak(vdd, self.GATE)
+        self.assertAlmostEqual(figures["vpeak_v"], 2.9, delta=0.005)
+
+    def test_missing_margin_fails(self):
+        with self.assertRaises(DeckError):
+            self.peak(self.two_peaks(2.9, 2.5), self.GATE, margin="")
+
+    def test_missing_include_fails(self):
+        with self.assertRaises(DeckError):
+            run_deck("measure_peak.sp", {"VDD": self.two_peaks(2.9, 2.5), "GATE": self.GATE,
+                                         "MARGIN": self.MARGIN}, benches="/nonexistent")
+
+
 if __name__ == "__main__":
     unittest.main()

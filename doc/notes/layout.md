@@ -1,0 +1,73 @@
+# Layout of the drawn clamp
+
+## 1. Structure
+
+layout/sevrail.py draws the whole clamp as the cell sevrail, with one
+subcell for each block. Every device is a kit PCell made through KLayout's
+Python module with the w, l, ng and b of its line in the cell netlists.
+`make layout` writes build/gds/sevrail.gds.
+
+The clamp PMOS is ten rows of 60 fingers of 20 um at L = 0.5 um, in one
+n-well with an n+ ring on VDD and a well tie between every two rows, inside
+a p+ ring on VSS. Every source and drain strip carries Metal1 and Metal2 with
+a column of Via1. Metal3 straps cross each row, VSS over the lower half of
+the fingers and VDD over the upper half, and reach a pair of buses on each
+side of the array (Metal4, Metal5 and TopMetal1, 8 um wide, VDD outside), so
+every strap is fed from both ends. The gate bar of each row is strapped on
+Metal2, Metal3 and Metal4 and joins a spine of Metal4 to TopMetal1, 10 um
+wide, that runs down the middle of the array to the kick.
+
+The driver, detector and thyristor lie below the clamp, in that order, each
+as a row of devices in their own rings that hang from a channel of Metal3
+tracks. Source and drain strips rise on Metal2 stubs. Gates are contacted on
+a bar under each device, strapped on Metal2 and Metal3, and rise on a Metal4
+riser, 2 um wide for the kick and the capacitors. TRIG and HOLD_N pass
+between the blocks on Metal4 trunks at the left, TRIG 2 um wide. The rail
+tracks lie farthest from the devices, where the buses come down over the
+blocks on Metal5. GATE is labelled at the end of the top row, the finger
+farthest from the kick, so v(xdut.gate) reads the slowest gate.
+
+The layout passes the kit's DRC deck, which holds LU.a, LU.b and the
+wide-line spacing rules, and matches its schematic in LVS
+(`signoff run signoff/sevrail_layout.toml`). Its area is given by the figure
+sevrail.area_um2 of that run.
+
+## 2. Gate lag to the farthest finger
+
+The values below are the kit's Magic extraction values at room
+temperature: 88 mohm/sq for Metal2 to Metal5, 110 mohm/sq for Metal1,
+18 mohm/sq for TopMetal1, 9 ohm a cut for Via1 to Via4 and 17 ohm a contact.
+Metal is about 1.28 times higher at 105 C.
+
+| Segment | Geometry | R (ohm) |
+|---|---|---|
+| kick drain stubs | 20 stubs, Metal2 0.5 um by about 14 um, 10 Via2 each | 0.18 |
+| GATE track | Metal3 4 um with Metal4 over the kick, half-span 18 um, fed at the centre | 0.03 |
+| track to spine | 168 Via3 | 0.05 |
+| spine | Metal4, Metal5 and TopMetal1, 10 um wide, 236 um | 0.29 |
+| top row strap | Metal2 1.6 um, Metal3 and Metal4 1.32 um, 21 um past the spine | 0.44 |
+| in all, kick to the farthest finger | | 1.0 |
+
+The Elmore delay to the farthest finger, with the clamp gate and its
+wiring (about 20 pF) spread evenly over the rows and C_G (17.6 pF) on the
+track next to the kick, comes to about 13 ps: 6.8 ps in the kick's stubs,
+which also carry C_G's charge, 1.8 ps to the spine, 2.9 ps along it,
+0.2 ps along the top row, and 0.9 ps through the last finger's via and
+contact. At 105 C it is about 16 ps, against a budget of 40 ps.
+
+## 3. Rails at 1 A
+
+The hand figures assume that a chip's grid feeds both buses of a rail at
+their middles.
+
+| Segment, VDD | Geometry | Drop at 1 A, 27 C (mV) |
+|---|---|---|
+| buses | 12.3 mohm/sq, 8 um by 222 um, a quarter of the current a half-bus | 21 |
+| Via3 into the straps | 323 cuts at each of 20 strap ends | 1 |
+| Metal3 straps | 9.3 um, 14.6 um lead-in and 53 um across, 0.1 A each | 11 |
+| Via2 to the source strips | 22 cuts on each of 310 strips | 1 |
+| strips, Via1 and contacts | Metal1 and Metal2 0.3 um, 48 Via1, 58 contacts | 4 |
+| in all | | 39 |
+
+VSS is alike, with a shorter lead-in, about 35 mV. Both rails together come
+to about 75 mV at 27 C and 96 mV at 105 C, inside the 0.2 V budget.
