@@ -22,7 +22,7 @@ layout-png: layout
 # main job: HBM at the typical corner, figures and a plot
 hbm: layout
 	signoff sim $(CONFIG) hbm --corner tt --samples 0
-	$(PYTHON) benches/plot_hbm.py $(HBM_RUN)/tt_temp_-40_vdd_0 $(HBM_RUN)/tt_temp_-40_vdd_1.32 --out build/hbm_tt.png
+	$(PYTHON) benches/plot_hbm.py $(HBM_RUN)/tt_temp_-40_vdd_0 $(HBM_RUN)/tt_temp_-40_vdd_1.32 --out build/hbm_tt.png --netlist "extracted, capacitance only"
 
 # device tables from ngspice sweeps
 tables:
@@ -41,16 +41,19 @@ signoff: layout
 test: check signoff
 
 # Block and whole-clamp benches at the corner crossings, outside CI. One call
-# extracts the drawn clamp once for every bench and crossing.
+# extracts the drawn clamp once for every bench and crossing; clamp_iv has no
+# supply, so it runs in a call of its own.
 CROSSINGS := fast_low,slow_fastpass,fast_slowpass
-CROSS_BENCHES := clamp_iv driver_kick detect_tau thyristor_hold hbm tlp testmode ramp leak cdm
+CROSS_BENCHES := driver_kick detect_tau thyristor_hold hbm tlp testmode ramp leak cdm
 crossings: layout
 	mkdir -p build/crossings
+	signoff sim benches/crossings.toml clamp_iv --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings/clamp_iv > build/crossings/clamp_iv.log 2>&1 || true
 	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings/run > build/crossings/crossings.log 2>&1 || true
-	if grep -q 'not measured\|gave no value\|rror' build/crossings/crossings.log; then \
-	  cat build/crossings/crossings.log; exit 1; fi
-	grep -E '^(row|[a-z_]+ (fast_low|slow_fastpass|fast_slowpass))' build/crossings/crossings.log
+	if grep -q 'not measured\|gave no value\|rror' build/crossings/*.log; then \
+	  cat build/crossings/*.log; exit 1; fi
+	grep -hE '^(row|[a-z_]+ (fast_low|slow_fastpass|fast_slowpass))' build/crossings/*.log
 
 # Longer sweeps, outside CI: ramp map, leakage against temperature, negative
 # HBM. signoff sim exits 1 wherever a row is judged away from its own corner,

@@ -28,6 +28,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", nargs="+")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--netlist", default="extracted", help="words for the title")
     args = parser.parse_args()
 
     import matplotlib
@@ -45,7 +46,7 @@ def main():
         axes[1].plot(time_us, data[:, 3], color=color, label=f"G1, {label}")
 
     axes[0].set_ylabel("V")
-    axes[0].set_title("sevrail, 1.5 kV HBM on VDD (schematic)")
+    axes[0].set_title(f"sevrail, 1.5 kV HBM on VDD ({args.netlist})")
     axes[0].legend(fontsize=7)
     axes[1].set_ylabel("thyristor state G1 (V)")
     axes[1].legend(fontsize=7)

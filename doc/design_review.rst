@@ -256,8 +256,10 @@ wiring resistance, the others from the schematic.
        2 cores.
      - serious
      - The decks' step caps were raised from 0.1 to 5 ns to 10 to 20 ns,
-       with the figures unchanged, so an extracted run takes about 10 to
-       40 s. The negative HBM runs outside CI.
+       with the figures unchanged. Resistance is extracted only where a
+       row's figure lives in it, so a run takes 9 to 34 s on average with
+       capacitance only and 23 to 67 s with resistance. The negative HBM
+       runs outside CI.
      - Recorded run times (design note on the extracted run time).
    * - L11
      - LVS refuses the cells' estimated wire-load capacitors.

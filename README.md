@@ -34,7 +34,7 @@ The blocks are one hand-written SPICE subcircuit each, in cells/.
 | sevrail | VDD VSS TM | top level, wiring only |
 | sevrail_detect | VDD VSS TRIG | hv PMOS capacitor C_D (about 10 pF) and rhigh R_D (about 3.6 kohm), tau near 40 ns |
 | sevrail_thyristor | VDD VSS TRIG TM HOLD_N | anode switch, timing capacitor C_T, SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N, TM input pulling TRIG up |
-| sevrail_driver | VDD VSS HOLD_N TRIG GATE | 400 um kick NMOS on TRIG, hold pull-down from HOLD_N, pull-up through a switch and rhigh |
+| sevrail_driver | VDD VSS HOLD_N TRIG GATE | 800 um kick NMOS on TRIG, gate coupling capacitor C_G to VSS (about 17.6 pF), hold pull-down from HOLD_N, pull-up through a switch and rhigh |
 | sevrail_clamp | VDD VSS GATE | sg13_hv_pmos, 12 mm at L = 0.5 um in 600 fingers |
 
 TM is active high at the rail's level, with a weak pull-down. Nothing in
@@ -43,56 +43,88 @@ liberty, arcs, reference) do not apply and print N/A.
 
 ## 2. Results
 
-The table below is from `signoff run signoff/sevrail.toml` (signoff 1.6c),
-run on this tree on 2026-12-24. Every figure is from the schematic, with
-estimated wire loads and no layout. The worst figure over the row's corners,
-temperatures, supplies and mismatch samples is given. The verdict of that
-run was SIGNOFF OPEN, because the model row is not built yet.
+The figures below come from the two sign-off runs on this tree, with
+signoff 1.6c on 2026-12-24. Every figure is from the drawn clamp's extracted
+netlist, as the column says: *rc* with wiring resistance and capacitance,
+*c* with capacitance only. The worst figure over the row's corners,
+temperatures, supplies and mismatch samples is given.
 
-| Row | Limit | Worst (schematic) | Where |
-|---|---|---|---|
-| leak_typ, leakage at 1.2 V, 27 C, tt | at most 50 nA | 0.42 nA | tt |
-| leak_fast_hot, leakage at 1.32 V, 105 C, ff | at most 10000 nA | 271 nA | fast |
-| leak_typ_stretch (stretch) | at most 5 nA | 0.42 nA | tt |
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 3.02 V | slow, 105 C, 1.32 V |
-| hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 807 ns | fast, -40 C, unpowered |
-| cdm_on, gate past threshold after the CDM step | at most 500 ps | 120 ps | slow, unpowered |
-| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.034 mA | fast, 105 C, 1.08 V, 1e6 V/s |
-| release_stress, release after 1 A, 100 ns | at most 5 us | 1.98 us | slow, 105 C |
-| release_test, release after a test pulse | at most 5 us | 0.77 us | slow, 105 C |
-| test_sink (stretch), sink at 1.08 V | at least 20 mA | 62.5 mA | tt |
-| function_tt, rail at 1 A, 100 ns, typical | at most 3.3 V | 2.35 V | tt |
-| function, rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.65 V | slow, 105 C, 1.32 V |
-| model_vpeak, model against transistors | at most 10 % | not measured | model not built |
-| hold_mismatch, 16 samples | at least 600 ns | 1031 ns | tt |
-| release_mismatch, 16 samples | at most 5 us | 1.66 us | tt |
-| ramp_mismatch, 16 samples | at most 1 mA | 0.019 mA | tt |
-| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.020 mA | fast, 105 C, 1.32 V |
-| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.071 V | fast, -40 C |
-| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.071 V | tt, -40 C |
-| gate_falls_stress (own row), GATE falls | exactly 1 | 1 | every run |
-| gate_falls_test (own row), GATE falls | exactly 1 | 1 | every run |
-| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.97 V | fast, 105 C, 1.08 V |
+`signoff run signoff/sevrail_layout.toml` judges the drawn clamp. Its
+verdict was SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match,
+and the rows below, which depend on wiring resistance.
 
-Four planted circuit faults (tests/faults/) were each caught in that run:
-a timing capacitor at a quarter of its size fails hbm_hold, an anode switch
-with its gate on VSS fails release_stress, a dead test pull-up fails
-release_test, and an open set device fails test_sets_thyristor. The run
-took 54 s of wall time on 8 cores. The layout, the
-model and the datasheet are not built yet. Every open item is listed in
+| Row | Limit | Worst | Netlist | Where |
+|---|---|---|---|---|
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.90 V | rc | slow, -40 C, 1.32 V |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 163 ps | rc | slow, unpowered |
+| function_rc (own row), rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.91 V | rc | slow, 105 C, 1.32 V |
+
+`signoff run signoff/sevrail.toml` judges every row on the
+capacitance-only netlist. Its verdict was SIGNOFF OPEN, because the model
+row is not built yet.
+
+| Row | Limit | Worst | Netlist | Where |
+|---|---|---|---|---|
+| leak_typ, leakage at 1.2 V, 27 C, tt | at most 50 nA | 0.43 nA | c | tt |
+| leak_fast_hot, leakage at 1.32 V, 105 C, ff | at most 10000 nA | 273 nA | c | fast |
+| leak_typ_stretch (stretch) | at most 5 nA | 0.43 nA | c | tt |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.83 V | c | slow, 105 C, 1.32 V |
+| hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 888 ns | c | fast, -40 C, unpowered |
+| cdm_on, gate past threshold after the CDM step | at most 500 ps | 143 ps | c | slow, unpowered |
+| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.63 mA | c | fast, 105 C, 1.08 V, 1e6 V/s |
+| release_stress, release after 1 A, 100 ns | at most 5 us | 2.68 us | c | slow, -40 C |
+| release_test, release after a test pulse | at most 5 us | 1.12 us | c | slow, 105 C |
+| test_sink (stretch), sink at 1.08 V | at least 20 mA | 62.5 mA | c | tt |
+| function_tt, rail at 1 A, 100 ns, typical | at most 3.3 V | 2.35 V | c | tt |
+| function, rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.65 V | c | slow, 105 C, 1.32 V |
+| model_vpeak, model against transistors | at most 10 % | not measured | | model not built |
+| hold_mismatch, 16 samples | at least 600 ns | 1312 ns | c | tt |
+| release_mismatch, 16 samples | at most 5 us | 2.32 us | c | tt |
+| ramp_mismatch, 16 samples | at most 1 mA | 0.21 mA | c | tt |
+| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.047 mA | c | fast, 105 C, 1.32 V |
+| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.069 V | c | fast, -40 C |
+| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.069 V | c | fast, -40 C |
+| gate_falls_stress (own row), GATE falls | exactly 1 | 1 | c | every run |
+| gate_falls_test (own row), GATE falls | exactly 1 | 1 | c | every run |
+| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.93 V | c | fast, 105 C, 1.08 V |
+
+The turn-on and 1 A figures read lower without resistance, so the *rc*
+figures of the first table are the binding ones. The hbm bench also prints
+the gate margin of the clamp finger farthest from the kick at the moment of
+the peak (gate_margin_peak_v), at least 0.86 V at every powered corner in
+the *rc* run. The cdm bench prints the rail's own peak (vpeak_v), which on a
+powered rail reaches 3.28 V at slow, 1.32 V (*rc*) before the clamp
+conducts. After a powered HBM the bench's one-way supply leaves the rail a
+little above vdd, because nothing sinks the generator's last charge.
+
+Five planted faults (tests/faults/) were each caught. On the extracted
+netlist, with the layout redrawn from the patched cell: a timing capacitor
+at a quarter of its size fails hbm_hold, an anode switch with its gate on
+VSS fails release_stress, a dead test pull-up fails release_test, and an
+open set device fails test_sets_thyristor. In the layout, a top-row finger
+left off the gate bus fails LVS. Both runs together took 18.4 minutes
+of wall time on 8 cores (design note on the extracted run time). The model,
+the datasheet and the LEF are not built yet. Every open item is listed in
 signoff/pending.
 
+The drawn clamp is shown below (`make layout-png`). Its area is
+sevrail.area_um2 = 96767 um2 (`signoff run signoff/sevrail_layout.toml`);
+the clamp array with its buses is about 20,000 um2 of that.
+
+![Layout](doc/sevrail_layout.png)
+
 The plot below shows the rail, the clamp gate and the thyristor's state
-node under a 1.5 kV HBM at tt, -40 C, unpowered and at 1.32 V (schematic,
-from `make hbm`).
+node under a 1.5 kV HBM at tt, -40 C, unpowered and at 1.32 V (extracted,
+*c*, from `make hbm`).
 
 ![HBM at tt](doc/hbm_tt.png)
 
 ## 3. Use
 
 The project needs these tools on the machine: `signoff`, the project's
-sign-off command, ngspice 45 and the IHP SG13G2 0.3.0 kit under
-`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A
+sign-off command, ngspice 45, Magic and netgen (which signoff runs for LVS
+and extraction), KLayout's Python module and the IHP SG13G2 0.3.0 kit under
+`$PDK_ROOT`. `make setup` installs gdstk and the other Python packages. Only a run whose last line is SIGNOFF PASS is signed off. A
 SIGNOFF OPEN verdict means that everything that failed stands in
 signoff/pending.
 
@@ -103,8 +135,10 @@ writes build/hbm_tt.png. The second passes the tests.
     make setup hbm
     make setup test
 
-`make test` runs the unit tests of the project's own measurement code and
-then `signoff run signoff/sevrail.toml`, whole. `bash .ci/run` does the same
+`make test` runs the unit tests of the project's own measurement code,
+draws the layout (`make layout`, build/gds/sevrail.gds from
+layout/sevrail.py) and then runs `signoff run signoff/sevrail_layout.toml`
+and `signoff run signoff/sevrail.toml`, whole. `bash .ci/run` does the same
 in CI and prints signoff/pending at the end. Three longer targets run
 outside CI, and their results are recorded in doc/notes/: `make tables`
 remakes the device tables in tables/, `make crossings` runs the benches at
@@ -118,8 +152,9 @@ The tree is laid out as follows.
 | Path | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level |
-| benches/ | ngspice decks: leak, hbm, hbm_neg, cdm, ramp, tlp, testmode, dip, the block benches clamp_iv, driver_kick, detect_tau, thyristor_hold, and the crossing corners |
+| layout/ | the layout script, which draws the whole clamp from the cell netlists with the kit's PCells, and the script for its picture |
+| benches/ | ngspice decks: leak, hbm, hbm_neg, cdm, ramp, tlp, testmode, dip, the block benches clamp_iv, driver_kick, detect_tau, thyristor_hold, their measurement includes, and the crossing corners |
 | tables/ | gm/ID, threshold, leakage, capacitance and delay tables of sg13_hv devices, with their generator |
-| signoff/ | the configuration, the locked limits copy and the pending list |
+| signoff/ | the two configurations, the locked limits copies and the pending list |
 | doc/ | design review table, design notes and plots |
 | tests/ | tests of the benches' measurements on known waveforms (cases/), and deliberate test bugs that signoff applies to a copy (faults/) |

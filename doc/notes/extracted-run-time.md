@@ -40,8 +40,52 @@ included, is judged on the capacitance-only netlist. The table compares the
 two netlists on the rows that stay capacitance-only, from the whole run
 with "rc" and the whole run with "c" on the same layout.
 
-RC_TABLE
+| Row | Worst, rc | Worst, c |
+|---|---|---|
+| leak_typ | 0.427 nA | 0.428 nA |
+| leak_fast_hot | 272.6 nA | 272.6 nA |
+| hbm_hold | 889.4 ns | 888.3 ns |
+| ramp_quiet | 0.628 mA | 0.632 mA |
+| release_stress | 2.673 us | 2.678 us |
+| release_test | 1.118 us | 1.116 us |
+| hold_mismatch | 1306 ns | 1312 ns |
+| release_mismatch | 2.321 us | 2.316 us |
+| ramp_mismatch | 0.190 mA | 0.206 mA |
+| dip_quiet | 0.0473 mA | 0.0473 mA |
+| release_trig_stress | 0.0710 V | 0.0689 V |
+| test_sets_thyristor | 0.939 V | 0.928 V |
+| hbm_peak | 2.908 V | 2.830 V |
+| cdm_on | 163 ps | 143 ps |
+| function | 2.912 V | 2.648 V |
+| test_sink (stretch) | 58.9 mA | 62.5 mA |
+
+The rows that stay capacitance-only agree within a few percent. The last
+four do not: the turn-on rows and the rail at 1 A read better without
+resistance, and those are the rows judged again with it. The test-mode sink
+at 1.08 V behind 1 ohm drops by 6 % through the rails, which a stretch row
+shows and nothing gates.
 
 ## 3. Times
 
-TIME_TABLE
+Each figure below is from one whole run on this machine's 8 cores, with
+the mean and longest wall time of one simulation, each on one core.
+
+| Run | Simulations | Mean (s) | Longest (s) |
+|---|---|---|---|
+| sevrail_layout.toml, hbm, rc | 18 | 39 | 49 |
+| sevrail_layout.toml, cdm, rc | 3 | 23 | 25 |
+| sevrail_layout.toml, tlp, rc | 12 | 67 | 76 |
+| sevrail.toml, hbm with its fault, c | 52 | 18 | 26 |
+| sevrail.toml, tlp with its fault, c | 41 | 32 | 41 |
+| sevrail.toml, testmode with its faults, c | 43 | 26 | 35 |
+| sevrail.toml, dip, c | 12 | 34 | 38 |
+| sevrail.toml, ramp, c | 40 | 9 | 16 |
+| sevrail.toml, leak and cdm, c | 5 | 15 | 20 |
+
+The drawn-clamp configuration spent 1,577 core-seconds in simulation after
+203 s of RC extraction on one core, and 27 s of DRC and 15 s of LVS. The
+models configuration spent 4,242 core-seconds of simulation with its four
+faults, each of which redraws and extracts the layout in its own copy.
+`make signoff`, both configurations, took 18.4 minutes of wall time and
+102 minutes of processor time. On a 2-core machine that is about an hour,
+inside CI's 120 minutes.

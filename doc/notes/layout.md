@@ -71,3 +71,23 @@ their middles.
 
 VSS is alike, with a shorter lead-in, about 35 mV. Both rails together come
 to about 75 mV at 27 C and 96 mV at 105 C, inside the 0.2 V budget.
+
+## 4. What the extracted runs show
+
+The extracted netlist tells a larger drop than the hand figures. Its port
+VDD is the one labelled point on the left VDD bus, and the bench drives
+that point alone, so the right bus is fed through the straps. A DC solution
+of the extracted resistors alone (from `signoff run
+signoff/sevrail_layout.toml`, room-temperature values), with 1 A from the
+port into every clamp source tied together, read 0.127 ohm for VDD and
+0.111 ohm for VSS. Most of that drop sits within a few micrometres of the
+port point. From the kick's drains, tied together, to the far end of the top
+row the same netlist reads 1.78 ohm, against 1.0 ohm by hand.
+
+In simulation the rails cost 0.26 V at 1 A: function reads 2.65 V on the
+capacitance-only netlist and 2.91 V with resistance, both at slow, 105 C,
+1.32 V. That is over the 0.2 V wiring budget but inside the 0.64 ohm that
+the function row leaves, and function_rc is met. The turn-on barely sees the
+wiring: at hbm_peak's worst corner the gate wiring costs 24 mV and the
+rails 74 mV (design note on the extracted turn-on), and the farthest finger
+keeps at least 0.86 V of gate margin at every powered HBM peak.
