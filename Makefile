@@ -41,19 +41,18 @@ signoff: layout
 test: check signoff
 
 # Block and whole-clamp benches at the corner crossings, outside CI. One call
-# extracts the drawn clamp once for every bench and crossing; clamp_iv has no
-# supply, so it runs in a call of its own.
+# extracts the drawn clamp once for every bench and crossing. clamp_iv has no
+# supply, which signoff refuses at a corner that sets one, and the function
+# row covers the clamp at 1 A there.
 CROSSINGS := fast_low,slow_fastpass,fast_slowpass
 CROSS_BENCHES := driver_kick detect_tau thyristor_hold hbm tlp testmode ramp leak cdm
 crossings: layout
 	mkdir -p build/crossings
-	signoff sim benches/crossings.toml clamp_iv --corner $(CROSSINGS) --samples 0 \
-	  --out build/crossings/clamp_iv > build/crossings/clamp_iv.log 2>&1 || true
 	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings/run > build/crossings/crossings.log 2>&1 || true
-	if grep -q 'not measured\|gave no value\|rror' build/crossings/*.log; then \
-	  cat build/crossings/*.log; exit 1; fi
-	grep -hE '^(row|[a-z_]+ (fast_low|slow_fastpass|fast_slowpass))' build/crossings/*.log
+	if grep -qi 'not measured\|gave no value\|error' build/crossings/crossings.log; then \
+	  cat build/crossings/crossings.log; exit 1; fi
+	grep -E '^(row|[a-z_]+ (fast_low|slow_fastpass|fast_slowpass))' build/crossings/crossings.log
 
 # Longer sweeps, outside CI: ramp map, leakage against temperature, negative
 # HBM. signoff sim exits 1 wherever a row is judged away from its own corner,
@@ -67,7 +66,7 @@ sweeps: layout
 	  --at temp=-40,0,27,50,85,105 > build/sweeps/leak.log 2>&1 || true
 	signoff sim $(CONFIG) hbm_neg --corner tt,slow,fast --samples 0 --out build/sweeps/hbm_neg \
 	  --at vdd=0,1.08,1.32 --at temp=-40,105 > build/sweeps/hbm_neg.log 2>&1 || true
-	if grep -q 'not measured\|gave no value\|rror' build/sweeps/*.log; then exit 1; fi
+	if grep -qi 'not measured\|gave no value\|error' build/sweeps/*.log; then exit 1; fi
 	grep -h '^ramp \|^leak \|^hbm_neg ' build/sweeps/*.log
 
 clean:

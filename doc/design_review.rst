@@ -207,8 +207,10 @@ wiring resistance, the others from the schematic.
      - The negative HBM reads 4.4 to 6.0 V on the schematic, whose single
        clamp instance has one junction current limit (IMAX).
      - serious for the figure
-     - Measured on the extracted netlist, a device a finger, outside CI.
-     - hbm_neg in ``make sweeps`` (design note on the sweeps).
+     - To be measured on the extracted netlist, a device a finger, outside
+       CI.
+     - *not covered*: ``make sweeps`` was stopped before its hbm_neg part
+       ran. Listed in the pending list under ``negative_hbm``.
    * - L4
      - TRIG swings 1.8 V below VSS at the end of a fast stress, and an N+
        diffusion on TRIG would inject into the substrate.
@@ -271,7 +273,7 @@ wiring resistance, the others from the schematic.
 4. Cases found on the drawn clamp
 ---------------------------------
 
-Three more cases came from the first extracted runs. The design notes on
+Four more cases came from the extracted runs. The design notes on
 the extracted turn-on and on the run time give their runs.
 
 .. list-table::
@@ -306,3 +308,10 @@ the extracted turn-on and on the run time give their runs.
      - Step cap of 10 ns; the step's breakpoints still force fine steps at
        the edge, and t_on_ps did not move.
      - cdm at slow, *rc*, with its run time recorded.
+   * - D4
+     - With C_G, a 1e6 V/s power-up ramp at ff devices with wcs passives,
+       105 C, draws 1.39 mA, because GATE is held low while the high R_U
+       pulls it up. The sign-off fast corner reads 0.63 mA.
+     - serious at a crossing
+     - *not mended*. Listed in the pending list under ``ramp_crossing``.
+     - ramp in ``make crossings`` (design note on the corner crossings).

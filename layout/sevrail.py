@@ -218,20 +218,6 @@ def via_column(cell, level, x, y1, y2, space=0.22):
     return n
 
 
-def via_row(cell, level, y, x1, x2, space=0.22):
-    """One row of cuts centred on y."""
-    size = VIA_RULES[level][0]
-    layer = CONT if level == 0 else VIA[level]
-    pitch = size + space
-    n = int((x2 - x1 + space) // pitch)
-    x0 = (x1 + x2 - n * pitch + space) / 2
-    for i in range(n):
-        x = snap(x0 + i * pitch)
-        cell.add(gdstk.rectangle((x, snap(y - size / 2)), (snap(x + size), snap(y + size / 2)),
-                                 layer=layer[0], datatype=layer[1]))
-    return n
-
-
 def stack(cell, low, high, x1, y1, x2, y2):
     """Metal from level low to level high over one box, with every via between."""
     for level in range(low, high + 1):

@@ -103,8 +103,10 @@ at a quarter of its size fails hbm_hold, an anode switch with its gate on
 VSS fails release_stress, a dead test pull-up fails release_test, and an
 open set device fails test_sets_thyristor. In the layout, a top-row finger
 left off the gate bus fails LVS. Both runs together took 18.4 minutes
-of wall time on 8 cores (design note on the extracted run time). The model,
-the datasheet and the LEF are not built yet. Every open item is listed in
+of wall time on 8 cores, and the whole .ci/run in a fresh clone 19.0 minutes (design note on the extracted run time). At the crossing of ff devices with
+wcs passives, outside the sign-off corners, the 1e6 V/s power-up ramp draws
+1.39 mA and misses ramp_quiet's 1 mA (design note on the corner crossings).
+The model, the datasheet and the LEF are not built yet. Every open item is listed in
 signoff/pending.
 
 The drawn clamp is shown below (`make layout-png`). Its area is

@@ -6,8 +6,9 @@ Each block's bench and the whole-clamp benches were run once, outside CI,
 at the crossings that the specification's ranges allow beyond the three
 sign-off corners. The crossings are corners of benches/crossings.toml,
 which adds them to the sign-off configuration. The slow and cold crossing
-is the sign-off slow corner itself. Every figure here is from the
-schematic, with no mismatch samples.
+is the sign-off slow corner itself. The whole-clamp figures are from the
+drawn clamp extracted with capacitance only, the block benches from the
+schematic with the extracted port loads, and no run has mismatch samples.
 
     make crossings
 
@@ -22,42 +23,60 @@ The table below lists the crossings.
 Rows that carry their own supply and temperature (`at`) run at those, and
 only process and passives come from the crossing.
 
-## 2. Block benches
+## 2. Whole clamp
 
-The block figures at the crossings are given below.
+The worst figure of each row over the three crossings is given below. The
+leakage rows belong to their own corners and are only listed.
 
-| Figure | fast_low | slow_fastpass | fast_slowpass | Budget |
-|---|---|---|---|---|
-| clamp_iv v_1a_v (V) | 2.32 | 2.37 | 2.32 | at most 2.9 |
-| driver_kick t_kick_ps (ps) | 264 | 382 | 253 | 250 share |
-| detect_tau tau_ns (ns) | 26.5 | 34.4 | 44.3 | 24 to 61 |
-| detect_tau trig_1e6_v (V) | 0.025 | 0.032 | 0.042 | at most 0.06 |
-| thyristor_hold, V_T0 = 1.32 V (ns) | 565 | 451 | 1013 | 800 to 2500 |
-| thyristor_hold, V_T0 = 3.0 V (ns) | 1173 | 1247 | 2025 | 800 to 2500 |
-
-The kick and the hold from a 1.32 V anode miss their budgets here as they
-do at the sign-off corners, and both stand in the pending list. The
-shortest hold from a 1.32 V anode is 451 ns, with slow transistors (high
-V_off) and fast passives (low R_P).
-
-## 3. Rows
-
-Every row was met at every crossing, except leak_typ and leak_typ_stretch,
-which the specification states at the typical corner alone and which read
-265 to 271 nA at the two fast crossings. The own row test_sets_thyristor
-first missed at slow_fastpass (0.24 V at 105 C and 1.08 V), and the test
-pull-up was widened (design note on the test pulse). The figures closest to their
-limits are listed below.
-
-| Row | Crossing | Figure | Limit |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
-| hbm_peak | slow_fastpass | 3.03 V | at most 3.3 V |
-| test_sets_thyristor | fast_low | 0.97 V | at least 0.5 V |
-| hbm_hold | slow_fastpass | 706 ns | at least 600 ns |
-| release_stress | fast_slowpass | 2.53 us | at most 5 us |
-| release_trig_stress | fast_slowpass | 0.083 V | at most 0.1 V |
-| release_trig_test | fast_slowpass | 0.088 V | at most 0.1 V |
-| test_sink (stretch) | slow_fastpass | 41.1 mA | at least 20 mA |
+| hbm_peak | at most 3.3 V | 2.83 V | slow_fastpass, 105 C, 1.32 V |
+| hbm_hold | at least 600 ns | 856 ns | slow_fastpass, -40 C, unpowered |
+| cdm_on | at most 500 ps | 143 ps | slow_fastpass, unpowered |
+| ramp_quiet | at most 1 mA | **1.39 mA, missed** | fast_slowpass, 105 C, 1e6 V/s |
+| release_stress | at most 5 us | 3.26 us | fast_slowpass, 105 C |
+| release_test | at most 5 us | 1.26 us | fast_slowpass, 105 C |
+| function | at most 3.3 V | 2.65 V | slow_fastpass, 105 C, 1.32 V |
+| release_trig_stress | at most 0.1 V | 0.092 V | fast_slowpass, -40 C |
+| release_trig_test | at most 0.1 V | 0.092 V | fast_slowpass, -40 C |
+| gate_falls_stress, gate_falls_test | exactly 1 | 1 | every run |
+| test_sets_thyristor | at least 0.5 V | 0.90 V | slow_fastpass, 105 C, 1.08 V |
+| leak at 1.32 V, 105 C | at most 10000 nA | 273 nA | fast_slowpass |
 
-The TRIG peak after release is highest with slow passives (wcs rhigh), where
-the detector time constant is longest (44 ns in detect_tau at fast_slowpass).
+The hold after a 1.5 kV HBM stays above the hold budget's 0.8 us floor at
+every crossing (856 ns at ss devices with bcs passives), which was the case
+that C_T's 20 % widening was made for.
+
+## 3. The ramp at ff devices with wcs passives
+
+The 1e6 V/s power-up ramp at fast_slowpass and 105 C drew 1.39 mA at both
+supplies, against 1 mA. It reads 0.63 mA at fast_low and at the sign-off
+fast corner, and under 0.2 mA elsewhere. The gate coupling capacitor C_G,
+added for the powered HBM turn-on, holds GATE low while the supply rises,
+and R_U, which is highest at wcs, pulls it up slowly, so the clamp
+conducts with the low threshold of ff devices at 105 C. Before C_G the
+ramp read 0.034 mA at the fast corner on the schematic. No sign-off corner
+misses ramp_quiet, but the crossing does, so the case is listed in
+signoff/pending as ramp_crossing and is not mended yet. A stronger pull-up
+at power-up, or a smaller C_G with a wider kick (the design note on the
+extracted turn-on gives the trade), are the candidates.
+
+## 4. Block benches
+
+The block figures at the crossings are below. clamp_iv is not run at the
+crossings, because its deck has no supply and signoff refuses it at a corner
+that sets one; the function row covers the clamp at 1 A there.
+
+| Bench | fast_low | slow_fastpass | fast_slowpass |
+|---|---|---|---|
+| driver_kick, t_kick_ps (TRIG behind 50 ohm) | 420 | 621 | 405 |
+| driver_kick, c_gate_pf | 20.8 | 17.6 | 21.8 |
+| detect_tau, tau_ns (window 24 to 61) | 29.0 | 37.7 | 48.4 |
+| detect_tau, trig_1e6_v (budget 0.06 V) | 0.026 | 0.034 | 0.044 |
+| thyristor_hold, t_hold_1p32_ns | 665 | 531 | 1194 |
+
+The kick's block figure is for a TRIG source of 50 ohm and does not judge
+the kick (design review, case L1); the whole-clamp cdm figures above do.
+The hold from an anode at the supply stays under 0.8 us at two crossings,
+as at the sign-off corners. It matters only for weak stresses and is a
+datasheet property.

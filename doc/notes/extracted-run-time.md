@@ -89,3 +89,7 @@ faults, each of which redraws and extracts the layout in its own copy.
 `make signoff`, both configurations, took 18.4 minutes of wall time and
 102 minutes of processor time. On a 2-core machine that is about an hour,
 inside CI's 120 minutes.
+
+The whole `.ci/run`, in a fresh clone with an empty HOME and nothing beside
+it, took 19.0 minutes of wall time and 102 minutes of processor time on this
+8-core machine, set-up included, and exited 0.

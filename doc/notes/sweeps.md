@@ -3,7 +3,12 @@
 ## 1. Runs
 
 The sweeps run outside CI with one command, and every figure here is from
-the schematic with no mismatch samples. The logs land in build/sweeps/.
+the schematic of the first circuit (400 um kick, no C_G, C_T of 200 um),
+with no mismatch samples. The logs land in build/sweeps/. They were started
+once on the drawn clamp and stopped during the ramp map, before any figure
+was printed, so none has been renewed on the extracted netlist yet. At the
+sign-off corners the extracted ramp row reads 0.63 mA at 1e6 V/s, against
+0.034 mA below, because of C_G (design note on the corner crossings).
 
     make sweeps
 
