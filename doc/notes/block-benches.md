@@ -17,6 +17,11 @@ The threshold |V_tp| in driver_kick is found as in the whole-clamp benches, on o
 
 ## 2. Results
 
+The figures in this section are for the first circuit: a 400 um kick, no
+C_G, R_U of about 20 kohm, C_T of 200 um, and estimated wire loads in the
+cells. They have not been renewed for the present cells, except at the
+crossings (design note on the corner crossings).
+
 Each run was made alone from the project root with the command shown. The corners are those of the sign-off configuration, and `--at temp=` moves a corner to the other temperature.
 
 ### 2.1 Clamp
