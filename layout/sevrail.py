@@ -234,6 +234,20 @@ def label(cell, level, x, y, name, port=True, half=0.3):
     cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
 
+def row_pcells(pcells, device, rows):
+    """A multi-finger device split into equal rows: the PCell of one row, the
+    fingers a row, the finger width and the gate length."""
+    fingers = device.fingers
+    if fingers % rows:
+        raise ValueError(f"{device.name}: {fingers} fingers do not fill {rows} rows")
+    per_row = fingers // rows
+    finger_w = device.um("w") / fingers
+    length = device.um("l")
+    row_device = Device(device.name, device.nodes, device.model,
+                        {"w": f"{snap(finger_w * per_row)}u", "l": f"{length}u", "ng": str(per_row)})
+    return pcells.device(row_device), per_row, finger_w, length
+
+
 def tie(cell, kind, x1, y1, x2, y2, inset=0.0, inset_y=0.0):
     """A substrate (p) or well (n) tie: Activ, contacts and Metal1.
 
@@ -268,16 +282,8 @@ TIE_WIDTH = 0.7
 def draw_clamp(pcells, device):
     """The clamp block. Returns the cell and the places the top level wires to."""
     cell = gdstk.Cell("sevrail_clamp")
-    fingers = device.fingers
-    if fingers % CLAMP_ROWS:
-        raise ValueError(f"{device.name}: {fingers} fingers do not fill {CLAMP_ROWS} rows")
-    per_row = fingers // CLAMP_ROWS
-    finger_w = device.um("w") / fingers
-    length = device.um("l")
+    row_cell, per_row, finger_w, length = row_pcells(pcells, device, CLAMP_ROWS)
     pitch = snap(length + 0.38)
-    row_device = Device(device.name, device.nodes, device.model,
-                        {"w": f"{snap(finger_w * per_row)}u", "l": f"{length}u", "ng": str(per_row)})
-    row_cell = pcells.device(row_device)
     width = snap(per_row * pitch + 0.3)
     strips = [0.15 + i * pitch for i in range(per_row + 1)]
     gates = [0.34 + length / 2 + i * pitch for i in range(per_row)]
@@ -487,17 +493,9 @@ def cap_tile(cell, pcells, device, x0, rows, riser=1.0):
     pmos = device.model.endswith("pmos")
     if not nets["d"] == nets["s"] == nets["b"]:
         raise ValueError(f"{device.name}: a capacitor needs d, s and b on one net")
-    fingers = device.fingers
-    if fingers % rows:
-        raise ValueError(f"{device.name}: {fingers} fingers do not fill {rows} rows")
-    per_row = fingers // rows
-    finger_w = device.um("w") / fingers
-    length = device.um("l")
+    row_cell, per_row, finger_w, length = row_pcells(pcells, device, rows)
     pitch = length + 0.38
     active_w = per_row * pitch + 0.3
-    row_device = Device(device.name, device.nodes, device.model,
-                        {"w": f"{snap(finger_w * per_row)}u", "l": f"{length}u", "ng": str(per_row)})
-    row_cell = pcells.device(row_device)
     ox = x0 + RING + riser + 0.9
     riser_x = ox - 0.4 - riser
     plate_x = ox + active_w + 0.6
