@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# bench.py : model bench, block fits against the transistor HBM
+# ==========================================================================
+"""Fits the model at one corner from block runs and compares its HBM peak.
+
+Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_VDD set. Prints figures as `name = number`; exits
+non-zero when a simulation or a fit fails.
+"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import runs                                  # noqa: E402
+import sevrail_model as model                # noqa: E402
+
+HOLD_TAGS = ("1p32", "2p0", "2p5", "3p0")
+
+
+# --------------------------------------------------------------------------
+# Block results to parameters
+# --------------------------------------------------------------------------
+def clamp_from(folder):
+    data = runs.table(os.path.join(folder, "clamp_iv.txt"), 2)
+    volts, amps = model.monotonic_table(data[:, 0], data[:, 1], "clamp I(V)")
+    if amps[-1] < 1.0:
+        raise model.FitError(f"clamp table ends at {amps[-1]:.3g} A, under the 1 A of a stress")
+    return model.Clamp(volts, amps)
+
+
+def driver_from(path, step=0.1):
+    """Driver table from a nested DC sweep: TRIG inside, GATE outside."""
+    data = runs.table(path, 2)
+    restarts = np.nonzero(np.diff(data[:, 0]) < 0)[0]
+    if restarts.size == 0:
+        raise model.FitError(f"{path}: one sweep only, no GATE steps")
+    count = int(restarts[0]) + 1
+    if data.shape[0] % count:
+        raise model.FitError(f"{path}: {data.shape[0]} rows are not whole sweeps of {count}")
+    trig, _ = model.monotonic_table(data[:count, 0], data[:count, 1], path)
+    sink = -data[:, 1].reshape(-1, count)
+    gate = np.arange(sink.shape[0]) * step
+    return model.Driver(trig, gate, sink)
+
+
+def rail_from(folder):
+    path = os.path.join(folder, "rail_ac.txt")
+    if not os.path.exists(path):
+        raise runs.RunError(f"missing table {path}")
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) != 5 or fields[0] != "rail":
+                raise runs.RunError(f"{path}: unparsed line {line.strip()!r}")
+            rows.append([float(value) for value in fields[1:]])
+    data = np.array(rows)
+    volts, cap = model.monotonic_table(data[:, 0], data[:, 1] * 1e-12, "rail capacitance")
+    if np.any(cap <= 0):
+        raise model.FitError("rail capacitance is not positive")
+    return model.Rail(volts, cap, data[:, 2], data[:, 3])
+
+
+def hold_from(text):
+    """Hold fit from thyristor_hold: anode start voltages and hold times."""
+    tags, anode, hold = [], [], []
+    for tag in HOLD_TAGS:
+        if not re.search(rf"^\s*t_g1_{tag}\s*=", text, re.M):
+            continue                         # G1 never fell: no hold to fit
+        tags.append(tag)
+        anode.append(runs.figure(text, f"v_a_{tag}_v"))
+        hold.append(runs.figure(text, f"t_hold_{tag}_ns") * 1e-9)
+    return model.fit_hold(anode, hold), tags, anode, hold
+
+
+# --------------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------------
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        work = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model bench: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 2
+
+    def deck(path, name, supply=None, may_fail=()):
+        return runs.run_deck(path, os.path.join(work, name), header, netlist, supply, may_fail)
+
+    try:
+        # blocks at this corner
+        deck(os.path.join(runs.DECKS, "clamp_iv.sp"), "clamp_iv")
+        deck(os.path.join(runs.DECKS, "driver.sp"), "driver")
+        gate_log = deck(os.path.join(runs.DECKS, "gate_charge.sp"), "gate_charge")
+        set_log = deck(os.path.join(runs.DECKS, "set_level.sp"), "set_level")
+        deck(os.path.join(runs.DECKS, "rail_ac.sp"), "rail_ac")
+        tau_log = deck(os.path.join(runs.BENCHES, "detect_tau.sp"), "detect_tau")
+        hold_log = deck(os.path.join(runs.BENCHES, "thyristor_hold.sp"), "thyristor_hold",
+                        may_fail=[f"t_g1_{tag}" for tag in HOLD_TAGS])
+
+        (tau_t, v_off), tags, anode, hold = hold_from(hold_log)
+        params = model.Parameters(
+            tau_d=runs.figure(tau_log, "tau_ns") * 1e-9,
+            v_set=runs.figure(set_log, "v_set_v"),
+            tau_t=tau_t,
+            v_off=v_off,
+            c_gate=runs.figure(gate_log, "c_gate_pf") * 1e-12,
+            clamp=clamp_from(os.path.join(work, "clamp_iv")),
+            idle=driver_from(os.path.join(work, "driver", "driver_idle.txt")),
+            held=driver_from(os.path.join(work, "driver", "driver_held.txt")),
+            rail=rail_from(os.path.join(work, "rail_ac")),
+        )
+        if not (params.tau_d > 0 and params.v_set > 0 and params.c_gate > 0):
+            raise model.FitError("tau_D, V_set and C_G must be positive")
+        v_0, r_on = params.clamp.on_resistance()
+
+        # transistor HBM, unpowered and at the corner's supply
+        transistor = {}
+        for supply in (0.0, vdd):
+            log = deck(os.path.join(runs.BENCHES, "hbm.sp"), f"hbm_{supply:g}", supply,
+                       may_fail=("t_turn_on", "t_moff", "t_reset"))
+            transistor[supply] = (runs.figure(log, "vpeak_v"), runs.figure(log, "t_hold_ns"))
+    except (runs.RunError, model.FitError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    # fitted parameters
+    print(f"tau_d_ns = {params.tau_d * 1e9:.4g}")
+    print(f"v_set_v = {params.v_set:.4g}")
+    print(f"trigger_rate_vps = {params.trigger_rate():.4g}")
+    print(f"tau_t_ns = {params.tau_t * 1e9:.4g}")
+    print(f"v_off_v = {params.v_off:.4g}")
+    for tag, volts, seconds in zip(tags, anode, hold):
+        fitted = params.hold(volts)
+        print(f"hold_fit_err_{tag}_pct = {100 * (fitted - seconds) / seconds:.3g}")
+    print(f"hold_at_vdd_ns = {params.hold(max(vdd, 1e-3)) * 1e9:.4g}")
+    print(f"c_gate_pf = {params.c_gate * 1e12:.4g}")
+    print(f"v_0_v = {v_0:.4g}")
+    print(f"r_on_ohm = {r_on:.4g}")
+    print(f"v_clamp_1a_v = {params.clamp.voltage(1.0):.4g}")
+
+    # model against transistors
+    for supply in (0.0, vdd):
+        times, states, hold_end = model.simulate_hbm(params, supply)
+        if not np.all(np.isfinite(states)):
+            print(f"model bench: the model's HBM at {supply:g} V diverged", file=sys.stderr)
+            return 1
+        v_model, _ = model.peak(times, states)
+        t_model = model.on_time(params, times, states, hold_end)
+        v_tran, t_tran = transistor[supply]
+        tag = "0" if supply == 0 else re.sub(r"\.", "p", f"{supply:g}")
+        print(f"model_vpeak_{tag}_v = {v_model:.4g}")
+        print(f"tran_vpeak_{tag}_v = {v_tran:.4g}")
+        print(f"model_on_{tag}_ns = {t_model * 1e9:.4g}")
+        print(f"tran_on_{tag}_ns = {t_tran:.4g}")
+        print(f"model_vpeak_v = {v_model:.4g}")
+        print(f"vpeak_err_pct = {100 * abs(v_model - v_tran) / v_tran:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

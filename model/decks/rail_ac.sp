@@ -1,0 +1,28 @@
+sevrail model rail_ac: rail capacitance and coupling to GATE and TRIG
+* ==========================================================================
+* rail_ac.sp : small-signal rail of the whole clamp at 100 MHz
+* ==========================================================================
+* whole clamp, rail held at a bias with a small AC part
+.param vbias = 0
+Vrail  vdd  0    DC {vbias} AC 1
+Xdut   vdd  0    tm   sevrail
+Rtm    tm   0    50
+.control
+save i(vrail) v(xdut.gate) v(xdut.trig)
+shell rm -f rail_ac.txt
+compose bias values 0 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0
+let index = 0
+while index < length(bias)
+  let vb = bias[index]
+  alterparam vbias = $&vb
+  reset
+  ac lin 1 100meg 100meg
+  let c_pf = -imag(i(vrail))/(2*pi*100e6)*1e12
+  let k_gate = real(v(xdut.gate))
+  let k_trig = real(v(xdut.trig))
+  echo "rail $&vb $&c_pf $&k_gate $&k_trig" >> rail_ac.txt
+  let index = index + 1
+end
+echo "rail_points = $&index"
+.endc
+.end

@@ -1,0 +1,235 @@
+# ==========================================================================
+# test_model.py : short tests of the model, its fits and readers
+# ==========================================================================
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import bench                                 # noqa: E402
+import runs                                  # noqa: E402
+import sevrail_model as model                # noqa: E402
+
+
+
+def linear_clamp(ohms):
+    volts = np.linspace(0, 10, 201)
+    return model.Clamp(volts, volts / ohms)
+
+
+def still_driver():
+    grid = np.linspace(0, 3, 4)
+    return model.Driver(grid, grid, np.zeros((4, 4)))
+
+
+def parameters(clamp, tau_d=40e-9, v_set=0.6, tau_t=1.2e-6, v_off=0.7):
+    volts = np.array([0.0, 10.0])
+    rail = model.Rail(volts, np.array([10e-12, 10e-12]), np.zeros(2), np.zeros(2))
+    return model.Parameters(tau_d, v_set, tau_t, v_off, 30e-12, clamp,
+                            still_driver(), still_driver(), rail)
+
+
+# --------------------------------------------------------------------------
+# Fits
+# --------------------------------------------------------------------------
+class HoldFit(unittest.TestCase):
+    def test_known_law(self):
+        anode = np.array([1.32, 2.0, 2.5, 3.0])
+        hold = 1.2e-6 * np.log(anode / 0.7)
+        tau, v_off = model.fit_hold(anode, hold)
+        self.assertAlmostEqual(tau, 1.2e-6, delta=1e-9)
+        self.assertAlmostEqual(v_off, 0.7, delta=1e-3)
+
+    def test_doubled_time_constant_shows(self):
+        anode = np.array([1.32, 3.0])
+        tau, _ = model.fit_hold(anode, 2.4e-6 * np.log(anode / 0.7))
+        self.assertGreater(tau, 2.3e-6)
+
+    def test_falling_hold_fails(self):
+        with self.assertRaises(model.FitError):
+            model.fit_hold([1.32, 3.0], [1.0e-6, 0.5e-6])
+
+    def test_one_point_fails(self):
+        with self.assertRaises(model.FitError):
+            model.fit_hold([1.32], [1e-6])
+
+    def test_garbled_point_fails(self):
+        with self.assertRaises(model.FitError):
+            model.fit_hold([1.32, 2.0], [1e-6, float("nan")])
+
+
+class LineFit(unittest.TestCase):
+    def test_offset_and_slope(self):
+        amps = np.linspace(0.5, 1.0, 6)
+        offset, slope = model.fit_line(amps, 1.25 + 1.1 * amps)
+        self.assertAlmostEqual(offset, 1.25, places=6)
+        self.assertAlmostEqual(slope, 1.1, places=6)
+
+    def test_negative_slope_kept(self):
+        _, slope = model.fit_line([0, 1], [1, 0])
+        self.assertLess(slope, 0)
+
+    def test_clamp_on_resistance(self):
+        volts = np.linspace(0, 4, 81)
+        clamp = model.Clamp(volts, np.maximum(volts - 1.25, 0) / 1.1 + 1e-9 * volts)
+        v_0, r_on = clamp.on_resistance()
+        self.assertAlmostEqual(v_0, 1.25, places=3)
+        self.assertAlmostEqual(r_on, 1.1, places=3)
+        self.assertAlmostEqual(clamp.voltage(1.0), 2.35, places=3)
+
+
+class Tables(unittest.TestCase):
+    def test_driver_bilinear(self):
+        trig = np.linspace(0, 3, 7)
+        gate = np.linspace(0, 3, 4)
+        amps = 0.2 * trig[None, :] + 0.05 * gate[:, None]
+        driver = model.Driver(trig, gate, amps)
+        self.assertAlmostEqual(driver.current(1.25, 1.5), 0.2 * 1.25 + 0.05 * 1.5)
+        self.assertAlmostEqual(driver.current(1.5, 1.25), 0.2 * 1.5 + 0.05 * 1.25)
+
+    def test_rising_abscissa_needed(self):
+        with self.assertRaises(model.FitError):
+            model.monotonic_table([0, 2, 1], [0, 1, 2], "test")
+
+
+# --------------------------------------------------------------------------
+# Trigger, hold and the HBM integration
+# --------------------------------------------------------------------------
+class Trigger(unittest.TestCase):
+    def test_rate_and_ramp(self):
+        params = parameters(linear_clamp(1.0))
+        self.assertAlmostEqual(params.trigger_rate(), 0.6 / 40e-9)
+        self.assertAlmostEqual(params.trig_on_ramp(1e6, 40e-9), 0.04 * (1 - math.exp(-1)))
+
+    def test_hold_law(self):
+        params = parameters(linear_clamp(1.0))
+        self.assertAlmostEqual(params.hold(1.4), 1.2e-6 * math.log(2))
+        self.assertEqual(params.hold(0.5), 0.0)
+
+
+class HbmIntegration(unittest.TestCase):
+    def test_resistor_peak_and_time(self):
+        # 1 ohm clamp: the rail follows the network's current. The series
+        # RLC has roots -6.9e6 and -1.931e8 1/s, so its current peaks at
+        # 0.915 A, 17.9 ns after the edge.
+        params = parameters(linear_clamp(1.0))
+        times, states, _ = model.simulate_hbm(params, 0.0, stop=60e-9)
+        v_peak, t_peak = model.peak(times, states)
+        self.assertAlmostEqual(v_peak, 0.915, delta=0.01)
+        self.assertAlmostEqual(t_peak, 17.9e-9, delta=1.0e-9)
+
+    def test_half_clamp_doubles_rail(self):
+        params = parameters(linear_clamp(2.0))
+        times, states, _ = model.simulate_hbm(params, 0.0, stop=60e-9)
+        self.assertAlmostEqual(model.peak(times, states)[0], 2 * 0.915, delta=0.02)
+
+    def test_peak_either_order(self):
+        times = np.arange(4.0)
+        first = np.zeros((4, 5))
+        first[:, 0] = [0, 3, 1, 2]
+        second = np.zeros((4, 5))
+        second[:, 0] = [0, 2, 1, 3]
+        self.assertEqual(model.peak(times, first), (3.0, 1.0))
+        self.assertEqual(model.peak(times, second), (3.0, 3.0))
+
+    def test_on_time(self):
+        params = parameters(linear_clamp(1.0))
+        times = np.arange(10) * 1e-7
+        states = np.zeros((10, 5))
+        states[2:7, 0] = 3.0
+        threshold = params.threshold()
+        self.assertAlmostEqual(threshold, 2.4e-3, places=6)
+        self.assertAlmostEqual(model.on_time(params, times, states), 7e-7)
+        self.assertAlmostEqual(model.on_time(params, times, states, hold_end=5e-7), 5e-7)
+        self.assertEqual(model.on_time(params, times, np.zeros((10, 5))), 0.0)
+
+
+# --------------------------------------------------------------------------
+# Block results
+# --------------------------------------------------------------------------
+class Readers(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def write(self, name, text):
+        path = os.path.join(self.folder.name, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_figure_once(self):
+        self.assertEqual(runs.figure("vpeak_v = 2.5 at= 5e-06\n", "vpeak_v"), 2.5)
+        with self.assertRaises(runs.RunError):
+            runs.figure("vpeak_v = 2.5\nvpeak_v = 2.6\n", "vpeak_v")
+        with self.assertRaises(runs.RunError):
+            runs.figure("vpeak = 2.5\n", "vpeak_v")
+
+    def test_missing_and_garbled_tables(self):
+        with self.assertRaises(runs.RunError):
+            runs.table(os.path.join(self.folder.name, "none.txt"), 2)
+        with self.assertRaises(runs.RunError):
+            runs.table(self.write("bad.txt", "0 1\n1 x\n"), 2)
+
+    def test_driver_grid(self):
+        rows = "".join(f"{t} {-(t + g)}\n" for g in (0.0, 0.1) for t in (0.0, 1.0, 2.0))
+        driver = bench.driver_from(self.write("driver.txt", rows))
+        self.assertAlmostEqual(driver.current(1.0, 0.1), 1.1)
+        with self.assertRaises(model.FitError):
+            bench.driver_from(self.write("short.txt", rows + "0.0 0.0\n"))
+
+    def test_rail_lines(self):
+        good = "rail 0 9.5 0.5 0.8\nrail 1 11.0 0.33 0.91\n"
+        self.write("rail_ac.txt", good)
+        rail = bench.rail_from(self.folder.name)
+        self.assertAlmostEqual(rail.at(0.5)[0], 10.25e-12)
+        self.write("rail_ac.txt", good + "rail 2 garbled\n")
+        with self.assertRaises(runs.RunError):
+            bench.rail_from(self.folder.name)
+
+    def test_hold_log(self):
+        # thyristor_hold's lines on the law t_hold = 1.2 us ln(V_T0 / 0.7 V)
+        text = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+        for tag, volts in (("1p32", 1.32), ("2p0", 2.0), ("2p5", 2.5), ("3p0", 3.0)):
+            hold = 1.2e-6 * math.log(volts / 0.7)
+            text += (f"v_a_{tag}_v          =  {volts:.6e}\n"
+                     f"t_g1_{tag}           =  {9e-6 + hold:.6e}\n"
+                     f"t_hold_{tag}_ns = {hold * 1e9:.6g}\n")
+        (tau, v_off), tags, _, _ = bench.hold_from(text)
+        self.assertEqual(tags, ["1p32", "2p0", "2p5", "3p0"])
+        self.assertAlmostEqual(tau, 1.2e-6, delta=2e-9)
+        self.assertAlmostEqual(v_off, 0.7, delta=2e-3)
+        with self.assertRaises(runs.RunError):
+            bench.hold_from(text.replace("v_a_2p0_v", "v_a_2p0"))
+        (_, _), tags, _, _ = bench.hold_from(text.replace("t_g1_3p0 ", "t_g1_x "))
+        self.assertEqual(tags, ["1p32", "2p0", "2p5"])
+
+
+class Decks(unittest.TestCase):
+    def test_header_supply_and_inner_nets(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = os.path.join(folder, "header.spice")
+            netlist = os.path.join(folder, "cells.spice")
+            with open(header, "w") as handle:
+                handle.write(".temp 27\n.param vdd=1.2\n")
+            with open(netlist, "w") as handle:
+                handle.write("* sevrail, extracted by Magic\n.subckt sevrail VDD VSS TM\n.ends\n")
+            text = runs.deck_text(os.path.join(ROOT, "benches", "hbm.sp"), header, netlist, 0.0)
+            self.assertIn(".param vdd=0.0", text)
+            self.assertNotIn(".param vdd=1.2", text)
+            self.assertIn("v(xdut.xthy_g1)", text)
+            self.assertNotIn("xdut.xthy.g1", text)
+            with open(header, "w") as handle:
+                handle.write(".temp 27\n")
+            with self.assertRaises(runs.RunError):
+                runs.deck_text(os.path.join(ROOT, "benches", "hbm.sp"), header, netlist, 0.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
