@@ -106,7 +106,7 @@ left off the gate bus fails LVS. Both runs together took 18.4 minutes
 of wall time on 8 cores, and the whole .ci/run in a fresh clone 19.0 minutes (design note on the extracted run time). At the crossing of ff devices with
 wcs passives, outside the sign-off corners, the 1e6 V/s power-up ramp draws
 1.39 mA and misses ramp_quiet's 1 mA (design note on the corner crossings).
-The model, the datasheet and the LEF are not built yet. Every open item is listed in
+The model and the datasheet are not built yet. Every open item is listed in
 signoff/pending.
 
 The drawn clamp is shown below (`make layout-png`). Its area is
@@ -147,16 +147,48 @@ remakes the device tables in tables/, `make crossings` runs the benches at
 the corner crossings, and `make sweeps` runs the ramp map, leakage against
 temperature and the negative HBM.
 
-## 4. Files
+## 4. Views for integration
+
+A chip team places and connects sevrail through three views, listed below.
+
+| View | File | Source |
+|---|---|---|
+| LEF abstract | build/lef/sevrail.lef | written from the drawn layout by layout/sevrail_lef.py, never committed |
+| xschem symbol | xschem/sevrail.sym | written by hand |
+| Verilog black box | cells/sevrail.v | written by hand |
+
+`make layout` draws build/gds/sevrail.gds and then writes the LEF, and
+`make lef` writes the LEF again from the existing GDS. The macro is of class
+BLOCK, 202.06 um by 478.9 um (`make lef`, from the drawn layout), with its
+ORIGIN at the layout's lower-left corner and FOREIGN sevrail at 0 0. The
+pins of the abstract are given below.
+
+| Pin | Direction | Use | Layer and shape |
+|---|---|---|---|
+| VDD | INOUT | POWER | TopMetal1, the two outer buses, 8 um wide |
+| VSS | INOUT | GROUND | TopMetal1, the two inner buses, 8 um wide |
+| TM | INPUT | SIGNAL | Metal3, a 0.8 um track from the left edge |
+
+All other metal is obstruction in its drawn shape, so a router may pass
+between the shapes. A chip team that keeps its wires off the clamp must add
+its own blockage. The lef check of `signoff run signoff/sevrail_layout.toml`
+judges the abstract against the GDS.
+
+The symbol netlists as `X1 VDD VSS TM sevrail` and never descends into a
+schematic, so the testbench must include cells/sevrail.spice and the four
+block files. The Verilog module has the three ports and no body.
+
+## 5. Files
 
 The tree is laid out as follows.
 
 | Path | Holds |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the top level |
-| layout/ | the layout script, which draws the whole clamp from the cell netlists with the kit's PCells, and the script for its picture |
+| cells/ | one SPICE subcircuit a block, the top level and its Verilog black box |
+| layout/ | the layout script, which draws the whole clamp from the cell netlists with the kit's PCells, the LEF writer and the script for the picture |
 | benches/ | ngspice decks: leak, hbm, hbm_neg, cdm, ramp, tlp, testmode, dip, the block benches clamp_iv, driver_kick, detect_tau, thyristor_hold, their measurement includes, and the crossing corners |
 | tables/ | gm/ID, threshold, leakage, capacitance and delay tables of sg13_hv devices, with their generator |
+| xschem/ | the symbol of sevrail |
 | signoff/ | the two configurations, the locked limits copies and the pending list |
 | doc/ | design review table, design notes and plots |
 | tests/ | tests of the benches' measurements on known waveforms (cases/), and deliberate test bugs that signoff applies to a copy (faults/) |
