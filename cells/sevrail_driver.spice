@@ -19,6 +19,15 @@ XIHP  H    HOLD_N VDD VDD sg13_hv_pmos w=4u  l=0.5u ng=1
 XIHN  H    HOLD_N VSS VSS sg13_hv_nmos w=2u  l=0.6u ng=1
 XMD   GATE H    VSS  VSS  sg13_hv_nmos w=20u l=0.6u ng=2
 
+* start-up capacitor C_H
+* hv NMOS, about 0.44 pF above 1 V. While the supply ramps, K lags the
+* rail through R_K and the thyristor's buffer reads set below about 0.65 V.
+* Without C_H, H rose with the rail and MD pulled GATE down as the clamp
+* began to conduct (1.39 mA on a 1e6 V/s ramp at ff, wcs, 105 C, extracted).
+* 20 um, because 40 um gained little and loads XIHP, which lifts H when a
+* stress sets the thyristor.
+XCH   VSS  H    VSS  VSS  sg13_hv_nmos w=20u l=5u ng=1
+
 * current-limited pull-up
 * switch MU in series with rhigh R_U (about 10 kohm). With the 33 to 37 pF
 * on GATE (clamp and C_G), GATE rises over several hundred ns on release,

@@ -596,7 +596,7 @@ def draw_block(name, pcells, block, order, cap_rows, risers, ports, reach):
 # --------------------------------------------------------------------------
 BLOCKS = [
     # name, tile order, capacitor rows, gate riser widths
-    ("sevrail_driver", ["XMK", "XCG", "XMD", "XIHN", "XIHP", "XMU", "XRU"],
+    ("sevrail_driver", ["XMK", "XCG", "XMD", "XCH", "XIHN", "XIHP", "XMU", "XRU"],
      {"XCG": 4}, {"XMK": 2.0, "XCG": 2.0}),
     ("sevrail_detect", ["XCD", "XRD"], {"XCD": 2}, {"XCD": 2.0}),
     ("sevrail_thyristor", ["XMT", "XTPD", "XTIN", "XTIP", "XMS", "XM1", "XB1N", "XB2N",
