@@ -5,15 +5,20 @@ PYTHON  ?= python3
 CONFIG  := signoff/sevrail.toml
 HBM_RUN := build/signoff/sevrail.sim.hbm/spec/hbm
 
-.PHONY: setup hbm layout layout-png tables check test signoff crossings sweeps clean
+.PHONY: setup hbm layout lef layout-png tables check test signoff crossings sweeps model-map clean
 
 # tools the project needs beyond the machine's EDA set
 setup:
 	bash scripts/setup
 
-# layout of the whole clamp from the cell netlists
+# layout of the whole clamp from the cell netlists, and its abstract
 layout:
 	$(PYTHON) layout/sevrail.py --cells cells --out build/gds/sevrail.gds
+	$(MAKE) --no-print-directory lef
+
+# LEF abstract, from the GDS that make layout wrote
+lef:
+	$(PYTHON) layout/sevrail_lef.py --gds build/gds/sevrail.gds --out build/lef/sevrail.lef
 
 # picture of the layout for the documents
 layout-png: layout
@@ -68,6 +73,61 @@ sweeps: layout
 	  --at vdd=0,1.08,1.32 --at temp=-40,105 > build/sweeps/hbm_neg.log 2>&1 || true
 	if grep -qi 'not measured\|gave no value\|error' build/sweeps/*.log; then exit 1; fi
 	grep -h '^ramp \|^leak \|^hbm_neg ' build/sweeps/*.log
+
+# Trigger map of the model, outside CI: detector and set level from block
+# runs over supply and temperature at each corner, the threshold ramp rate
+# from the model, and the transistor ramps of `make sweeps` on top.
+model-map:
+	test -f build/sweeps/ramp.log || { echo "model-map needs make sweeps first"; exit 1; }
+	mkdir -p build/model_map
+	signoff sim model/map.toml trigger --corner tt,slow,fast --samples 0 \
+	  --at vdd=1.08,1.2,1.32 --at temp=-40,27,105 --out build/model_map/runs \
+	  > build/model_map/trigger.log 2>&1
+	$(PYTHON) model/plot_map.py build/model_map/trigger.log build/sweeps/ramp.log \
+	  --out doc/trigger_map.png | tee build/model_map/map.txt
+
+# Datasheet curves, outside CI, each from its own runs under build/plots/.
+# signoff sim exits 1 wherever a row is judged away from its own corner, so
+# a curve fails on a run error or on a figure its plot script cannot find.
+PLOTS   := build/plots
+NETLIST := "extracted, capacitance only"
+RUN_LOG_BAD := 'not measured\|gave no value\|error'
+
+.PHONY: plots tlp-iv leak-plot cdm-plot release-plot
+
+plots: tlp-iv leak-plot cdm-plot release-plot
+
+tlp-iv: layout
+	mkdir -p $(PLOTS)
+	signoff sim benches/plots.toml tlp_iv --corner tt,slow,fast --samples 0 -j 2 \
+	  --out $(PLOTS)/tlp_iv > $(PLOTS)/tlp_iv.log 2>&1 || true
+	if grep -qi $(RUN_LOG_BAD) $(PLOTS)/tlp_iv.log; then cat $(PLOTS)/tlp_iv.log; exit 1; fi
+	$(PYTHON) benches/plot_tlp_iv.py $(PLOTS)/tlp_iv/spec/tlp_iv --corners tt,slow,fast \
+	  --out doc/tlp_iv.png --netlist $(NETLIST)
+
+leak-plot: layout
+	mkdir -p $(PLOTS)
+	signoff sim $(CONFIG) leak --corner tt,slow,fast --samples 0 -j 2 --out $(PLOTS)/leak \
+	  --at temp=-40,0,27,50,85,105 > $(PLOTS)/leak.log 2>&1 || true
+	if grep -qi $(RUN_LOG_BAD) $(PLOTS)/leak.log; then cat $(PLOTS)/leak.log; exit 1; fi
+	$(PYTHON) benches/plot_leak.py $(PLOTS)/leak/spec/leak --corners tt,slow,fast \
+	  --temps=-40,0,27,50,85,105 --out doc/leak_temp.png --netlist $(NETLIST)
+
+cdm-plot: layout
+	mkdir -p $(PLOTS)
+	signoff sim $(CONFIG) cdm --corner tt,slow,fast --samples 0 -j 2 --out $(PLOTS)/cdm \
+	  --at vdd=0,1.08,1.2,1.32 > $(PLOTS)/cdm.log 2>&1 || true
+	if grep -qi $(RUN_LOG_BAD) $(PLOTS)/cdm.log; then cat $(PLOTS)/cdm.log; exit 1; fi
+	$(PYTHON) benches/plot_cdm.py $(PLOTS)/cdm/spec/cdm --corners tt,slow,fast \
+	  --vdds 0,1.08,1.2,1.32 --plot slow:0,slow:1.32 --out doc/cdm_turn_on.png --netlist $(NETLIST)
+
+release-plot: layout
+	mkdir -p $(PLOTS)
+	signoff sim $(CONFIG) testmode --corner tt --samples 0 -j 2 --out $(PLOTS)/release \
+	  --at vdd=1.32 --at rsup=10 > $(PLOTS)/release.log 2>&1 || true
+	if grep -qi $(RUN_LOG_BAD) $(PLOTS)/release.log; then cat $(PLOTS)/release.log; exit 1; fi
+	$(PYTHON) benches/plot_release.py $(PLOTS)/release/spec/testmode --temp 27 \
+	  --out doc/release_test.png --netlist $(NETLIST)
 
 clean:
 	rm -rf build

@@ -34,5 +34,9 @@ meas tran trig_peak_v max v(xdut.trig) from=5u
 meas tran vpeak_v max v(vdd) from=5u
 let t_on_ps = (t_cross - 5u)*1e12
 echo "t_on_ps = $&t_on_ps"
+
+* waveforms for the datasheet plot, in this run's own folder
+set wr_singlescale
+wrdata cdm_wave.txt v(vdd) v(xdut.gate)
 .endc
 .end

@@ -8,16 +8,17 @@ sevrail hbm: 1.5 kV human-body model on VDD
 .param tramp = 2u
 .param t0    = 5u
 .param tref  = 10u
+.param vhbm  = 1500
 .include fixture.inc
 
 * device under test
 Xdut   vdd  0    tm   sevrail
 Rtm    tm   0    50
 
-* HBM network, a 1.5 kV step behind an uncharged 100 pF
+* HBM network, a vhbm step (1.5 kV) behind an uncharged 100 pF
 * The step stands for the charged capacitor's switch, which an ideal
 * switch would make stall the time step.
-Vhbm   h0   0    PWL(0 0 {t0} 0 {t0+1n} 1500)
+Vhbm   h0   0    PWL(0 0 {t0} 0 {t0+1n} {vhbm})
 Chbm   h0   h1   100p
 Rhbm   h1   h2   1.5k
 Lhbm   h2   h3   7.5u

@@ -34,6 +34,10 @@ echo "i_sink_ma = $&i_sink_ma"
 
 * thyristor state during the pulse, so that the test exercises the set device
 meas tran g1_test_v max v(xdut.xthy.g1) from=5u to=7u
+
+* waveforms for the datasheet plot, in this run's own folder
+set wr_singlescale
+wrdata testmode_wave.txt v(vdd) v(xdut.gate) i(vsense) v(tm)
 .endc
 .include release.inc
 .control

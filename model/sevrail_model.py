@@ -163,6 +163,31 @@ class Parameters:
         return self.tau_t * math.log(anode_v / self.v_off)
 
 
+def ramp_peak_trig(tau_d, rate, vdd):
+    """TRIG at the top of a 0-to-vdd ramp, where it peaks."""
+    return tau_d * rate * (1 - math.exp(-vdd / (rate * tau_d)))
+
+
+def ramp_threshold(tau_d, v_set, vdd):
+    """Slowest 0-to-vdd ramp rate whose TRIG reaches V_set, V/s (inf if none).
+
+    TRIG at the ramp's top rises with the rate towards vdd, so the threshold
+    is found by bisection on the logarithm of the rate.
+    """
+    if tau_d <= 0 or v_set <= 0 or vdd <= 0:
+        raise FitError("the ramp threshold needs positive tau_D, V_set and vdd")
+    if v_set >= vdd:
+        return math.inf
+    low, high = math.log(1.0), math.log(1e15)
+    for _ in range(200):
+        middle = (low + high) / 2
+        if ramp_peak_trig(tau_d, math.exp(middle), vdd) >= v_set:
+            high = middle
+        else:
+            low = middle
+    return math.exp(high)
+
+
 # --------------------------------------------------------------------------
 # HBM stress
 # --------------------------------------------------------------------------

@@ -107,6 +107,17 @@ class Trigger(unittest.TestCase):
         self.assertAlmostEqual(params.trigger_rate(), 0.6 / 40e-9)
         self.assertAlmostEqual(params.trig_on_ramp(1e6, 40e-9), 0.04 * (1 - math.exp(-1)))
 
+    def test_ramp_threshold(self):
+        # slow ramps: TRIG = tau r, so the threshold is V_set / tau
+        self.assertAlmostEqual(model.ramp_threshold(40e-9, 0.6, 100.0) / 1.5e7, 1, places=3)
+        # a short ramp to 1.2 V: tau r (1 - exp(-1.2 / (r tau))) = 0.6 at r = 1.8825e7
+        rate = model.ramp_threshold(40e-9, 0.6, 1.2)
+        self.assertAlmostEqual(model.ramp_peak_trig(40e-9, rate, 1.2), 0.6, places=6)
+        self.assertAlmostEqual(rate / 1.8825e7, 1, places=3)
+        self.assertEqual(model.ramp_threshold(40e-9, 1.3, 1.2), math.inf)
+        with self.assertRaises(model.FitError):
+            model.ramp_threshold(-40e-9, 0.6, 1.2)
+
     def test_hold_law(self):
         params = parameters(linear_clamp(1.0))
         self.assertAlmostEqual(params.hold(1.4), 1.2e-6 * math.log(2))
