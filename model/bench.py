@@ -50,6 +50,8 @@ def driver_from(path, step=0.1):
 
 
 def rail_from(folder):
+    """Rail table: bias, capacitance (pF), GATE and TRIG couplings, and G1
+    at the operating point, which must be the thyristor's reset state."""
     path = os.path.join(folder, "rail_ac.txt")
     if not os.path.exists(path):
         raise runs.RunError(f"missing table {path}")
@@ -57,9 +59,13 @@ def rail_from(folder):
     with open(path) as handle:
         for line in handle:
             fields = line.split()
-            if len(fields) != 5 or fields[0] != "rail":
+            if len(fields) != 6 or fields[0] != "rail":
                 raise runs.RunError(f"{path}: unparsed line {line.strip()!r}")
-            rows.append([float(value) for value in fields[1:]])
+            row = [float(value) for value in fields[1:]]
+            if row[4] > 0.1:
+                raise runs.RunError(f"{path}: the operating point at {row[0]:g} V is the "
+                                    f"thyristor's set state (G1 {row[4]:.3g} V)")
+            rows.append(row[:4])
     data = np.array(rows)
     volts, cap = model.monotonic_table(data[:, 0], data[:, 1] * 1e-12, "rail capacitance")
     if np.any(cap <= 0):

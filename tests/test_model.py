@@ -196,11 +196,14 @@ class Readers(unittest.TestCase):
             bench.driver_from(self.write("short.txt", rows + "0.0 0.0\n"))
 
     def test_rail_lines(self):
-        good = "rail 0 9.5 0.5 0.8\nrail 1 11.0 0.33 0.91\n"
+        good = "rail 0 9.5 0.5 0.8 0\nrail 1 11.0 0.33 0.91 1e-9\n"
         self.write("rail_ac.txt", good)
         rail = bench.rail_from(self.folder.name)
         self.assertAlmostEqual(rail.at(0.5)[0], 10.25e-12)
         self.write("rail_ac.txt", good + "rail 2 garbled\n")
+        with self.assertRaises(runs.RunError):
+            bench.rail_from(self.folder.name)
+        self.write("rail_ac.txt", good + "rail 2 -510 0.45 0.92 1.9\n")
         with self.assertRaises(runs.RunError):
             bench.rail_from(self.folder.name)
 
