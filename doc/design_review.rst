@@ -310,8 +310,77 @@ the extracted turn-on and on the run time give their runs.
      - cdm at slow, *rc*, with its run time recorded.
    * - D4
      - With C_G, a 1e6 V/s power-up ramp at ff devices with wcs passives,
-       105 C, draws 1.39 mA, because GATE is held low while the high R_U
-       pulls it up. The sign-off fast corner reads 0.63 mA.
+       105 C, drew 1.39 mA. While the supply is low, K lags the rail
+       through R_K, so the thyristor's buffer reads set, H rises with the
+       rail and MD pulls GATE down as the clamp starts to conduct.
      - serious at a crossing
-     - *not mended*. Listed in the pending list under ``ramp_crossing``.
-     - ramp in ``make crossings`` (design note on the corner crossings).
+     - Start-up capacitor C_H, 20 um by 5 um, from H to VSS in the driver
+       (third of three recorded attempts, design note on the power-up ramp
+       at ff devices with wcs passives). 0.283 mA at that crossing.
+     - ramp in ``make crossings``, and ramp_quiet at every corner.
+
+5. Findings on the model and the views
+--------------------------------------
+
+The cases below were found while the model, its bench and the views were
+built. Figures marked *c* are from the drawn clamp extracted with
+capacitance only, the others from the model or the schematic blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covering run
+   * - M1
+     - The rail's capacitance and the gate's coupling to the rail decide
+       the powered HBM peak, and the schematic's single clamp instance
+       couples its gate differently from the drawn fingers (case D1).
+     - serious for the model
+     - C_R, k and a are read from a small-signal run of the whole drawn
+       clamp at 100 MHz. The peak then agrees within a few percent at every
+       corner.
+     - model bench, row model_vpeak, at every corner.
+   * - M2
+     - The small-signal operating point of the whole clamp is bistable.
+       At slow and 2.5 V it settled with the thyristor set and gave a rail
+       capacitance of -510 pF, which stopped the model bench.
+     - serious for CI
+     - A nodeset starts the operating point in the reset state, and the
+       bench fails on any bias whose G1 reads above 0.1 V.
+     - model bench at every corner; the rail reader's test on a set-state
+       line.
+   * - M3
+     - A fixed-step Runge-Kutta integration of the rail goes unstable
+       once the step exceeds the rail's time constant with the clamp on.
+       With a 1 pF rail on a 1 ohm clamp it read the peak 13 % high.
+     - serious for the model
+     - Substeps keep each step under C_R over the clamp's conductance.
+     - the model's test of a 1 ohm clamp against the network's exact
+       current peak.
+   * - M4
+     - The kick's gate drawn to VSS leaves the clamp to its coupling and
+       the thyristor's hold path; the transistors' HBM peak rises to
+       3.1 to 4.0 V and the model's to 2.9 to 4.2 V.
+     - fatal
+     - Planted as tests/faults/kick_gate_grounded.patch, caught by the own
+       row model_hbm_peak.
+     - the fault in signoff/sevrail.toml.
+   * - M5
+     - After a 250 V discharge on an unpowered rail the clamp lets go after
+       35 ns (fast, -40 C), because the anode charges only to the low
+       rail. The rail peaks at 1.61 V at most and the rest of the
+       discharge passes without a second peak.
+     - minor
+     - None. The datasheet gives the hold against HBM level.
+     - hbm at 250, 500 and 1500 V, outside CI (datasheet, section 5.1).
+   * - V1
+     - The LEF abstract's obstructions are the drawn metal shapes, so a
+       router may pass wires between the clamp's shapes on every layer.
+     - minor
+     - *not changed*. The datasheet and the README tell a chip team to add
+       its own blockage over the clamp.
+     - lef check of signoff/sevrail_layout.toml.

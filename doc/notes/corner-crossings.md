@@ -12,6 +12,10 @@ schematic with the extracted port loads, and no run has mismatch samples.
 
     make crossings
 
+The figures below are from that run on the tree with the start-up
+capacitor C_H, with -j 2 added to the signoff sim line so that other runs
+could share the cores.
+
 The table below lists the crossings.
 
 | Crossing | MOS | Passives | Supply | Temperature |
@@ -31,9 +35,9 @@ leakage rows belong to their own corners and are only listed.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | hbm_peak | at most 3.3 V | 2.83 V | slow_fastpass, 105 C, 1.32 V |
-| hbm_hold | at least 600 ns | 856 ns | slow_fastpass, -40 C, unpowered |
+| hbm_hold | at least 600 ns | 855 ns | slow_fastpass, -40 C, unpowered |
 | cdm_on | at most 500 ps | 143 ps | slow_fastpass, unpowered |
-| ramp_quiet | at most 1 mA | **1.39 mA, missed** | fast_slowpass, 105 C, 1e6 V/s |
+| ramp_quiet | at most 1 mA | 0.283 mA | fast_slowpass, 105 C, 1.08 V, 1e6 V/s |
 | release_stress | at most 5 us | 3.26 us | fast_slowpass, 105 C |
 | release_test | at most 5 us | 1.26 us | fast_slowpass, 105 C |
 | function | at most 3.3 V | 2.65 V | slow_fastpass, 105 C, 1.32 V |
@@ -44,22 +48,19 @@ leakage rows belong to their own corners and are only listed.
 | leak at 1.32 V, 105 C | at most 10000 nA | 273 nA | fast_slowpass |
 
 The hold after a 1.5 kV HBM stays above the hold budget's 0.8 us floor at
-every crossing (856 ns at ss devices with bcs passives), which was the case
+every crossing (855 ns at ss devices with bcs passives), which was the case
 that C_T's 20 % widening was made for.
 
 ## 3. The ramp at ff devices with wcs passives
 
-The 1e6 V/s power-up ramp at fast_slowpass and 105 C drew 1.39 mA at both
-supplies, against 1 mA. It reads 0.63 mA at fast_low and at the sign-off
-fast corner, and under 0.2 mA elsewhere. The gate coupling capacitor C_G,
-added for the powered HBM turn-on, holds GATE low while the supply rises,
-and R_U, which is highest at wcs, pulls it up slowly, so the clamp
-conducts with the low threshold of ff devices at 105 C. Before C_G the
-ramp read 0.034 mA at the fast corner on the schematic. No sign-off corner
-misses ramp_quiet, but the crossing does, so the case is listed in
-signoff/pending as ramp_crossing and is not mended yet. A stronger pull-up
-at power-up, or a smaller C_G with a wider kick (the design note on the
-extracted turn-on gives the trade), are the candidates.
+Before the start-up capacitor C_H, the 1e6 V/s power-up ramp at
+fast_slowpass and 105 C drew 1.39 mA at both supplies, against 1 mA. While
+the supply is low the thyristor's buffer reads set, and the hold pull-down
+MD pulled GATE down just as the clamp began to conduct. C_H, 20 um by 5 um
+from the driver's node H to VSS, holds H down until the buffer resolves.
+The ramp now reads 0.283 mA at fast_slowpass and 0.207 mA at fast_low. The
+cause, the three recorded attempts and their figures are in the design note
+on the power-up ramp at ff devices with wcs passives.
 
 ## 4. Block benches
 
