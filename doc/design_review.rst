@@ -377,6 +377,17 @@ capacitance only, the others from the model or the schematic blocks.
      - minor
      - None. The datasheet gives the hold against HBM level.
      - hbm at 250, 500 and 1500 V, outside CI (datasheet, section 5.1).
+   * - M6
+     - The model's trigger threshold (1.6e7 to 2.7e7 V/s) lies 1.6 to about
+       9 times above the transistors', which set the thyristor from 1e7 V/s
+       everywhere and from 3e6 V/s at 105 C (*c*). The margin above
+       1e6 V/s is a factor of 3 at 105 C.
+     - serious for the model's map
+     - *not mended*. The cause of the lower set level on a slow ramp is not
+       found. The datasheet gives the transistor sweep as the figure and
+       the map for its shape only.
+     - ``make sweeps`` and ``make model-map`` (design notes on the model
+       and on the sweeps).
    * - V1
      - The LEF abstract's obstructions are the drawn metal shapes, so a
        router may pass wires between the clamp's shapes on every layer.

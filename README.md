@@ -55,13 +55,14 @@ and the rows below, which depend on wiring resistance.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.90 V | rc | slow, -40 C, 1.32 V |
-| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 163 ps | rc | slow, unpowered |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.91 V | rc | slow, -40 C, 1.32 V |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 166 ps | rc | slow, unpowered |
 | function_rc (own row), rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.91 V | rc | slow, 105 C, 1.32 V |
 
 `signoff run signoff/sevrail.toml` judges every row on the
-capacitance-only netlist. Its verdict was SIGNOFF OPEN, because the model
-row is not built yet.
+capacitance-only netlist. Its verdict was SIGNOFF PASS. The model rows
+compare the Python model, whose parameters come from schematic block runs
+at the corner, with the transistor HBM on the *c* netlist.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|
@@ -71,16 +72,17 @@ row is not built yet.
 | hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.83 V | c | slow, 105 C, 1.32 V |
 | hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 888 ns | c | fast, -40 C, unpowered |
 | cdm_on, gate past threshold after the CDM step | at most 500 ps | 143 ps | c | slow, unpowered |
-| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.63 mA | c | fast, 105 C, 1.08 V, 1e6 V/s |
-| release_stress, release after 1 A, 100 ns | at most 5 us | 2.68 us | c | slow, -40 C |
-| release_test, release after a test pulse | at most 5 us | 1.12 us | c | slow, 105 C |
+| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.21 mA | c | fast, 105 C, 1.32 V, 1e6 V/s |
+| release_stress, release after 1 A, 100 ns | at most 5 us | 2.69 us | c | slow, -40 C |
+| release_test, release after a test pulse | at most 5 us | 1.13 us | c | slow, 105 C |
 | test_sink (stretch), sink at 1.08 V | at least 20 mA | 62.5 mA | c | tt |
 | function_tt, rail at 1 A, 100 ns, typical | at most 3.3 V | 2.35 V | c | tt |
 | function, rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.65 V | c | slow, 105 C, 1.32 V |
-| model_vpeak, model against transistors | at most 10 % | not measured | | model not built |
-| hold_mismatch, 16 samples | at least 600 ns | 1312 ns | c | tt |
-| release_mismatch, 16 samples | at most 5 us | 2.32 us | c | tt |
-| ramp_mismatch, 16 samples | at most 1 mA | 0.21 mA | c | tt |
+| model_vpeak, model's HBM peak against the transistors' | at most 10 % | 2.2 % | model against c | fast, 1.32 V |
+| model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.57 V | model | tt, 1.2 V |
+| hold_mismatch, 16 samples | at least 600 ns | 1302 ns | c | tt |
+| release_mismatch, 16 samples | at most 5 us | 2.33 us | c | tt |
+| ramp_mismatch, 16 samples | at most 1 mA | 0.044 mA | c | tt |
 | dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.047 mA | c | fast, 105 C, 1.32 V |
 | release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.069 V | c | fast, -40 C |
 | release_trig_test (own row), TRIG after release | at most 0.1 V | 0.069 V | c | fast, -40 C |
@@ -93,21 +95,28 @@ figures of the first table are the binding ones. The hbm bench also prints
 the gate margin of the clamp finger farthest from the kick at the moment of
 the peak (gate_margin_peak_v), at least 0.86 V at every powered corner in
 the *rc* run. The cdm bench prints the rail's own peak (vpeak_v), which on a
-powered rail reaches 3.28 V at slow, 1.32 V (*rc*) before the clamp
+powered rail reaches 3.29 V at slow, 1.32 V (*rc*) before the clamp
 conducts. After a powered HBM the bench's one-way supply leaves the rail a
 little above vdd, because nothing sinks the generator's last charge.
 
-Five planted faults (tests/faults/) were each caught. On the extracted
+Six planted faults (tests/faults/) were each caught. On the extracted
 netlist, with the layout redrawn from the patched cell: a timing capacitor
 at a quarter of its size fails hbm_hold, an anode switch with its gate on
-VSS fails release_stress, a dead test pull-up fails release_test, and an
-open set device fails test_sets_thyristor. In the layout, a top-row finger
-left off the gate bus fails LVS. Both runs together took 18.4 minutes
-of wall time on 8 cores, and the whole .ci/run in a fresh clone 19.0 minutes (design note on the extracted run time). At the crossing of ff devices with
-wcs passives, outside the sign-off corners, the 1e6 V/s power-up ramp draws
-1.39 mA and misses ramp_quiet's 1 mA (design note on the corner crossings).
-The model and the datasheet are not built yet. Every open item is listed in
-signoff/pending.
+VSS fails release_stress, a dead test pull-up fails release_test, an open
+set device fails test_sets_thyristor, and the kick's gate drawn to VSS
+lifts the model's own HBM peak to 4.2 V and fails model_hbm_peak. In the
+layout, a top-row finger left off the gate bus fails LVS. The whole
+.ci/run, in a fresh clone with an empty HOME and nothing beside it, exited
+0 after 25.8 minutes of wall time and 106 minutes of processor time on this
+8-core machine, while sweeps outside CI held three of its cores (design
+note on the extracted run time). The start-up capacitor
+C_H brought the 1e6 V/s power-up ramp at the crossing of ff devices with
+wcs passives from 1.39 mA to 0.283 mA (design note on the power-up ramp at
+ff devices with wcs passives).
+
+The datasheet (doc/datasheet.md) gives the curves, the ESD figures against
+level and corner, the trigger map and the model. Every open item is listed
+in signoff/pending.
 
 The drawn clamp is shown below (`make layout-png`). Its area is
 sevrail.area_um2 = 96767 um2 (`signoff run signoff/sevrail_layout.toml`);
@@ -141,11 +150,16 @@ writes build/hbm_tt.png. The second passes the tests.
 draws the layout (`make layout`, build/gds/sevrail.gds from
 layout/sevrail.py) and then runs `signoff run signoff/sevrail_layout.toml`
 and `signoff run signoff/sevrail.toml`, whole. `bash .ci/run` does the same
-in CI and prints signoff/pending at the end. Three longer targets run
-outside CI, and their results are recorded in doc/notes/: `make tables`
-remakes the device tables in tables/, `make crossings` runs the benches at
-the corner crossings, and `make sweeps` runs the ramp map, leakage against
-temperature and the negative HBM.
+in CI and prints signoff/pending at the end. The longer targets below run
+outside CI, and their results are recorded in doc/notes/ and the datasheet.
+
+| Target | Runs |
+|---|---|
+| `make tables` | the device tables in tables/ |
+| `make crossings` | the benches at the corner crossings |
+| `make sweeps` | the ramp map, leakage against temperature and the negative HBM |
+| `make model-map` | the model's trigger map over rate, supply and temperature, after `make sweeps` |
+| `make plots` | the datasheet's TLP, leakage, CDM and test-mode curves |
 
 ## 4. Views for integration
 
@@ -186,9 +200,10 @@ The tree is laid out as follows.
 |---|---|
 | cells/ | one SPICE subcircuit a block, the top level and its Verilog black box |
 | layout/ | the layout script, which draws the whole clamp from the cell netlists with the kit's PCells, the LEF writer and the script for the picture |
-| benches/ | ngspice decks: leak, hbm, hbm_neg, cdm, ramp, tlp, testmode, dip, the block benches clamp_iv, driver_kick, detect_tau, thyristor_hold, their measurement includes, and the crossing corners |
+| benches/ | ngspice decks: leak, hbm, hbm_neg, cdm, ramp, tlp, testmode, dip, tlp_iv, the block benches clamp_iv, driver_kick, detect_tau, thyristor_hold, their measurement includes, the crossing and plot configurations, and the plot scripts |
+| model/ | the Python model, its command bench and block decks, and the trigger map |
 | tables/ | gm/ID, threshold, leakage, capacitance and delay tables of sg13_hv devices, with their generator |
 | xschem/ | the symbol of sevrail |
 | signoff/ | the two configurations, the locked limits copies and the pending list |
-| doc/ | design review table, design notes and plots |
-| tests/ | tests of the benches' measurements on known waveforms (cases/), and deliberate test bugs that signoff applies to a copy (faults/) |
+| doc/ | datasheet, design review table, design notes and plots |
+| tests/ | tests of the benches' measurements on known waveforms (cases/) and of the model, and deliberate test bugs that signoff applies to a copy (faults/) |

@@ -10,7 +10,8 @@ samples. The corners are those of the sign-off configuration: tt (1.2 V,
 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs
 passives, 1.32 V, 105 C). `--at` moves a corner's supply or temperature.
 
-The targets, their runs and their plots are listed below. Each target first
+The figures are from `make plots` on the tree with the driver's start-up
+capacitor C_H. The targets, their runs and their plots are listed below. Each target first
 runs `make layout`, and `make plots` runs all four. None is part of CI.
 
 | Target | Run | Plot |
@@ -100,13 +101,13 @@ given below.
 | tt | 27 C | 1.08 V | 2.754 | 111 |
 | tt | 27 C | 1.2 V | 2.871 | 111 |
 | tt | 27 C | 1.32 V | 2.989 | 111 |
-| slow | -40 C | unpowered | 2.016 | 143 |
-| slow | -40 C | 1.08 V | 2.819 | 123 |
+| slow | -40 C | unpowered | 2.015 | 143 |
+| slow | -40 C | 1.08 V | 2.818 | 123 |
 | slow | -40 C | 1.2 V | 2.938 | 122 |
 | slow | -40 C | 1.32 V | 3.055 | 122 |
 | fast | 105 C | unpowered | 1.823 | 109 |
-| fast | 105 C | 1.08 V | 2.686 | 96 |
-| fast | 105 C | 1.2 V | 2.802 | 96 |
+| fast | 105 C | 1.08 V | 2.684 | 96 |
+| fast | 105 C | 1.2 V | 2.801 | 96 |
 | fast | 105 C | 1.32 V | 2.919 | 96 |
 
 The gate passes |Vtp| within 143 ps at every corner and supply, against
@@ -125,9 +126,9 @@ it falls through 10 uA for the last time. The figures are given below.
 
 | Temperature | i_sink_ma (mA) | t_release_us (us) | g1_test_v (V) | trig_after_v (V) | gate_falls |
 |---|---|---|---|---|---|
-| -40 C | 36.6 | 0.975 | 1.211 | 0.069 | 1 |
-| 27 C | 39.1 | 0.978 | 1.173 | 0.057 | 1 |
-| 105 C | 42.6 | 1.065 | 1.156 | 0.043 | 1 |
+| -40 C | 36.6 | 0.983 | 1.211 | 0.069 | 1 |
+| 27 C | 39.1 | 0.989 | 1.173 | 0.057 | 1 |
+| 105 C | 42.6 | 1.080 | 1.156 | 0.043 | 1 |
 
 During the pulse the clamp sinks 39 mA at 27 C, and the rail drops to
 0.93 V across the 10 ohm supply resistor. The supply current falls below

@@ -93,3 +93,11 @@ inside CI's 120 minutes.
 The whole `.ci/run`, in a fresh clone with an empty HOME and nothing beside
 it, took 19.0 minutes of wall time and 102 minutes of processor time on this
 8-core machine, set-up included, and exited 0.
+
+With the model bench (three corners and its fault) and the sixth fault,
+the whole `.ci/run` in a fresh clone, with an empty HOME and nothing beside
+it, exited 0 after 25.8 minutes of wall time and 106 minutes of processor
+time on the same machine. Sweeps outside CI held three of the eight cores
+during that run, so the wall time is high. The model bench took 1.5 to 2
+minutes a corner on one core, most of it in the model's two integrations, the
+rail's small-signal run and the two transistor HBM runs.

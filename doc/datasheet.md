@@ -1,0 +1,407 @@
+# sevrail: transient rail clamp for a 1.2 V core supply
+
+sevrail is an RC-triggered power-rail ESD clamp for the 1.2 V core supply
+of a microcontroller on IHP SG13G2, built only from the kit's thick-oxide
+sg13_hv devices. A fast edge on VDD lifts the detector output TRIG, which
+pulls the clamp gate low through a kick transistor at once and sets a CMOS
+thyristor. The thyristor holds the clamp on for about a microsecond, longer
+than a human-body discharge, and then lets it go slowly. Because the
+detector no longer has to hold the clamp, its time constant stays near
+40 ns, and power-up ramps up to 1e6 V/s leave the clamp off. A test pin TM
+lets a production tester fire the clamp at the normal supply, see it sink
+current and watch it release.
+
+The kit's device models carry no snapback and no junction breakdown.
+Every figure above the operating supply in this datasheet (the ESD peaks,
+the TLP curve, the CDM rail and the negative HBM) is therefore an estimate
+of the circuit as the models describe it, not of the silicon's failure
+levels.
+
+Every figure names the run that made it and the netlist it comes from:
+*rc* is the drawn clamp extracted with wiring resistance and capacitance,
+*c* the same with capacitance only, *schematic* the hand-written cells, and
+*model* the Python model of section 10. The sign-off figures come from the
+last `signoff run` of both configurations on this tree (signoff 1.6c,
+2026-12-24).
+
+## 1. Description
+
+The clamp consists of four blocks, shown below.
+
+```
+ VDD ──┬─────────────────┬───────────────────┬──────────────────┐
+       │                 │                   │                  │ source, n-well
+  ┌────┴─────┐ TRIG  ┌───┴──────────┐ HOLD_N ┌┴─────────┐  GATE ┌┴────────────┐
+  │ detect   ├───┬──►│ thyristor    ├───────►│ driver   ├──────►│ clamp PMOS  │
+  │ rhigh +  │   │   │ set, timer,  │        │ kick on  │       │ 600 fingers │
+  │ MOS cap  │   │TM►│ TM pulls     │   ┌───►│ TRIG     │       │ of 20 um    │
+  └────┬─────┘   │   │ TRIG up      │   │    └┬─────────┘       └┬────────────┘
+       │         │   └───┬──────────┘   │     │                  │
+       │         └──────────────────────┘     │                  │ drain
+ VSS ──┴─────────────────┴────────────────────┴──────────────────┘
+```
+
+The blocks and their main devices are listed below.
+
+| Block | Contents |
+|---|---|
+| detector | hv PMOS capacitor C_D (about 10 pF) from VDD to TRIG, rhigh R_D (about 3.6 kohm) to VSS |
+| thyristor | anode switch, timing capacitor C_T (about 5.2 pF), SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N, TM input that pulls TRIG up |
+| driver | 800 um kick NMOS on TRIG, gate coupling capacitor C_G (about 17.6 pF), hold pull-down from HOLD_N, start-up capacitor C_H, pull-up through a switch and rhigh R_U |
+| clamp | sg13_hv_pmos, 12 mm at L = 0.5 um in 600 fingers, drain on VSS |
+
+In normal operation the clamp gate sits at VDD and the clamp draws only
+its leakage. An ESD edge turns the clamp on within a few hundred
+picoseconds through the kick. The thyristor's timing capacitor then holds
+HOLD_N low, and the driver keeps the gate at VSS until the capacitor has
+discharged to the thyristor's holding level. The pull-up then lifts the
+gate over several hundred nanoseconds, so a powered rail steps back slowly
+and TRIG stays below the set level.
+
+## 2. Pins
+
+The pins of sevrail are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | inout | protected rail, 1.2 V core supply |
+| VSS | inout | ground |
+| TM | input | test mode, active high at the rail's level, weak pull-down inside; tie to VSS when unused |
+
+## 3. Operating conditions
+
+The clamp is specified over the conditions below. The three sign-off
+corners combine them as tt (1.2 V, 27 C), slow (ss devices, wcs passives,
+1.08 V, -40 C) and fast (ff devices, bcs passives, 1.32 V, 105 C). Rows
+that carry their own supplies and temperatures run them at each corner.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| Supply ramp at power-up, no trigger | | | 1e6 | V/s |
+| TM high level | VDD - 0.1 | VDD | VDD | V |
+
+## 4. Electrical characteristics
+
+The rows of the specification and the project's own rows are given below
+with their limits and their worst figures over every corner, supply,
+temperature and mismatch sample that the row runs. The first table comes
+from `signoff run signoff/sevrail_layout.toml` (verdict SIGNOFF PASS), which
+judges the rows whose figures depend on wiring resistance on the *rc*
+netlist.
+
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.91 V | slow, -40 C, 1.32 V | rc |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 166 ps | slow, unpowered | rc |
+| function_rc (own row), rail at 1 A, 100 ns | at most 3.3 V | 2.91 V | slow, 105 C, 1.32 V | rc |
+
+The second table comes from `signoff run signoff/sevrail.toml` (verdict
+SIGNOFF PASS), which judges every row on the *c* netlist. The model rows
+compare the model, whose parameters come from schematic block runs, with
+the transistor HBM on the *c* netlist.
+
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| leak_typ, leakage at 1.2 V, 27 C | at most 50 nA | 0.43 nA | tt | c |
+| leak_typ_stretch (stretch) | at most 5 nA | 0.43 nA | tt | c |
+| leak_fast_hot, leakage at 1.32 V, 105 C | at most 10000 nA | 273 nA | fast | c |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.83 V | slow, 105 C, 1.32 V | c |
+| hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 888 ns | fast, -40 C, unpowered | c |
+| hold_mismatch, 16 samples | at least 600 ns | 1302 ns | tt, 27 C, 1.2 V | c |
+| cdm_on, gate past threshold after the CDM step | at most 500 ps | 143 ps | slow, unpowered | c |
+| ramp_quiet, 1e5 and 1e6 V/s power-up ramps | at most 1 mA | 0.21 mA | fast, 105 C, 1.32 V, 1e6 V/s | c |
+| ramp_mismatch, 16 samples | at most 1 mA | 0.044 mA | tt, 1.32 V, 1e6 V/s | c |
+| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.047 mA | fast, 105 C, 1.32 V | c |
+| release_stress, after 1 A, 100 ns, 1.32 V behind 10 ohm | at most 5 us | 2.69 us | slow, -40 C | c |
+| release_mismatch, 16 samples | at most 5 us | 2.33 us | tt, 27 C | c |
+| release_test, after a test pulse | at most 5 us | 1.13 us | slow, 105 C | c |
+| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.069 V | fast, -40 C | c |
+| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.069 V | fast, -40 C | c |
+| gate_falls_stress, gate_falls_test (own rows) | exactly 1 | 1 | every run | c |
+| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.93 V | fast, 105 C, 1.08 V | c |
+| test_sink (stretch), sink at 1.08 V behind 1 ohm | at least 20 mA | 62.5 mA | tt | c |
+| function_tt, rail at 1 A, 100 ns | at most 3.3 V | 2.35 V | tt | c |
+| function, rail at 1 A, 100 ns | at most 3.3 V | 2.65 V | slow, 105 C, 1.32 V | c |
+| model_vpeak, model's HBM peak against the transistors' | at most 10 % | 2.2 % | fast, 1.32 V | model against c |
+| model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.57 V | tt, 1.2 V | model |
+
+The turn-on and 1 A figures read lower without wiring resistance, so the
+*rc* figures of the first table bind where a row stands in both. The rows hold at the three corner
+crossings too (`make crossings`, *c*): the worst are hbm_peak 2.83 V and
+hbm_hold 855 ns at ss devices with bcs passives, and ramp_quiet 0.283 mA at
+ff devices with wcs passives, 105 C.
+
+## 5. ESD figures
+
+### 5.1 Human-body model
+
+The hbm bench applies the military method's network (100 pF, 1.5 kohm,
+7.5 uH) with a 1 ns step behind a coupling diode, unpowered and on a
+powered rail. The rail peaks either at the edge, before the clamp has
+fully turned on (powered), or at the network's current peak of about
+0.9 A, near 18 ns (unpowered). The plot shows both cases at tt, -40 C
+(`make hbm`, *c*).
+
+![HBM at tt](hbm_tt.png)
+
+The peak and on-time against the HBM level are given below, as the worst
+over the three corners, -40 and 105 C, and the supplies 0, 1.08 and
+1.32 V (`signoff sim signoff/sevrail.toml hbm --corner tt,slow,fast
+--samples 0 -j 2 --at vhbm=250,500,1500`, *c*).
+
+| HBM level | Supply | Peak rail, worst | On-time, shortest | On-time, longest |
+|---|---|---|---|---|
+| 250 V | unpowered | 1.61 V (slow, -40 C) | 35 ns (fast, -40 C) | 372 ns |
+| 250 V | 1.08 or 1.32 V | 2.62 V (slow, -40 C, 1.32 V) | 944 ns (fast, 105 C, 1.08 V) | 1897 ns |
+| 500 V | unpowered | 1.71 V (slow, -40 C) | 383 ns (fast, -40 C) | 722 ns |
+| 500 V | 1.08 or 1.32 V | 2.70 V (slow, -40 C, 1.32 V) | 924 ns (fast, 105 C, 1.08 V) | 1855 ns |
+| 1.5 kV | unpowered | 2.53 V (slow, 105 C) | 888 ns (fast, -40 C) | 891 ns |
+| 1.5 kV | 1.08 or 1.32 V | 2.83 V (slow, 105 C, 1.32 V) | 995 ns (fast, 105 C, 1.08 V) | 1787 ns |
+
+An unpowered rail after a weak discharge lets the clamp go early, because
+the thyristor's anode charges only to the low rail and the hold law below
+gives a short hold. The bench's peak is taken over the whole 5 us after the
+discharge, so the rail rises no higher than the value given after the
+clamp lets go.
+
+The hold from an anode that starts at the supply, the case of a weak
+stress on a powered rail, is the thyristor_hold bench's t_hold_1p32 (anode
+at 1.32 V, schematic blocks with the extracted port loads). It reads
+826 ns at tt, 947 ns at slow and 665 ns at fast (the model bench's own
+runs at each corner), and the crossings give 531 ns at ss devices with bcs passives
+and 1194 ns at ff devices with wcs passives (`make crossings`). The 531 ns at
+the crossing is shorter than the 600 ns that the specification asks of a
+1.5 kV discharge, which does hold there (855 ns). The hold from a low
+anode matters only for weak stresses, and it is a property of the timer
+that no row judges.
+
+### 5.2 Charged-device edge
+
+The cdm bench drives a 3 V step with a 100 ps rise through 10 ohm into VDD.
+The clamp gate passes threshold within the figures below, and the rail's
+own peak comes before the clamp conducts fully (`signoff sim
+signoff/sevrail.toml cdm --corner tt,slow,fast --samples 0 -j 2
+--at vdd=0,1.08,1.2,1.32`, *c*; the row cdm_on and the own row cdm_on_rc
+are in section 4).
+
+| Corner | Supply | Gate past threshold | Rail's peak |
+|---|---|---|---|
+| tt, 27 C | unpowered | 127 ps | 1.93 V |
+| tt, 27 C | 1.2 V | 111 ps | 2.87 V |
+| tt, 27 C | 1.32 V | 111 ps | 2.99 V |
+| slow, -40 C | unpowered | 143 ps | 2.02 V |
+| slow, -40 C | 1.08 V | 123 ps | 2.82 V |
+| slow, -40 C | 1.32 V | 122 ps | 3.06 V |
+| fast, 105 C | unpowered | 109 ps | 1.82 V |
+| fast, 105 C | 1.32 V | 96 ps | 2.92 V |
+
+With wiring resistance the gate passes threshold in 166 ps unpowered and
+149 ps powered at slow, and the powered rail peaks at 3.29 V at 1.32 V
+(`signoff run signoff/sevrail_layout.toml`, *rc*). The rail's peak follows
+the 3 V step through the rail's own capacitance before the clamp conducts,
+so a powered rail adds its supply to it.
+
+![CDM turn-on](cdm_turn_on.png)
+
+### 5.3 TLP curve
+
+The tlp_iv bench drives 100 ns pulses from a 50 ohm line into the powered
+clamp and averages the rail and the current over 70 to 90 ns of each pulse
+(`make tlp-iv`, *c*). The line is charged to 50 ohm times the level plus
+3.3 V, so the 1 A level repeats the tlp bench's stress. The figures read
+from the curve are given below.
+
+| Corner | Supply | Rail at 1 A | Current at 3.3 V | R_on, 1 to 2.5 A |
+|---|---|---|---|---|
+| tt, 27 C | 1.2 V | 2.35 V | 2.14 A | 0.82 ohm |
+| slow, -40 C | 1.08 V | 2.39 V | 2.02 A | 0.89 ohm |
+| fast, 105 C | 1.32 V | 2.34 V | 2.15 A | 0.82 ohm |
+
+The clamp carries at least 2.02 A at 3.3 V at every corner. The curve has
+no snapback, because the kit's models have none.
+
+![TLP I-V](tlp_iv.png)
+
+### 5.4 Negative HBM
+
+A -1.5 kV discharge drives VDD below VSS, and the current flows through the
+clamp's drain to n-well junction and the well. Two limits of the kit's
+models bound this figure. The hv MOS junction model turns forward current
+linear above IMAX (2.45 mA a sg13_hv_pmos instance), so a netlist with the
+clamp as one instance reads far too high; the extracted clamp has 600
+instances and 600 such limits. The kit's Magic rules extract no n-well to
+substrate diode, so no extracted netlist holds the well diode, which in
+silicon carries much of the reverse current. The figure below is the
+reverse rail on the extracted netlist, a device a finger, and is an upper
+estimate for that reason.
+
+| Corner | -40 C, unpowered | -40 C, 1.32 V | 105 C, unpowered | 105 C, 1.32 V |
+|---|---|---|---|---|
+| tt | -1.20 V | -1.17 V | -1.08 V | -1.05 V |
+| slow | -1.20 V | -1.17 V | -1.08 V | -1.05 V |
+| fast | -1.19 V | -1.17 V | -1.08 V | -1.05 V |
+
+The rail goes at most 1.20 V below VSS (`signoff sim signoff/sevrail.toml
+hbm_neg --corner tt,slow,fast --samples 0 -j 3 --at vdd=0,1.08,1.32
+--at temp=-40,105`, *c*, the commands of `make sweeps`). The 600 finger
+junctions share the discharge at about 1.5 mA each, under IMAX, so the
+linearised junction model does not set this figure; the netlist with the
+clamp as one instance read 4.4 to 6.0 V.
+
+## 6. Power-up and the trigger map
+
+A supply ramp from 0 V sets the thyristor when TRIG reaches the set level,
+which on a ramp of rate r is TRIG = tau_D r (1 - e^(-t/tau_D)). The row
+ramp_quiet holds the peak supply current under 1 mA on ramps of 1e5 and
+1e6 V/s at every corner, at both supply ends and temperatures (section 4).
+The map below gives the model's threshold rate against temperature for
+each supply and corner, with the transistor ramps of `make sweeps` on it
+(`make model-map`, model with parameters from schematic block runs;
+transistor points *c*).
+
+The transistor ramps are given below as the largest peak supply current
+over supply and temperature at each corner, and how many of the nine runs
+set the thyristor (`make sweeps`, *c*).
+
+| Rate (V/s) | tt peak | tt set | slow peak | slow set | fast peak | fast set |
+|---|---|---|---|---|---|---|
+| 1e5 | 0.011 mA | 0 of 9 | 0.0070 mA | 0 of 9 | 0.019 mA | 0 of 9 |
+| 1e6 | 0.127 mA | 0 of 9 | 0.086 mA | 0 of 9 | 0.207 mA | 0 of 9 |
+| 3e6 | 4.26 mA | 3 of 9 | 1.67 mA | 2 of 9 | 8.44 mA | 3 of 9 |
+| 1e7 | 41.7 mA | 9 of 9 | 37.9 mA | 9 of 9 | 43.6 mA | 9 of 9 |
+| 1e8 | 42.6 mA | 9 of 9 | 38.1 mA | 9 of 9 | 47.1 mA | 9 of 9 |
+| 1e9 | 42.6 mA | 9 of 9 | 38.1 mA | 9 of 9 | 47.2 mA | 9 of 9 |
+
+The clamp stays off up to 1e6 V/s and fires from 1e7 V/s at every
+corner, and from 3e6 V/s at 105 C. A ramp that fires releases within 5 us
+of its end. The model's threshold, V_set / tau_D corrected for the ramp's
+length, reads 1.6e7 to 2.7e7 V/s and so lies 1.6 to about 9 times above the
+transistors' (127 of 162 points agree, and the model is quiet at every
+point that differs). The map is given for the shape of the threshold over
+supply and temperature. The transistor figures stand for the clamp.
+
+![Trigger map](trigger_map.png)
+
+## 7. Test mode
+
+Driving TM to the rail level pulls TRIG up through a 300 um PMOS, so a test
+pulse exercises the kick and the set device as a stress does. The clamp
+then sinks current from the supply until the thyristor's hold ends, and
+releases. The plot shows a test pulse at tt, 1.32 V, behind 10 ohm
+(`make release-plot`, *c*). The figures at that condition are given below.
+
+| Temperature | Sink current | Release | G1 during the pulse | TRIG after release |
+|---|---|---|---|---|
+| -40 C | 36.6 mA | 0.98 us | 1.21 V | 0.069 V |
+| 27 C | 39.1 mA | 0.99 us | 1.17 V | 0.057 V |
+| 105 C | 42.6 mA | 1.08 us | 1.16 V | 0.043 V |
+
+The rail sags to about 0.93 V behind the 10 ohm supply while the clamp
+sinks. The release is counted when the supply current falls below 10 uA
+and stays there. At 1.08 V behind 1 ohm the clamp sinks 62.5 mA at tt
+(stretch row test_sink, section 4).
+
+![Release after a test pulse](release_test.png)
+
+## 8. Leakage
+
+The leak bench reads the supply current 1 ms after power-up, from a
+transient, with TM floating. The plot gives it against temperature at each
+corner's own supply (`make leak-plot`, *c*).
+
+| Corner (supply) | -40 C | 0 C | 27 C | 50 C | 85 C | 105 C |
+|---|---|---|---|---|---|---|
+| tt (1.2 V) | 0.0015 nA | 0.037 nA | 0.43 nA | 2.6 nA | 29 nA | 100 nA |
+| slow (1.08 V) | 0.0009 nA | 0.0084 nA | 0.12 nA | 0.81 nA | 11 nA | 40 nA |
+| fast (1.32 V) | 0.0029 nA | 0.17 nA | 1.7 nA | 9.2 nA | 87 nA | 273 nA |
+
+Nearly all of it is the clamp PMOS's subthreshold and junction current,
+which rises by about a decade every 30 C.
+
+![Leakage against temperature](leak_temp.png)
+
+## 9. Layout and area
+
+The clamp is drawn as the cell sevrail by layout/sevrail.py from the cell
+netlists with the kit's PCells: the PMOS array of ten rows of 60 fingers in
+one n-well with an n+ ring on VDD and a p+ ring on VSS, rail buses on
+Metal4 to TopMetal1 on both sides, a gate spine down the middle, and the
+driver, detector and thyristor below. It passes the kit's DRC deck and LVS
+(`signoff run signoff/sevrail_layout.toml`).
+
+The drawn clamp measures 202.06 um by 478.9 um (the LEF abstract from
+`make lef`), and its area is sevrail.area_um2 = 96767 um2 (`signoff run
+signoff/sevrail_layout.toml`). The clamp array with its buses takes about
+20,000 um2 of that; the blocks below it are drawn as rows of ringed devices
+and leave much of their width empty.
+
+![Layout](sevrail_layout.png)
+
+A chip team places the clamp through its LEF abstract (build/lef/sevrail.lef
+from `make lef`, class BLOCK, VDD and VSS on TopMetal1, TM on Metal3), its
+xschem symbol (xschem/sevrail.sym) and its Verilog black box
+(cells/sevrail.v). The abstract's obstructions are the drawn metal shapes,
+so a router may pass between them; a chip team that keeps its wires off
+the clamp adds its own blockage.
+
+## 10. Model
+
+model/ holds a Python model of the clamp (model/sevrail_model.py) that
+integrates the equations below in time.
+
+| Part | Equation |
+|---|---|
+| rail | C_R(V) dV/dt = i_HBM + I_S - I_C(V - V_G), with I_S = max(V_DD - V, 0) / R_S the supply, which cannot sink |
+| detector | dV_T/dt = a(V) dV/dt - V_T / tau_D |
+| gate | dV_G/dt = k(V) dV/dt - I_K(V_T, V_G) / C_G |
+| HBM network | L di/dt = V_S(t) - V_C - R i - V_D(i) - V, C dV_C/dt = i |
+| trigger | a ramp sets the thyristor when tau_D r (1 - e^(-t/tau_D)) reaches V_set, so the threshold rate is V_set / tau_D for slow ramps |
+| hold | t_hold = tau_T ln(V_T0 / V_off), V_T0 the rail's plateau less 0.5 V |
+
+Every parameter comes from a block run at the corner, in the command bench
+model of signoff/sevrail.toml: the clamp's I(V) with GATE at VSS
+(I_C, V_0 and R_on), the driver's sink current over TRIG and GATE with
+HOLD_N idle and held (I_K), the gate's charge (C_G), the detector's step
+response (tau_D), the set level on a slow TRIG ramp (V_set), and the hold
+from four anode voltages (tau_T and V_off). The rail's capacitance C_R and
+its couplings k and a to GATE and TRIG are read from a small-signal run of
+the whole drawn clamp at 100 MHz, with the thyristor started in its reset
+state. The bench then runs the transistor HBM at the same corner, unpowered
+and at the corner's supply, and prints the model's error on the peak.
+
+The fitted parameters and the comparison at each corner are given below
+(`signoff run signoff/sevrail.toml`, bench model; model with parameters from
+schematic block runs and the drawn clamp's rail, transistors on the *c*
+netlist).
+
+| Parameter | tt | slow | fast |
+|---|---|---|---|
+| tau_D | 44.9 ns | 61.9 ns | 29.5 ns |
+| V_set | 0.676 V | 0.749 V | 0.586 V |
+| threshold rate V_set / tau_D | 1.51e7 V/s | 1.21e7 V/s | 1.99e7 V/s |
+| tau_T | 1362 ns | 1915 ns | 882 ns |
+| V_off | 0.72 V | 0.81 V | 0.62 V |
+| hold fit error, four anode voltages | within 0.22 % | within 0.22 % | within 0.20 % |
+| C_G, gate node | 31.1 pF | 27.1 pF | 35.3 pF |
+| clamp V_0, R_on (0.5 to 1 A) | 1.26 V, 1.09 ohm | 1.32 V, 1.06 ohm | 1.19 V, 1.14 ohm |
+| clamp at 1 A, GATE on VSS | 2.33 V | 2.37 V | 2.32 V |
+
+| Corner | Supply | Model peak | Transistor peak | Error | Model on-time | Transistor on-time |
+|---|---|---|---|---|---|---|
+| tt, 27 C | unpowered | 2.249 V | 2.250 V | 0.06 % | 964 ns | 889 ns |
+| tt, 27 C | 1.2 V | 2.570 V | 2.607 V | 1.4 % | 1181 ns | 1334 ns |
+| slow, -40 C | unpowered | 2.287 V | 2.289 V | 0.06 % | 1194 ns | 888 ns |
+| slow, -40 C | 1.08 V | 2.562 V | 2.590 V | 1.1 % | 1372 ns | 1544 ns |
+| fast, 105 C | unpowered | 2.230 V | 2.231 V | 0.02 % | 736 ns | 891 ns |
+| fast, 105 C | 1.32 V | 2.569 V | 2.627 V | 2.2 % | 938 ns | 1061 ns |
+
+The clamp's on-resistance from the block run (about 1.1 ohm between 0.5
+and 1 A) is higher than the TLP curve's 0.82 to 0.89 ohm between 1 and
+2.5 A, because the clamp's current still rises faster than linearly at
+1 A.
+
+The model's on-time follows the transistors' less closely than its peak,
+because the anode's start voltage is taken as the rail's plateau less one
+fixed junction drop. It is printed for information and judges nothing.
