@@ -34,7 +34,7 @@ The blocks are one hand-written SPICE subcircuit each, in cells/.
 | sevrail | VDD VSS TM | top level, wiring only |
 | sevrail_detect | VDD VSS TRIG | hv PMOS capacitor C_D (about 10 pF) and rhigh R_D (about 3.6 kohm), tau near 40 ns |
 | sevrail_thyristor | VDD VSS TRIG TM HOLD_N | anode switch, timing capacitor C_T, SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N, TM input pulling TRIG up |
-| sevrail_driver | VDD VSS HOLD_N TRIG GATE | 800 um kick NMOS on TRIG, gate coupling capacitor C_G to VSS (about 17.6 pF), hold pull-down from HOLD_N, pull-up through a switch and rhigh |
+| sevrail_driver | VDD VSS HOLD_N TRIG GATE | 800 um kick NMOS on TRIG, gate coupling capacitor C_G to VSS (about 17.6 pF), hold pull-down from HOLD_N, start-up capacitor C_H on its inverter, pull-up through a switch and rhigh |
 | sevrail_clamp | VDD VSS GATE | sg13_hv_pmos, 12 mm at L = 0.5 um in 600 fingers |
 
 TM is active high at the rail's level, with a weak pull-down. Nothing in
