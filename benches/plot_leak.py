@@ -9,58 +9,8 @@ usage: python3 benches/plot_leak.py SPEC_DIR --corners tt,slow,fast
 """
 
 import argparse
-import os
-import re
-import sys
 
-FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
-CONDITIONS = re.compile(r"^\*\s*run at (\w+), ([-+0-9.eE]+) V, ([-+0-9.eE]+) C", re.I)
-
-
-def fail(message):
-    sys.exit(f"plot_leak: {message}")
-
-
-def read_figures(run):
-    path = os.path.join(run, "run.log")
-    if not os.path.isfile(path):
-        fail(f"no run log {path}")
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures
-
-
-def read_conditions(run):
-    """Process, supply and temperature from the first line of the run's deck."""
-    path = os.path.join(run, "run.sp")
-    if not os.path.isfile(path):
-        fail(f"no deck {path}")
-    with open(path) as handle:
-        match = CONDITIONS.match(handle.readline())
-    if not match:
-        fail(f"{path} does not start with the run's conditions")
-    return match.group(1), float(match.group(2)), float(match.group(3))
-
-
-def find_runs(spec, prefix, field):
-    """Run folders whose names start with prefix, keyed by one field of their
-    conditions (1 supply, 2 temperature), so that the folder name's number
-    format does not matter."""
-    if not os.path.isdir(spec):
-        fail(f"no folder {spec}")
-    runs = {}
-    for name in sorted(os.listdir(spec)):
-        if name.startswith(prefix):
-            run = os.path.join(spec, name)
-            key = read_conditions(run)[field]
-            if key in runs:
-                fail(f"{runs[key]} and {run} ran at the same conditions")
-            runs[key] = run
-    return runs
+from plot_runs import fail, read_figures, read_conditions, find_runs
 
 
 def main():

@@ -11,32 +11,14 @@ usage: python3 benches/plot_release.py SPEC_DIR --temp 27 --out FILE.png
 import argparse
 import os
 import re
-import sys
 
 import numpy as np
 
+from plot_runs import CONDITIONS, fail, read_figures, read_wave
+
 I_RELEASE = 10e-6
-FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
-CONDITIONS = re.compile(r"^\*\s*run at (\w+), ([-+0-9.eE]+) V, ([-+0-9.eE]+) C", re.I)
 STRESS_END = re.compile(r"^\s*set\s+tend\s*=\s*([0-9.]+)u\s*$")
 SUPPLY_RESISTOR = re.compile(r"^\s*\.param\s+rsup\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def fail(message):
-    sys.exit(f"plot_release: {message}")
-
-
-def read_figures(run):
-    path = os.path.join(run, "run.log")
-    if not os.path.isfile(path):
-        fail(f"no run log {path}")
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures
 
 
 def read_deck(run):
@@ -56,23 +38,6 @@ def read_deck(run):
     if not resistors:
         fail(f"{path} sets no rsup")
     return match.group(1), float(match.group(2)), float(match.group(3)), ends[0], resistors[-1]
-
-
-def read_wave(path, columns):
-    """A single-scale wrdata file, with or without its row of vector names."""
-    if not os.path.isfile(path):
-        fail(f"no waveform file {path}")
-    with open(path) as handle:
-        first = handle.readline().split()
-    try:
-        [float(word) for word in first]
-        header = 0
-    except ValueError:
-        header = 1
-    data = np.loadtxt(path, skiprows=header, ndmin=2)
-    if data.shape[1] != columns or len(data) < 10:
-        fail(f"{path} does not hold time and {columns - 1} signals")
-    return data
 
 
 def main():

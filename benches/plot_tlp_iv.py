@@ -9,55 +9,14 @@ usage: python3 benches/plot_tlp_iv.py SPEC_DIR --corners tt,slow,fast --out FILE
 
 import argparse
 import os
-import re
-import sys
 
 import numpy as np
+
+from plot_runs import fail, read_figures, read_conditions, figure
 
 LEVELS = ("0p1a", "0p25a", "0p5a", "0p75a", "1a", "1p5a", "2a", "2p5a")
 FIT_LEVELS = ("1a", "1p5a", "2a", "2p5a")
 V_MARK = 3.3
-
-FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
-CONDITIONS = re.compile(r"^\*\s*run at (\w+), ([-+0-9.eE]+) V, ([-+0-9.eE]+) C", re.I)
-
-
-def fail(message):
-    sys.exit(f"plot_tlp_iv: {message}")
-
-
-def read_figures(run):
-    path = os.path.join(run, "run.log")
-    if not os.path.isfile(path):
-        fail(f"no run log {path}")
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures
-
-
-def read_conditions(run):
-    """Process, supply and temperature from the first line of the run's deck."""
-    path = os.path.join(run, "run.sp")
-    if not os.path.isfile(path):
-        fail(f"no deck {path}")
-    with open(path) as handle:
-        match = CONDITIONS.match(handle.readline())
-    if not match:
-        fail(f"{path} does not start with the run's conditions")
-    return match.group(1), float(match.group(2)), float(match.group(3))
-
-
-def figure(figures, name, run):
-    values = figures.get(name)
-    if not values:
-        fail(f"{run} printed no {name}")
-    if len(values) != 1:
-        fail(f"{run} printed {name} {len(values)} times")
-    return values[0]
 
 
 def main():

@@ -90,12 +90,9 @@ def hold_from(text):
 # --------------------------------------------------------------------------
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"model bench: signoff's environment is incomplete ({error})", file=sys.stderr)
+        header, netlist, work, vdd = runs.signoff_environment()
+    except runs.RunError as error:
+        print(f"model bench: {error}", file=sys.stderr)
         return 2
 
     def deck(path, name, supply=None, may_fail=()):

@@ -25,6 +25,15 @@ class RunError(RuntimeError):
     """A simulation that failed, or whose output is missing or garbled."""
 
 
+def signoff_environment():
+    """Header, netlist, run folder and supply that signoff gives a command."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        raise RunError(f"signoff's environment is incomplete ({error})") from error
+
+
 def extracted_cells(netlist):
     """Names of the subcircuits that signoff's netlist holds as extracted."""
     with open(netlist) as handle:

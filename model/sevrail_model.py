@@ -10,8 +10,9 @@ Gate        dV_G/dt = k(V) dV/dt - I_K(V_T, V_G) / C_G, with I_K the driver's si
 HBM         L di/dt = V_S(t) - V_C - R i - V_D(i) - V,   C dV_C/dt = i
 Trigger     a ramp of rate r sets the thyristor when tau_D r (1 - e^(-t/tau_D))
             reaches V_set, so the threshold rate is V_set / tau_D
-Hold        t_hold = tau_T ln(V_T0 / V_off), V_T0 the rail's plateau less one
-            junction drop (the anode charges through the anode switch's well)
+Hold        t_hold = tau_T ln(V_T0 / V_off), V_T0 the rail's highest value
+            from 5 ns to 5 ns past the set, less one junction drop (the
+            anode charges through the anode switch's well)
 """
 
 import math
@@ -20,7 +21,7 @@ from dataclasses import dataclass
 import numpy as np
 
 THERMAL_V = 0.02585
-JUNCTION_V = 0.5          # anode below the rail's plateau, silicon junction
+JUNCTION_V = 0.5          # anode below the rail, silicon junction
 THRESHOLD_A = 2.4e-3      # clamp on: 0.2 uA/um, as the benches' |Vtp| reference
 
 

@@ -16,12 +16,9 @@ import sevrail_model as model                # noqa: E402
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"trigger: signoff's environment is incomplete ({error})", file=sys.stderr)
+        header, netlist, work, vdd = runs.signoff_environment()
+    except runs.RunError as error:
+        print(f"trigger: {error}", file=sys.stderr)
         return 2
     try:
         tau_log = runs.run_deck(os.path.join(runs.BENCHES, "detect_tau.sp"),

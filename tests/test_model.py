@@ -225,6 +225,25 @@ class Readers(unittest.TestCase):
         self.assertEqual(tags, ["1p32", "2p0", "2p5"])
 
 
+class Environment(unittest.TestCase):
+    def test_missing_or_garbled_fails(self):
+        keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+        saved = {key: os.environ.get(key) for key in keys}
+        self.addCleanup(lambda: [os.environ.pop(key, None) if value is None
+                                 else os.environ.__setitem__(key, value)
+                                 for key, value in saved.items()])
+        for key in keys:
+            os.environ[key] = "x"
+        os.environ["SIGNOFF_VDD"] = "1.2"
+        self.assertEqual(runs.signoff_environment(), ("x", "x", "x", 1.2))
+        os.environ["SIGNOFF_VDD"] = "high"
+        with self.assertRaises(runs.RunError):
+            runs.signoff_environment()
+        del os.environ["SIGNOFF_HEADER"]
+        with self.assertRaises(runs.RunError):
+            runs.signoff_environment()
+
+
 class Decks(unittest.TestCase):
     def test_header_supply_and_inner_nets(self):
         with tempfile.TemporaryDirectory() as folder:

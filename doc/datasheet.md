@@ -358,7 +358,7 @@ integrates the equations below in time.
 | gate | dV_G/dt = k(V) dV/dt - I_K(V_T, V_G) / C_G |
 | HBM network | L di/dt = V_S(t) - V_C - R i - V_D(i) - V, C dV_C/dt = i |
 | trigger | a ramp sets the thyristor when tau_D r (1 - e^(-t/tau_D)) reaches V_set, so the threshold rate is V_set / tau_D for slow ramps |
-| hold | t_hold = tau_T ln(V_T0 / V_off), V_T0 the rail's plateau less 0.5 V |
+| hold | t_hold = tau_T ln(V_T0 / V_off), V_T0 the rail's highest value between 5 ns into the stress and 5 ns past the set, less 0.5 V |
 
 Every parameter comes from a block run at the corner, in the command bench
 model of signoff/sevrail.toml: the clamp's I(V) with GATE at VSS
@@ -403,5 +403,5 @@ and 1 A) is higher than the TLP curve's 0.82 to 0.89 ohm between 1 and
 1 A.
 
 The model's on-time follows the transistors' less closely than its peak,
-because the anode's start voltage is taken as the rail's plateau less one
-fixed junction drop. It is printed for information and judges nothing.
+because the anode's start voltage is taken from the rail early in the
+stress, less one fixed junction drop. It is printed for information and judges nothing.

@@ -19,10 +19,12 @@ The driver's current is a table over TRIG and GATE, once with HOLD_N high
 (kick and pull-up) and once with HOLD_N low (kick and hold pull-down). The
 model changes from the first to the second when TRIG first reaches V_set,
 and back when the thyristor's hold ends. The hold starts from an anode
-voltage equal to the rail's highest value after the first 5 ns less 0.5 V,
-because the anode charges through the anode switch's well junction. That
-drop is a fixed guess, not a fit, so the model's on-time is printed but
-judges nothing.
+voltage equal to the rail's highest value between 5 ns into the stress and
+5 ns past the set, less 0.5 V, because the anode charges through the anode
+switch's well junction. The set comes within a nanosecond of the edge, so
+this reads the rail about 5 ns in, before the unpowered rail reaches its
+peak near 18 ns. The drop is a fixed guess, not a fit, so the model's
+on-time is printed but judges nothing.
 
 ## 2. Parameters
 
