@@ -1,14 +1,16 @@
 sevrail hbm: 1.5 kV human-body model on VDD
 * ==========================================================================
-* hbm.sp : 1.5 kV HBM, peak rail and hold time
+* hbm.sp : 1.5 kV HBM, peak rail, hold time and release
 * ==========================================================================
 .include ../cells/sevrail.spice
 .param rsup  = 10
 .param rfix  = {rsup}
 .param tramp = 2u
 .param t0    = 5u
-.param tref  = 10u
+.param trun  = 10u
+.param tref  = {trun}
 .param vhbm  = 1500
+.csparam trun = {trun}
 .include fixture.inc
 
 * device under test
@@ -26,9 +28,15 @@ Dhbm   h3   vdd  dcouple
 .model dcouple D(is=1e-14 n=1)
 
 .control
-save v(vdd) v(xdut.gate) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
+save v(vdd) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
 set tstress = 5u
-set tstop = 10u
+
+* release read from the discharge's start; trun sets the run length
+set tend = 5u
+let tstop_s = trun
+let ttail_s = trun - 2u
+set tstop = "$&tstop_s"
+set ttail = "$&ttail_s"
 tran 100p $tstop 0 10n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
@@ -47,4 +55,5 @@ wrdata hbm_wave.txt v(vdd) v(xdut.gate) v(xdut.xthy.g1)
 .endc
 .include peak.inc
 .include hold.inc
+.include release.inc
 .end

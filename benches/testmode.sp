@@ -7,33 +7,43 @@ sevrail testmode: tester pulse on TM, sink current and release
 .param rfix  = {rsup}
 .param tramp = 2u
 .param t0    = 5u
-.param tref  = 20u
+.param tpulse = 2u
+.param tref  = {t0+tpulse+15u}
+.csparam tpulse = {tpulse}
 .include fixture.inc
 
 * device under test
 Xdut   vdd  0    tm   sevrail
 
-* tester driver, 50 ohm, 10 ns edges, high for 2 us at the supply level
-Vtm    tmd  0    PWL(0 0 {t0} 0 {t0+10n} {vdd} {t0+2u} {vdd} {t0+2.01u} 0)
+* tester driver, 50 ohm, 10 ns edges, high for tpulse (2 us) at the supply level
+Vtm    tmd  0    PWL(0 0 {t0} 0 {t0+10n} {vdd} {t0+tpulse} {vdd} {t0+tpulse+10n} 0)
 Rtm    tmd  tm   50
 
 .control
 save v(vdd) v(tm) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
-set tend = 7.01u
-set tstop = 20u
-set ttail = 18u
+let tend_s = 5u + tpulse + 10n
+let tstop_s = tend_s + 13u
+let ttail_s = tstop_s - 2u
+let tlast_s = 5u + tpulse - 10n
+set tend = "$&tend_s"
+set tstop = "$&tstop_s"
+set ttail = "$&ttail_s"
 tran 200p $tstop 0 10n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
 let margin = v(vdd) - v(xdut.gate)
 
-* sink current just before TM falls
-meas tran i_sink_a find i(vsense) at=6.99u
+* sink current just before TM falls, and its least value over the pulse
+* from 200 ns after TM rises
+meas tran i_sink_a find i(vsense) at=$&tlast_s
 let i_sink_ma = i_sink_a*1e3
 echo "i_sink_ma = $&i_sink_ma"
+meas tran i_sink_min_a min i(vsense) from=5.2u to=$&tlast_s
+let i_sink_min_ma = i_sink_min_a*1e3
+echo "i_sink_min_ma = $&i_sink_min_ma"
 
 * thyristor state during the pulse, so that the test exercises the set device
-meas tran g1_test_v max v(xdut.xthy.g1) from=5u to=7u
+meas tran g1_test_v max v(xdut.xthy.g1) from=5u to=$&tend_s
 
 * waveforms for the datasheet plot, in this run's own folder
 set wr_singlescale

@@ -3,12 +3,67 @@
 * ==========================================================================
 .subckt sevrail_thyristor VDD VSS TRIG TM HOLD_N
 
-* anode rectifier
-* PMOS switch from VDD to the anode A, gated by the state node G1 with its
-* n-well on A. Reset (G1 low) it ties A to VDD with no drop, so A follows any
-* supply dip and recovers with it. Set (G1 near A) it is off, and its VDD-side
-* junction into the A well still charges A during a stress.
-XMR   A    G1   VDD  A    sg13_hv_pmos w=10u l=0.5u ng=1
+* anode feed
+* PMOS switch from VDD to the anode A, gate FG, n-well on W. It conducts
+* while the pair is reset or TRIG is high: an empty anode charges at
+* power-up, and A follows the rail through a stress, so an unpowered HBM
+* leaves the timer charged to the rail's peak. Set with TRIG low, FG sits at
+* W >= VDD, so neither the channel nor a junction feeds A, and the hold ends
+* by C_T's own charge on a stiff supply too (design note on stiff-supply
+* release). 10 um lets A follow a stress edge within a few ns; L = 0.5 um
+* is the least length for a V_GS of 3.3 V.
+XMR   A    FG   VDD  W    sg13_hv_pmos w=10u l=0.5u ng=1
+
+* well select, W at the higher of VDD and A
+* XWV ties W to VDD whenever the feed is on, so the well rides up with the
+* rail during a stress; XWA lifts W to A once the rail falls below A by more
+* than |Vtp| after a set. Both only charge C_W and wells, so they are small.
+* C_W (hv NMOS in inversion, about 1.7 pF, several times the FG and GB
+* nodes) holds W in the band |A - VDD| < |Vtp| where neither switch
+* conducts; without it, charge sharing onto FG sagged W below VDD and XMR fed
+* A again.
+XWV   W    FG   VDD  W    sg13_hv_pmos w=2u  l=0.5u ng=1
+XWA   W    VDD  A    W    sg13_hv_pmos w=1u  l=0.5u ng=1
+XCW   VSS  W    VSS  VSS  sg13_hv_nmos w=80u l=5u ng=4
+
+* feed control, FG = NOR(set, TRIG) referred to W: FG at W while set (G1
+* high) and TRIG low, FG at VSS otherwise
+* GB reads the state in the W domain for the pull-up. Its PMOS is long and
+* weak, so GB reads set down to G1 near Vtn, below the level at which the
+* pair stops regenerating. C_GB couples GB up with W at power-up, so that an
+* unset pair reads as reset and the feed opens on an empty anode.
+XSP   GB   G1   W    W    sg13_hv_pmos w=0.5u l=8u  ng=1
+XSN   GB   G1   VSS  VSS  sg13_hv_nmos w=2u   l=0.6u ng=1
+XCGB  W    GB   W    W    sg13_hv_pmos w=4u   l=2u   ng=1
+* GBV reads the state in the VDD domain for the pull-downs, so that they
+* act with full gate drive after a reset even when W sits low.
+XSVP  GBV  G1   VDD  VDD  sg13_hv_pmos w=0.5u l=2u   ng=1
+XSVN  GBV  G1   VSS  VSS  sg13_hv_nmos w=2u   l=0.6u ng=1
+* The series pull-up is 4 um wide so that FG follows W down as the rail
+* falls after a set; a weaker one let A drain into the falling rail through
+* XMR and cut the hold short.
+XFP1  FX   GB   W    W    sg13_hv_pmos w=4u   l=0.5u ng=1
+XFP2  FG   TRIG FX   W    sg13_hv_pmos w=4u   l=0.5u ng=1
+* XFN2 opens the feed as soon as TRIG rises and XFP2 lets go. XFN1 is long
+* and weak, so after a reset FG falls over about a microsecond and the
+* switch reopens only once the recharge feed has brought A back to the rail.
+XFN1  FG   GBV  VSS  VSS  sg13_hv_nmos w=0.3u l=20u ng=1
+XFN2  FG   TRIG VSS  VSS  sg13_hv_nmos w=2u   l=0.6u ng=1
+
+* recharge feed
+* After a reset, A climbs back from V_off through this long PMOS alone, at a
+* few V/us, so that K follows A through R_K and M2 stays off. A step of A
+* through the wide switch set the pair again. RB is low once GBV reads
+* reset, and XWR then returns W to VDD, so that a well left above the rail
+* by a stress does not starve XMW through its body effect.
+XMW   A    RB   VDD  W    sg13_hv_pmos w=2u   l=2u   ng=1
+XRBP  RB   GBV  W    W    sg13_hv_pmos w=0.5u l=0.5u ng=1
+XRBN  RB   GBV  VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
+XWR   W    RB   VDD  W    sg13_hv_pmos w=1u   l=0.5u ng=1
+
+* C_FG (hv NMOS, about 0.35 pF) keeps FG low while W rises at power-up, so
+* the feed is open from the first volt.
+XCFG  VSS  FG   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=2
 
 * timing capacitor C_T
 * hv NMOS in inversion, 4.3 fF/um2 above 1 V, about 5.2 pF. Its capacitance

@@ -600,7 +600,9 @@ BLOCKS = [
      {"XCG": 4}, {"XMK": 2.0, "XCG": 2.0}),
     ("sevrail_detect", ["XCD", "XRD"], {"XCD": 2}, {"XCD": 2.0}),
     ("sevrail_thyristor", ["XMT", "XTPD", "XTIN", "XTIP", "XMS", "XM1", "XB1N", "XB2N",
-                           "XB1P", "XB2P", "XM2", "XMR", "XCT", "XRP", "XRK"], {"XCT": 2}, {}),
+                           "XB1P", "XB2P", "XM2", "XMR", "XMW", "XWV", "XWA", "XWR", "XCW", "XSP", "XSN", "XRBP", "XRBN",
+                           "XCGB", "XSVP", "XSVN", "XFP1", "XFP2", "XFN1", "XFN2", "XCFG",
+                           "XCT", "XRP", "XRK"], {"XCT": 2, "XCW": 2, "XCFG": 1}, {}),
 ]
 TRUNKS = {"TRIG": (-4.0, -2.0), "HOLD_N": (-1.4, -0.6)}
 BLOCK_GAP = 2.0

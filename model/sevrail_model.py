@@ -10,9 +10,10 @@ Gate        dV_G/dt = k(V) dV/dt - I_K(V_T, V_G) / C_G, with I_K the driver's si
 HBM         L di/dt = V_S(t) - V_C - R i - V_D(i) - V,   C dV_C/dt = i
 Trigger     a ramp of rate r sets the thyristor when tau_D r (1 - e^(-t/tau_D))
             reaches V_set, so the threshold rate is V_set / tau_D
-Hold        t_hold = tau_T ln(V_T0 / V_off), V_T0 the rail's highest value
-            from 5 ns to 5 ns past the set, less one junction drop (the
-            anode charges through the anode switch's well)
+Hold        t_hold = tau_T ln(V_T0 / V_off) from the closing of the anode
+            feed. The feed ties the anode to the rail while TRIG is high, and
+            closes when TRIG falls back through V_set after the set, so V_T0
+            is the rail at that moment.
 """
 
 import math
@@ -21,7 +22,6 @@ from dataclasses import dataclass
 import numpy as np
 
 THERMAL_V = 0.02585
-JUNCTION_V = 0.5          # anode below the rail, silicon junction
 THRESHOLD_A = 2.4e-3      # clamp on: 0.2 uA/um, as the benches' |Vtp| reference
 
 
@@ -242,14 +242,13 @@ def simulate_hbm(params, vdd, hbm=None, stop=1.5e-6, supply_res=10.0):
     states = np.empty((times.size, 5))
     state = np.array([vdd, 0.0, 0.0, 0.0, gate0])
     states[0] = state
-    plateau = vdd
     for n in range(times.size - 1):
         t, span = times[n], times[n + 1] - times[n]
         if latch["set"] is None and state[3] >= params.v_set:
             latch["set"] = t
-        if latch["set"] is not None and latch["end"] is None and t > latch["set"] + 5e-9:
-            anode = max(vdd, plateau - JUNCTION_V)
-            latch["end"] = t + params.hold(anode)
+        if latch["set"] is not None and latch["end"] is None and state[3] < params.v_set:
+            # the anode feed closes, and the anode starts from the rail
+            latch["end"] = t + params.hold(state[0])
         held = latch["set"] is not None and (latch["end"] is None or t < latch["end"])
         driver = params.held if held else params.idle
 
@@ -266,8 +265,6 @@ def simulate_hbm(params, vdd, hbm=None, stop=1.5e-6, supply_res=10.0):
             k4 = slope(u + step, state + step * k3, driver)
             state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
         states[n + 1] = state
-        if t > 5e-9:
-            plateau = max(plateau, state[0])
     return times, states, latch["end"]
 
 

@@ -135,6 +135,38 @@ class HbmIntegration(unittest.TestCase):
         self.assertAlmostEqual(v_peak, 0.915, delta=0.01)
         self.assertAlmostEqual(t_peak, 17.9e-9, delta=1.0e-9)
 
+    def test_hold_starts_where_the_feed_closes(self):
+        # TRIG follows the rail's edge and decays with tau_D. It sets the
+        # pair at 0.3 V on the rise and falls back through 0.3 V about 40 ns
+        # in, on the rail's tail at 0.82 V, below its 0.91 V peak. The hold
+        # runs tau_T ln(V_T0 / V_off) from there, with V_T0 the rail then.
+        volts = np.array([0.0, 10.0])
+        rail = model.Rail(volts, np.array([10e-12, 10e-12]), np.zeros(2), np.ones(2))
+        params = model.Parameters(40e-9, 0.3, 1e-6, 0.1, 30e-12, linear_clamp(1.0),
+                                  still_driver(), still_driver(), rail)
+        times, states, end = model.simulate_hbm(params, 0.0, stop=300e-9)
+        trig = states[:, 3]
+        set_at = int(np.argmax(trig >= 0.3))
+        close = set_at + int(np.argmax(trig[set_at:] < 0.3))
+        self.assertAlmostEqual(times[close], 40e-9, delta=2e-9)
+        self.assertAlmostEqual(states[close, 0], 0.817, delta=0.01)
+        self.assertAlmostEqual(end, times[close] + 1e-6 * math.log(states[close, 0] / 0.1),
+                               delta=1e-12)
+        # a start from the rail's peak would end the hold about 110 ns later
+        v_peak, _ = model.peak(times, states)
+        self.assertGreater(times[close] + params.hold(v_peak) - end, 80e-9)
+
+    def test_hold_runs_while_trig_stays_high(self):
+        # with tau_D at 1 us, TRIG is still near 0.3 V at the end of a
+        # 150 ns run, above V_set = 0.05 V, so the feed never closes
+        volts = np.array([0.0, 10.0])
+        rail = model.Rail(volts, np.array([10e-12, 10e-12]), np.zeros(2), np.ones(2))
+        params = model.Parameters(1e-6, 0.05, 1e-6, 0.01, 30e-12, linear_clamp(1.0),
+                                  still_driver(), still_driver(), rail)
+        _, states, end = model.simulate_hbm(params, 0.0, stop=150e-9)
+        self.assertGreater(states[-1, 3], 0.25)
+        self.assertIsNone(end)
+
     def test_half_clamp_doubles_rail(self):
         params = parameters(linear_clamp(2.0))
         times, states, _ = model.simulate_hbm(params, 0.0, stop=60e-9)

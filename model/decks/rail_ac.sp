@@ -8,8 +8,11 @@ Vrail  vdd  0    DC {vbias} AC 1
 Xdut   vdd  0    tm   sevrail
 Rtm    tm   0    50
 * The thyristor is bistable, so the operating point is started in its
-* reset state, with the clamp gate at the rail.
+* reset state: the anode, its well and K at the rail, the feed open, and
+* the clamp gate at the rail.
 .nodeset v(xdut.xthy.g1)=0 v(xdut.gate)={vbias}
+.nodeset v(xdut.xthy.a)={vbias} v(xdut.xthy.k)={vbias} v(xdut.xthy.w)={vbias}
+.nodeset v(xdut.xthy.fg)=0 v(xdut.xthy.rb)=0 v(xdut.xthy.gb)={vbias} v(xdut.xthy.gbv)={vbias}
 .control
 save i(vrail) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1)
 shell rm -f rail_ac.txt

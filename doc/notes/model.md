@@ -18,12 +18,12 @@ V_SG is its current to within the channel-length modulation.
 The driver's current is a table over TRIG and GATE, once with HOLD_N high
 (kick and pull-up) and once with HOLD_N low (kick and hold pull-down). The
 model changes from the first to the second when TRIG first reaches V_set,
-and back when the thyristor's hold ends. The hold starts from an anode
-voltage equal to the rail's highest value between 5 ns into the stress and
-5 ns past the set, less 0.5 V, because the anode charges through the anode
-switch's well junction. The set comes within a nanosecond of the edge, so
-this reads the rail about 5 ns in, before the unpowered rail reaches its
-peak near 18 ns. The drop is a fixed guess, not a fit, so the model's
+and back when the thyristor's hold ends. The anode feed ties the anode to
+the rail while TRIG is high, so the hold starts when TRIG falls back through
+V_set after the set, from an anode voltage equal to the rail at that moment,
+and lasts tau_T ln(V_T0 / V_off). V_set stands in for the threshold of the
+feed's NOR gate, which is not fitted: both are one hv NMOS against a
+pull-up, but their thresholds are not the same, so the model's
 on-time is printed but judges nothing.
 
 ## 2. Parameters
