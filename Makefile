@@ -45,19 +45,26 @@ signoff: layout
 
 test: check signoff
 
-# Block and whole-clamp benches at the corner crossings, outside CI. One call
-# extracts the drawn clamp once for every bench and crossing. clamp_iv has no
-# supply, which signoff refuses at a corner that sets one, and the function
-# row covers the clamp at 1 A there.
+# Block and whole-clamp benches at the corner crossings, outside CI. The
+# first call extracts the drawn clamp once for every bench and crossing, the
+# next two repeat the release benches on a stiff supply (0.1 ohm), hbm with
+# the longer run that its release figure needs. clamp_iv has no supply,
+# which signoff refuses at a corner that sets one, and the function row
+# covers the clamp at 1 A there.
 CROSSINGS := fast_low,slow_fastpass,fast_slowpass
-CROSS_BENCHES := driver_kick detect_tau thyristor_hold hbm tlp testmode ramp leak cdm
+CROSS_BENCHES := driver_kick detect_tau thyristor_hold thyristor_stiff hbm tlp testmode ramp leak cdm
+CROSS_LOG := build/crossings/crossings.log
 crossings: layout
 	mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 \
-	  --out build/crossings/run > build/crossings/crossings.log 2>&1 || true
-	if grep -qi 'not measured\|gave no value\|error' build/crossings/crossings.log; then \
-	  cat build/crossings/crossings.log; exit 1; fi
-	grep -E '^(row|[a-z_]+ (fast_low|slow_fastpass|fast_slowpass))' build/crossings/crossings.log
+	  --out build/crossings/run > $(CROSS_LOG) 2>&1 || true
+	signoff sim benches/crossings.toml testmode tlp --corner $(CROSSINGS) --samples 0 \
+	  --at rsup=0.1 --out build/crossings/stiff >> $(CROSS_LOG) 2>&1 || true
+	signoff sim benches/crossings.toml hbm --corner $(CROSSINGS) --samples 0 \
+	  --at rsup=0.1 --at trun=16e-6 --out build/crossings/stiff_hbm >> $(CROSS_LOG) 2>&1 || true
+	if grep -qi 'not measured\|gave no value\|error' $(CROSS_LOG); then \
+	  cat $(CROSS_LOG); exit 1; fi
+	grep -E '^(row|[a-z_]+ (fast_low|slow_fastpass|fast_slowpass))' $(CROSS_LOG)
 
 # Longer sweeps, outside CI: ramp map, leakage against temperature, negative
 # HBM. signoff sim exits 1 wherever a row is judged away from its own corner,
@@ -124,7 +131,7 @@ cdm-plot: layout
 release-plot: layout
 	mkdir -p $(PLOTS)
 	signoff sim $(CONFIG) testmode --corner tt --samples 0 -j 2 --out $(PLOTS)/release \
-	  --at vdd=1.32 --at rsup=10 > $(PLOTS)/release.log 2>&1 || true
+	  --at vdd=1.32 --at rsup=0.1 > $(PLOTS)/release.log 2>&1 || true
 	if grep -qi $(RUN_LOG_BAD) $(PLOTS)/release.log; then cat $(PLOTS)/release.log; exit 1; fi
 	$(PYTHON) benches/plot_release.py $(PLOTS)/release/spec/testmode --temp 27 \
 	  --out doc/release_test.png --netlist $(NETLIST)

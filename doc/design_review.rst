@@ -395,3 +395,101 @@ capacitance only, the others from the model or the schematic blocks.
      - *not changed*. The datasheet and the README tell a chip team to add
        its own blockage over the clamp.
      - lef check of signoff/sevrail_layout.toml.
+
+6. Review of the drawn clamp, the model and the datasheet
+---------------------------------------------------------
+
+The landed clamp was run against cases that its rows did not take, and the
+hold and release plan was read once more by hand calculation. T1, T7 and T8
+were measured, T2 to T6 were estimates. The fixes below are in the
+thyristor and the driver as they now stand. The design note on stiff-supply
+release gives the runs and the failures met on the way. Figures marked *c*
+are from the drawn clamp extracted with capacitance only, the others from
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covering run
+   * - T1
+     - Latch-on on a stiff supply. After a test pulse or the powered 1 A
+       pulse, with the supply behind 0.5 to 3 ohm, the clamp never let go
+       and sank 70 to 216 mA (216 mA at fast, 105 C, 1.32 V, 0.1 ohm,
+       *c*). The anode switch, gated by G1 with its n-well on A, fed A
+       through its channel and source junction once A had fallen below
+       the rail.
+     - fatal
+     - Anode feed XMR with its own gate FG and well W. FG is the NOR of
+       the set state and TRIG, so nothing fed from VDD reaches A while the
+       pair is set and TRIG is low. A long recharge feed XMW brings A back
+       after the reset without setting the pair again.
+     - Rows release_stiff_test, release_stiff_stress, release_stiff_hbm
+       and test_long_pulse (0.1 ohm), release_stress and release_test
+       (10 ohm), every corner, *c*. testmode, tlp and hbm behind 1 ohm,
+       schematic, recorded in the design note. The planted fault
+       anode_switch_landed.patch fails release_stiff_test.
+   * - T2
+     - A feed gated by the set state alone never charges an empty anode at
+       power-up, and the clamp sinks from power-up on.
+     - fatal
+     - The feed conducts while the pair is reset or TRIG is high. C_GB
+       makes an unset pair read as reset while W rises, and C_FG holds FG
+       low.
+     - Rows ramp_quiet and ramp_mismatch (1e5 and 1e6 V/s), leak_typ, and
+       cycle_while_set (a supply cycle during a test pulse), *c*.
+   * - T3
+     - An anode isolated at the set holds under 0.4 us after an unpowered
+       1.5 kV HBM, because the pair sets with the rail near 0.6 to 0.9 V.
+     - fatal
+     - The feed stays on while TRIG is high, so A follows the stress to
+       its peak. R_P·C_T is sized from that peak.
+     - Rows hbm_hold and hold_mismatch at every corner, *c*, and hbm in
+       ``make crossings``.
+   * - T4
+     - A pair powered from the rail drops out when the HBM tail lets the
+       rail fall, and at slow, -40 C, 1.08 V behind 10 ohm the latched
+       rail lies below V_off.
+     - serious
+     - The pair stays powered from its own anode. XWA lifts the well W to
+       A once the rail falls below A.
+     - Row hbm_hold (unpowered) and rows release_stress and
+       release_stiff_stress at slow, -40 C, 1.08 V, *c*.
+   * - T5
+     - One n-well for the block would put the thyristor's PMOS bodies
+       (VDD, A and W) on one potential, and the sources on VDD would feed
+       A through the well.
+     - serious
+     - The thyristor is drawn with its wells apart, one for each body
+       potential.
+     - LVS in ``signoff run signoff/sevrail_layout.toml``, and the
+       stiff-supply rows on the extracted netlist.
+   * - T6
+     - On the latched rail at slow, -40 C, 1.08 V the pull-up switch MU
+       had barely |V_tp|, so GATE rose slowly and the release after the
+       hold could take 1.5 to 2.5 us.
+     - serious
+     - MU widened from 4 to 16 um, so that R_U alone sets the slew. R_U
+       lengthened from 7 to 10 um to keep TRIG below 0.1 V after the
+       release at fast, -40 C.
+     - Rows release_stress, release_test and their TRIG rows at every
+       corner, *c*. The release after the hold is 1.05 to 1.17 us on the
+       extracted clamp, so the block budget of 1 us is missed by 0.17 us
+       (design note on stiff-supply release).
+   * - T7
+     - The model's trigger threshold lies 1.6 to 9 times above the
+       transistors', and its on-time differs by -17 to +35 %.
+     - serious for the model
+     - *not built yet*.
+     - *not built yet*.
+   * - T8
+     - The drawn clamp is about five times its array in area. The small
+       blocks leave most of their width empty.
+     - serious for a product
+     - *not built yet*. The redrawn thyristor made the clamp larger
+       (sevrail.area_um2 in ``signoff run signoff/sevrail_layout.toml``).
+     - *not built yet*.

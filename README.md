@@ -33,7 +33,7 @@ The blocks are one hand-written SPICE subcircuit each, in cells/.
 |---|---|---|
 | sevrail | VDD VSS TM | top level, wiring only |
 | sevrail_detect | VDD VSS TRIG | hv PMOS capacitor C_D (about 10 pF) and rhigh R_D (about 3.6 kohm), tau near 40 ns |
-| sevrail_thyristor | VDD VSS TRIG TM HOLD_N | anode switch, timing capacitor C_T, SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N, TM input pulling TRIG up |
+| sevrail_thyristor | VDD VSS TRIG TM HOLD_N | anode feed gated by the set state and TRIG, recharge feed, timing capacitor C_T, SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N, TM input pulling TRIG up |
 | sevrail_driver | VDD VSS HOLD_N TRIG GATE | 800 um kick NMOS on TRIG, gate coupling capacitor C_G to VSS (about 17.6 pF), hold pull-down from HOLD_N, start-up capacitor C_H on its inverter, pull-up through a switch and rhigh |
 | sevrail_clamp | VDD VSS GATE | sg13_hv_pmos, 12 mm at L = 0.5 um in 600 fingers |
 
@@ -200,7 +200,7 @@ The tree is laid out as follows.
 |---|---|
 | cells/ | one SPICE subcircuit a block, the top level and its Verilog black box |
 | layout/ | the layout script, which draws the whole clamp from the cell netlists with the kit's PCells, the LEF writer and the script for the picture |
-| benches/ | ngspice decks: leak, hbm, hbm_neg, cdm, ramp, tlp, testmode, dip, tlp_iv, the block benches clamp_iv, driver_kick, detect_tau, thyristor_hold, their measurement includes, the crossing and plot configurations, and the plot scripts |
+| benches/ | ngspice decks: leak, hbm, hbm_neg, cdm, ramp, tlp, testmode, dip, cycle, ramp_tm, tlp_iv, the block benches clamp_iv, driver_kick, detect_tau, thyristor_hold, thyristor_stiff, their measurement includes, the crossing and plot configurations, and the plot scripts |
 | model/ | the Python model, its command bench and block decks, and the trigger map |
 | tables/ | gm/ID, threshold, leakage, capacitance and delay tables of sg13_hv devices, with their generator |
 | xschem/ | the symbol of sevrail |

@@ -46,7 +46,7 @@ The blocks and their main devices are listed below.
 | Block | Contents |
 |---|---|
 | detector | hv PMOS capacitor C_D (about 10 pF) from VDD to TRIG, rhigh R_D (about 3.6 kohm) to VSS |
-| thyristor | anode switch, timing capacitor C_T (about 5.2 pF), SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N, TM input that pulls TRIG up |
+| thyristor | anode feed gated by the set state and TRIG, recharge feed, timing capacitor C_T (about 5.2 pF), SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N, TM input that pulls TRIG up |
 | driver | 800 um kick NMOS on TRIG, gate coupling capacitor C_G (about 17.6 pF), hold pull-down from HOLD_N, start-up capacitor C_H, pull-up through a switch and rhigh R_U |
 | clamp | sg13_hv_pmos, 12 mm at L = 0.5 um in 600 fingers, drain on VSS |
 
@@ -57,6 +57,12 @@ HOLD_N low, and the driver keeps the gate at VSS until the capacitor has
 discharged to the thyristor's holding level. The pull-up then lifts the
 gate over several hundred nanoseconds, so a powered rail steps back slowly
 and TRIG stays below the set level.
+
+The anode feed charges C_T from VDD only while the thyristor is reset or
+TRIG is high. Once the stress or the test pulse is over, nothing fed from
+the supply holds C_T, so the hold ends by its own charge however stiff the
+supply is. The clamp releases while powered on a supply behind 0.1 to
+10 ohm (section 7).
 
 ## 2. Pins
 
@@ -358,7 +364,7 @@ integrates the equations below in time.
 | gate | dV_G/dt = k(V) dV/dt - I_K(V_T, V_G) / C_G |
 | HBM network | L di/dt = V_S(t) - V_C - R i - V_D(i) - V, C dV_C/dt = i |
 | trigger | a ramp sets the thyristor when tau_D r (1 - e^(-t/tau_D)) reaches V_set, so the threshold rate is V_set / tau_D for slow ramps |
-| hold | t_hold = tau_T ln(V_T0 / V_off), V_T0 the rail's highest value between 5 ns into the stress and 5 ns past the set, less 0.5 V |
+| hold | t_hold = tau_T ln(V_T0 / V_off), from the moment TRIG falls back through V_set after the set, V_T0 the rail at that moment |
 
 Every parameter comes from a block run at the corner, in the command bench
 model of signoff/sevrail.toml: the clamp's I(V) with GATE at VSS
@@ -378,30 +384,34 @@ netlist).
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
-| tau_D | 44.9 ns | 61.9 ns | 29.5 ns |
-| V_set | 0.676 V | 0.749 V | 0.586 V |
-| threshold rate V_set / tau_D | 1.51e7 V/s | 1.21e7 V/s | 1.99e7 V/s |
-| tau_T | 1362 ns | 1915 ns | 882 ns |
-| V_off | 0.72 V | 0.81 V | 0.62 V |
-| hold fit error, four anode voltages | within 0.22 % | within 0.22 % | within 0.20 % |
-| C_G, gate node | 31.1 pF | 27.1 pF | 35.3 pF |
+| tau_D | 44.9 ns | 62.0 ns | 29.5 ns |
+| V_set | 0.676 V | 0.750 V | 0.585 V |
+| threshold rate V_set / tau_D | 1.51e7 V/s | 1.21e7 V/s | 1.98e7 V/s |
+| tau_T | 706 ns | 792 ns | 591 ns |
+| V_off | 0.37 V | 0.37 V | 0.39 V |
+| hold fit error, four anode voltages | within 5.7 % | within 5.6 % | within 4.8 % |
+| C_G, gate node | 31.2 pF | 27.2 pF | 35.4 pF |
 | clamp V_0, R_on (0.5 to 1 A) | 1.26 V, 1.09 ohm | 1.32 V, 1.06 ohm | 1.19 V, 1.14 ohm |
 | clamp at 1 A, GATE on VSS | 2.33 V | 2.37 V | 2.32 V |
 
 | Corner | Supply | Model peak | Transistor peak | Error | Model on-time | Transistor on-time |
 |---|---|---|---|---|---|---|
-| tt, 27 C | unpowered | 2.249 V | 2.250 V | 0.06 % | 964 ns | 889 ns |
-| tt, 27 C | 1.2 V | 2.570 V | 2.607 V | 1.4 % | 1181 ns | 1334 ns |
-| slow, -40 C | unpowered | 2.287 V | 2.289 V | 0.06 % | 1194 ns | 888 ns |
-| slow, -40 C | 1.08 V | 2.562 V | 2.590 V | 1.1 % | 1372 ns | 1544 ns |
-| fast, 105 C | unpowered | 2.230 V | 2.231 V | 0.02 % | 736 ns | 891 ns |
-| fast, 105 C | 1.32 V | 2.569 V | 2.627 V | 2.2 % | 938 ns | 1061 ns |
+| tt, 27 C | unpowered | 2.249 V | 2.250 V | 0.04 % | 1256 ns | 889 ns |
+| tt, 27 C | 1.2 V | 2.574 V | 2.609 V | 1.4 % | 1290 ns | 1783 ns |
+| slow, -40 C | unpowered | 2.287 V | 2.288 V | 0.04 % | 1417 ns | 888 ns |
+| slow, -40 C | 1.08 V | 2.566 V | 2.591 V | 1.0 % | 1470 ns | 2279 ns |
+| fast, 105 C | unpowered | 2.230 V | 2.231 V | 0.02 % | 1040 ns | 891 ns |
+| fast, 105 C | 1.32 V | 2.574 V | 2.630 V | 2.1 % | 1056 ns | 1366 ns |
 
 The clamp's on-resistance from the block run (about 1.1 ohm between 0.5
 and 1 A) is higher than the TLP curve's 0.82 to 0.89 ohm between 1 and
 2.5 A, because the clamp's current still rises faster than linearly at
 1 A.
 
-The model's on-time follows the transistors' less closely than its peak,
-because the anode's start voltage is taken from the rail early in the
-stress, less one fixed junction drop. It is printed for information and judges nothing.
+The model's on-time is 17 to 60 % longer than the transistors' after an
+unpowered discharge and 23 to 36 % shorter on a powered rail. Its hold
+starts when TRIG falls back through V_set, from the rail at that moment,
+while the feed's own gate has a threshold of its own. The log law also fits
+the present timer only to within about 6 %, because the well node W takes
+a share of the anode's charge once the rail falls below it. The on-time is
+printed for information and judges nothing.

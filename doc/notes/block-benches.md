@@ -2,7 +2,7 @@
 
 ## 1. Benches
 
-Four benches size the blocks of sevrail one at a time. Each block is loaded with the real next block, not an ideal load, and every stimulus has a source impedance and a finite edge. The benches have no rows in the specification and are run with `signoff sim`. Every figure below is a schematic figure, with the PDK's sg13_hv models and the cells' estimated wire loads, and no extraction.
+Five benches size the blocks of sevrail one at a time. Each block is loaded with the real next block, not an ideal load, and every stimulus has a source impedance and a finite edge. The benches have no rows in the specification and are run with `signoff sim`. Every figure below is a schematic figure, with the PDK's sg13_hv models and the cells' estimated wire loads, and no extraction.
 
 The benches, their loads and their stimuli are listed below.
 
@@ -12,6 +12,7 @@ The benches, their loads and their stimuli are listed below.
 | driver_kick | sevrail_driver with HOLD_N on VDD, sevrail_clamp on GATE | supply at vdd through 1 Ω with 10 pF, TRIG step 0 to 1.5 V in 125 ps (100 ps 10 to 90 %) through 50 Ω | t_kick_ps, c_gate_pf, vtp_v |
 | detect_tau | sevrail_detect, TRIG into sevrail_thyristor (TM on VSS) and sevrail_driver (HOLD_N on VDD) with its clamp | supply through 5 Ω, ramp from 0 V at 10^6 V/s, then a 50 mV step in 1 ns 4 µs later | trig_1e6_v, tau_ns |
 | thyristor_hold | sevrail_thyristor, HOLD_N into sevrail_driver with its clamp, kick input on VSS | supply through 10 Ω that can sink, ramped to V_T0 over 4 µs, TRIG 2 V for 20 ns through 1 kΩ, supply to 0.9 V 30 ns after the set | t_hold_*_ns, with the anode at the set and the rail during the hold |
+| thyristor_stiff | sevrail_thyristor, HOLD_N into sevrail_driver with its clamp | supply at vdd through 0.1 Ω, TRIG 2 V for 20 ns through 1 kΩ at 5 µs | t_hold_ns, v_off_v (the anode where G1 falls through 0.25 V), g1_after_max_v, v_a_end_v, i_end_ua |
 
 The threshold |V_tp| in driver_kick is found as in the whole-clamp benches, on one diode-connected 20 µm by 0.5 µm clamp finger at 4 µA. The clamp gate capacitance c_gate_pf is the charge delivered into GATE up to 5 ns after the TRIG step, divided by the swing of V(VDD) − V(GATE) over the same time. In detect_tau the time constant is read on the tail of the step response, from 80 % of the peak height to 1/e of that level, so the edge does not enter it. In thyristor_hold the hold runs from the start of the set pulse to the fall of the state node G1 through 0.25 V. The kick input of the driver is held on VSS there, so that the rail holds the anode at V_T0 until the set has completed.
 
@@ -88,6 +89,24 @@ The log law t_hold = τ_T·ln(V_T0/V_off) fits every corner to within 6 ns. The 
 | slow, 105 C | 1142 | 0.703 | 939 | 1766 |
 
 The budget is met for V_T0 of 2.0 V and above at every corner. It is missed at V_T0 = 1.32 V at every corner, down to 564 ns at fast and 105 C.
+
+### 2.5 Thyristor with the present anode feed
+
+These figures are for the present thyristor, with the anode feed gated by FG, the recharge feed and C_T of 240 um (design note on stiff-supply release). thyristor_hold was run on the schematic with `signoff sim signoff/sevrail.toml thyristor_hold --schematic --corner tt,slow,fast --at temp=-40,105`, and once more at tt, 27 C.
+
+| Corner | 1.32 V (ns) | 2.0 V (ns) | 2.5 V (ns) | 3.0 V (ns) | Rail during hold (V) |
+|---|---|---|---|---|---|
+| tt, 27 C | 856 | 1259 | 1353 | 1430 | 0.777 |
+| tt, −40 C | 919 | 1178 | 1244 | 1327 | 0.804 |
+| tt, 105 C | 808 | 1272 | 1411 | 1501 | 0.738 |
+| fast, −40 C | 799 | 918 | 970 | 1029 | 0.769 |
+| fast, 105 C | 698 | 1019 | 1113 | 1175 | 0.702 |
+| slow, −40 C | 979 | 1427 | 1517 | 1632 | 0.836 |
+| slow, 105 C | 876 | 1478 | 1679 | 1809 | 0.771 |
+
+G1 sat below 0.1 mV before every set. Above 2 V the hold grows more slowly than the log law of section 2.4. When the rail falls after the set, XWA lifts the well node W to A, and C_W (about 1.7 pF) takes its charge from C_T (about 5.2 pF), so the anode starts lower than V_T0. The hold stays within 0.8 to 2.5 µs from 2.0 V up at every corner, and misses the floor from 1.32 V at fast (698 and 799 ns). The whole-clamp hbm bench, which reaches the anode that a 1.5 kV discharge gives, holds 888 ns or more on the extracted clamp (row hbm_hold).
+
+thyristor_stiff holds the rail at 1.32 V through 0.1 Ω and shows the pair letting go by C_T's own charge. Its figures are given in the design note on stiff-supply release.
 
 ## 3. Budgets missed
 
