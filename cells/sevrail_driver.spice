@@ -34,10 +34,11 @@ XCH   VSS  H    VSS  VSS  sg13_hv_nmos w=20u l=5u ng=1
 * so the rail steps slowly and TRIG stays below the set threshold. A
 * resistor, not a long PMOS, because the latched rail can sit below
 * |Vtp| + 0.2 V at ss, -40 C. MU is 16 um wide so that even there R_U alone
-* sets the slew. Of the lengths tried for R_U (7, 10 and 13 um), 10 um alone
-* both ends the release within 1 us of the hold at slow, 105 C, 1.32 V on a
-* stiff supply and keeps TRIG under 0.1 V after the release at fast, -40 C
-* (design note on stiff-supply release).
+* sets the slew. Of the lengths tried for R_U (7, 10 and 13 um), 10 um gave
+* the shortest release after the hold that keeps TRIG under 0.1 V after the
+* release: 0.95 us worst on the schematic, 1.17 us on the extracted clamp,
+* so the block budget of 1 us is missed there (design note on stiff-supply
+* release, section 5).
 XMU   PU   H    VDD  VDD  sg13_hv_pmos w=16u  l=0.5u ng=1
 XRU   PU   GATE VSS  rhigh w=1u l=10u
 .ends sevrail_driver

@@ -79,7 +79,8 @@ comes from the schematic.
      - serious
      - Last falling crossing, 15 us runs, whole run length unless the
        current stays below 10 uA over the last 2 us.
-     - Planted fault with the rectifier gate on VSS fails release_stress.
+     - Planted fault with the anode feed's gate on VSS fails
+       release_stress.
        The release measurement is unit-tested on known waveforms in
        tests/test_bench_measures.py.
    * - R8
@@ -110,8 +111,8 @@ comes from the schematic.
    * - R12
      - Leakage read too early, while the anode still recharges.
      - minor
-     - 1 ms settle after a 1e4 V/s ramp. The rectifier is a switch that is
-       fully on at reset, so there is no diode tail.
+     - 1 ms settle after a 1e4 V/s ramp. The anode feed is a switch that
+       is fully on at reset, so there is no diode tail.
      - leak at tt. The 100 us settle comparison is *not covered*.
    * - R13
      - Detector time constant spread wider than its window.
@@ -149,8 +150,8 @@ was done about it.
    * - S3
      - A slow supply dip sets the thyristor with TRIG quiet, because the
        anode stays charged while HOLD_N follows VDD.
-     - The anode rectifier is a switch gated by the state node, so a reset
-       anode follows the rail down. The pull-up of M2's gate returns to the
+     - The anode feed is a switch that is on while the pair is reset, so
+       a reset anode follows the rail down. The pull-up of M2's gate returns to the
        anode and HOLD_N is a buffer at the rail level.
      - dip, own row dip_quiet (vdd to 0.4 V and back at 1e6 V/s).
    * - S4
