@@ -491,6 +491,7 @@ the schematic.
      - The drawn clamp is about five times its array in area. The small
        blocks leave most of their width empty.
      - serious for a product
-     - *not built yet*. The redrawn thyristor made the clamp larger
-       (sevrail.area_um2 in ``signoff run signoff/sevrail_layout.toml``).
+     - *not built yet*. The redrawn thyristor made the clamp larger:
+       sevrail.area_um2 = 191,040 um2 in ``signoff run
+       signoff/sevrail_layout.toml``.
      - *not built yet*.

@@ -8,7 +8,10 @@ not the detector, holds the clamp on for about a microsecond and then lets
 it go slowly, so the detector keeps a 40 ns time constant and stays blind to
 power-up ramps. Its main figure is leakage. A test pin TM lets a production
 tester fire the clamp at nominal supply, see it sink current and watch it
-release.
+release. The thyristor's anode is fed from the supply only while it is
+reset or TRIG is high, so the hold ends by the timer's own charge: the
+clamp releases while powered on a supply behind 0.1 to 10 ohm, and the
+release rows are run at both ends of that range (section 2).
 
 ## 1. Block diagram
 
@@ -55,8 +58,8 @@ and the rows below, which depend on wiring resistance.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.91 V | rc | slow, -40 C, 1.32 V |
-| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 166 ps | rc | slow, unpowered |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.90 V | rc | slow, -40 C, 1.32 V |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 159 ps | rc | slow, unpowered |
 | function_rc (own row), rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.91 V | rc | slow, 105 C, 1.32 V |
 
 `signoff run signoff/sevrail.toml` judges every row on the
@@ -72,55 +75,60 @@ at the corner, with the transistor HBM on the *c* netlist.
 | hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.83 V | c | slow, 105 C, 1.32 V |
 | hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 888 ns | c | fast, -40 C, unpowered |
 | cdm_on, gate past threshold after the CDM step | at most 500 ps | 143 ps | c | slow, unpowered |
-| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.21 mA | c | fast, 105 C, 1.32 V, 1e6 V/s |
-| release_stress, release after 1 A, 100 ns | at most 5 us | 2.69 us | c | slow, -40 C |
-| release_test, release after a test pulse | at most 5 us | 1.13 us | c | slow, 105 C |
-| test_sink (stretch), sink at 1.08 V | at least 20 mA | 62.5 mA | c | tt |
+| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.145 mA | c | fast, 105 C, 1.08 V, 1e6 V/s |
+| release_stress, release after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.44 us | c | slow, -40 C, 1.32 V |
+| release_test, release after a test pulse, behind 10 ohm | at most 5 us | 1.71 us | c | slow, -40 C, 1.32 V |
+| release_stiff_test (own row), release after a test pulse, behind 0.1 ohm | at most 5 us | 2.08 us | c | slow, -40 C, 1.32 V |
+| release_stiff_stress (own row), release after 1 A, 100 ns, behind 0.1 ohm | at most 5 us | 3.22 us | c | slow, -40 C, 1.08 V |
+| release_stiff_hbm (own row), release after a powered 1.5 kV HBM, behind 0.1 ohm | at most 5 us | 3.10 us | c | slow, -40 C, 1.32 V |
+| test_long_pulse (own row), release after a 5 us test pulse, behind 0.1 ohm | at most 5 us | 2.08 us | c | slow, -40 C, 1.32 V |
+| test_long_pulse_sink (own row), least sink through a 5 us test pulse | at least 20 mA | 50.8 mA | c | slow, -40 C, 1.08 V |
+| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse | at most 1 mA | 0.284 mA | c | tt, 105 C, 1.08 V |
+| test_sink (stretch), sink at 1.08 V behind 1 ohm | at least 20 mA | 62.5 mA | c | tt |
 | function_tt, rail at 1 A, 100 ns, typical | at most 3.3 V | 2.35 V | c | tt |
 | function, rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.65 V | c | slow, 105 C, 1.32 V |
-| model_vpeak, model's HBM peak against the transistors' | at most 10 % | 2.2 % | model against c | fast, 1.32 V |
+| model_vpeak, model's HBM peak against the transistors' | at most 10 % | 2.1 % | model against c | fast, 1.32 V |
 | model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.57 V | model | tt, 1.2 V |
-| hold_mismatch, 16 samples | at least 600 ns | 1302 ns | c | tt |
-| release_mismatch, 16 samples | at most 5 us | 2.33 us | c | tt |
-| ramp_mismatch, 16 samples | at most 1 mA | 0.044 mA | c | tt |
-| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.047 mA | c | fast, 105 C, 1.32 V |
-| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.069 V | c | fast, -40 C |
-| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.069 V | c | fast, -40 C |
+| hold_mismatch, 16 samples | at least 600 ns | 1763 ns | c | tt, 27 C, 1.2 V |
+| release_mismatch, 16 samples | at most 5 us | 2.91 us | c | tt, 1.32 V, 10 ohm |
+| ramp_mismatch, 16 samples | at most 1 mA | 0.045 mA | c | tt, 1.32 V |
+| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.049 mA | c | fast, 105 C, 1.32 V |
+| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.094 V | c | fast, -40 C, 1.32 V, 10 ohm |
+| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.094 V | c | fast, -40 C, 1.32 V, 10 ohm |
 | gate_falls_stress (own row), GATE falls | exactly 1 | 1 | c | every run |
 | gate_falls_test (own row), GATE falls | exactly 1 | 1 | c | every run |
-| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.93 V | c | fast, 105 C, 1.08 V |
+| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.81 V | c | fast, 105 C, 1.08 V |
 
 The turn-on and 1 A figures read lower without resistance, so the *rc*
 figures of the first table are the binding ones. The hbm bench also prints
 the gate margin of the clamp finger farthest from the kick at the moment of
-the peak (gate_margin_peak_v), at least 0.86 V at every powered corner in
+the peak (gate_margin_peak_v), at least 0.88 V at every powered corner in
 the *rc* run. The cdm bench prints the rail's own peak (vpeak_v), which on a
-powered rail reaches 3.29 V at slow, 1.32 V (*rc*) before the clamp
+powered rail reaches 3.24 V at slow, 1.32 V (*rc*) before the clamp
 conducts. After a powered HBM the bench's one-way supply leaves the rail a
 little above vdd, because nothing sinks the generator's last charge.
 
-Six planted faults (tests/faults/) were each caught. On the extracted
+Seven planted faults (tests/faults/) were each caught. On the extracted
 netlist, with the layout redrawn from the patched cell: a timing capacitor
-at a quarter of its size fails hbm_hold, an anode switch with its gate on
-VSS fails release_stress, a dead test pull-up fails release_test, an open
-set device fails test_sets_thyristor, and the kick's gate drawn to VSS
-lifts the model's own HBM peak to 4.2 V and fails model_hbm_peak. In the
-layout, a top-row finger left off the gate bus fails LVS. The whole
+at a quarter of its size fails hbm_hold, an anode feed with its gate on
+VSS fails release_stress, the earlier anode switch (gate on G1, n-well on
+the anode) put back fails release_stiff_test, a dead test pull-up fails
+release_test, an open set device fails test_sets_thyristor, and the kick's
+gate drawn to VSS lifts the model's own HBM peak and fails model_hbm_peak.
+In the layout, a top-row finger left off the gate bus fails LVS. The whole
 .ci/run, in a fresh clone with an empty HOME and nothing beside it, exited
-0 after 25.8 minutes of wall time and 106 minutes of processor time on this
-8-core machine, while sweeps outside CI held three of its cores (design
-note on the extracted run time). The start-up capacitor
-C_H brought the 1e6 V/s power-up ramp at the crossing of ff devices with
-wcs passives from 1.39 mA to 0.283 mA (design note on the power-up ramp at
-ff devices with wcs passives).
+0 after CI_MINUTES minutes of wall time on this 8-core machine (design
+note on the extracted run time). CROSSING_SENTENCE
 
 The datasheet (doc/datasheet.md) gives the curves, the ESD figures against
 level and corner, the trigger map and the model. Every open item is listed
 in signoff/pending.
 
 The drawn clamp is shown below (`make layout-png`). Its area is
-sevrail.area_um2 = 96767 um2 (`signoff run signoff/sevrail_layout.toml`);
-the clamp array with its buses is about 20,000 um2 of that.
+sevrail.area_um2 = 191,040 um2, 391.08 um by 488.5 um (`signoff run
+signoff/sevrail_layout.toml`); the clamp array with its buses is about
+20,000 um2 of that, and the blocks below it, drawn as rows of ringed
+devices with the thyristor's wells apart, take most of the rest.
 
 ![Layout](doc/sevrail_layout.png)
 
@@ -173,7 +181,7 @@ A chip team places and connects sevrail through three views, listed below.
 
 `make layout` draws build/gds/sevrail.gds and then writes the LEF, and
 `make lef` writes the LEF again from the existing GDS. The macro is of class
-BLOCK, 202.06 um by 478.9 um (`make lef`, from the drawn layout), with its
+BLOCK, 391.08 um by 488.5 um (`make lef`, from the drawn layout), with its
 ORIGIN at the layout's lower-left corner and FOREIGN sevrail at 0 0. The
 pins of the abstract are given below.
 

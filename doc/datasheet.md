@@ -99,8 +99,8 @@ netlist.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.91 V | slow, -40 C, 1.32 V | rc |
-| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 166 ps | slow, unpowered | rc |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.90 V | slow, -40 C, 1.32 V | rc |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 159 ps | slow, unpowered | rc |
 | function_rc (own row), rail at 1 A, 100 ns | at most 3.3 V | 2.91 V | slow, 105 C, 1.32 V | rc |
 
 The second table comes from `signoff run signoff/sevrail.toml` (verdict
@@ -115,22 +115,28 @@ the transistor HBM on the *c* netlist.
 | leak_fast_hot, leakage at 1.32 V, 105 C | at most 10000 nA | 273 nA | fast | c |
 | hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.83 V | slow, 105 C, 1.32 V | c |
 | hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 888 ns | fast, -40 C, unpowered | c |
-| hold_mismatch, 16 samples | at least 600 ns | 1302 ns | tt, 27 C, 1.2 V | c |
+| hold_mismatch, 16 samples | at least 600 ns | 1763 ns | tt, 27 C, 1.2 V | c |
 | cdm_on, gate past threshold after the CDM step | at most 500 ps | 143 ps | slow, unpowered | c |
-| ramp_quiet, 1e5 and 1e6 V/s power-up ramps | at most 1 mA | 0.21 mA | fast, 105 C, 1.32 V, 1e6 V/s | c |
-| ramp_mismatch, 16 samples | at most 1 mA | 0.044 mA | tt, 1.32 V, 1e6 V/s | c |
-| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.047 mA | fast, 105 C, 1.32 V | c |
-| release_stress, after 1 A, 100 ns, 1.32 V behind 10 ohm | at most 5 us | 2.69 us | slow, -40 C | c |
-| release_mismatch, 16 samples | at most 5 us | 2.33 us | tt, 27 C | c |
-| release_test, after a test pulse | at most 5 us | 1.13 us | slow, 105 C | c |
-| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.069 V | fast, -40 C | c |
-| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.069 V | fast, -40 C | c |
+| ramp_quiet, 1e5 and 1e6 V/s power-up ramps | at most 1 mA | 0.145 mA | fast, 105 C, 1.08 V, 1e6 V/s | c |
+| ramp_mismatch, 16 samples | at most 1 mA | 0.045 mA | tt, 1.32 V, 1e6 V/s | c |
+| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.049 mA | fast, 105 C, 1.32 V | c |
+| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse, behind 0.1 ohm | at most 1 mA | 0.284 mA | tt, 105 C, 1.08 V | c |
+| release_stress, after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.44 us | slow, -40 C, 1.32 V | c |
+| release_stiff_stress (own row), after 1 A, 100 ns, behind 0.1 ohm | at most 5 us | 3.22 us | slow, -40 C, 1.08 V | c |
+| release_stiff_hbm (own row), after a powered 1.5 kV HBM, behind 0.1 ohm | at most 5 us | 3.10 us | slow, -40 C, 1.32 V | c |
+| release_mismatch, 16 samples, behind 10 ohm | at most 5 us | 2.91 us | tt, 27 C, 1.32 V | c |
+| release_test, after a test pulse, behind 10 ohm | at most 5 us | 1.71 us | slow, -40 C, 1.32 V | c |
+| release_stiff_test (own row), after a test pulse, behind 0.1 ohm | at most 5 us | 2.08 us | slow, -40 C, 1.32 V | c |
+| test_long_pulse (own row), after the fall of a 5 us test pulse, behind 0.1 ohm | at most 5 us | 2.08 us | slow, -40 C, 1.32 V | c |
+| test_long_pulse_sink (own row), least sink through a 5 us test pulse, behind 0.1 ohm | at least 20 mA | 50.8 mA | slow, -40 C, 1.08 V | c |
+| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.094 V | fast, -40 C, 1.32 V, 10 ohm | c |
+| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.094 V | fast, -40 C, 1.32 V, 10 ohm | c |
 | gate_falls_stress, gate_falls_test (own rows) | exactly 1 | 1 | every run | c |
-| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.93 V | fast, 105 C, 1.08 V | c |
+| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.81 V | fast, 105 C, 1.08 V | c |
 | test_sink (stretch), sink at 1.08 V behind 1 ohm | at least 20 mA | 62.5 mA | tt | c |
 | function_tt, rail at 1 A, 100 ns | at most 3.3 V | 2.35 V | tt | c |
 | function, rail at 1 A, 100 ns | at most 3.3 V | 2.65 V | slow, 105 C, 1.32 V | c |
-| model_vpeak, model's HBM peak against the transistors' | at most 10 % | 2.2 % | fast, 1.32 V | model against c |
+| model_vpeak, model's HBM peak against the transistors' | at most 10 % | 2.1 % | fast, 1.32 V | model against c |
 | model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.57 V | tt, 1.2 V | model |
 
 The turn-on and 1 A figures read lower without wiring resistance, so the
@@ -203,8 +209,8 @@ are in section 4).
 | fast, 105 C | unpowered | 109 ps | 1.82 V |
 | fast, 105 C | 1.32 V | 96 ps | 2.92 V |
 
-With wiring resistance the gate passes threshold in 166 ps unpowered and
-149 ps powered at slow, and the powered rail peaks at 3.29 V at 1.32 V
+With wiring resistance the gate passes threshold in 159 ps unpowered and
+141 ps powered at slow, and the powered rail peaks at 3.24 V at 1.32 V
 (`signoff run signoff/sevrail_layout.toml`, *rc*). The rail's peak follows
 the 3 V step through the rail's own capacitance before the clamp conducts,
 so a powered rail adds its supply to it.
@@ -337,11 +343,12 @@ Metal4 to TopMetal1 on both sides, a gate spine down the middle, and the
 driver, detector and thyristor below. It passes the kit's DRC deck and LVS
 (`signoff run signoff/sevrail_layout.toml`).
 
-The drawn clamp measures 202.06 um by 478.9 um (the LEF abstract from
-`make lef`), and its area is sevrail.area_um2 = 96767 um2 (`signoff run
+The drawn clamp measures 391.08 um by 488.5 um (the LEF abstract from
+`make lef`), and its area is sevrail.area_um2 = 191,040 um2 (`signoff run
 signoff/sevrail_layout.toml`). The clamp array with its buses takes about
-20,000 um2 of that; the blocks below it are drawn as rows of ringed devices
-and leave much of their width empty.
+20,000 um2 of that; the blocks below it are drawn as rows of ringed
+devices, with the thyristor's PMOS bodies in separate wells, and leave
+much of their width empty.
 
 ![Layout](sevrail_layout.png)
 

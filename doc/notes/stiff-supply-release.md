@@ -140,10 +140,25 @@ the reset, with the rail at 1.32 V.
 ## 7. Rows
 
 The new rows of signoff/sevrail.toml, worst figures on the extracted
-netlist at the three corners
-(`signoff sim signoff/sevrail.toml hbm tlp testmode cycle --samples 0`):
+netlist (*c*) at the three corners, from `signoff run signoff/sevrail.toml`
+(verdict SIGNOFF PASS):
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| release_stiff_test | at most 5 us | 2.083 us | slow, -40 C, 1.32 V, 0.1 ohm |
+| release_stiff_stress | at most 5 us | 3.219 us | slow, -40 C, 1.08 V, 0.1 ohm |
+| release_stiff_hbm | at most 5 us | 3.098 us | slow, -40 C, 1.32 V, 0.1 ohm |
+| test_long_pulse | at most 5 us | 2.083 us | slow, -40 C, 1.32 V, 0.1 ohm |
+| test_long_pulse_sink | at least 20 mA | 50.80 mA | slow, -40 C, 1.08 V, 0.1 ohm |
+| cycle_while_set | at most 1 mA | 0.284 mA | tt, 105 C, 1.08 V, 0.1 ohm |
+
+The rows that the change could move stay met in the same run: hbm_hold
+888 ns (fast, -40 C, unpowered), release_stress 3.443 us and release_test
+1.710 us (both slow, -40 C, 1.32 V, 10 ohm), ramp_quiet 0.145 mA (fast,
+105 C, 1.08 V, 1e6 V/s), release_trig_stress and release_trig_test
+0.094 V (fast, -40 C, 1.32 V, 10 ohm), test_sets_thyristor 0.812 V (fast,
+105 C, 1.08 V) and hold_mismatch 1763 ns (tt). The planted landed switch
+fails release_stiff_test in the same run's fault check.
 
 ## 8. Records outside CI
 
