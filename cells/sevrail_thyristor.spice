@@ -68,10 +68,12 @@ XCFG  VSS  FG   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=2
 * timing capacitor C_T
 * hv NMOS in inversion, 4.3 fF/um2 above 1 V, about 5.2 pF. Its capacitance
 * falls near Vtn, which sharpens the end of the hold. 240 um keeps the hold
-* after a 1.5 kV HBM above 0.8 us at ss devices with bcs passives (hbm at
-* slow_fastpass, 814 ns unpowered) and the hold after the 1 A pulse under
-* 2.5 us (tlp at fast_slowpass, 105 C, 2.08 us). C_T is widened rather than
-* R_P because A also drains through R_K and M1, a path R_P does not set.
+* after a 1.5 kV HBM above 0.8 us at every corner crossing (hbm, 888 ns
+* unpowered at -40 C). At ff devices with wcs passives, where the hold is
+* longest, the pair resets 2.78 us after the start of the 1 A pulse and the
+* rail releases in 3.90 us, under the 5 us of release_stress (tlp at
+* fast_slowpass, -40 C, 1.32 V, 10 ohm). C_T is widened rather than R_P
+* because A also drains through R_K and M1, a path R_P does not set.
 XCT   VSS  A    VSS  VSS  sg13_hv_nmos w=240u l=5u ng=12
 
 * SCR pair

@@ -114,11 +114,16 @@ at a quarter of its size fails hbm_hold, an anode feed with its gate on
 VSS fails release_stress, the earlier anode switch (gate on G1, n-well on
 the anode) put back fails release_stiff_test, a dead test pull-up fails
 release_test, an open set device fails test_sets_thyristor, and the kick's
-gate drawn to VSS lifts the model's own HBM peak and fails model_hbm_peak.
+gate drawn to VSS lifts the model's own HBM peak to 4.19 V and fails
+model_hbm_peak.
 In the layout, a top-row finger left off the gate bus fails LVS. The whole
 .ci/run, in a fresh clone with an empty HOME and nothing beside it, exited
 0 after CI_MINUTES minutes of wall time on this 8-core machine (design
-note on the extracted run time). CROSSING_SENTENCE
+note on the extracted run time). At the crossing of ff devices with wcs
+passives the 1e6 V/s power-up ramp draws at most 0.288 mA at 105 C
+(`make crossings`, *c*); it drew 1.39 mA there before the start-up
+capacitor C_H (design note on the power-up ramp at ff devices with wcs
+passives).
 
 The datasheet (doc/datasheet.md) gives the curves, the ESD figures against
 level and corner, the trigger map and the model. Every open item is listed

@@ -140,10 +140,12 @@ the transistor HBM on the *c* netlist.
 | model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.57 V | tt, 1.2 V | model |
 
 The turn-on and 1 A figures read lower without wiring resistance, so the
-*rc* figures of the first table bind where a row stands in both. The rows hold at the three corner
-crossings too (`make crossings`, *c*): the worst are hbm_peak 2.83 V and
-hbm_hold 855 ns at ss devices with bcs passives, and ramp_quiet 0.283 mA at
-ff devices with wcs passives, 105 C.
+*rc* figures of the first table bind where a row stands in both. The
+rows hold at the three corner crossings too (`make crossings`, *c*): the
+worst are hbm_peak 2.84 V at ss devices with bcs passives, 105 C, 1.32 V,
+hbm_hold 888 ns unpowered at every crossing, release_stress 3.90 us at ff
+devices with wcs passives, -40 C, 1.32 V, and ramp_quiet 0.288 mA at ff
+devices with wcs passives, 105 C. STIFF_CROSSINGS
 
 ## 5. ESD figures
 
@@ -181,13 +183,14 @@ clamp lets go.
 The hold from an anode that starts at the supply, the case of a weak
 stress on a powered rail, is the thyristor_hold bench's t_hold_1p32 (anode
 at 1.32 V, schematic blocks with the extracted port loads). It reads
-826 ns at tt, 947 ns at slow and 665 ns at fast (the model bench's own
-runs at each corner), and the crossings give 531 ns at ss devices with bcs passives
-and 1194 ns at ff devices with wcs passives (`make crossings`). The 531 ns at
-the crossing is shorter than the 600 ns that the specification asks of a
-1.5 kV discharge, which does hold there (855 ns). The hold from a low
-anode matters only for weak stresses, and it is a property of the timer
-that no row judges.
+827 ns at tt, 859 ns at slow and 725 ns at fast (the model bench's own
+runs at each corner, `signoff run signoff/sevrail.toml`), and the
+crossings give 557 ns at ss devices with bcs passives and 1245 ns at ff
+devices with wcs passives (`make crossings`). The 557 ns at the crossing
+is shorter than the 600 ns that the specification asks of a 1.5 kV
+discharge, which does hold there (888 ns unpowered, 1174 ns and more
+powered). The hold from a low anode matters only for weak stresses, and
+it is a property of the timer that no row judges.
 
 ### 5.2 Charged-device edge
 
