@@ -145,7 +145,10 @@ rows hold at the three corner crossings too (`make crossings`, *c*): the
 worst are hbm_peak 2.84 V at ss devices with bcs passives, 105 C, 1.32 V,
 hbm_hold 888 ns unpowered at every crossing, release_stress 3.90 us at ff
 devices with wcs passives, -40 C, 1.32 V, and ramp_quiet 0.288 mA at ff
-devices with wcs passives, 105 C. STIFF_CROSSINGS
+devices with wcs passives, 105 C.
+Behind 0.1 ohm the crossings release within 3.55 us of a 1 A pulse or a
+powered 1.5 kV HBM and within 2.63 us of a test pulse, all at ff devices
+with wcs passives (design note on stiff-supply release).
 
 ## 5. ESD figures
 

@@ -209,4 +209,42 @@ all at -40 C behind 1 ohm at 1.08 or 1.2 V.
 
 ### 8.3 Crossings
 
-CROSSINGS
+`make crossings` ran the block and whole-clamp benches on the extracted
+netlist (*c*) at the three corner crossings, fast_low (ff devices, bcs
+passives, 105 C, 1.08 V), slow_fastpass (ss devices, bcs passives, -40 C,
+1.08 V) and fast_slowpass (ff devices, wcs passives, 105 C, 1.32 V), each
+row at its own supplies and temperatures, then repeated testmode and tlp
+behind 0.1 ohm and hbm behind 0.1 ohm with a 16 us run.
+
+| Row | Limit | Worst at the crossings | Where |
+|---|---|---|---|
+| hbm_hold | at least 600 ns | 888 ns | unpowered, every crossing |
+| release_stiff_test | at most 5 us | 2.634 us | fast_slowpass, 105 C, 1.32 V |
+| release_stiff_stress | at most 5 us | 3.549 us | fast_slowpass, -40 C, 1.32 V |
+| release_stiff_hbm | at most 5 us | 3.547 us | fast_slowpass, -40 C, 1.32 V |
+| test_long_pulse | at most 5 us | 2.634 us | fast_slowpass, 105 C, 1.32 V |
+| test_long_pulse_sink | at least 20 mA | 50.93 mA | slow_fastpass, -40 C, 1.08 V |
+| release_stress (10 ohm) | at most 5 us | 3.897 us | fast_slowpass, -40 C, 1.32 V |
+| release_test (10 ohm) | at most 5 us | 1.977 us | fast_slowpass, 105 C, 1.32 V |
+| release_trig_stress (10 ohm) | at most 0.1 V | 0.096 V | fast_slowpass, -40 C, 1.32 V |
+| ramp_quiet | at most 1 mA | 0.288 mA | fast_slowpass, 105 C, 1e6 V/s |
+
+The unpowered hold is 888 to 891 ns at every crossing; powered, behind
+0.1 ohm, it is 1089 to 2489 ns. At fast_slowpass the hold is longest,
+and the release after the powered 1.5 kV HBM behind 0.1 ohm still comes
+within 3.55 us.
+
+The thyristor_hold block bench gives t_hold_1p32 (anode at 1.32 V) of
+697 ns at fast_low, 557 ns at slow_fastpass and 1245 ns at fast_slowpass.
+The thyristor_stiff block bench, at each crossing's own supply behind
+0.1 ohm, gives:
+
+| Crossing | Hold | V_off | G1 after reset | Current at the end |
+|---|---|---|---|---|
+| fast_low, 1.08 V | 520 ns | 0.590 V | 0.010 V | 0.27 uA |
+| slow_fastpass, 1.08 V | 330 ns | 0.818 V | 0.006 V | 0.00006 uA |
+| fast_slowpass, 1.32 V | 1240 ns | 0.544 V | 0.027 V | 0.28 uA |
+
+Every crossing releases: the supply current at the end is at most
+0.28 uA, against 267 and 273 nA of leakage at the two fast crossings
+(leak bench).
