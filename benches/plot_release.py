@@ -17,12 +17,26 @@ import numpy as np
 from plot_runs import CONDITIONS, fail, read_figures, read_wave
 
 I_RELEASE = 10e-6
-STRESS_END = re.compile(r"^\s*set\s+tend\s*=\s*([0-9.]+)u\s*$")
+PULSE = re.compile(r"^\s*\.param\s+tpulse\s*=\s*([-+0-9.eE]+)(u?)\s*$")
+STRESS_END = "let tend_s = 5u + tpulse + 10n"
 SUPPLY_RESISTOR = re.compile(r"^\s*\.param\s+rsup\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+def last_param(lines, pattern, path, name):
+    """The last value that the deck gives a parameter: signoff appends its own."""
+    found = [match for match in map(pattern.match, lines) if match]
+    if not found:
+        fail(f"{path} sets no {name}")
+    value = float(found[-1].group(1))
+    return value * 1e-6 if found[-1].lastindex == 2 and found[-1].group(2) == "u" else value
+
+
 def read_deck(run):
-    """Conditions, the stress end and the last rsup set in the run's deck."""
+    """Conditions, the pulse length, the stress end and the supply resistor of a run.
+
+    The stress end is the deck's own: TM back at 0 V, 10 ns after the pulse
+    that starts at 5 us. The deck must state it in those words.
+    """
     path = os.path.join(run, "run.sp")
     if not os.path.isfile(path):
         fail(f"no deck {path}")
@@ -31,13 +45,12 @@ def read_deck(run):
     match = CONDITIONS.match(lines[0]) if lines else None
     if not match:
         fail(f"{path} does not start with the run's conditions")
-    ends = [float(found.group(1)) * 1e-6 for found in map(STRESS_END.match, lines) if found]
-    if len(ends) != 1:
-        fail(f"{path} sets tend {len(ends)} times, not once")
-    resistors = [float(found.group(1)) for found in map(SUPPLY_RESISTOR.match, lines) if found]
-    if not resistors:
-        fail(f"{path} sets no rsup")
-    return match.group(1), float(match.group(2)), float(match.group(3)), ends[0], resistors[-1]
+    if sum(line.strip() == STRESS_END for line in lines) != 1:
+        fail(f"{path} does not state its stress end once as '{STRESS_END}'")
+    tpulse = last_param(lines, PULSE, path, "tpulse")
+    rsup = last_param(lines, SUPPLY_RESISTOR, path, "rsup")
+    t_end = 5e-6 + tpulse + 10e-9
+    return match.group(1), float(match.group(2)), float(match.group(3)), tpulse, t_end, rsup
 
 
 def main():
@@ -54,31 +67,35 @@ def main():
     runs = []
     for name in sorted(os.listdir(args.spec)):
         run = os.path.join(args.spec, name)
-        process, vdd, temp, t_end, rsup = read_deck(run)
+        process, vdd, temp, tpulse, t_end, rsup = read_deck(run)
         figures = read_figures(run)
         for figure in ("t_release_us", "i_sink_ma", "g1_test_v", "gate_falls", "trig_after_v"):
             if not figures.get(figure):
                 fail(f"{run} printed no {figure}")
         # The deck prints t_release_us a second time when the sink is too
         # weak, and that second value is the one it means.
-        runs.append(dict(run=run, process=process, vdd=vdd, temp=temp, t_end=t_end, rsup=rsup,
+        runs.append(dict(run=run, process=process, vdd=vdd, temp=temp, tpulse=tpulse, t_end=t_end,
+                         rsup=rsup,
                          **{figure: values[-1] for figure, values in figures.items()}))
-    runs.sort(key=lambda entry: entry["temp"])
+    runs.sort(key=lambda entry: (entry["tpulse"], entry["temp"]))
     drawn = [entry for entry in runs if entry["temp"] == args.temp]
     if len(drawn) != 1:
         fail(f"{len(drawn)} runs in {args.spec} at {args.temp:g} C, not one")
 
     # table
     print(f"Test pulse and release ({args.netlist})")
-    print(f"{'process':8s} {'vdd (V)':>8s} {'temp (C)':>9s} {'rsup':>5s} {'i_sink_ma':>10s} "
+    print(f"{'process':8s} {'vdd (V)':>8s} {'temp (C)':>9s} {'rsup':>5s} {'tpulse (us)':>11s} "
+          f"{'i_sink_ma':>10s} "
           f"{'t_release_us':>13s} {'g1_test_v':>10s} {'gate_falls':>11s} {'trig_after_v':>13s}")
     for entry in runs:
         print(f"{entry['process']:8s} {entry['vdd']:8.2f} {entry['temp']:9.0f} {entry['rsup']:5g} "
+              f"{entry['tpulse'] * 1e6:11g} "
               f"{entry['i_sink_ma']:10.2f} {entry['t_release_us']:13.3f} {entry['g1_test_v']:10.3f} "
               f"{entry['gate_falls']:11.0f} {entry['trig_after_v']:13.4f}")
 
     entry = drawn[0]
     process, vdd, temp, rsup = entry["process"], entry["vdd"], entry["temp"], entry["rsup"]
+    tpulse = entry["tpulse"]
     t_end, t_release = entry["t_end"], entry["t_release_us"]
     t_released = t_end + t_release * 1e-6
 
@@ -94,7 +111,7 @@ def main():
     axes[0].plot(time_us, data[:, 2], label="GATE")
     axes[0].plot(time_us, data[:, 4], "--", label="TM")
     axes[0].set_ylabel("V")
-    axes[0].set_title(f"sevrail, 2 us test pulse on TM and release ({args.netlist})\n"
+    axes[0].set_title(f"sevrail, {tpulse * 1e6:g} us test pulse on TM and release ({args.netlist})\n"
                       f"{process}, {vdd:g} V through {rsup:g} ohm, {temp:g} C", fontsize=9)
     axes[0].legend(fontsize=7, loc="center right")
 

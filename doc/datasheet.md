@@ -306,20 +306,39 @@ supply and temperature. The transistor figures stand for the clamp.
 
 Driving TM to the rail level pulls TRIG up through a 300 um PMOS, so a test
 pulse exercises the kick and the set device as a stress does. The clamp
-then sinks current from the supply until the thyristor's hold ends, and
-releases. The plot shows a test pulse at tt, 1.32 V, behind 10 ohm
-(`make release-plot`, *c*). The figures at that condition are given below.
+then sinks current from the supply while TM is high and until the
+thyristor's hold ends, and releases. The thyristor's anode is fed from the
+supply only while TRIG is high, so the hold runs down by its own charge
+after TM falls, and the release does not depend on how stiff the supply
+is. The plot shows a 2 us test pulse at tt, 1.32 V, with the supply behind
+0.1 ohm (`make release-plot`, *c*). The figures at that condition are
+given below; the release is counted from TM's fall.
 
 | Temperature | Sink current | Release | G1 during the pulse | TRIG after release |
 |---|---|---|---|---|
-| -40 C | 36.6 mA | 0.98 us | 1.21 V | 0.069 V |
-| 27 C | 39.1 mA | 0.99 us | 1.17 V | 0.057 V |
-| 105 C | 42.6 mA | 1.08 us | 1.16 V | 0.043 V |
+| -40 C | 179.1 mA | 1.96 us | 1.29 V | 0.007 V |
+| 27 C | 178.1 mA | 1.88 us | 1.29 V | 0.006 V |
+| 105 C | 179.8 mA | 1.87 us | 1.28 V | 0.006 V |
 
-The rail sags to about 0.93 V behind the 10 ohm supply while the clamp
-sinks. The release is counted when the supply current falls below 10 uA
-and stays there. At 1.08 V behind 1 ohm the clamp sinks 62.5 mA at tt
-(stretch row test_sink, section 4).
+The same run holds TM high for 5 us at -40 and 105 C (the row
+test_long_pulse): the clamp sinks the same current through the whole pulse
+and releases 1.96 and 1.87 us after TM falls. The rail stays within 18 mV
+of 1.32 V behind 0.1 ohm while the clamp sinks. The release is counted
+when the supply current falls below 10 uA and stays there.
+
+Release holds for a supply behind 0.1 to 10 ohm. The rows, at every
+corner and at 1.08 and 1.32 V, -40 and 105 C, give at most 2.08 us after
+a test pulse and 3.22 us after a 1 A, 100 ns pulse behind 0.1 ohm, 1.71
+and 3.44 us behind 10 ohm, and 3.10 us after a powered 1.5 kV HBM behind
+0.1 ohm (section 4). Behind 1 ohm the schematic releases within 2.94 us
+(design note on stiff-supply release). At 1.08 V behind 1 ohm the clamp
+sinks 62.5 mA at tt (stretch row test_sink), and through a 5 us pulse
+behind 0.1 ohm at least 50.8 mA at slow, -40 C, 1.08 V (own row
+test_long_pulse_sink).
+
+If the supply falls to 0 V during a test pulse and comes back at 1e5 V/s
+with TM low, the clamp stays off on the way back: at most 0.284 mA of
+supply current (own row cycle_while_set, tt, 105 C, 1.08 V).
 
 ![Release after a test pulse](release_test.png)
 

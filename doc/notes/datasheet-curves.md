@@ -10,16 +10,23 @@ samples. The corners are those of the sign-off configuration: tt (1.2 V,
 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs
 passives, 1.32 V, 105 C). `--at` moves a corner's supply or temperature.
 
-The figures are from `make plots` on the tree with the driver's start-up
-capacitor C_H. The targets, their runs and their plots are listed below. Each target first
-runs `make layout`, and `make plots` runs all four. None is part of CI.
+The TLP, leakage and CDM figures are from `make plots` on the tree with
+the driver's start-up capacitor C_H, before the thyristor's anode feed was
+gated; they were not run again on the present tree. Where the present
+sign-off run (`signoff run signoff/sevrail.toml`) has a row at the same
+condition, it gives the same figure: leakage 0.43 nA at tt and 273 nA at
+fast, 105 C, the gate past threshold in 143 ps at slow, unpowered, and the
+rail at 1 A 2.35 V at tt. The release figures are from `make release-plot`
+on the present tree. The targets, their runs and their plots are listed
+below. Each target first runs `make layout`, and `make plots` runs all
+four. None is part of CI.
 
 | Target | Run | Plot |
 |---|---|---|
 | tlp-iv | `signoff sim benches/plots.toml tlp_iv --corner tt,slow,fast --samples 0 -j 2 --out build/plots/tlp_iv` | doc/tlp_iv.png |
 | leak-plot | `signoff sim signoff/sevrail.toml leak --corner tt,slow,fast --samples 0 -j 2 --out build/plots/leak --at temp=-40,0,27,50,85,105` | doc/leak_temp.png |
 | cdm-plot | `signoff sim signoff/sevrail.toml cdm --corner tt,slow,fast --samples 0 -j 2 --out build/plots/cdm --at vdd=0,1.08,1.2,1.32` | doc/cdm_turn_on.png |
-| release-plot | `signoff sim signoff/sevrail.toml testmode --corner tt --samples 0 -j 2 --out build/plots/release --at vdd=1.32 --at rsup=10` | doc/release_test.png |
+| release-plot | `signoff sim signoff/sevrail.toml testmode --corner tt --samples 0 -j 2 --out build/plots/release --at vdd=1.32 --at rsup=0.1` | doc/release_test.png |
 
 signoff sim exits 1 where a row is judged away from its own corner (the
 leakage rows at 105 C, for example). The targets therefore pass on the
@@ -117,19 +124,28 @@ step is added to it, and reaches 3.06 V at slow and 1.32 V.
 ## 5. Release after a test pulse
 
 The testmode bench drives TM high for 2 us at the supply level through
-50 ohm, with the supply at 1.32 V behind 10 ohm. Only the waveform output
+50 ohm. The curve is drawn with the supply at 1.32 V behind 0.1 ohm, so
+that it shows the release on a stiff supply. Only the waveform output
 (testmode_wave.txt, VDD, GATE, supply current and TM) was added to the
-deck, which changes no figure. The run also covers the release_test row's
-temperatures, so three runs are made at tt. The plot shows the run at
-27 C, with the supply current on a log scale and the release marked where
-it falls through 10 uA for the last time. The figures are given below.
+deck, which changes no figure. The run also covers the temperatures of the
+rows that use the bench, so three 2 us runs are made at tt, and two 5 us
+runs for the row test_long_pulse. The plot shows the 2 us run at 27 C,
+with the supply current on a log scale and the release marked where it
+falls through 10 uA for the last time. The plot script takes the end of
+the pulse from the pulse length that the run's deck sets last. The
+figures were made by `make release-plot` on the tree with the thyristor's
+gated anode feed:
 
-| Temperature | i_sink_ma (mA) | t_release_us (us) | g1_test_v (V) | trig_after_v (V) | gate_falls |
-|---|---|---|---|---|---|
-| -40 C | 36.6 | 0.983 | 1.211 | 0.069 | 1 |
-| 27 C | 39.1 | 0.989 | 1.173 | 0.057 | 1 |
-| 105 C | 42.6 | 1.080 | 1.156 | 0.043 | 1 |
+| Temperature | TM pulse | i_sink_ma (mA) | t_release_us (us) | g1_test_v (V) | trig_after_v (V) | gate_falls |
+|---|---|---|---|---|---|---|
+| -40 C | 2 us | 179.14 | 1.961 | 1.291 | 0.0066 | 1 |
+| 27 C | 2 us | 178.07 | 1.878 | 1.288 | 0.0061 | 1 |
+| 105 C | 2 us | 179.76 | 1.868 | 1.283 | 0.0056 | 1 |
+| -40 C | 5 us | 179.14 | 1.961 | 1.291 | 0.0066 | 1 |
+| 105 C | 5 us | 179.76 | 1.868 | 1.283 | 0.0056 | 1 |
 
-During the pulse the clamp sinks 39 mA at 27 C, and the rail drops to
-0.93 V across the 10 ohm supply resistor. The supply current falls below
-10 uA 0.98 us after TM is released, and the gate falls exactly once.
+During the pulse the clamp sinks 178 mA at 27 C, and the rail stays at
+1.30 V behind the 0.1 ohm supply resistor. The supply current falls below
+10 uA 1.88 us after TM is released, and the gate falls exactly once. The
+release counts from TM's fall, so a 5 us pulse gives the same figures as
+a 2 us one.
