@@ -129,7 +129,7 @@ def main():
         transistor = {}
         for supply in (0.0, vdd):
             log = deck(os.path.join(runs.BENCHES, "hbm.sp"), f"hbm_{supply:g}", supply,
-                       may_fail=("t_turn_on", "t_moff", "t_reset", "t_fall"))
+                       may_fail=("t_turn_on", "t_moff", "t_set", "t_reset", "t_fall"))
             transistor[supply] = (runs.figure(log, "vpeak_v"), runs.figure(log, "t_hold_ns"))
     except (runs.RunError, model.FitError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -21,7 +21,7 @@ FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 # measures that the includes pre-set and expect to fail in some runs, as the
 # bench entries of signoff/sevrail.toml list them in may_fail
-MAY_FAIL = ("t_turn_on", "t_moff", "t_reset", "t_fall")
+MAY_FAIL = ("t_turn_on", "t_moff", "t_set", "t_reset", "t_fall")
 
 
 class DeckError(RuntimeError):
@@ -92,6 +92,22 @@ class HoldTest(unittest.TestCase):
     def test_thyristor_reset_first(self):
         hold = self.hold(clamp_on_then_off(6.0e-6), state_set_then_reset(5.5e-6))
         self.assertAlmostEqual(hold, 500.9, delta=2.0)
+
+    def test_dip_on_the_way_up_is_not_a_reset(self):
+        # G1 creeps past 0.25 V, dips back to 0.23 V, then sets and resets at
+        # 6.0 us; the gate stays on to 6.5 us
+        g1 = pwl([(0, 0.0), (5.001e-6, 0.0), (5.002e-6, 0.26), (5.003e-6, 0.23),
+                  (5.010e-6, 0.23), (5.020e-6, 1.0), (6.0e-6, 0.5), (6.0e-6 + 1e-9, 0.0),
+                  (10e-6, 0.0)])
+        hold = self.hold(clamp_on_then_off(6.5e-6), g1)
+        self.assertAlmostEqual(hold, 1000.5, delta=2.0)
+
+    def test_state_never_set_leaves_the_gate(self):
+        # G1 rises to 0.4 V only and falls back at 5.5 us: no set, no reset
+        g1 = pwl([(0, 0.0), (5.001e-6, 0.0), (5.002e-6, 0.4), (5.5e-6, 0.4),
+                  (5.501e-6, 0.0), (10e-6, 0.0)])
+        hold = self.hold(clamp_on_then_off(5.9e-6), g1)
+        self.assertAlmostEqual(hold, 900.4, delta=2.0)
 
     def test_neither_ends(self):
         hold = self.hold(clamp_on_then_off(20e-6), state_set_then_reset(20e-6, 21e-6))
