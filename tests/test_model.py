@@ -124,6 +124,15 @@ class Trigger(unittest.TestCase):
         self.assertEqual(params.hold(0.5), 0.0)
 
 
+def trig_parameters(tau_d, v_set, v_off):
+    """A 1 ohm clamp on a 10 pF rail whose edge reaches TRIG in full, with a
+    driver that never moves and tau_T at 1 us."""
+    volts = np.array([0.0, 10.0])
+    rail = model.Rail(volts, np.array([10e-12, 10e-12]), np.zeros(2), np.ones(2))
+    return model.Parameters(tau_d, v_set, 1e-6, v_off, 30e-12, linear_clamp(1.0),
+                            still_driver(), still_driver(), rail)
+
+
 class HbmIntegration(unittest.TestCase):
     def test_resistor_peak_and_time(self):
         # 1 ohm clamp: the rail follows the network's current. The series
@@ -140,10 +149,7 @@ class HbmIntegration(unittest.TestCase):
         # pair at 0.3 V on the rise and falls back through 0.3 V about 40 ns
         # in, on the rail's tail at 0.82 V, below its 0.91 V peak. The hold
         # runs tau_T ln(V_T0 / V_off) from there, with V_T0 the rail then.
-        volts = np.array([0.0, 10.0])
-        rail = model.Rail(volts, np.array([10e-12, 10e-12]), np.zeros(2), np.ones(2))
-        params = model.Parameters(40e-9, 0.3, 1e-6, 0.1, 30e-12, linear_clamp(1.0),
-                                  still_driver(), still_driver(), rail)
+        params = trig_parameters(40e-9, 0.3, 0.1)
         times, states, end = model.simulate_hbm(params, 0.0, stop=300e-9)
         trig = states[:, 3]
         set_at = int(np.argmax(trig >= 0.3))
@@ -159,10 +165,7 @@ class HbmIntegration(unittest.TestCase):
     def test_hold_runs_while_trig_stays_high(self):
         # with tau_D at 1 us, TRIG is still near 0.3 V at the end of a
         # 150 ns run, above V_set = 0.05 V, so the feed never closes
-        volts = np.array([0.0, 10.0])
-        rail = model.Rail(volts, np.array([10e-12, 10e-12]), np.zeros(2), np.ones(2))
-        params = model.Parameters(1e-6, 0.05, 1e-6, 0.01, 30e-12, linear_clamp(1.0),
-                                  still_driver(), still_driver(), rail)
+        params = trig_parameters(1e-6, 0.05, 0.01)
         _, states, end = model.simulate_hbm(params, 0.0, stop=150e-9)
         self.assertGreater(states[-1, 3], 0.25)
         self.assertIsNone(end)
