@@ -170,18 +170,22 @@ over the three corners, -40 and 105 C, and the supplies 0, 1.08 and
 
 | HBM level | Supply | Peak rail, worst | On-time, shortest | On-time, longest |
 |---|---|---|---|---|
-| 250 V | unpowered | 1.61 V (slow, -40 C) | 35 ns (fast, -40 C) | 372 ns |
-| 250 V | 1.08 or 1.32 V | 2.62 V (slow, -40 C, 1.32 V) | 944 ns (fast, 105 C, 1.08 V) | 1897 ns |
-| 500 V | unpowered | 1.71 V (slow, -40 C) | 383 ns (fast, -40 C) | 722 ns |
-| 500 V | 1.08 or 1.32 V | 2.70 V (slow, -40 C, 1.32 V) | 924 ns (fast, 105 C, 1.08 V) | 1855 ns |
+| 250 V | unpowered | 1.62 V (slow, -40 C) | 562 ns (fast, 105 C) | 631 ns |
+| 250 V | 1.08 or 1.32 V | 2.62 V (slow, -40 C, 1.32 V) | 1167 ns (fast, 105 C, 1.08 V) | 2187 ns |
+| 500 V | unpowered | 1.71 V (slow, -40 C) | 729 ns (fast, -40 C) | 732 ns |
+| 500 V | 1.08 or 1.32 V | 2.70 V (slow, -40 C, 1.32 V) | 1171 ns (fast, 105 C, 1.08 V) | 2173 ns |
 | 1.5 kV | unpowered | 2.53 V (slow, 105 C) | 888 ns (fast, -40 C) | 891 ns |
-| 1.5 kV | 1.08 or 1.32 V | 2.83 V (slow, 105 C, 1.32 V) | 995 ns (fast, 105 C, 1.08 V) | 1787 ns |
+| 1.5 kV | 1.08 or 1.32 V | 2.83 V (slow, 105 C, 1.32 V) | 1347 ns (fast, 105 C, 1.08 V) | 2279 ns |
 
-An unpowered rail after a weak discharge lets the clamp go early, because
-the thyristor's anode charges only to the low rail and the hold law below
-gives a short hold. The bench's peak is taken over the whole 5 us after the
-discharge, so the rail rises no higher than the value given after the
-clamp lets go.
+On an unpowered rail the on-time ends when the rail, discharging after the
+stress, falls below the clamp's threshold, so it grows with the level. At
+250 V at fast, 105 C the thyristor resets first, at 562 ns, because the
+anode charges only to the low peak of a weak discharge. On a powered rail
+the supply holds the clamp on until the thyristor resets. The bench's peak
+is taken over the whole 5 us after the discharge, so the rail rises no
+higher than the value given after the clamp lets go. The on-time counts a
+reset only once the thyristor has set (design note on the hold
+measurement after a weak discharge).
 
 The hold from an anode that starts at the supply, the case of a weak
 stress on a powered rail, is the thyristor_hold bench's t_hold_1p32 (anode
