@@ -8,8 +8,12 @@ sevrail testmode: tester pulse on TM, sink current and release
 .param tramp = 2u
 .param t0    = 5u
 .param tpulse = 2u
-.param tref  = {t0+tpulse+15u}
+* run after the pulse: 13 us gives the release its 5 us, the tail check its
+* last 2 us, and room between; a row that judges only the pulse may shorten it
+.param tafter = 13u
+.param tref  = {t0+tpulse+tafter+2u}
 .csparam tpulse = {tpulse}
+.csparam tafter = {tafter}
 .include fixture.inc
 
 * device under test
@@ -22,7 +26,7 @@ Rtm    tmd  tm   50
 .control
 save v(vdd) v(tm) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
 let tend_s = 5u + tpulse + 10n
-let tstop_s = tend_s + 13u
+let tstop_s = tend_s + tafter
 let ttail_s = tstop_s - 2u
 let tlast_s = 5u + tpulse - 10n
 set tend = "$&tend_s"

@@ -7,7 +7,12 @@ sevrail tlp: 1 A, 100 ns pulse on the powered rail
 .param rfix  = {rsup}
 .param tramp = 2u
 .param t0    = 5u
-.param tref  = 20u
+* run after the pulse: 14.89 us gives the release its 5 us, the tail check
+* its last 2 us, and room between; a row that judges only the pulse may
+* shorten it
+.param tafter = 14.89u
+.param tref  = {t0+110n+tafter}
+.csparam tafter = {tafter}
 .include fixture.inc
 
 * device under test
@@ -22,9 +27,13 @@ Vstlp  ntl  vdd  0
 
 .control
 save v(vdd) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) i(vstlp) v(svt) i(vvt)
-set tend = 5.11u
-set tstop = 20u
-set ttail = 18u
+let tend_s = 5.11u
+let tstop_s = tend_s + tafter
+let ttail_s = tstop_s - 2u
+let tlast_s = tstop_s - 10n
+set tend = "$&tend_s"
+set tstop = "$&tstop_s"
+set ttail = "$&ttail_s"
 tran 200p $tstop 0 10n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
@@ -36,7 +45,7 @@ meas tran i_pulse_a avg i(vstlp) from=5.07u to=5.09u
 
 * rail before the pulse and at the end
 meas tran vrail_pre_v find v(vdd) at=4u
-meas tran vrail_end_v find v(vdd) at=19.99u
+meas tran vrail_end_v find v(vdd) at=$&tlast_s
 .endc
 .include release.inc
 .end
