@@ -58,8 +58,8 @@ and the rows below, which depend on wiring resistance.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.90 V | rc | slow, -40 C, 1.32 V |
-| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 159 ps | rc | slow, unpowered |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.89 V | rc | slow, -40 C, 1.32 V |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 158 ps | rc | slow, unpowered |
 | function_rc (own row), rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.91 V | rc | slow, 105 C, 1.32 V |
 
 `signoff run signoff/sevrail.toml` judges every row on the
@@ -118,12 +118,12 @@ gate drawn to VSS lifts the model's own HBM peak to 4.19 V and fails
 model_hbm_peak.
 In the layout, a top-row finger left off the gate bus fails LVS. The whole
 .ci/run, in a fresh clone with an empty HOME and nothing beside it, exited
-0 after CI_MINUTES minutes of wall time on this 8-core machine (design
-note on the extracted run time). At the crossing of ff devices with wcs
-passives the 1e6 V/s power-up ramp draws at most 0.288 mA at 105 C
-(`make crossings`, *c*); it drew 1.39 mA there before the start-up
-capacitor C_H (design note on the power-up ramp at ff devices with wcs
-passives).
+0 after 26.3 minutes of wall time and 146 minutes of processor time on
+this 8-core machine (design note on the extracted run time). At the
+crossing of ff devices with wcs passives the 1e6 V/s power-up ramp draws
+at most 0.288 mA at 105 C (`make crossings`, *c*); it drew 1.39 mA there
+before the start-up capacitor C_H (design note on the power-up ramp at ff
+devices with wcs passives).
 
 The datasheet (doc/datasheet.md) gives the curves, the ESD figures against
 level and corner, the trigger map and the model. Every open item is listed

@@ -99,8 +99,8 @@ netlist.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.90 V | slow, -40 C, 1.32 V | rc |
-| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 159 ps | slow, unpowered | rc |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.89 V | slow, -40 C, 1.32 V | rc |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 158 ps | slow, unpowered | rc |
 | function_rc (own row), rail at 1 A, 100 ns | at most 3.3 V | 2.91 V | slow, 105 C, 1.32 V | rc |
 
 The second table comes from `signoff run signoff/sevrail.toml` (verdict
@@ -219,7 +219,7 @@ are in section 4).
 | fast, 105 C | unpowered | 109 ps | 1.82 V |
 | fast, 105 C | 1.32 V | 96 ps | 2.92 V |
 
-With wiring resistance the gate passes threshold in 159 ps unpowered and
+With wiring resistance the gate passes threshold in 158 ps unpowered and
 141 ps powered at slow, and the powered rail peaks at 3.24 V at 1.32 V
 (`signoff run signoff/sevrail_layout.toml`, *rc*). The rail's peak follows
 the 3 V step through the rail's own capacitance before the clamp conducts,

@@ -101,3 +101,16 @@ time on the same machine. Sweeps outside CI held three of the eight cores
 during that run, so the wall time is high. The model bench took 1.5 to 2
 minutes a corner on one core, most of it in the model's two integrations, the
 rail's small-signal run and the two transistor HBM runs.
+
+With the stiff-supply rows (release_stiff_test, release_stiff_stress,
+release_stiff_hbm, test_long_pulse and cycle_while_set, each on the
+capacitance-only netlist) and the seventh fault, the whole `.ci/run` in a
+fresh clone, with an empty HOME and nothing beside it, exited 0 after 26.3
+minutes of wall time and 146 minutes of processor time on this 8-core
+machine. Of that, the drawn-clamp configuration took 193 s of extraction and
+344 s of rows, and the models configuration 704 s of rows and 482 s of
+faults, as signoff printed them. The function_rc bench now stops 1 us after
+its pulse; at tt it gave the same figures as before (2.5102 and 2.7433 V) in about 33 s a run instead of
+about 70 s. The run is 1.3 minutes over the 25-minute aim on 8 cores. On a
+2-core machine the 146 processor-minutes would take about 75 to 80 minutes,
+an estimate that was not run, inside CI's 120 minutes.
