@@ -26,7 +26,7 @@ XMD   GATE H    VSS  VSS  sg13_hv_nmos w=20u l=0.6u ng=2
 * began to conduct (1.39 mA on a 1e6 V/s ramp at ff, wcs, 105 C, extracted).
 * 20 um, because 40 um gained little and loads XIHP, which lifts H when a
 * stress sets the thyristor.
-XCH   VSS  H    VSS  VSS  sg13_hv_nmos w=20u l=5u ng=1
+XCH   VSS  H    VSS  VSS  sg13_hv_nmos w=20u l=5u ng=2
 
 * current-limited pull-up
 * switch MU in series with rhigh R_U (about 14 kohm). With the 33 to 37 pF

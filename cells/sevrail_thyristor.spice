@@ -63,7 +63,7 @@ XWR   W    RB   VDD  W    sg13_hv_pmos w=1u   l=0.5u ng=1
 
 * C_FG (hv NMOS, about 0.35 pF) keeps FG low while W rises at power-up, so
 * the feed is open from the first volt.
-XCFG  VSS  FG   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=2
+XCFG  VSS  FG   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
 
 * timing capacitor C_T
 * hv NMOS in inversion, 4.3 fF/um2 above 1 V, about 5.2 pF. Its capacitance
@@ -110,6 +110,6 @@ XB2N  HOLD_N KB VSS  VSS  sg13_hv_nmos w=1u   l=0.6u ng=1
 XTPD  TM   VDD  VSS  VSS  sg13_hv_nmos w=0.3u l=10u ng=1
 XTIP  TMN  TM   VDD  VDD  sg13_hv_pmos w=1u   l=0.5u ng=1
 XTIN  TMN  TM   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
-XMT   TRIG TMN  VDD  VDD  sg13_hv_pmos w=300u l=0.5u ng=12
+XMT   TRIG TMN  VDD  VDD  sg13_hv_pmos w=300u l=0.5u ng=15
 
 .ends sevrail_thyristor

@@ -269,18 +269,18 @@ def ring(cell, kind, x1, y1, x2, y2, width):
 
 
 # --------------------------------------------------------------------------
-# Clamp: PMOS finger array in an n+ ring and a p+ ring
+# Clamp: PMOS finger array, its rails in stripes over the rows
 # --------------------------------------------------------------------------
-CLAMP_ROWS = 10          # rows of fingers, the PCell once a row
+CLAMP_ROWS = 3           # rows of fingers, the PCell once a row
 ROW_PITCH = 22.5         # finger width plus gate bar, tie and spaces
-BUS_WIDTH = 8.0          # VDD and VSS buses, Metal4 to TopMetal1, on both sides
-BUS_GAP = 2.0
-SPINE_WIDTH = 10.0       # gate spine, Metal4 to TopMetal1
+STRIPES = 4              # rail stripes on each side of the spine, VDD first
+STRIPE_GAP = 3.0
+SPINE_WIDTH = 8.0        # gate spine, Metal4 to TopMetal1
 TIE_WIDTH = 0.7
 
 
 def draw_clamp(pcells, device):
-    """The clamp block. Returns the cell and the places the top level wires to."""
+    """The clamp array. Returns the cell and the places the top level wires to."""
     cell = gdstk.Cell("sevrail_clamp")
     row_cell, per_row, finger_w, length = row_pcells(pcells, device, CLAMP_ROWS)
     pitch = snap(length + 0.38)
@@ -290,12 +290,13 @@ def draw_clamp(pcells, device):
     gate_x1, gate_x2 = gates[0] - length / 2, gates[-1] + length / 2
     top_row = (CLAMP_ROWS - 1) * ROW_PITCH
     ring_y1, ring_y2 = -1.62, top_row + finger_w + 1.58
-    # bus pairs, VDD outside, so that every strap is fed from both ends
-    vss_left = (-4.6 - BUS_WIDTH, -4.6)
-    vdd_left = (vss_left[0] - BUS_GAP - BUS_WIDTH, vss_left[0] - BUS_GAP)
-    vss_right = (width + 4.6, width + 4.6 + BUS_WIDTH)
-    vdd_right = (vss_right[1] + BUS_GAP, vss_right[1] + BUS_GAP + BUS_WIDTH)
     spine = (width / 2 - SPINE_WIDTH / 2, width / 2 + SPINE_WIDTH / 2)
+    stripe_w = (spine[0] - STRIPES * STRIPE_GAP) / STRIPES
+    stripes = []
+    for i in range(STRIPES):
+        x1 = i * (stripe_w + STRIPE_GAP)
+        net = ("VDD", "VSS")[i % 2]
+        stripes += [(net, x1, x1 + stripe_w), (net, width - x1 - stripe_w, width - x1)]
 
     for row in range(CLAMP_ROWS):
         y = row * ROW_PITCH
@@ -312,17 +313,14 @@ def draw_clamp(pcells, device):
             else:
                 via_column(cell, 2, x, y + finger_w / 2 + 0.45, top - 0.35)
 
-        # rail straps, drains below and sources above
-        vss_strap = (y + 0.3, y + finger_w / 2 - 0.4)
-        vdd_strap = (y + finger_w / 2 + 0.4, top - 0.3)
-        rect(cell, METAL[3], vss_left[0], vss_strap[0], vss_right[1], vss_strap[1])
-        rect(cell, METAL[3], vdd_left[0], vdd_strap[0], vdd_right[1], vdd_strap[1])
-        for bus in (vss_left, vss_right):
-            via_array(cell, 3, bus[0], vss_strap[0], bus[1], vss_strap[1])
-        for bus in (vdd_left, vdd_right):
-            via_array(cell, 3, bus[0], vdd_strap[0], bus[1], vdd_strap[1])
+        # rail straps, drains below and sources above, onto the stripes
+        straps = {"VSS": (y + 0.3, y + finger_w / 2 - 0.4), "VDD": (y + finger_w / 2 + 0.4, top - 0.3)}
+        rect(cell, METAL[3], -4.15, straps["VSS"][0], width + 4.15, straps["VSS"][1])
+        rect(cell, METAL[3], -1.55, straps["VDD"][0], width + 1.55, straps["VDD"][1])
+        for net, x1, x2 in stripes:
+            via_array(cell, 3, x1, straps[net][0], x2, straps[net][1])
 
-        # gate bar, and its straps on Metal2 to Metal4 along the row
+        # gate bar, strapped on Metal2 and Metal3 along the row
         rect(cell, GATPOLY, gate_x1, top + 0.18, gate_x2, top + 0.62)
         for x in gates:
             rect(cell, CONT, x - 0.08, top + 0.32, x + 0.08, top + 0.48)
@@ -330,8 +328,8 @@ def draw_clamp(pcells, device):
         for x in strips[1:-1]:
             rect(cell, VIA[1], x - 0.095, top + 0.31, x + 0.095, top + 0.50)
         rect(cell, METAL[2], gate_x1, top + 0.26, gate_x2, top + 1.86)
-        stack(cell, 3, 4, gate_x1, top + 0.40, gate_x2, top + 1.72)
-        via_array(cell, 2, gate_x1, top + 0.40, gate_x2, top + 1.72)
+        stack(cell, 2, 3, gate_x1, top + 0.40, gate_x2, top + 1.72)
+        via_array(cell, 3, spine[0], top + 0.40, spine[1], top + 1.72)
 
         # well tie between rows, part of the n+ ring
         if row < CLAMP_ROWS - 1:
@@ -352,50 +350,50 @@ def draw_clamp(pcells, device):
         y = row * ROW_PITCH + 0.3
         for x in (-4.15, width + 3.25):
             stack(cell, 1, 3, x, y, x + 0.9, y + finger_w / 2 - 0.7)
-    rect(cell, TGO, outer[0] - 0.5, outer[1] - 0.5, outer[2] + 0.5, outer[3] + 0.5)
 
-    # buses and gate spine
-    bus_y1, bus_y2 = 0.3, top_row + finger_w - 0.3
-    for x1, x2 in (vdd_left, vss_left, vss_right, vdd_right):
-        stack(cell, 4, 6, x1, bus_y1, x2, bus_y2)
-    spine_y1 = outer[1] - 0.5
-    spine_y2 = top_row + finger_w + 1.72
-    stack(cell, 4, 6, spine[0], spine_y1, spine[1], spine_y2)
+    # Metal4 of the stripes over the rows; Metal5 and TopMetal1 run on at the top level
+    for net, x1, x2 in stripes:
+        rect(cell, METAL[4], x1, 0.3, x2, top_row + finger_w - 0.3)
+        via_array(cell, 4, x1, 0.3, x2, top_row + finger_w - 0.3)
+    stack(cell, 4, 5, spine[0], outer[1], spine[1], top_row + finger_w + 1.72)
 
     places = {
-        "vdd_buses": [(x1, bus_y1, x2, bus_y2) for x1, x2 in (vdd_left, vdd_right)],
-        "vss_buses": [(x1, bus_y1, x2, bus_y2) for x1, x2 in (vss_left, vss_right)],
-        "spine": (spine[0], spine_y1, spine[1], spine_y2),
+        "stripes": stripes, "spine": spine, "outer": outer,
+        "rows": (0.3, top_row + finger_w - 0.3),
         "far_gate": (gate_x2 - 0.5, top_row + finger_w + 1.06),
-        "bottom": outer[1] - 0.5,
     }
     return cell, places
 
 
 # --------------------------------------------------------------------------
-# Small blocks: guard-ringed device tiles under a channel of Metal3 tracks
+# Shelves: devices side by side in shared rings, terminals on stubs
 # --------------------------------------------------------------------------
-# Each device sits in its own tile: the PCell inside a p+ ring (NMOS) or an
-# n+ ring in its own n-well (PMOS). Every terminal rises on a Metal2 stub to
-# the track of its net. Tracks of the block's ports run out to the trunks
-# and buses of the top level.
-TILE_GAP = 3.2           # two tiles' wells of different nets stay 1.8 um apart
+# A shelf is drawn with its gate bars below the fingers and every terminal
+# rising on a stub to a track above it; the top level mirrors the shelf over
+# the capacitor band. Strips on the ring's own net reach the ring on Metal1.
 RING = 0.7
-MARGIN = 1.0             # ring to device
-STUB = 0.3               # gate, bulk and resistor stubs
-STRIP_STUB = 0.5         # source and drain stubs
-TRACK = 0.8              # signal track width
-RAIL_TRACK = 2.0         # VDD and VSS tracks
-GATE_TRACK = 4.0
-TRACK_SPACE = 0.8
-CAP_ROW_PITCH = 3.0      # gate bar and tie above a capacitor row
+OY = 2.3                 # ring, margin and gate bar below the fingers
+GROUP_GAP = 3.2          # two groups' wells of different nets stay 1.8 um apart
+DEVICE_GAP = 0.5         # last strip to the next device's gate riser
+STUB = 0.3
+STRIP_STUB = 0.5
+RISERS = {"XMK": 2.0, "XCG": 2.0, "XCD": 2.0, "XCT": 1.0, "XMT": 1.0, "XCW": 1.0}
 
 
 class Stub:
-    """A wire from a terminal up to its net's track: Metal2, or a Metal4 riser."""
+    """A wire from a terminal to its net's track: Metal2, or a Metal4 riser."""
 
     def __init__(self, net, x, y, width=STUB, level=2):
         self.net, self.x, self.y, self.width, self.level = net, x, y, width, level
+
+    @property
+    def pad(self):
+        """A riser starts at its gate pad, 0.74 um high."""
+        return 0.74 if self.level == 4 else 0.0
+
+    def moved(self, dx, y0, sign):
+        y = y0 + self.y if sign > 0 else y0 - self.y - self.pad
+        return Stub(self.net, self.x + dx, y, self.width, self.level)
 
 
 def terminals(device):
@@ -403,274 +401,331 @@ def terminals(device):
     return dict(zip(names, device.nodes))
 
 
-def gate_bar(cell, ox, oy, fingers, length, x1, riser):
-    """Gate bar under a row of fingers, strapped on Metal2 and Metal3 out to
-    a Metal4 riser whose left edge is x1."""
+def gate_bar(cell, ox, oy, fingers, length, x1, riser, along=True):
+    """Gate bar under a row of fingers, out to a Metal4 riser whose left
+    edge is x1. Along Metal2 and Metal3, or on a wide Metal1 alone, so that
+    tracks and stubs may cross it."""
     pitch = length + 0.38
     x2 = ox + 0.34 + (fingers - 1) * pitch + length
     rect(cell, GATPOLY, ox + 0.34, oy - 0.62, x2, oy - 0.18)
     centres = [ox + 0.34 + length / 2 + i * pitch for i in range(fingers)]
     for x in centres:
         rect(cell, CONT, x - 0.08, oy - 0.48, x + 0.08, oy - 0.32)
-    rect(cell, METAL[1], ox + 0.34, oy - 0.53, x2, oy - 0.27)
-    taps = [ox + 0.15 + i * pitch for i in range(1, fingers)] or centres
-    for x in taps:
-        rect(cell, VIA[1], x - 0.095, oy - 0.495, x + 0.095, oy - 0.305)
-    rect(cell, METAL[2], x1, oy - 1.0, x2, oy - 0.26)
-    stack(cell, 2, 3, x1, oy - 1.0, x2, oy - 0.26)
+    if along:
+        rect(cell, METAL[1], ox + 0.34, oy - 0.53, x2, oy - 0.27)
+        taps = [ox + 0.15 + i * pitch for i in range(1, fingers)] or centres
+        for x in taps:
+            rect(cell, VIA[1], x - 0.095, oy - 0.495, x + 0.095, oy - 0.305)
+        stack(cell, 2, 3, x1, oy - 1.0, x2, oy - 0.26)
+    else:
+        rect(cell, METAL[1], x1, oy - 1.0, x2, oy - 0.27)
+        stack(cell, 1, 3, x1, oy - 1.0, x1 + riser, oy - 0.26)
     via_array(cell, 3, x1, oy - 1.0, x1 + riser, oy - 0.26)
 
 
-def mos_tile(cell, pcells, device, x0, riser=0.6):
-    """One transistor in its ring. Returns width, height and stubs."""
+def draw_mos(cell, pcells, device, riser_x, oy, reach, body, along=True):
+    """One device with its gate bar below. Strips on the body net run up by
+    reach to the tie above. Returns the right edge of its Activ and its stubs."""
     nets = terminals(device)
-    pmos = device.model.endswith("pmos")
     fingers = device.fingers
     finger_w = device.um("w") / fingers
     length = device.um("l")
     pitch = length + 0.38
-    active_w = fingers * pitch + 0.3
-    left = max(MARGIN, riser + 0.9)
-    ox, oy = x0 + RING + left, RING + MARGIN + 0.6
+    riser = RISERS.get(device.name, 0.6)
+    ox = riser_x + riser + 0.4
     top = oy + finger_w
     cell.add(gdstk.Reference(pcells.device(device), (ox, oy)))
     stubs = []
-
-    # source and drain strips, even ones to s
     for i in range(fingers + 1):
         x = ox + 0.15 + i * pitch
+        net = nets["s"] if i % 2 == 0 else nets["d"]
+        if net == body:
+            rect(cell, METAL[1], x - 0.15, oy, x + 0.15, top + reach)
+            continue
         rect(cell, METAL[1], x - 0.15, oy, x + 0.15, top)
+        rect(cell, METAL[2], x - STRIP_STUB / 2, oy, x + STRIP_STUB / 2, top)
         via_column(cell, 1, x, oy + 0.05, top - 0.05)
-        stubs.append(Stub(nets["s"] if i % 2 == 0 else nets["d"], x, oy, STRIP_STUB))
-
-    # gate bar under the device, riser at its left
-    riser_x = ox - 0.4 - riser
-    gate_bar(cell, ox, oy, fingers, length, riser_x, riser)
+        stubs.append(Stub(net, x, oy, STRIP_STUB))
+    gate_bar(cell, ox, oy, fingers, length, riser_x, riser, along)
     stubs.append(Stub(nets["g"], riser_x + riser / 2, oy - 1.0, riser, level=4))
-
-    # ring, and the well of a PMOS
-    x2 = ox + active_w + MARGIN + RING
-    y2 = top + 1.0 + RING
-    ring(cell, "n" if pmos else "p", x0, 0, x2, y2, RING)
-    if pmos:
-        rect(cell, NWELL, x0 - 0.62, -0.62, x2 + 0.62, y2 + 0.62)
-    rect(cell, VIA[1], x0 + 0.255, y2 - 0.445, x0 + 0.445, y2 - 0.255)
-    stubs.append(Stub(nets["b"], x0 + 0.35, y2 - 0.5))
-    return x2 - x0, y2, stubs
+    return ox + fingers * pitch + 0.3, stubs
 
 
-def res_tile(cell, pcells, device, x0):
-    """One rhigh resistor, its terminals rising from the PCell's pads."""
-    nets = terminals(device)
-    source = pcells.device(device)
-    (bx1, by1), (bx2, by2) = source.bounding_box()
-    ox, oy = x0 - bx1 + 0.5, -by1 + 0.5
-    cell.add(gdstk.Reference(source, (ox, oy)))
-    pads = sorted((p for p in source.polygons if (p.layer, p.datatype) == METAL[1]),
-                  key=lambda p: (p.bounding_box()[0][1], p.bounding_box()[0][0]))
-    if len(pads) != 2:
-        raise RuntimeError(f"{device.name}: expected two terminal pads")
-    boxes = [pad.bounding_box() for pad in pads]
-    stacked = boxes[0][0][0] < boxes[1][1][0] and boxes[1][0][0] < boxes[0][1][0]
-    stubs = []
-    for side, (net, ((px1, py1), (px2, py2))) in enumerate(zip((nets["p"], nets["n"]), boxes)):
-        x = (px1 + px2) / 2
-        if stacked:
-            # the lower pad's stub passes the upper pad, so the two keep apart
-            if px2 - px1 < 2 * STUB + 0.25:
-                raise ValueError(f"{device.name}: pads too narrow for two stubs")
-            x = px1 + 0.2 if side == 0 else px2 - 0.2
-        x, y = ox + x, oy + (py1 + py2) / 2
-        rect(cell, VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        stubs.append(Stub(net, x, y - 0.15))
-    return bx2 - bx1 + 1.0, by2 - by1 + 1.0, stubs
-
-
-def cap_tile(cell, pcells, device, x0, rows, riser=1.0):
-    """A MOS capacitor in rows of fingers: the gate on a Metal4 riser at the
-    left, drains, sources and body on a Metal2 spine at the right."""
-    nets = terminals(device)
-    pmos = device.model.endswith("pmos")
-    if not nets["d"] == nets["s"] == nets["b"]:
-        raise ValueError(f"{device.name}: a capacitor needs d, s and b on one net")
-    row_cell, per_row, finger_w, length = row_pcells(pcells, device, rows)
-    pitch = length + 0.38
-    active_w = per_row * pitch + 0.3
-    ox = x0 + RING + riser + 0.9
-    riser_x = ox - 0.4 - riser
-    plate_x = ox + active_w + 0.6
-    x2 = plate_x + 0.3 + MARGIN + RING
-    row_pitch = finger_w + CAP_ROW_PITCH
-
-    for row in range(rows):
-        oy = RING + MARGIN + 0.6 + row * row_pitch
-        top = oy + finger_w
-        cell.add(gdstk.Reference(row_cell, (ox, oy)))
-        for i in range(per_row + 1):
-            x = ox + 0.15 + i * pitch
-            rect(cell, METAL[1], x - 0.15, oy, x + 0.15, top)
-            via_column(cell, 1, x, oy + 0.4, top - 0.05)
-        rect(cell, METAL[2], ox, oy + 0.35, plate_x + 0.3, top)
-        gate_bar(cell, ox, oy, per_row, length, riser_x, riser)
-        if row < rows - 1:
-            tie(cell, "n" if pmos else "p", x0 + RING, top + 0.7, x2 - RING, top + 1.4, inset=0.25)
-            rect(cell, VIA[1], plate_x + 0.055, top + 0.955, plate_x + 0.245, top + 1.145)
-
-    first = RING + MARGIN + 0.6
-    top = first + (rows - 1) * row_pitch + finger_w
-    rect(cell, METAL[2], plate_x, first, plate_x + 0.3, top + 1.0)
-    y2 = top + 1.0 + RING
-    ring(cell, "n" if pmos else "p", x0, 0, x2, y2, RING)
-    if pmos:
-        rect(cell, NWELL, x0 - 0.62, -0.62, x2 + 0.62, y2 + 0.62)
-    rect(cell, VIA[1], x0 + 0.255, y2 - 0.445, x0 + 0.445, y2 - 0.255)
-    stubs = [Stub(nets["s"], plate_x + 0.15, top + 0.5),
-             Stub(nets["g"], riser_x + riser / 2, first - 1.0, riser, level=4),
-             Stub(nets["b"], x0 + 0.35, y2 - 0.5)]
-    return x2 - x0, y2, stubs
-
-
-def draw_block(name, pcells, block, order, cap_rows, risers, ports, reach):
-    """A row of tiles with its channel. reach gives each port track's left end."""
+def draw_shelf(name, pcells, devices, groups, pads, tied, avoid):
+    """Groups of devices in a row, each group in one ring on its body net."""
     cell = gdstk.Cell(name)
-    devices = block["devices"]
-    if sorted(order) != sorted(devices):
-        raise ValueError(f"{name}: the tile order does not list every device")
-    tiles = []
-    for device_name in order:
-        device = devices[device_name]
-        tile = gdstk.Cell(f"{name}_{device_name}")
-        if device.model == "rhigh":
-            w, h, new = res_tile(tile, pcells, device, 0.0)
-        elif device_name in cap_rows:
-            w, h, new = cap_tile(tile, pcells, device, 0.0, cap_rows[device_name],
-                                 risers.get(device_name, 1.0))
-        else:
-            w, h, new = mos_tile(tile, pcells, device, 0.0, risers.get(device_name, 0.6))
-        tiles.append((tile, w, h, new))
+    height = max(devices[d].um("w") / devices[d].fingers for _, names in groups for d in names)
+    y2 = OY + height + 1.0 + RING
+    x, stubs, rings = 0.0, [], []
+    for body, names in groups:
+        pmos = devices[names[0]].model.endswith("pmos")
+        cursor = x + RING + 0.5
+        for device_name in names:
+            device = devices[device_name]
+            cursor += pads.get(device_name, 0.0)
+            # risers keep clear of risers; Metal2 strips of the band's gate pads
+            riser = RISERS.get(device_name, 0.6)
+            span = riser + 0.4 + device.fingers * (device.um("l") + 0.38) + 0.3
+            strips = {device.nodes[0], device.nodes[2]} - {body}
+            for x1, x2, pad in sorted(avoid):
+                reach = span if pad and strips else riser
+                if cursor < x2 + 0.3 and cursor + reach > x1 - 0.3:
+                    cursor = x2 + 0.3
+            reach = height - device.um("w") / device.fingers + 1.0
+            right, new = draw_mos(cell, pcells, device, cursor, OY, reach, body)
+            stubs += new
+            cursor = right + DEVICE_GAP
+        x2 = cursor - DEVICE_GAP + 1.0 + RING
+        ring(cell, "n" if pmos else "p", x, 0, x2, y2, RING)
+        if pmos:
+            rect(cell, NWELL, x - 0.62, -0.62, x2 + 0.62, y2 + 0.62)
+        if body != tied:
+            rect(cell, VIA[1], x + 0.255, y2 - 0.445, x + 0.445, y2 - 0.255)
+            stubs.append(Stub(body, x + 0.35, y2 - 0.5))
+        rings.append((body, x, x2))
+        x = x2 + GROUP_GAP
+    return cell, {"width": x - GROUP_GAP, "height": y2, "stubs": stubs, "rings": rings}
 
-    # tiles hang from the channel, so that every stub is short
-    height = max(h for _, _, h, _ in tiles)
-    x, stubs = 0.0, []
-    for tile, w, h, new in tiles:
-        cell.add(gdstk.Reference(tile, (x, height - h)))
-        for stub in new:
-            stub.x, stub.y = stub.x + x, stub.y + height - h
-        stubs += new
-        x += w + TILE_GAP
-    width = x - TILE_GAP
-    rect(cell, TGO, -1.2, -1.2, width + 1.2, height + 1.2)
 
-    # tracks: GATE next to the tiles, the rails farthest, so that no riser
-    # crosses a rail track where the top level ties it to a bus
-    inner = sorted({stub.net for stub in stubs} - set(ports))
-    nets = ([n for n in ports if n == "GATE"] + inner
-            + [n for n in ports if n not in ("GATE", "VSS", "VDD")] + ["VSS", "VDD"])
-    tracks, y = {}, height + 2.0
-    for net in nets:
-        w = {"VDD": RAIL_TRACK, "VSS": RAIL_TRACK, "TRIG": RAIL_TRACK, "GATE": GATE_TRACK}.get(net, TRACK)
-        tracks[net] = (y, y + w)
-        y += w + TRACK_SPACE
-    for net, (y1, y2) in tracks.items():
-        ends = list(reach.get(net, ()))
-        for stub in stubs:
-            if stub.net == net:
-                ends += [stub.x - stub.width / 2 - 0.5, stub.x + stub.width / 2 + 0.5]
-        if not ends:
-            raise ValueError(f"{name}: the track {net} reaches nothing")
-        x1, x2 = min(ends), max(ends)
-        rect(cell, METAL[3], x1, y1, x2, y2)
-    for stub in stubs:
-        y1, y2 = tracks[stub.net]
-        x1, x2 = stub.x - stub.width / 2, stub.x + stub.width / 2
-        rect(cell, METAL[stub.level], x1, stub.y, x2, y2)
-        if stub.level == 4:
-            via_array(cell, 3, x1, y1, x2, y2)
-        else:
-            via_column(cell, 2, stub.x, y1 + 0.05, y2 - 0.05)
-    return cell, {"width": width, "height": y, "tracks": tracks, "tiles": [t[0] for t in tiles]}
+def shelf_groups(devices, order, bodies):
+    """The shelf's devices in their order, grouped by body net in the order given."""
+    groups = {body: [] for body in bodies}
+    for name in order:
+        groups.setdefault(devices[name].nodes[3], []).append(name)
+    return [(body, names) for body, names in groups.items() if names]
+
+
+# --------------------------------------------------------------------------
+# Capacitor band: NMOS capacitors and the kick under the tracks
+# --------------------------------------------------------------------------
+# Two rows of 20 um fingers in one p+ ring. Gate bars run on Metal1 alone,
+# so every track of the clamp crosses the band on Metal3.
+BAND_ROWS = [  # bottom row first: device, fingers
+    [("XCW", 4), ("XCG", 16), ("XCT", 12)],
+    [("XCG", 12), ("XMK", 40), ("XCG", 12)],
+]
+
+
+def draw_band(pcells, devices, kick_centre):
+    cell = gdstk.Cell("sevrail_band")
+    stubs, rows, width = [], [], 0.0
+    for index, row in enumerate(BAND_ROWS):
+        oy = OY + index * 23.0
+        cursor = RING + 1.5
+        for name, fingers in row:
+            device = devices[name]
+            finger_w = device.um("w") / device.fingers
+            part = Device(name, device.nodes, device.model,
+                          {"w": f"{snap(finger_w * fingers)}u", "l": device.params["l"], "ng": str(fingers)})
+            if name == "XMK":
+                active_w = fingers * (device.um("l") + 0.38) + 0.3
+                cursor = max(cursor, kick_centre - active_w / 2 - 2.4)
+            right, new = draw_mos(cell, pcells, part, cursor, oy, 1.0, "VSS", along=False)
+            stubs += new
+            if name == "XCG":
+                # second riser at the far end halves the Metal1 gate strap
+                stack(cell, 1, 3, right - 0.3, oy - 1.0, right + 0.7, oy - 0.26)
+                via_array(cell, 3, right - 0.3, oy - 1.0, right + 0.7, oy - 0.26)
+                rect(cell, METAL[1], right - 0.6, oy - 1.0, right + 0.7, oy - 0.27)
+                stubs.append(Stub("GATE", right + 0.2, oy - 1.0, 1.0, level=4))
+                right += 0.7
+            cursor = right + DEVICE_GAP + 0.5
+        rows.append((oy - 1.0, oy - 0.26))
+        width = max(width, cursor)
+    width = width - DEVICE_GAP - 0.5 + 1.0 + RING
+    y2 = OY + 23.0 + 20.0 + 1.0 + RING
+    ring(cell, "p", 0, 0, width, y2, RING)
+    tie(cell, "p", RING, OY + 20.7, width - RING, OY + 21.4, inset=0.25)
+    return cell, {"width": width, "height": y2, "stubs": stubs, "gate_rows": rows}
 
 
 # --------------------------------------------------------------------------
 # Top level
 # --------------------------------------------------------------------------
-BLOCKS = [
-    # name, tile order, capacitor rows, gate riser widths
-    ("sevrail_driver", ["XMK", "XCG", "XMD", "XCH", "XIHN", "XIHP", "XMU", "XRU"],
-     {"XCG": 4}, {"XMK": 2.0, "XCG": 2.0}),
-    ("sevrail_detect", ["XCD", "XRD"], {"XCD": 2}, {"XCD": 2.0}),
-    ("sevrail_thyristor", ["XMT", "XTPD", "XTIN", "XTIP", "XMS", "XM1", "XB1N", "XB2N",
-                           "XB1P", "XB2P", "XM2", "XMR", "XMW", "XWV", "XWA", "XWR", "XCW", "XSP", "XSN", "XRBP", "XRBN",
-                           "XCGB", "XSVP", "XSVN", "XFP1", "XFP2", "XFN1", "XFN2", "XCFG",
-                           "XCT", "XRP", "XRK"], {"XCT": 2, "XCW": 2, "XCFG": 1}, {}),
+# The VDD shelf hangs mirrored under the clamp, the band follows, and the
+# logic shelf sits at the bottom; the resistors stand beside the clamp. Every
+# terminal meets its track over the band, on Metal2 stubs and Metal4 risers.
+UPPER = ["XCD", "XMT", "XMU", "XIHP", "XB2P", "XB1P", "XTIP", "XSVP"]
+LOWER = ["XMR", "XWV", "XWA", "XSP", "XCGB", "XFP1", "XFP2", "XMW", "XRBP", "XWR", "XM2",
+         "XMD", "XTPD", "XTIN", "XIHN", "XSN", "XSVN", "XFN1", "XFN2", "XRBN", "XM1", "XMS",
+         "XB1N", "XB2N", "XCFG", "XCH"]
+RESISTORS = [  # device, column, shift in it, stub offsets from the pads' left edges
+    ("XRP", 0, 0.0, (None, None)), ("XRD", 0, 0.0, (1.5, None)),
+    ("XRK", 1, 0.0, (None, None)), ("XRU", 1, 3.0, (0.2, 0.76)),
 ]
-TRUNKS = {"TRIG": (-4.0, -2.0), "HOLD_N": (-1.4, -0.6)}
-BLOCK_GAP = 2.0
+TRACKS = [  # top to bottom, net and width
+    ("PU", 0.6), ("GATE", 2.0), (None, 0), ("TRIG", 1.0), ("HOLD_N", 0.6), ("H", 0.6), ("KB", 0.6),
+    ("K", 0.6), ("TMN", 0.6), ("TM", 0.6), ("GBV", 0.6), ("G1", 0.6), ("A", 0.6), ("W", 0.6),
+    ("FG", 0.6), ("GB", 0.6), ("FX", 0.6), ("RB", 0.6), ("VDD", 1.0),
+]
+SPACE = 0.6
+GAP = 1.2                # between a ring and the next block's well or ring
+
+
+def draw_resistors(top, pcells, devices, x0, y0):
+    """The resistors in two columns from (x0, y0) upwards. VSS pads run on
+    Metal1 to the clamp's p+ ring at x0; the others return stubs."""
+    stubs, tops, column_x = [], [y0, y0], [x0 + 1.5, x0 + 6.0]
+    for name, column, shift, offsets in RESISTORS:
+        device = devices[name]
+        source = pcells.device(device)
+        (bx1, by1), (bx2, by2) = source.bounding_box()
+        ox, oy = column_x[column] + shift - bx1, tops[column] - by1
+        top.add(gdstk.Reference(source, (ox, oy)))
+        tops[column] += by2 - by1 + 1.0
+        pads = sorted((p.bounding_box() for p in source.polygons if (p.layer, p.datatype) == METAL[1]),
+                      key=lambda box: (round(box[0][1]), box[0][0]))
+        for net, ((px1, py1), (px2, py2)), offset in zip(terminals(device).values(), pads, offsets):
+            y = oy + (py1 + py2) / 2
+            if net == "VSS":
+                rect(top, METAL[1], x0 - 0.8, oy + py1, ox + px2, oy + py2)
+                continue
+            x = ox + (px1 + px2) / 2 if offset is None else ox + px1 + offset
+            rect(top, VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            rect(top, METAL[1], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+            stubs.append(Stub(net, x, y + 0.15))
+    return stubs, max(column_x[1] + 7.5, x0 + 14.0)
+
+
+def find_free(boxes, x1, x2, y1, y2, size):
+    """The leftmost span of size in x1..x2 where no box on the layer crosses y1..y2."""
+    x = x1
+    for bx1, by1, bx2, by2, _ in sorted(boxes):
+        if by2 < y1 - 0.3 or by1 > y2 + 0.3 or bx2 < x - 0.3:
+            continue
+        if bx1 - 0.3 >= x + size:
+            break
+        x = max(x, bx2 + 0.3)
+    if x + size > x2:
+        raise ValueError(f"no room for a via stack in {x1:.2f}..{x2:.2f} at y {y1:.2f}")
+    return x
+
+
+def check_spacing(boxes, level):
+    """Two nets' wires on one level must not touch."""
+    ordered = sorted(boxes)
+    for i, (ax1, ay1, ax2, ay2, net_a) in enumerate(ordered):
+        for bx1, by1, bx2, by2, net_b in ordered[i + 1:]:
+            if bx1 >= ax2 + 0.25:
+                break
+            if net_a != net_b and by1 < ay2 + 0.25 and ay1 < by2 + 0.25:
+                raise ValueError(f"Metal{level}: {net_a} at ({ax1:.2f}, {ay1:.2f}, {ax2:.2f}, {ay2:.2f})"
+                                 f" meets {net_b} at ({bx1:.2f}, {by1:.2f}, {bx2:.2f}, {by2:.2f})")
 
 
 def draw_top(cells, pcells, library):
     top = gdstk.Cell("sevrail")
-    clamp, places = draw_clamp(pcells, cells["sevrail_clamp"]["devices"]["XMC"])
+    devices = {}
+    for cell in cells.values():
+        devices.update(cell["devices"])
+    clamp, places = draw_clamp(pcells, devices["XMC"])
     library.add(clamp)
     top.add(gdstk.Reference(clamp))
-    buses = {"VDD": places["vdd_buses"], "VSS": places["vss_buses"]}
-    spine = places["spine"]
-    tm_x = min(b[0] for b in buses["VDD"] + buses["VSS"]) - 2.0
+    outer, spine = places["outer"], places["spine"]
+    left = outer[0]
 
-    # blocks downwards from the clamp; the kick sits under the gate spine
-    reach = {net: (min(b[0] for b in boxes), max(b[2] for b in boxes)) for net, boxes in buses.items()}
-    reach["TM"] = (tm_x, tm_x + 1.0)
-    reach.update(TRUNKS)
-    y_top = places["bottom"] - BLOCK_GAP
-    tracks = {}
-    for name, order, cap_rows, risers in BLOCKS:
-        x0 = 0.0
-        if name == "sevrail_driver":
-            kick = cells[name]["devices"]["XMK"]
-            left = RING + risers["XMK"] + 0.9
-            active_w = kick.fingers * (kick.um("l") + 0.38) + 0.3
-            x0 = (spine[0] + spine[2]) / 2 - left - active_w / 2
-            kick_span = (x0 + left + 1.5, x0 + left + active_w - 1.5)
-        local = {net: (a - x0, b - x0) for net, (a, b) in reach.items()}
-        ports = cells[name]["ports"]
-        block, info = draw_block(name, pcells, cells[name], order, cap_rows, risers, ports, local)
-        library.add(block, *info["tiles"])
-        y0 = y_top - info["height"]
-        top.add(gdstk.Reference(block, (x0, y0)))
-        for net, (y1, y2) in info["tracks"].items():
-            if net in ports:
-                tracks.setdefault(net, []).append((y0 + y1, y0 + y2))
-        y_top = y0 - BLOCK_GAP
-    bottom = y_top
+    # the band's risers cross it whole, so the shelves keep their own clear
+    band, info = draw_band(pcells, devices, (spine[0] + spine[1]) / 2 - left)
+    risers = [s for s in info["stubs"] if s.level == 4]
+    avoid = [(s.x - s.width / 2 - 0.62, s.x + s.width / 2 - 0.62, True) for s in risers]
 
-    # gate spine down to the driver's GATE track, which Metal4 doubles over the kick
-    (g1, g2), = tracks["GATE"]
-    for level in (4, 5, 6):
-        rect(top, METAL[level], spine[0], g2 - 1.0, spine[2], spine[1] + 0.5)
+    # VDD shelf, mirrored, so its terminals face the band below
+    upper, up = draw_shelf("sevrail_vdd_shelf", pcells, devices, shelf_groups(devices, UPPER, ["VDD"]),
+                           {}, "VDD", avoid)
+    y_upper = outer[1] - GAP - 0.62
+    top.add(gdstk.Reference(upper, (left + 0.62, y_upper), x_reflection=True))
+    stubs = [s.moved(left + 0.62, y_upper, -1) for s in up["stubs"]]
+
+    # capacitor band
+    y_band = y_upper - up["height"] - 0.62 - GAP - info["height"]
+    top.add(gdstk.Reference(band, (left, y_band)))
+    stubs += [s.moved(left, y_band, 1) for s in info["stubs"]]
+
+    # logic shelf
+    lower, low = draw_shelf("sevrail_logic_shelf", pcells, devices,
+                            shelf_groups(devices, LOWER, ["W", "A", "VSS"]), {}, "VSS",
+                            avoid + [(s.x - s.width / 2, s.x + s.width / 2, False) for s in up["stubs"] if s.level == 4])
+    y_lower = y_band - GAP - 0.62 - low["height"]
+    top.add(gdstk.Reference(lower, (left + 0.62, y_lower)))
+    stubs += [s.moved(left + 0.62, y_lower, 1) for s in low["stubs"]]
+    library.add(upper, band, lower)
+
+    # resistors beside the clamp
+    new, right = draw_resistors(top, pcells, devices, outer[2], outer[1] + 0.2)
+    stubs += new
+    bottom = y_lower - 0.62
+
+    # tracks over the band, clear of its gate bars
+    keep_out = [(y_band + a - 0.3, y_band + b + 0.3) for a, b in info["gate_rows"]]
+    y, tracks = y_band + info["height"] - RING - 0.3, {}
+    for net, width in TRACKS:
+        if net is None:
+            y = min(y, keep_out[1][0])
+            continue
+        for a, b in keep_out:
+            if y - width < b and y > a:
+                y = a
+        tracks[net] = (y - width, y)
+        y -= width + SPACE
+    if y < y_band + RING:
+        raise ValueError("the tracks do not fit over the band")
+    m2, m3, m4 = [(left + s.x - s.width / 2, y_band + s.y, left + s.x + s.width / 2, y_band + s.y + s.pad, s.net)
+                  for s in risers], [], []
+    for net, (y1, y2) in tracks.items():
+        ends = [x for s in stubs if s.net == net for x in (s.x - s.width / 2 - 0.3, s.x + s.width / 2 + 0.3)]
+        if net == "TM":
+            ends.append(left - 0.5)
+        rect(top, METAL[3], min(ends), y1, max(ends), y2)
+        m3.append((min(ends), y1, max(ends), y2, net))
+    drawn = [(spine[0], tracks["GATE"][0], spine[1], tracks["GATE"][1])]
+    for stub in stubs:
+        y1, y2 = tracks[stub.net]
+        x1, x2 = stub.x - stub.width / 2, stub.x + stub.width / 2
+        low_y, high_y = (stub.y, y2) if stub.y < y1 else (y1, stub.y + stub.pad)
+        rect(top, METAL[stub.level], x1, low_y, x2, high_y)
+        (m4 if stub.level == 4 else m2).append((x1, low_y, x2, high_y, stub.net))
+        if stub.level == 4:
+            if not any(a < x2 and x1 < b and c < y2 and y1 < d for a, c, b, d in drawn):
+                via_array(top, 3, x1, y1, x2, y2)
+                drawn.append((x1, y1, x2, y2))
+        else:
+            via_column(top, 2, stub.x, y1 + 0.05, y2 - 0.05)
+
+    # gate spine from the clamp down to the GATE track over the kick
+    g1, g2 = tracks["GATE"]
     for level in (4, 5):
-        via_array(top, level, spine[0], g2 - 1.0, spine[2], spine[1] - 0.3)
-    rect(top, METAL[4], kick_span[0], g1, kick_span[1], g2)
-    via_array(top, 3, kick_span[0], g1, kick_span[1], g2)
+        rect(top, METAL[level], spine[0], g1, spine[1], outer[1] + 0.5)
+    via_array(top, 4, spine[0], g1, spine[1], outer[1] - 0.3)
+    via_array(top, 3, spine[0], g1, spine[1], g2)
+    m4.append((spine[0], g1, spine[1], outer[1], "GATE"))
 
-    # buses carried down over the blocks on Metal5, and the trunks
-    for net, boxes in buses.items():
-        for x1, y1, x2, y2 in boxes:
-            rect(top, METAL[5], x1, bottom, x2, y1 + 1.0)
-            for t1, t2 in tracks[net]:
-                stack(top, 3, 5, x1, t1, x2, t2)
-    for net, (x1, x2) in TRUNKS.items():
-        spans = tracks[net]
-        rect(top, METAL[4], x1, min(a for a, _ in spans), x2, max(b for _, b in spans))
-        for y1, y2 in spans:
-            via_array(top, 3, x1, y1, x2, y2)
-        label(top, 4, (x1 + x2) / 2, (spans[0][0] + spans[0][1]) / 2, net, port=False)
+    # rails: stripes on Metal5 and TopMetal1 over the whole height, tied to
+    # the rings' outer edges and to the VDD track
+    y_top = places["rows"][1]
+    vss_ring = next((x1, x2) for body, x1, x2 in low["rings"] if body == "VSS")
+    for net, x1, x2 in places["stripes"]:
+        stack(top, 5, 6, x1, bottom, x2, y_top)
+        label(top, 6, (x1 + x2) / 2, (places["rows"][0] + y_top) / 2, net, half=1.0)
+        if net == "VDD":
+            stack(top, 1, 5, x1, y_upper - RING, x2, y_upper)
+            y1, y2 = tracks["VDD"]
+            x = find_free(m4, x1, x2, y1, y2, 2.0)
+            stack(top, 3, 5, x, y1, x + 2.0, y2)
+            m4.append((x, y1, x + 2.0, y2, "VDD"))
+        else:
+            a, b = max(x1, left + 0.62 + vss_ring[0]), min(x2, left + 0.62 + vss_ring[1])
+            if b - a > 1.0:
+                stack(top, 1, 5, a, y_lower, b, y_lower + RING)
+            if x2 < spine[1] + 25.0:
+                stack(top, 1, 5, x1, y_band + info["height"] - RING, x2, y_band + info["height"])
+                m2.append((x1, y_band + info["height"] - RING, x2, y_band + info["height"], "VSS"))
+    check_spacing(m2, 2)
+    check_spacing(m4, 4)
 
-    # labels: ports on metal, GATE at the far end of the top row
-    for net, boxes in buses.items():
-        for x1, y1, x2, y2 in boxes:
-            label(top, 6, (x1 + x2) / 2, (y1 + y2) / 2, net, half=1.0)
-    (t1, t2), = tracks["TM"]
-    label(top, 3, tm_x + 0.5, (t1 + t2) / 2, "TM", half=0.35)
+    # thick-oxide marker over the whole macro, ports and the far gate
+    rect(top, TGO, left - 0.5, bottom - 0.5, right + 0.5, outer[3] + 0.5)
+    t1, t2 = tracks["TM"]
+    label(top, 3, left, (t1 + t2) / 2, "TM", half=0.25)
     x, y = places["far_gate"]
     label(top, 2, x, y, "GATE", port=False)
     return top
