@@ -1,11 +1,8 @@
 # ==========================================================================
 # sevrail.py : layout of the sevrail rail clamp
 # ==========================================================================
-"""Draws sevrail and its four blocks into one GDS file.
-
-Usage: python3 layout/sevrail.py [--cells DIR] [--out FILE]
-
-Device sizes come from the cell netlists, devices from the kit's PCells.
+"""Draws the sevrail clamp into one GDS file, with device sizes from the cell
+netlists and devices from the kit's PCells: layout/sevrail.py [--cells DIR] [--out FILE]
 """
 
 import argparse
@@ -20,7 +17,7 @@ import gdstk
 # --------------------------------------------------------------------------
 # Layers (IHP SG13G2 GDS numbers)
 # --------------------------------------------------------------------------
-ACTIV, GATPOLY, CONT, NSD, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0)
+ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
 NWELL, TGO = (31, 0), (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2)}
@@ -57,25 +54,15 @@ class Device:
         self.model = model
         self.params = params
 
-    def um(self, key, default=None):
-        text = self.params.get(key)
-        if text is None:
-            if default is None:
-                raise ValueError(f"{self.name}: no {key}")
-            return default
-        match = re.fullmatch(r"([0-9.eE+-]+)(u?)", text)
+    def um(self, key):
+        match = re.fullmatch(r"([0-9.eE+-]+)(u?)", self.params.get(key, ""))
         if not match:
-            raise ValueError(f"{self.name}: cannot read {key}={text}")
-        value = float(match.group(1))
-        return value if match.group(2) == "u" else value * 1e6
+            raise ValueError(f"{self.name}: cannot read {key}")
+        return float(match.group(1)) * (1.0 if match.group(2) else 1e6)
 
     @property
     def fingers(self):
         return int(self.params.get("ng", "1"))
-
-    @property
-    def bends(self):
-        return int(self.params.get("b", "0"))
 
 
 def read_cells(folder):
@@ -131,7 +118,6 @@ class PCells:
             shutil.rmtree(tempfile.tempdir, ignore_errors=True)
             tempfile.tempdir = shared
 
-        self.db = db
         self.layout = db.Layout()
         self.layout.technology_name = "sg13g2"
         self.library = library
@@ -140,10 +126,8 @@ class PCells:
     def device(self, device):
         """The device cell for one netlist device, with its w, l, ng and b."""
         kind = PCELL_NAMES[device.model]
-        if kind == "rhigh":
-            params = {"w": f"{device.um('w')}u", "l": f"{device.um('l')}u", "b": str(device.bends)}
-        else:
-            params = {"w": f"{device.um('w')}u", "l": f"{device.um('l')}u", "ng": str(device.fingers)}
+        params = {"w": f"{device.um('w')}u", "l": f"{device.um('l')}u"}
+        params["b" if kind == "rhigh" else "ng"] = device.params.get("b", "0") if kind == "rhigh" else str(device.fingers)
         key = (kind, tuple(sorted(params.items())))
         if key not in self.cache:
             self.cache[key] = self._convert(kind, params)
@@ -158,12 +142,9 @@ class PCells:
         for index in self.layout.layer_indexes():
             info = self.layout.get_info(index)
             for shape in source.each_shape(index):
-                if shape.is_text():
+                if shape.is_text() or shape.dpolygon is None:
                     continue
-                polygon = shape.dpolygon
-                if polygon is None:
-                    continue
-                points = [(p.x, p.y) for p in polygon.each_point_hull()]
+                points = [(p.x, p.y) for p in shape.dpolygon.each_point_hull()]
                 cell.add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
         self.library.add(cell)
         return cell
@@ -181,11 +162,7 @@ def rect(cell, layer, x1, y1, x2, y2):
 
 
 def via_array(cell, level, x1, y1, x2, y2):
-    """Fills a box with cuts of one via level, inside the enclosures.
-
-    Level 0 is the contact, 1 to 4 are Via1 to Via4 and 5 is TopVia1. The
-    array space is used throughout, so any count of rows is legal.
-    """
+    """Fills a box with cuts of one level (0 contact, 1 to 4 Via1 to Via4, 5 TopVia1)."""
     size, space, below, above = VIA_RULES[level]
     margin = max(below, above)
     pitch = size + space
@@ -201,7 +178,6 @@ def via_array(cell, level, x1, y1, x2, y2):
             x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
             cell.add(gdstk.rectangle((x, y), (snap(x + size), snap(y + size)),
                                      layer=layer[0], datatype=layer[1]))
-    return nx * ny
 
 
 def via_column(cell, level, x, y1, y2, space=0.22):
@@ -215,7 +191,6 @@ def via_column(cell, level, x, y1, y2, space=0.22):
         y = snap(y0 + j * pitch)
         cell.add(gdstk.rectangle((snap(x - size / 2), y), (snap(x + size / 2), snap(y + size)),
                                  layer=layer[0], datatype=layer[1]))
-    return n
 
 
 def stack(cell, low, high, x1, y1, x2, y2):
@@ -234,25 +209,15 @@ def label(cell, level, x, y, name, port=True, half=0.3):
     cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
 
-def row_pcells(pcells, device, rows):
-    """A multi-finger device split into equal rows: the PCell of one row, the
-    fingers a row, the finger width and the gate length."""
-    fingers = device.fingers
-    if fingers % rows:
-        raise ValueError(f"{device.name}: {fingers} fingers do not fill {rows} rows")
-    per_row = fingers // rows
-    finger_w = device.um("w") / fingers
-    length = device.um("l")
-    row_device = Device(device.name, device.nodes, device.model,
-                        {"w": f"{snap(finger_w * per_row)}u", "l": f"{length}u", "ng": str(per_row)})
-    return pcells.device(row_device), per_row, finger_w, length
+def part(device, fingers):
+    """Some of a device's fingers, drawn as one PCell."""
+    finger_w = device.um("w") / device.fingers
+    return Device(device.name, device.nodes, device.model,
+                  {"w": f"{snap(finger_w * fingers)}u", "l": device.params["l"], "ng": str(fingers)})
 
 
 def tie(cell, kind, x1, y1, x2, y2, inset=0.0, inset_y=0.0):
-    """A substrate (p) or well (n) tie: Activ, contacts and Metal1.
-
-    The contacts keep inset from the ends, where the tie abuts another.
-    """
+    """A substrate (p) or well (n) tie; contacts keep inset from abutting ends."""
     rect(cell, ACTIV, x1, y1, x2, y2)
     if kind == "p":
         rect(cell, PSD, x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
@@ -282,7 +247,11 @@ TIE_WIDTH = 0.7
 def draw_clamp(pcells, device):
     """The clamp array. Returns the cell and the places the top level wires to."""
     cell = gdstk.Cell("sevrail_clamp")
-    row_cell, per_row, finger_w, length = row_pcells(pcells, device, CLAMP_ROWS)
+    if device.fingers % CLAMP_ROWS:
+        raise ValueError(f"{device.name}: {device.fingers} fingers do not fill {CLAMP_ROWS} rows")
+    per_row = device.fingers // CLAMP_ROWS
+    row_cell = pcells.device(part(device, per_row))
+    finger_w, length = device.um("w") / device.fingers, device.um("l")
     pitch = snap(length + 0.38)
     width = snap(per_row * pitch + 0.3)
     strips = [0.15 + i * pitch for i in range(per_row + 1)]
@@ -292,11 +261,8 @@ def draw_clamp(pcells, device):
     ring_y1, ring_y2 = -1.62, top_row + finger_w + 1.58
     spine = (width / 2 - SPINE_WIDTH / 2, width / 2 + SPINE_WIDTH / 2)
     stripe_w = (spine[0] - STRIPES * STRIPE_GAP) / STRIPES
-    stripes = []
-    for i in range(STRIPES):
-        x1 = i * (stripe_w + STRIPE_GAP)
-        net = ("VDD", "VSS")[i % 2]
-        stripes += [(net, x1, x1 + stripe_w), (net, width - x1 - stripe_w, width - x1)]
+    starts = [(("VDD", "VSS")[i % 2], i * (stripe_w + STRIPE_GAP)) for i in range(STRIPES)]
+    stripes = [(net, x, x + stripe_w) for net, x in starts] + [(net, width - x - stripe_w, width - x) for net, x in starts]
 
     for row in range(CLAMP_ROWS):
         y = row * ROW_PITCH
@@ -335,21 +301,16 @@ def draw_clamp(pcells, device):
         if row < CLAMP_ROWS - 1:
             tie(cell, "n", -0.8, top + 0.88, width + 0.8, top + 0.88 + TIE_WIDTH, inset=0.25)
 
-    # n+ ring, to VDD where the source straps cross it
-    ring(cell, "n", -1.5, ring_y1, width + 1.5, ring_y2, TIE_WIDTH)
-    for row in range(CLAMP_ROWS):
-        y = row * ROW_PITCH + finger_w / 2 + 0.4
-        for x in (-1.55, width + 0.75):
-            stack(cell, 1, 3, x, y, x + 0.8, y + finger_w / 2 - 0.7)
-    rect(cell, NWELL, -2.3, ring_y1 - 0.8, width + 2.3, ring_y2 + 0.8)
-
-    # p+ ring, to VSS where the drain straps cross it
+    # n+ ring to VDD and p+ ring to VSS, where the straps cross them
     outer = (-4.1, ring_y1 - 2.6, width + 4.1, ring_y2 + 2.6)
+    ring(cell, "n", -1.5, ring_y1, width + 1.5, ring_y2, TIE_WIDTH)
     ring(cell, "p", *outer, 0.8)
+    rect(cell, NWELL, -2.3, ring_y1 - 0.8, width + 2.3, ring_y2 + 0.8)
     for row in range(CLAMP_ROWS):
-        y = row * ROW_PITCH + 0.3
-        for x in (-4.15, width + 3.25):
-            stack(cell, 1, 3, x, y, x + 0.9, y + finger_w / 2 - 0.7)
+        y = row * ROW_PITCH
+        for x, size in ((-1.55, 0.8), (width + 0.75, 0.8), (-4.15, 0.9), (width + 3.25, 0.9)):
+            y1 = y + 0.3 if size > 0.8 else y + finger_w / 2 + 0.4
+            stack(cell, 1, 3, x, y1, x + size, y1 + finger_w / 2 - 0.7)
 
     # Metal4 of the stripes over the rows; Metal5 and TopMetal1 run on at the top level
     for net, x1, x2 in stripes:
@@ -357,12 +318,9 @@ def draw_clamp(pcells, device):
         via_array(cell, 4, x1, 0.3, x2, top_row + finger_w - 0.3)
     stack(cell, 4, 5, spine[0], outer[1], spine[1], top_row + finger_w + 1.72)
 
-    places = {
-        "stripes": stripes, "spine": spine, "outer": outer,
-        "rows": (0.3, top_row + finger_w - 0.3),
-        "far_gate": (gate_x2 - 0.5, top_row + finger_w + 1.06),
-    }
-    return cell, places
+    return cell, {"stripes": stripes, "spine": spine, "outer": outer, "rows": (0.3, top_row + finger_w - 0.3),
+                  "bar": top_row + finger_w / 2 + 0.4,
+                  "far_gate": (gate_x2 - 0.5, top_row + finger_w + 1.06)}
 
 
 # --------------------------------------------------------------------------
@@ -375,7 +333,6 @@ RING = 0.7
 OY = 2.3                 # ring, margin and gate bar below the fingers
 GROUP_GAP = 3.2          # two groups' wells of different nets stay 1.8 um apart
 DEVICE_GAP = 0.5         # last strip to the next device's gate riser
-STUB = 0.3
 STRIP_STUB = 0.5
 RISERS = {"XMK": 2.0, "XCG": 2.0, "XCD": 2.0, "XCT": 1.0, "XMT": 1.0, "XCW": 1.0}
 
@@ -383,13 +340,9 @@ RISERS = {"XMK": 2.0, "XCG": 2.0, "XCD": 2.0, "XCT": 1.0, "XMT": 1.0, "XCW": 1.0
 class Stub:
     """A wire from a terminal to its net's track: Metal2, or a Metal4 riser."""
 
-    def __init__(self, net, x, y, width=STUB, level=2):
+    def __init__(self, net, x, y, width=0.3, level=2):
         self.net, self.x, self.y, self.width, self.level = net, x, y, width, level
-
-    @property
-    def pad(self):
-        """A riser starts at its gate pad, 0.74 um high."""
-        return 0.74 if self.level == 4 else 0.0
+        self.pad = 0.74 if level == 4 else 0.0      # a riser starts at its gate pad
 
     def moved(self, dx, y0, sign):
         y = y0 + self.y if sign > 0 else y0 - self.y - self.pad
@@ -451,7 +404,7 @@ def draw_mos(cell, pcells, device, riser_x, oy, reach, body, along=True):
     return ox + fingers * pitch + 0.3, stubs
 
 
-def draw_shelf(name, pcells, devices, groups, pads, tied, avoid):
+def draw_shelf(name, pcells, devices, groups, tied, avoid):
     """Groups of devices in a row, each group in one ring on its body net."""
     cell = gdstk.Cell(name)
     height = max(devices[d].um("w") / devices[d].fingers for _, names in groups for d in names)
@@ -462,7 +415,6 @@ def draw_shelf(name, pcells, devices, groups, pads, tied, avoid):
         cursor = x + RING + 0.5
         for device_name in names:
             device = devices[device_name]
-            cursor += pads.get(device_name, 0.0)
             # risers keep clear of risers; Metal2 strips of the band's gate pads
             riser = RISERS.get(device_name, 0.6)
             span = riser + 0.4 + device.fingers * (device.um("l") + 0.38) + 0.3
@@ -514,19 +466,15 @@ def draw_band(pcells, devices, kick_centre):
         cursor = RING + 1.5
         for name, fingers in row:
             device = devices[name]
-            finger_w = device.um("w") / device.fingers
-            part = Device(name, device.nodes, device.model,
-                          {"w": f"{snap(finger_w * fingers)}u", "l": device.params["l"], "ng": str(fingers)})
             if name == "XMK":
                 active_w = fingers * (device.um("l") + 0.38) + 0.3
                 cursor = max(cursor, kick_centre - active_w / 2 - 2.4)
-            right, new = draw_mos(cell, pcells, part, cursor, oy, 1.0, "VSS", along=False)
+            right, new = draw_mos(cell, pcells, part(device, fingers), cursor, oy, 1.0, "VSS", along=False)
             stubs += new
             if name == "XCG":
                 # second riser at the far end halves the Metal1 gate strap
-                stack(cell, 1, 3, right - 0.3, oy - 1.0, right + 0.7, oy - 0.26)
+                stack(cell, 1, 3, right - 0.6, oy - 1.0, right + 0.7, oy - 0.26)
                 via_array(cell, 3, right - 0.3, oy - 1.0, right + 0.7, oy - 0.26)
-                rect(cell, METAL[1], right - 0.6, oy - 1.0, right + 0.7, oy - 0.27)
                 stubs.append(Stub("GATE", right + 0.2, oy - 1.0, 1.0, level=4))
                 right += 0.7
             cursor = right + DEVICE_GAP + 0.5
@@ -549,22 +497,18 @@ UPPER = ["XCD", "XMT", "XMU", "XIHP", "XB2P", "XB1P", "XTIP", "XSVP"]
 LOWER = ["XMR", "XWV", "XWA", "XSP", "XCGB", "XFP1", "XFP2", "XMW", "XRBP", "XWR", "XM2",
          "XMD", "XTPD", "XTIN", "XIHN", "XSN", "XSVN", "XFN1", "XFN2", "XRBN", "XM1", "XMS",
          "XB1N", "XB2N", "XCFG", "XCH"]
-RESISTORS = [  # device, column, shift in it, stub offsets from the pads' left edges
-    ("XRP", 0, 0.0, (None, None)), ("XRD", 0, 0.0, (1.5, None)),
-    ("XRK", 1, 0.0, (None, None)), ("XRU", 1, 3.0, (0.2, 0.76)),
-]
-TRACKS = [  # top to bottom, net and width
-    ("PU", 0.6), ("GATE", 2.0), (None, 0), ("TRIG", 1.0), ("HOLD_N", 0.6), ("H", 0.6), ("KB", 0.6),
-    ("K", 0.6), ("TMN", 0.6), ("TM", 0.6), ("GBV", 0.6), ("G1", 0.6), ("A", 0.6), ("W", 0.6),
-    ("FG", 0.6), ("GB", 0.6), ("FX", 0.6), ("RB", 0.6), ("VDD", 1.0),
-]
+RESISTORS = [("XRP", 0, 0.0, (None, None)), ("XRD", 0, 0.0, (1.5, None)),  # column, shift, stub
+             ("XRK", 1, 0.0, (None, None)), ("XRU", 1, 3.0, (0.2, 0.76))]    # offsets on the pads
+TRACKS = [("PU", 0.6), ("GATE", 2.0), (None, 0), ("TRIG", 1.0), ("HOLD_N", 0.6), ("H", 0.6), ("KB", 0.6),
+          ("K", 0.6), ("TMN", 0.6), ("TM", 0.6), ("GBV", 0.6), ("G1", 0.6), ("A", 0.6), ("W", 0.6),
+          ("FG", 0.6), ("GB", 0.6), ("FX", 0.6), ("RB", 0.6), ("VDD", 1.0)]   # top to bottom; None skips
+                                                                               # to below the kick's gate
 SPACE = 0.6
 GAP = 1.2                # between a ring and the next block's well or ring
 
 
 def draw_resistors(top, pcells, devices, x0, y0):
-    """The resistors in two columns from (x0, y0) upwards. VSS pads run on
-    Metal1 to the clamp's p+ ring at x0; the others return stubs."""
+    """The resistors in two columns upwards; VSS pads run on Metal1 to the clamp's p+ ring."""
     stubs, tops, column_x = [], [y0, y0], [x0 + 1.5, x0 + 6.0]
     for name, column, shift, offsets in RESISTORS:
         device = devices[name]
@@ -585,20 +529,6 @@ def draw_resistors(top, pcells, devices, x0, y0):
             rect(top, METAL[1], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
             stubs.append(Stub(net, x, y + 0.15))
     return stubs, max(column_x[1] + 7.5, x0 + 14.0)
-
-
-def find_free(boxes, x1, x2, y1, y2, size):
-    """The leftmost span of size in x1..x2 where no box on the layer crosses y1..y2."""
-    x = x1
-    for bx1, by1, bx2, by2, _ in sorted(boxes):
-        if by2 < y1 - 0.3 or by1 > y2 + 0.3 or bx2 < x - 0.3:
-            continue
-        if bx1 - 0.3 >= x + size:
-            break
-        x = max(x, bx2 + 0.3)
-    if x + size > x2:
-        raise ValueError(f"no room for a via stack in {x1:.2f}..{x2:.2f} at y {y1:.2f}")
-    return x
 
 
 def check_spacing(boxes, level):
@@ -631,7 +561,7 @@ def draw_top(cells, pcells, library):
 
     # VDD shelf, mirrored, so its terminals face the band below
     upper, up = draw_shelf("sevrail_vdd_shelf", pcells, devices, shelf_groups(devices, UPPER, ["VDD"]),
-                           {}, "VDD", avoid)
+                           "VDD", avoid)
     y_upper = outer[1] - GAP - 0.62
     top.add(gdstk.Reference(upper, (left + 0.62, y_upper), x_reflection=True))
     stubs = [s.moved(left + 0.62, y_upper, -1) for s in up["stubs"]]
@@ -643,7 +573,7 @@ def draw_top(cells, pcells, library):
 
     # logic shelf
     lower, low = draw_shelf("sevrail_logic_shelf", pcells, devices,
-                            shelf_groups(devices, LOWER, ["W", "A", "VSS"]), {}, "VSS",
+                            shelf_groups(devices, LOWER, ["W", "A", "VSS"]), "VSS",
                             avoid + [(s.x - s.width / 2, s.x + s.width / 2, False) for s in up["stubs"] if s.level == 4])
     y_lower = y_band - GAP - 0.62 - low["height"]
     top.add(gdstk.Reference(lower, (left + 0.62, y_lower)))
@@ -669,14 +599,14 @@ def draw_top(cells, pcells, library):
         y -= width + SPACE
     if y < y_band + RING:
         raise ValueError("the tracks do not fit over the band")
-    m2, m3, m4 = [(left + s.x - s.width / 2, y_band + s.y, left + s.x + s.width / 2, y_band + s.y + s.pad, s.net)
-                  for s in risers], [], []
+    m2 = [(left + s.x - s.width / 2, y_band + s.y, left + s.x + s.width / 2, y_band + s.y + s.pad, s.net)
+          for s in risers]
+    m4 = []
     for net, (y1, y2) in tracks.items():
         ends = [x for s in stubs if s.net == net for x in (s.x - s.width / 2 - 0.3, s.x + s.width / 2 + 0.3)]
         if net == "TM":
             ends.append(left - 0.5)
         rect(top, METAL[3], min(ends), y1, max(ends), y2)
-        m3.append((min(ends), y1, max(ends), y2, net))
     drawn = [(spine[0], tracks["GATE"][0], spine[1], tracks["GATE"][1])]
     for stub in stubs:
         y1, y2 = tracks[stub.net]
@@ -699,17 +629,28 @@ def draw_top(cells, pcells, library):
     via_array(top, 3, spine[0], g1, spine[1], g2)
     m4.append((spine[0], g1, spine[1], outer[1], "GATE"))
 
-    # rails: stripes on Metal5 and TopMetal1 over the whole height, tied to
-    # the rings' outer edges and to the VDD track
-    y_top = places["rows"][1]
-    vss_ring = next((x1, x2) for body, x1, x2 in low["rings"] if body == "VSS")
+    # rails: stripes on Metal5 and TopMetal1, tied to the rings' outer edges and
+    # the VDD track; TopMetal1 combs join them, VDD over the clamp's top row
+    # and VSS over the logic shelf, and carry the pins
+    y_top, vss_ring = places["rows"][1], next((x1, x2) for body, x1, x2 in low["rings"] if body == "VSS")
+    bars = {"VDD": (places["bar"], outer[3]), "VSS": (bottom, y_lower + low["height"] + 0.62)}
+    span = max(x2 for _, _, x2 in places["stripes"])
+    for net, (y1, y2) in bars.items():
+        rect(top, METAL[6], 0.0, y1, span, y2)
+        label(top, 6, span / 2, (y1 + y2) / 2, net, half=1.0)
     for net, x1, x2 in places["stripes"]:
-        stack(top, 5, 6, x1, bottom, x2, y_top)
-        label(top, 6, (x1 + x2) / 2, (places["rows"][0] + y_top) / 2, net, half=1.0)
+        y1, y2 = (bars["VSS"][1] + 2.0, y_top) if net == "VDD" else (bottom, bars["VDD"][0] - 2.0)
+        rect(top, METAL[5], x1, bottom, x2, y_top)
+        rect(top, METAL[6], x1, y1, x2, outer[3] if net == "VDD" else y2)
+        via_array(top, 5, x1, y1, x2, y2)
         if net == "VDD":
             stack(top, 1, 5, x1, y_upper - RING, x2, y_upper)
             y1, y2 = tracks["VDD"]
-            x = find_free(m4, x1, x2, y1, y2, 2.0)
+            free = [x for x in (x1 + 0.5 * i for i in range(int((x2 - x1) / 0.5) - 4))
+                    if all(b[2] < x - 0.3 or b[0] > x + 2.3 or b[3] < y1 - 0.3 or b[1] > y2 + 0.3 for b in m4)]
+            if not free:
+                raise ValueError(f"no room for the VDD track's via stack in {x1:.2f}..{x2:.2f}")
+            x = free[0]
             stack(top, 3, 5, x, y1, x + 2.0, y2)
             m4.append((x, y1, x + 2.0, y2, "VDD"))
         else:
