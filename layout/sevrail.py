@@ -283,8 +283,9 @@ def draw_clamp(pcells, device):
         straps = {"VSS": (y + 0.3, y + finger_w / 2 - 0.4), "VDD": (y + finger_w / 2 + 0.4, top - 0.3)}
         rect(cell, METAL[3], -4.15, straps["VSS"][0], width + 4.15, straps["VSS"][1])
         rect(cell, METAL[3], -1.55, straps["VDD"][0], width + 1.55, straps["VDD"][1])
+        # Via3 in a 4 um patch: full arrays made the rc netlist five times larger
         for net, x1, x2 in stripes:
-            via_array(cell, 3, x1, straps[net][0], x2, straps[net][1])
+            via_array(cell, 3, (x1 + x2) / 2 - 2.0, straps[net][0], (x1 + x2) / 2 + 2.0, straps[net][1])
 
         # gate bar, strapped on Metal2 and Metal3 along the row
         rect(cell, GATPOLY, gate_x1, top + 0.18, gate_x2, top + 0.62)

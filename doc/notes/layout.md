@@ -2,35 +2,54 @@
 
 ## 1. Structure
 
-layout/sevrail.py draws the whole clamp as the cell sevrail, with one
-subcell for each block. Every device is a kit PCell made through KLayout's
-Python module with the w, l, ng and b of its line in the cell netlists.
-`make layout` writes build/gds/sevrail.gds.
+layout/sevrail.py draws the whole clamp as the cell sevrail. Every device is
+a kit PCell made through KLayout's Python module with the w, l, ng and b of
+its line in the cell netlists, and `make layout` writes
+build/gds/sevrail.gds. The drawn clamp is 199.5 um by 165.5 um,
+33,013 um2 (sevrail.area_um2 of `signoff run signoff/sevrail_layout.toml`).
+It is drawn in four parts, which follow the devices' bodies rather than the
+four blocks of the schematic, since the extracted netlist is flat.
 
-The clamp PMOS is ten rows of 60 fingers of 20 um at L = 0.5 um, in one
-n-well with an n+ ring on VDD and a well tie between every two rows, inside
-a p+ ring on VSS. Every source and drain strip carries Metal1 and Metal2 with
-a column of Via1. Metal3 straps cross each row, VSS over the lower half of
-the fingers and VDD over the upper half, and reach a pair of buses on each
-side of the array (Metal4, Metal5 and TopMetal1, 8 um wide, VDD outside), so
-every strap is fed from both ends. The gate bar of each row is strapped on
-Metal2, Metal3 and Metal4 and joins a spine of Metal4 to TopMetal1, 10 um
-wide, that runs down the middle of the array to the kick.
+The clamp PMOS is three rows of 200 fingers of 20 um at L = 0.5 um, in one
+n-well with an n+ ring on VDD and a well tie between the rows, inside a p+
+ring on VSS. Every source and drain strip carries Metal1 and Metal2 with a
+column of Via1. Metal3 straps cross each row, VSS over the lower half of the
+fingers and VDD over the upper half. The rails come down over the rows as
+eight stripes 18 um wide, four for each rail, on Metal4, Metal5 and
+TopMetal1, each tied by Via3 to its own straps. The gate bar of each row is
+strapped on Metal2 and Metal3 and joins a spine of Metal4 and Metal5, 8 um
+wide, down the middle of the array between the stripes. On TopMetal1 the
+stripes end in two combs: the VDD comb's bar lies over the upper half of the
+top row and the VSS comb's bar over the logic shelf at the bottom. The bars
+are the pins.
 
-The driver, detector and thyristor lie below the clamp, in that order, each
-as a row of devices in their own rings that hang from a channel of Metal3
-tracks. Source and drain strips rise on Metal2 stubs. Gates are contacted on
-a bar under each device, strapped on Metal2 and Metal3, and rise on a Metal4
-riser, 2 um wide for the kick and the capacitors. TRIG and HOLD_N pass
-between the blocks on Metal4 trunks at the left, TRIG 2 um wide. The rail
-tracks lie farthest from the devices, where the buses come down over the
-blocks on Metal5. GATE is labelled at the end of the top row, the finger
-farthest from the kick, so v(xdut.gate) reads the slowest gate.
+Below the clamp lie three shelves that share one set of Metal3 tracks,
+which run over the middle one:
 
-The layout passes the kit's DRC deck, which holds LU.a, LU.b and the
-wide-line spacing rules, and matches its schematic in LVS
-(`signoff run signoff/sevrail_layout.toml`). Its area is given by the figure
-sevrail.area_um2 of that run.
+| Part | Devices | Wells and rings |
+|---|---|---|
+| VDD shelf | C_D, MT, MU, IHP and the thyristor's PMOS on VDD | one n-well and n+ ring on VDD |
+| capacitor band | C_G, C_T, C_W and the kick, two rows of 20 um fingers | one p+ ring, a tie between the rows |
+| logic shelf | the PMOS on W, M2 on A, every small NMOS, C_FG and C_H | an n-well for W, one for A, one p+ ring for the NMOS |
+
+The VDD shelf is drawn mirrored, so its gate bars face the clamp and its
+terminals face the band. Strips on a ring's own net reach the ring on
+Metal1, so that the capacitors and the sources on VDD or VSS need no wire.
+Every other terminal meets its track over the band: sources and drains on
+Metal2 stubs, gates on Metal4 risers. The band's gate bars are strapped on
+Metal1 alone, 0.73 um wide, and fed at both ends for C_G, so that every
+track and stub may cross them. The PMOS bodies of the thyristor sit at VDD,
+at W and at A, so its wells stay apart. The resistors stand in two columns
+beside the clamp, and their VSS ends run on Metal1 to its p+ ring. The rails
+reach the rings at their outer edges through Via1 to TopVia1 stacks under
+the stripes, and reach the logic shelf's VDD track through a Via3 to Via4
+stack. GATE is labelled at the end of the top row, the finger farthest from
+the kick, so v(xdut.gate) reads the slowest gate.
+
+The script checks, as it draws, that no two nets' stubs or risers touch on
+Metal2 or Metal4. The layout passes the kit's DRC deck, which holds LU.a,
+LU.b and the wide-line spacing rules, and matches its schematic in LVS
+(`signoff run signoff/sevrail_layout.toml`).
 
 ## 2. Gate lag to the farthest finger
 
