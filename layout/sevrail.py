@@ -470,7 +470,8 @@ def draw_band(pcells, devices, kick_centre):
             if name == "XMK":
                 active_w = fingers * (device.um("l") + 0.38) + 0.3
                 cursor = max(cursor, kick_centre - active_w / 2 - 2.4)
-            right, new = draw_mos(cell, pcells, part(device, fingers), cursor, oy, 1.0, "VSS", along=False)
+            reach = 21.0 - device.um("w") / device.fingers
+            right, new = draw_mos(cell, pcells, part(device, fingers), cursor, oy, reach, "VSS", along=False)
             stubs += new
             if name == "XCG":
                 # second riser at the far end halves the Metal1 gate strap
@@ -502,7 +503,7 @@ RESISTORS = [("XRP", 0, 0.0, (None, None)), ("XRD", 0, 0.0, (1.5, None)),  # col
              ("XRK", 1, 0.0, (None, None)), ("XRU", 1, 3.0, (0.2, 0.76))]    # offsets on the pads
 TRACKS = [("PU", 0.6), ("GATE", 2.0), (None, 0), ("TRIG", 1.0), ("HOLD_N", 0.6), ("H", 0.6), ("KB", 0.6),
           ("K", 0.6), ("TMN", 0.6), ("TM", 0.6), ("GBV", 0.6), ("G1", 0.6), ("A", 0.6), ("W", 0.6),
-          ("FG", 0.6), ("GB", 0.6), ("FX", 0.6), ("RB", 0.6), ("VDD", 1.0)]   # top to bottom; None skips
+          ("FG", 0.6), ("GB", 0.6), ("FX", 0.6), ("RB", 0.6), ("VDD", 1.0), ("VSS", 0.6)]   # top to bottom; None skips
                                                                                # to below the kick's gate
 SPACE = 0.6
 GAP = 1.2                # between a ring and the next block's well or ring
@@ -552,8 +553,7 @@ def draw_top(cells, pcells, library):
     clamp, places = draw_clamp(pcells, devices["XMC"])
     library.add(clamp)
     top.add(gdstk.Reference(clamp))
-    outer, spine = places["outer"], places["spine"]
-    left = outer[0]
+    outer, spine, left = places["outer"], places["spine"], places["outer"][0]
 
     # the band's risers cross it whole, so the shelves keep their own clear
     band, info = draw_band(pcells, devices, (spine[0] + spine[1]) / 2 - left)
@@ -605,9 +605,9 @@ def draw_top(cells, pcells, library):
     m4 = []
     for net, (y1, y2) in tracks.items():
         ends = [x for s in stubs if s.net == net for x in (s.x - s.width / 2 - 0.3, s.x + s.width / 2 + 0.3)]
-        if net == "TM":
-            ends.append(left - 0.5)
-        rect(top, METAL[3], min(ends), y1, max(ends), y2)
+        ends += [left - 0.5] if net == "TM" else []
+        if ends:
+            rect(top, METAL[3], min(ends), y1, max(ends), y2)
     drawn = [(spine[0], tracks["GATE"][0], spine[1], tracks["GATE"][1])]
     for stub in stubs:
         y1, y2 = tracks[stub.net]
@@ -644,16 +644,16 @@ def draw_top(cells, pcells, library):
         rect(top, METAL[5], x1, bottom, x2, y_top)
         rect(top, METAL[6], x1, y1, x2, outer[3] if net == "VDD" else y2)
         via_array(top, 5, x1, y1, x2, y2)
-        if net == "VDD":
-            stack(top, 1, 5, x1, y_upper - RING, x2, y_upper)
-            y1, y2 = tracks["VDD"]
+        if any(s.net == net for s in stubs):
+            y1, y2 = tracks[net]
             free = [x for x in (x1 + 0.5 * i for i in range(int((x2 - x1) / 0.5) - 4))
                     if all(b[2] < x - 0.3 or b[0] > x + 2.3 or b[3] < y1 - 0.3 or b[1] > y2 + 0.3 for b in m4)]
             if not free:
-                raise ValueError(f"no room for the VDD track's via stack in {x1:.2f}..{x2:.2f}")
-            x = free[0]
-            stack(top, 3, 5, x, y1, x + 2.0, y2)
-            m4.append((x, y1, x + 2.0, y2, "VDD"))
+                raise ValueError(f"no room for the {net} track's via stack in {x1:.2f}..{x2:.2f}")
+            stack(top, 3, 5, free[0], y1, free[0] + 2.0, y2)
+            m4.append((free[0], y1, free[0] + 2.0, y2, net))
+        if net == "VDD":
+            stack(top, 1, 5, x1, y_upper - RING, x2, y_upper)
         else:
             a, b = max(x1, left + 0.62 + vss_ring[0]), min(x2, left + 0.62 + vss_ring[1])
             if b - a > 1.0:
