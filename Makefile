@@ -22,7 +22,7 @@ lef:
 
 # picture of the layout for the documents
 layout-png: layout
-	$(PYTHON) layout/plot_layout.py build/gds/sevrail.gds doc/sevrail_layout.png 640 800
+	$(PYTHON) layout/plot_layout.py build/gds/sevrail.gds doc/sevrail_layout.png 800 664
 
 # main job: HBM at the typical corner, figures and a plot
 hbm: layout

@@ -466,7 +466,8 @@ the schematic.
        A through the well.
      - serious
      - The thyristor is drawn with its wells apart, one for each body
-       potential.
+       potential: its PMOS on VDD share the VDD shelf's n-well, those on W
+       and M2 on A have an n-well each on the logic shelf.
      - LVS in ``signoff run signoff/sevrail_layout.toml``, and the
        stiff-supply rows on the extracted netlist.
    * - T6
@@ -491,7 +492,11 @@ the schematic.
      - The drawn clamp is about five times its array in area. The small
        blocks leave most of their width empty.
      - serious for a product
-     - *not built yet*. The redrawn thyristor made the clamp larger:
-       sevrail.area_um2 = 191,040 um2 in ``signoff run
-       signoff/sevrail_layout.toml``.
-     - *not built yet*.
+     - The clamp is redrawn compact: three rows of 200 fingers with the
+       rails in stripes over them, the capacitors and the kick in one band
+       under the tracks, and the other devices on two shelves in shared
+       rings, one for each body potential. It measures 199.5 by 165.5 um,
+       33,013 um2, aspect ratio 1.21.
+     - Rows area, width and height of ``signoff run
+       signoff/sevrail_layout.toml`` (sevrail.area_um2), with every other
+       row of both configurations on the extracted netlist.

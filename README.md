@@ -130,10 +130,13 @@ level and corner, the trigger map and the model. Every open item is listed
 in signoff/pending.
 
 The drawn clamp is shown below (`make layout-png`). Its area is
-sevrail.area_um2 = 191,040 um2, 391.08 um by 488.5 um (`signoff run
-signoff/sevrail_layout.toml`); the clamp array with its buses is about
-20,000 um2 of that, and the blocks below it, drawn as rows of ringed
-devices with the thyristor's wells apart, take most of the rest.
+sevrail.area_um2 = 33,013 um2, 199.5 um by 165.5 um, an aspect ratio of
+1.21 (`signoff run signoff/sevrail_layout.toml`, rows area, width and
+height). The clamp array, three rows of 200 fingers with the rails in
+stripes over them, takes about 13,600 um2. The capacitors and the kick lie
+in one band under the tracks, and the other devices on two shelves in
+shared rings, one for each body potential, so the thyristor's wells stay
+apart (layout note).
 
 ![Layout](doc/sevrail_layout.png)
 

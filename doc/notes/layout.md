@@ -56,57 +56,62 @@ LU.b and the wide-line spacing rules, and matches its schematic in LVS
 The values below are the kit's Magic extraction values at room
 temperature: 88 mohm/sq for Metal2 to Metal5, 110 mohm/sq for Metal1,
 18 mohm/sq for TopMetal1, 9 ohm a cut for Via1 to Via4 and 17 ohm a contact.
-Metal is about 1.28 times higher at 105 C.
+Metal is about 1.28 times higher at 105 C. The clamp's gate and its wiring
+(about 20 pF) are taken as spread evenly over the three rows.
 
-| Segment | Geometry | R (ohm) |
-|---|---|---|
-| kick drain stubs | 20 stubs, Metal2 0.5 um by about 14 um, 10 Via2 each | 0.18 |
-| GATE track | Metal3 4 um with Metal4 over the kick, half-span 18 um, fed at the centre | 0.03 |
-| track to spine | 168 Via3 | 0.05 |
-| spine | Metal4, Metal5 and TopMetal1, 10 um wide, 236 um | 0.29 |
-| top row strap | Metal2 1.6 um, Metal3 and Metal4 1.32 um, 21 um past the spine | 0.44 |
-| in all, kick to the farthest finger | | 1.0 |
+| Segment | Geometry | R (ohm) | Elmore share (ps) |
+|---|---|---|---|
+| kick drains | 20 strips, Metal2 0.5 um over Metal1, up to the GATE track near their top | 0.04 | 1.4 |
+| GATE track | Metal3 2 um, 16 um each way from the spine to the ends of the kick | 0.12 | 2.3 |
+| track to spine | 68 Via3 | 0.13 | 2.6 |
+| spine to the first row | Metal4 and Metal5, 8 um wide, 56 um | 0.31 | 6.2 |
+| spine on to the top row | two steps of 22.5 um | 0.25 | 2.5 |
+| spine into the top row | 51 Via3 | 0.18 | 1.2 |
+| top row strap | Metal2 1.6 um and Metal3 1.32 um, 84 um from the spine to the end | 2.53 | 4.2 |
+| last finger | Via1 and contact | | 0.9 |
+| in all | | | about 21 |
 
-The Elmore delay to the farthest finger, with the clamp gate and its
-wiring (about 20 pF) spread evenly over the rows and C_G (17.6 pF) on the
-track next to the kick, comes to about 13 ps: 6.8 ps in the kick's stubs,
-which also carry C_G's charge, 1.8 ps to the spine, 2.9 ps along it,
-0.2 ps along the top row, and 0.9 ps through the last finger's via and
-contact. At 105 C it is about 16 ps, against a budget of 40 ps.
+At 105 C the lag is about 27 ps, against a budget of 40 ps. The row straps
+are longer than in a narrow array and carry a fifth of the lag, and the
+spine has no TopMetal1, since the VDD comb's bar lies over the top row. C_G
+hangs on the same GATE track at up to 70 um from the kick, about 3 ohm away
+on Metal3 for its farthest quarter; that time constant, about 16 ps, is
+short against a CDM edge.
 
 ## 3. Rails at 1 A
 
-The hand figures assume that a chip's grid feeds both buses of a rail at
-their middles.
+The hand figures assume that a chip's bus feeds each comb's bar along its
+outer edge.
 
 | Segment, VDD | Geometry | Drop at 1 A, 27 C (mV) |
 |---|---|---|
-| buses | 12.3 mohm/sq, 8 um by 222 um, a quarter of the current a half-bus | 21 |
-| Via3 into the straps | 323 cuts at each of 20 strap ends | 1 |
-| Metal3 straps | 9.3 um, 14.6 um lead-in and 53 um across, 0.1 A each | 11 |
-| Via2 to the source strips | 22 cuts on each of 310 strips | 1 |
+| stripes | TopMetal1 and Metal5 (and Metal4 over the rows), 18 um wide, 0.25 A each, 10 to 55 um from the bar | 3 |
+| Via3 into the straps | 152 cuts in a 4 um patch, four stripes on each of three straps | 5 |
+| Metal3 straps | 9.3 um, up to 12 um from a stripe to the fingers between | 1 |
+| Via2 to the source strips | 22 cuts on each of 300 strips | 1 |
 | strips, Via1 and contacts | Metal1 and Metal2 0.3 um, 48 Via1, 58 contacts | 4 |
-| in all | | 39 |
+| in all | | 14 |
 
-VSS is alike, with a shorter lead-in, about 35 mV. Both rails together come
-to about 75 mV at 27 C and 96 mV at 105 C, inside the 0.2 V budget.
+VSS is alike but reaches the rows from its bar under the logic shelf, 80 to
+125 um below them on TopMetal1 and Metal5 alone, which adds about 17 mV.
+Both rails together come to about 45 mV at 27 C and 58 mV at 105 C, inside
+the 0.2 V budget.
 
 ## 4. What the extracted runs show
 
-The extracted netlist tells a larger drop than the hand figures. Its port
-VDD is the one labelled point on the left VDD bus, and the bench drives
-that point alone, so the right bus is fed through the straps. A DC solution
-of the extracted resistors alone (from `signoff run
-signoff/sevrail_layout.toml`, room-temperature values), with 1 A from the
-port into every clamp source tied together, read 0.127 ohm for VDD and
-0.111 ohm for VSS. Most of that drop sits within a few micrometres of the
-port point. From the kick's drains, tied together, to the far end of the top
-row the same netlist reads 1.78 ohm, against 1.0 ohm by hand.
+The extracted netlist has one port point for each rail, the centre of its
+comb's bar, which the bench drives, so the bar itself carries the current
+sideways to the outer stripes. In simulation the rails and gate wiring cost
+0.13 V at 1 A: function reads 2.65 V on the capacitance-only netlist
+(`signoff run signoff/sevrail.toml`) and function_rc 2.77 V with resistance
+(`signoff run signoff/sevrail_layout.toml`), both at slow, 105 C, 1.32 V,
+against 0.26 V on the former, narrow layout. That is inside the 0.64 ohm
+that the function row leaves. With resistance, hbm_peak reads 2.88 V at
+worst (slow, -40 C, 1.32 V) and cdm_on_rc 157 ps (slow, -40 C, unpowered).
 
-In simulation the rails cost 0.26 V at 1 A: function reads 2.65 V on the
-capacitance-only netlist and 2.91 V with resistance, both at slow, 105 C,
-1.32 V. That is over the 0.2 V wiring budget but inside the 0.64 ohm that
-the function row leaves, and function_rc is met. The turn-on barely sees the
-wiring: at hbm_peak's worst corner the gate wiring costs 24 mV and the
-rails 74 mV (design note on the extracted turn-on), and the farthest finger
-keeps at least 0.86 V of gate margin at every powered HBM peak.
+The first drawing tied the stripes to the row straps with Via3 across their
+whole width, 700 cuts a crossing. Magic's resistance extraction then gave
+the rails 28,800 resistors, against 6,100 for the former layout, and one
+powered HBM run with resistance had not ended after 21 minutes, where it had
+taken 40 s. A 4 um patch at each crossing brought the netlist back to
+6,000 resistors and the runs to their former time, for about 5 mV at 1 A.
