@@ -150,9 +150,8 @@ def write_lef(gds_path, spice_path, out_path):
                 metal[level].append(polygon)
     pins = port_components(top, metal)
 
-    # pin shapes and obstructions, by layer
+    # pin shapes, by layer
     pin_lines = {name: {} for name, _, _ in PORTS}
-    obs_lines = {}
     for level, polygons in metal.items():
         rest = polygons
         for name, _, _ in PORTS:
@@ -161,8 +160,11 @@ def write_lef(gds_path, spice_path, out_path):
                 continue
             inside, rest = split(rest, pieces)
             pin_lines[name][level] = unique(shape_line(p) for p in inside)
-        if rest:
-            obs_lines[level] = unique(shape_line(p) for p in rest)
+
+    # The obstruction covers the whole macro on every metal the layout draws,
+    # to keep wires off the rail buses, which couple to the discharge.
+    used = [level for level, polygons in metal.items() if polygons]
+    block = "RECT " + " ".join(number(v) for v in (x0, y0, x1, y1)) + " ;"
 
     # The GDS origin lies inside the clamp. Shapes keep their GDS coordinates
     # and ORIGIN brings the lower-left corner to the placement point.
@@ -187,17 +189,15 @@ def write_lef(gds_path, spice_path, out_path):
             lines += ["        " + shape for shape in shapes]
         lines += ["    END", f"  END {name}"]
     lines.append("  OBS")
-    for level, shapes in obs_lines.items():
-        lines.append(f"    LAYER {LAYER_NAMES[level]} ;")
-        lines += ["      " + shape for shape in shapes]
+    for level in used:
+        lines += [f"    LAYER {LAYER_NAMES[level]} ;", "      " + block]
     lines += ["  END", f"END {TOP}", "", "END LIBRARY", ""]
 
     os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
     with open(out_path, "w") as handle:
         handle.write("\n".join(lines))
-    counts = {LAYER_NAMES[level]: len(shapes) for level, shapes in obs_lines.items()}
-    print(f"{out_path}: {number(x1 - x0)} x {number(y1 - y0)} um, "
-          f"obstructions {counts}")
+    print(f"{out_path}: {number(x1 - x0)} x {number(y1 - y0)} um, whole-block "
+          f"obstruction on {' '.join(LAYER_NAMES[level] for level in used)}")
 
 
 def main():
