@@ -10,12 +10,20 @@ sevrail hbm: 1.5 kV human-body model on VDD
 .param trun  = 10u
 .param tref  = {trun}
 .param vhbm  = 1500
+.param rbus  = 0
 .csparam trun = {trun}
 .include fixture.inc
 
-* device under test
-Xdut   vdd  0    tm   sevrail
-Rtm    tm   0    50
+* device under test, behind a pad-to-clamp bus of rbus in each rail
+* Each bus is a source of rbus times its own current rather than a
+* resistor, which ngspice would raise to 1e-12 ohm at rbus = 0. TM is held
+* low at the clamp's own VSS.
+Vbusp  vdd   busp 0
+Hbusp  busp  vddc Vbusp {rbus}
+Vbusn  vssc  busn 0
+Hbusn  busn  0    Vbusn {rbus}
+Xdut   vddc  vssc tm   sevrail
+Rtm    tm    vssc 50
 
 * HBM network, a vhbm step (1.5 kV) behind an uncharged 100 pF
 * The step stands for the charged capacitor's switch, which an ideal
@@ -28,7 +36,7 @@ Dhbm   h3   vdd  dcouple
 .model dcouple D(is=1e-14 n=1)
 
 .control
-save v(vdd) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
+save v(vdd) v(vddc) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
 set tstress = 5u
 
 * release read from the discharge's start; trun sets the run length
@@ -40,7 +48,7 @@ set ttail = "$&ttail_s"
 tran 100p $tstop 0 10n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
-let margin = v(vdd) - v(xdut.gate)
+let margin = v(vddc) - v(xdut.gate)
 
 * rail when the gate passes |Vtp|, and the gate margin 600 ns into the
 * stress. GATE is labelled at the clamp finger farthest from the kick, so
