@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/sevrail.toml
 HBM_RUN := build/signoff/sevrail.sim.hbm/spec/hbm
 
-.PHONY: setup hbm layout lef layout-png tables check test signoff crossings sweeps model-map clean
+.PHONY: setup hbm layout lef layout-png tables check test signoff crossings sweeps model-map rbus clean
 
 # tools the project needs beyond the machine's EDA set
 setup:
@@ -92,6 +92,14 @@ model-map:
 	  > build/model_map/trigger.log 2>&1
 	$(PYTHON) model/plot_map.py build/model_map/trigger.log build/sweeps/ramp.log \
 	  --out doc/trigger_map.png | tee build/model_map/map.txt
+
+# Largest pad-to-clamp bus resistance in each rail that keeps hbm_peak, by
+# bisection of the hbm bench's rbus on the drawn clamp with wiring
+# resistance, outside CI. Every call extracts the clamp again, about 3
+# minutes, so each round runs three points.
+rbus: layout
+	mkdir -p build/rbus
+	$(PYTHON) benches/bus_resistance.py --config signoff/sevrail_layout.toml --out build/rbus
 
 # Datasheet curves, outside CI, each from its own runs under build/plots/.
 # signoff sim exits 1 wherever a row is judged away from its own corner, so
