@@ -393,8 +393,8 @@ capacitance only, the others from the model or the schematic blocks.
      - The LEF abstract's obstructions are the drawn metal shapes, so a
        router may pass wires between the clamp's shapes on every layer.
      - minor
-     - *not changed*. The datasheet and the README tell a chip team to add
-       its own blockage over the clamp.
+     - The abstract obstructs the whole macro on every metal layer that
+       the layout draws (datasheet, section 10).
      - lef check of signoff/sevrail_layout.toml.
 
 6. Review of the drawn clamp, the model and the datasheet

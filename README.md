@@ -173,6 +173,7 @@ outside CI, and their results are recorded in doc/notes/ and the datasheet.
 | `make sweeps` | the ramp map, leakage against temperature and the negative HBM |
 | `make model-map` | the model's trigger map over rate, supply and temperature, after `make sweeps` |
 | `make plots` | the datasheet's TLP, leakage, CDM and test-mode curves |
+| `make rbus` | the largest pad-to-clamp bus resistance that keeps hbm_peak, on the drawn clamp with wiring resistance |
 
 ## 4. Views for integration
 
@@ -196,10 +197,11 @@ pins of the abstract are given below.
 | VSS | INOUT | GROUND | TopMetal1, the two inner buses, 8 um wide |
 | TM | INPUT | SIGNAL | Metal3, a 0.8 um track from the left edge |
 
-All other metal is obstruction in its drawn shape, so a router may pass
-between the shapes. A chip team that keeps its wires off the clamp must add
-its own blockage. The lef check of `signoff run signoff/sevrail_layout.toml`
-judges the abstract against the GDS.
+The obstruction covers the whole macro on every metal layer that the
+layout draws, read from the GDS (Metal1 to TopMetal1 today), so no wire of
+the chip crosses the clamp's rail buses. The lef check of
+`signoff run signoff/sevrail_layout.toml` judges the abstract against the
+GDS.
 
 The symbol netlists as `X1 VDD VSS TM sevrail` and never descends into a
 schematic, so the testbench must include cells/sevrail.spice and the four

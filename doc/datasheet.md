@@ -20,7 +20,7 @@ levels.
 Every figure names the run that made it and the netlist it comes from:
 *rc* is the drawn clamp extracted with wiring resistance and capacitance,
 *c* the same with capacitance only, *schematic* the hand-written cells, and
-*model* the Python model of section 10. The sign-off figures come from the
+*model* the Python model of section 11. The sign-off figures come from the
 last `signoff run` of both configurations on this tree (signoff 1.6c,
 2026-12-24).
 
@@ -381,14 +381,53 @@ much of their width empty.
 
 ![Layout](sevrail_layout.png)
 
-A chip team places the clamp through its LEF abstract (build/lef/sevrail.lef
-from `make lef`, class BLOCK, VDD and VSS on TopMetal1, TM on Metal3), its
-xschem symbol (xschem/sevrail.sym) and its Verilog black box
-(cells/sevrail.v). The abstract's obstructions are the drawn metal shapes,
-so a router may pass between them; a chip team that keeps its wires off
-the clamp adds its own blockage.
+## 10. Placement
 
-## 10. Model
+The clamp is placed as the macro sevrail, of class BLOCK and 391.08 um by
+488.5 um (SIZE in the LEF abstract build/lef/sevrail.lef, `make lef`),
+together with its xschem symbol (xschem/sevrail.sym) and its Verilog black
+box (cells/sevrail.v). The pins of the abstract are listed below, with
+each shape's lower-left corner measured from the macro's lower-left
+corner.
+
+| Pin | Direction | Use | Layer | Shapes |
+|---|---|---|---|---|
+| VDD | INOUT | POWER | TopMetal1 | two buses, 8 um by 221.9 um, at (2.0, 261.62) and (92.3, 261.62) um |
+| VSS | INOUT | GROUND | TopMetal1 | two buses, 8 um by 221.9 um, at (12.0, 261.62) and (82.3, 261.62) um |
+| TM | INPUT | SIGNAL | Metal3 | one track, 71.02 um by 0.8 um, at (0, 71.4) um on the left edge |
+
+The abstract obstructs the whole macro, 391.08 um by 488.5 um, on every
+metal layer that the layout draws: Metal1, Metal2, Metal3, Metal4, Metal5
+and TopMetal1. The layers are read from the GDS whenever the LEF is
+written. No wire of the chip may cross the clamp on these layers, because
+a wire over the rail buses would couple to the discharge. TopMetal2 is not
+drawn and carries no obstruction. The pins lie inside the blockage, VDD
+and VSS over the clamp array in the upper left of the macro, and TM where
+its track ends on the left edge.
+
+The clamp is placed beside the VDD and VSS pad pair of the supply that it
+protects, and both rails are run from the pads to the clamp's pins on
+short, wide buses. The discharge flows out through the VDD bus and back
+through the VSS bus, so the pads see the clamp's rail plus the drop on
+both buses. The largest resistance of each rail's bus, pad to clamp, at
+which the peak rail still meets the 3.3 V of hbm_peak is given below. It
+comes from the bisection of `make rbus`, the hbm bench with the
+resistance rbus in each rail, on the drawn clamp extracted with wiring
+resistance (*rc*, tree at commit 2d844b7), to within 0.02 ohm (design
+note on the bus resistance).
+
+| Corner | Supply | Peak with no bus | Largest bus, each rail | Peak there |
+|---|---|---|---|---|
+| slow, -40 C | 1.32 V | 2.89 V | 0.406 ohm | 3.27 V |
+| tt, 27 C | unpowered | 2.49 V | 0.438 ohm | 3.29 V |
+| tt, 27 C | 1.2 V | 2.66 V | 0.438 ohm | 3.29 V |
+
+Each rail's bus must stay below 0.40 ohm, the limit at slow, -40 C,
+1.32 V. Above about 0.25 ohm the peak rises by 1.82 V for every ohm in
+each bus, because about 0.91 A of the discharge flows through both. The
+fast corner and 105 C were not run with a bus.
+
+## 11. Model
 
 model/ holds a Python model of the clamp (model/sevrail_model.py) that
 integrates the equations below in time.
