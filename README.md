@@ -190,19 +190,19 @@ A chip team places and connects sevrail through three views, listed below.
 
 `make layout` draws build/gds/sevrail.gds and then writes the LEF, and
 `make lef` writes the LEF again from the existing GDS. The macro is of class
-BLOCK, 391.08 um by 488.5 um (`make lef`, from the drawn layout), with its
+BLOCK, 199.5 um by 165.48 um (`make lef`, from the drawn layout), with its
 ORIGIN at the layout's lower-left corner and FOREIGN sevrail at 0 0. The
 pins of the abstract are given below.
 
 | Pin | Direction | Use | Layer and shape |
 |---|---|---|---|
-| VDD | INOUT | POWER | TopMetal1, the two outer buses, 8 um wide |
-| VSS | INOUT | GROUND | TopMetal1, the two inner buses, 8 um wide |
-| TM | INPUT | SIGNAL | Metal3, a 0.8 um track from the left edge |
+| VDD | INOUT | POWER | TopMetal1, a comb: a bar along the top edge and four stripes 18 um wide |
+| VSS | INOUT | GROUND | TopMetal1, a comb: a bar along the bottom edge and four stripes 18 um wide |
+| TM | INPUT | SIGNAL | Metal3, a 0.6 um track from the left edge |
 
 The obstruction covers the whole macro on every metal layer that the
 layout draws, read from the GDS (Metal1 to TopMetal1 today), so no wire of
-the chip crosses the clamp's rail buses. The lef check of
+the chip crosses the clamp's rail combs. The lef check of
 `signoff run signoff/sevrail_layout.toml` judges the abstract against the
 GDS.
 

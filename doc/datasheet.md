@@ -366,25 +366,30 @@ which rises by about a decade every 30 C.
 ## 9. Layout and area
 
 The clamp is drawn as the cell sevrail by layout/sevrail.py from the cell
-netlists with the kit's PCells: the PMOS array of ten rows of 60 fingers in
-one n-well with an n+ ring on VDD and a p+ ring on VSS, rail buses on
-Metal4 to TopMetal1 on both sides, a gate spine down the middle, and the
-driver, detector and thyristor below. It passes the kit's DRC deck and LVS
-(`signoff run signoff/sevrail_layout.toml`).
+netlists with the kit's PCells. The PMOS array is three rows of 200 fingers
+in one n-well with an n+ ring on VDD and a p+ ring on VSS. Its rails come
+down over the rows as eight stripes on Metal4 to TopMetal1, which end on
+TopMetal1 in a comb for each rail, and its gate spine runs down the middle.
+Below the array, the capacitors C_G, C_T and C_W and the kick lie in one
+band under the Metal3 tracks, and the other devices stand on two shelves in
+shared rings, one for each body potential, so the thyristor's PMOS on VDD,
+on its well node and on its anode keep their wells apart. It passes the
+kit's DRC deck and LVS (`signoff run signoff/sevrail_layout.toml`).
 
-The drawn clamp measures 391.08 um by 488.5 um (the LEF abstract from
-`make lef`), and its area is sevrail.area_um2 = 191,040 um2 (`signoff run
-signoff/sevrail_layout.toml`). The clamp array with its buses takes about
-20,000 um2 of that; the blocks below it are drawn as rows of ringed
-devices, with the thyristor's PMOS bodies in separate wells, and leave
-much of their width empty.
+The drawn clamp measures 199.5 um by 165.5 um (the LEF abstract from
+`make lef`), an aspect ratio of 1.21, and its area is sevrail.area_um2 =
+33,013 um2 (`signoff run signoff/sevrail_layout.toml`, rows area, width
+and height). The clamp array with its rings takes about 13,600 um2 of that.
+By hand, from the drawn geometry, the gate lag from the kick to the farthest
+finger is about 21 ps at 27 C and 27 ps at 105 C, inside its 40 ps budget,
+and the rails drop about 45 mV at 1 A (layout note).
 
 ![Layout](sevrail_layout.png)
 
 ## 10. Placement
 
-The clamp is placed as the macro sevrail, of class BLOCK and 391.08 um by
-488.5 um (SIZE in the LEF abstract build/lef/sevrail.lef, `make lef`),
+The clamp is placed as the macro sevrail, of class BLOCK and 199.5 um by
+165.48 um (SIZE in the LEF abstract build/lef/sevrail.lef, `make lef`),
 together with its xschem symbol (xschem/sevrail.sym) and its Verilog black
 box (cells/sevrail.v). The pins of the abstract are listed below, with
 each shape's lower-left corner measured from the macro's lower-left
@@ -392,22 +397,24 @@ corner.
 
 | Pin | Direction | Use | Layer | Shapes |
 |---|---|---|---|---|
-| VDD | INOUT | POWER | TopMetal1 | two buses, 8 um by 221.9 um, at (2.0, 261.62) and (92.3, 261.62) um |
-| VSS | INOUT | GROUND | TopMetal1 | two buses, 8 um by 221.9 um, at (12.0, 261.62) and (82.3, 261.62) um |
-| TM | INPUT | SIGNAL | Metal3 | one track, 71.02 um by 0.8 um, at (0, 71.4) um on the left edge |
+| VDD | INOUT | POWER | TopMetal1 | a comb: its bar, 176.3 um by 13.78 um, at (4.6, 151.2) um along the top edge, and four stripes 18 um wide down to 17.74 um |
+| VSS | INOUT | GROUND | TopMetal1 | a comb: its bar, 176.3 um by 15.24 um, at (4.6, 0.5) um along the bottom edge, and four stripes 18 um wide up to 149.2 um |
+| TM | INPUT | SIGNAL | Metal3 | one track, 166.62 um by 0.6 um, at (0, 32.74) um from the left edge |
 
-The abstract obstructs the whole macro, 391.08 um by 488.5 um, on every
+The abstract obstructs the whole macro, 199.5 um by 165.48 um, on every
 metal layer that the layout draws: Metal1, Metal2, Metal3, Metal4, Metal5
 and TopMetal1. The layers are read from the GDS whenever the LEF is
 written. No wire of the chip may cross the clamp on these layers, because
-a wire over the rail buses would couple to the discharge. TopMetal2 is not
-drawn and carries no obstruction. The pins lie inside the blockage, VDD
-and VSS over the clamp array in the upper left of the macro, and TM where
-its track ends on the left edge.
+a wire over the rail combs would couple to the discharge. TopMetal2 is not
+drawn and carries no obstruction. The pins lie inside the blockage: the
+VDD comb's bar along the top edge, the VSS comb's bar along the bottom
+edge, and TM where its track meets the left edge.
 
 The clamp is placed beside the VDD and VSS pad pair of the supply that it
 protects, and both rails are run from the pads to the clamp's pins on
-short, wide buses. The discharge flows out through the VDD bus and back
+short, wide buses. A bus meets its comb's bar along the bar's edge on
+TopMetal1, or from above on TopMetal2 through TopVia2, which the blockage
+leaves free; TM is reached on Metal3 at the left edge. The discharge flows out through the VDD bus and back
 through the VSS bus, so the pads see the clamp's rail plus the drop on
 both buses. The largest resistance of each rail's bus, pad to clamp, at
 which the peak rail still meets the 3.3 V of hbm_peak is given below. It
