@@ -162,7 +162,7 @@ def write_lef(gds_path, spice_path, out_path):
             pin_lines[name][level] = unique(shape_line(p) for p in inside)
 
     # The obstruction covers the whole macro on every metal the layout draws,
-    # to keep wires off the rail buses, which couple to the discharge.
+    # to keep wires off the rails, which couple to the discharge.
     used = [level for level, polygons in metal.items() if polygons]
     block = "RECT " + " ".join(number(v) for v in (x0, y0, x1, y1)) + " ;"
 
