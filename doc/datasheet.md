@@ -420,16 +420,16 @@ both buses. The largest resistance of each rail's bus, pad to clamp, at
 which the peak rail still meets the 3.3 V of hbm_peak is given below. It
 comes from the bisection of `make rbus`, the hbm bench with the
 resistance rbus in each rail, on the drawn clamp extracted with wiring
-resistance (*rc*, tree at commit 2d844b7), to within 0.02 ohm (design
+resistance (*rc*, tree at commit 2f1ac7e), to within 0.02 ohm (design
 note on the bus resistance).
 
 | Corner | Supply | Peak with no bus | Largest bus, each rail | Peak there |
 |---|---|---|---|---|
-| slow, -40 C | 1.32 V | 2.89 V | 0.406 ohm | 3.27 V |
-| tt, 27 C | unpowered | 2.49 V | 0.438 ohm | 3.29 V |
-| tt, 27 C | 1.2 V | 2.66 V | 0.438 ohm | 3.29 V |
+| slow, -40 C | 1.32 V | 2.88 V | 0.484 ohm | 3.29 V |
+| tt, 27 C | unpowered | 2.37 V | 0.500 ohm | 3.28 V |
+| tt, 27 C | 1.2 V | 2.65 V | 0.500 ohm | 3.28 V |
 
-Each rail's bus must stay below 0.40 ohm, the limit at slow, -40 C,
+Each rail's bus must stay below 0.48 ohm, the limit at slow, -40 C,
 1.32 V. Above about 0.25 ohm the peak rises by 1.82 V for every ohm in
 each bus, because about 0.91 A of the discharge flows through both. The
 fast corner and 105 C were not run with a bus.
