@@ -468,8 +468,7 @@ def draw_band(pcells, devices, kick_centre):
         for name, fingers in row:
             device = devices[name]
             if name == "XMK":
-                active_w = fingers * (device.um("l") + 0.38) + 0.3
-                cursor = max(cursor, kick_centre - active_w / 2 - 2.4)
+                cursor = max(cursor, kick_centre - (fingers * (device.um("l") + 0.38) + 0.3) / 2 - 2.4)
             reach = 21.0 - device.um("w") / device.fingers
             right, new = draw_mos(cell, pcells, part(device, fingers), cursor, oy, reach, "VSS", along=False)
             stubs += new
@@ -606,6 +605,7 @@ def draw_top(cells, pcells, library):
     for net, (y1, y2) in tracks.items():
         ends = [x for s in stubs if s.net == net for x in (s.x - s.width / 2 - 0.3, s.x + s.width / 2 + 0.3)]
         ends += [left - 0.5] if net == "TM" else []
+        ends += [x for n, x1, x2 in places["stripes"] if ends and n == net for x in (x1, x2)]
         if ends:
             rect(top, METAL[3], min(ends), y1, max(ends), y2)
     drawn = [(spine[0], tracks["GATE"][0], spine[1], tracks["GATE"][1])]

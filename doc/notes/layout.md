@@ -47,7 +47,11 @@ stack. GATE is labelled at the end of the top row, the finger farthest from
 the kick, so v(xdut.gate) reads the slowest gate.
 
 The script checks, as it draws, that no two nets' stubs or risers touch on
-Metal2 or Metal4. The layout passes the kit's DRC deck, which holds LU.a,
+Metal2 or Metal4. A gate tied to a rail, as three of the planted faults do,
+meets a VDD or VSS track that spans its rail's stripes. In the first
+drawing such a track ran only the length of its stubs and floated, so the
+fault's layout failed LVS, its extracted nets kept no schematic names, and
+its rows found no G1 to probe. The layout passes the kit's DRC deck, which holds LU.a,
 LU.b and the wide-line spacing rules, and matches its schematic in LVS
 (`signoff run signoff/sevrail_layout.toml`).
 
