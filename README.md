@@ -47,7 +47,7 @@ liberty, arcs, reference) do not apply and print N/A.
 ## 2. Results
 
 The figures below come from the two sign-off runs on this tree, with
-signoff 1.6c on 2026-12-24. Every figure is from the drawn clamp's extracted
+signoff 1.6c on 2026-12-25. Every figure is from the drawn clamp's extracted
 netlist, as the column says: *rc* with wiring resistance and capacitance,
 *c* with capacitance only. The worst figure over the row's corners,
 temperatures, supplies and mismatch samples is given.
@@ -58,9 +58,9 @@ and the rows below, which depend on wiring resistance.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.89 V | rc | slow, -40 C, 1.32 V |
-| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 158 ps | rc | slow, unpowered |
-| function_rc (own row), rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.91 V | rc | slow, 105 C, 1.32 V |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.88 V | rc | slow, -40 C, 1.32 V |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 157 ps | rc | slow, unpowered |
+| function_rc (own row), rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.77 V | rc | slow, 105 C, 1.32 V |
 
 `signoff run signoff/sevrail.toml` judges every row on the
 capacitance-only netlist. Its verdict was SIGNOFF PASS. The model rows
@@ -69,42 +69,42 @@ at the corner, with the transistor HBM on the *c* netlist.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|
-| leak_typ, leakage at 1.2 V, 27 C, tt | at most 50 nA | 0.43 nA | c | tt |
+| leak_typ, leakage at 1.2 V, 27 C, tt | at most 50 nA | 0.428 nA | c | tt |
 | leak_fast_hot, leakage at 1.32 V, 105 C, ff | at most 10000 nA | 273 nA | c | fast |
-| leak_typ_stretch (stretch) | at most 5 nA | 0.43 nA | c | tt |
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.83 V | c | slow, 105 C, 1.32 V |
+| leak_typ_stretch (stretch) | at most 5 nA | 0.428 nA | c | tt |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.84 V | c | slow, 105 C, 1.32 V |
 | hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 888 ns | c | fast, -40 C, unpowered |
-| cdm_on, gate past threshold after the CDM step | at most 500 ps | 143 ps | c | slow, unpowered |
-| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.145 mA | c | fast, 105 C, 1.08 V, 1e6 V/s |
-| release_stress, release after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.44 us | c | slow, -40 C, 1.32 V |
-| release_test, release after a test pulse, behind 10 ohm | at most 5 us | 1.71 us | c | slow, -40 C, 1.32 V |
-| release_stiff_test (own row), release after a test pulse, behind 0.1 ohm | at most 5 us | 2.08 us | c | slow, -40 C, 1.32 V |
-| release_stiff_stress (own row), release after 1 A, 100 ns, behind 0.1 ohm | at most 5 us | 3.22 us | c | slow, -40 C, 1.08 V |
-| release_stiff_hbm (own row), release after a powered 1.5 kV HBM, behind 0.1 ohm | at most 5 us | 3.10 us | c | slow, -40 C, 1.32 V |
-| test_long_pulse (own row), release after a 5 us test pulse, behind 0.1 ohm | at most 5 us | 2.08 us | c | slow, -40 C, 1.32 V |
+| cdm_on, gate past threshold after the CDM step | at most 500 ps | 144 ps | c | slow, unpowered |
+| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.120 mA | c | fast, 105 C, 1.08 V, 1e6 V/s |
+| release_stress, release after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.60 us | c | slow, -40 C, 1.32 V |
+| release_test, release after a test pulse, behind 10 ohm | at most 5 us | 1.93 us | c | slow, -40 C, 1.32 V |
+| release_stiff_test (own row), release after a test pulse, behind 0.1 ohm | at most 5 us | 2.17 us | c | slow, -40 C, 1.32 V |
+| release_stiff_stress (own row), release after 1 A, 100 ns, behind 0.1 ohm | at most 5 us | 3.35 us | c | slow, -40 C, 1.08 V |
+| release_stiff_hbm (own row), release after a powered 1.5 kV HBM, behind 0.1 ohm | at most 5 us | 3.22 us | c | slow, -40 C, 1.32 V |
+| test_long_pulse (own row), release after a 5 us test pulse, behind 0.1 ohm | at most 5 us | 2.17 us | c | slow, -40 C, 1.32 V |
 | test_long_pulse_sink (own row), least sink through a 5 us test pulse | at least 20 mA | 50.8 mA | c | slow, -40 C, 1.08 V |
-| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse | at most 1 mA | 0.284 mA | c | tt, 105 C, 1.08 V |
+| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse | at most 1 mA | 0.223 mA | c | fast, 105 C, 1.08 V |
 | test_sink (stretch), sink at 1.08 V behind 1 ohm | at least 20 mA | 62.5 mA | c | tt |
 | function_tt, rail at 1 A, 100 ns, typical | at most 3.3 V | 2.35 V | c | tt |
 | function, rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.65 V | c | slow, 105 C, 1.32 V |
 | model_vpeak, model's HBM peak against the transistors' | at most 10 % | 2.1 % | model against c | fast, 1.32 V |
-| model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.57 V | model | tt, 1.2 V |
-| hold_mismatch, 16 samples | at least 600 ns | 1763 ns | c | tt, 27 C, 1.2 V |
-| release_mismatch, 16 samples | at most 5 us | 2.91 us | c | tt, 1.32 V, 10 ohm |
-| ramp_mismatch, 16 samples | at most 1 mA | 0.045 mA | c | tt, 1.32 V |
-| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.049 mA | c | fast, 105 C, 1.32 V |
-| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.094 V | c | fast, -40 C, 1.32 V, 10 ohm |
-| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.094 V | c | fast, -40 C, 1.32 V, 10 ohm |
+| model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.58 V | model | tt, 1.2 V |
+| hold_mismatch, 16 samples | at least 600 ns | 1801 ns | c | tt, 27 C, 1.2 V |
+| release_mismatch, 16 samples | at most 5 us | 2.96 us | c | tt, 1.32 V, 10 ohm |
+| ramp_mismatch, 16 samples | at most 1 mA | 0.0462 mA | c | tt, 1.32 V |
+| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.0482 mA | c | fast, 105 C, 1.32 V |
+| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.0942 V | c | fast, -40 C, 1.32 V, 10 ohm |
+| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.0944 V | c | fast, -40 C, 1.32 V, 10 ohm |
 | gate_falls_stress (own row), GATE falls | exactly 1 | 1 | c | every run |
 | gate_falls_test (own row), GATE falls | exactly 1 | 1 | c | every run |
-| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.81 V | c | fast, 105 C, 1.08 V |
+| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.791 V | c | fast, 105 C, 1.08 V |
 
 The turn-on and 1 A figures read lower without resistance, so the *rc*
 figures of the first table are the binding ones. The hbm bench also prints
 the gate margin of the clamp finger farthest from the kick at the moment of
-the peak (gate_margin_peak_v), at least 0.88 V at every powered corner in
+the peak (gate_margin_peak_v), at least 0.90 V at every powered corner in
 the *rc* run. The cdm bench prints the rail's own peak (vpeak_v), which on a
-powered rail reaches 3.24 V at slow, 1.32 V (*rc*) before the clamp
+powered rail reaches 3.18 V at slow, 1.32 V (*rc*) before the clamp
 conducts. After a powered HBM the bench's one-way supply leaves the rail a
 little above vdd, because nothing sinks the generator's last charge.
 
@@ -114,11 +114,11 @@ at a quarter of its size fails hbm_hold, an anode feed with its gate on
 VSS fails release_stress, the earlier anode switch (gate on G1, n-well on
 the anode) put back fails release_stiff_test, a dead test pull-up fails
 release_test, an open set device fails test_sets_thyristor, and the kick's
-gate drawn to VSS lifts the model's own HBM peak to 4.19 V and fails
+gate drawn to VSS lifts the model's own HBM peak to 4.20 V and fails
 model_hbm_peak.
 In the layout, a top-row finger left off the gate bus fails LVS. The whole
 .ci/run, in a fresh clone with an empty HOME and nothing beside it, exited
-0 after 26.3 minutes of wall time and 146 minutes of processor time on
+0 after 24.5 minutes of wall time and 147 minutes of processor time on
 this 8-core machine (design note on the extracted run time). At the
 crossing of ff devices with wcs passives the 1e6 V/s power-up ramp draws
 at most 0.288 mA at 105 C (`make crossings`, *c*); it drew 1.39 mA there

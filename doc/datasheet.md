@@ -22,7 +22,7 @@ Every figure names the run that made it and the netlist it comes from:
 *c* the same with capacitance only, *schematic* the hand-written cells, and
 *model* the Python model of section 11. The sign-off figures come from the
 last `signoff run` of both configurations on this tree (signoff 1.6c,
-2026-12-24).
+2026-12-25).
 
 ## 1. Description
 
@@ -99,9 +99,9 @@ netlist.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.89 V | slow, -40 C, 1.32 V | rc |
-| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 158 ps | slow, unpowered | rc |
-| function_rc (own row), rail at 1 A, 100 ns | at most 3.3 V | 2.91 V | slow, 105 C, 1.32 V | rc |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.88 V | slow, -40 C, 1.32 V | rc |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 157 ps | slow, unpowered | rc |
+| function_rc (own row), rail at 1 A, 100 ns | at most 3.3 V | 2.77 V | slow, 105 C, 1.32 V | rc |
 
 The second table comes from `signoff run signoff/sevrail.toml` (verdict
 SIGNOFF PASS), which judges every row on the *c* netlist. The model rows
@@ -110,34 +110,34 @@ the transistor HBM on the *c* netlist.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| leak_typ, leakage at 1.2 V, 27 C | at most 50 nA | 0.43 nA | tt | c |
-| leak_typ_stretch (stretch) | at most 5 nA | 0.43 nA | tt | c |
+| leak_typ, leakage at 1.2 V, 27 C | at most 50 nA | 0.428 nA | tt | c |
+| leak_typ_stretch (stretch) | at most 5 nA | 0.428 nA | tt | c |
 | leak_fast_hot, leakage at 1.32 V, 105 C | at most 10000 nA | 273 nA | fast | c |
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.83 V | slow, 105 C, 1.32 V | c |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.84 V | slow, 105 C, 1.32 V | c |
 | hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 888 ns | fast, -40 C, unpowered | c |
-| hold_mismatch, 16 samples | at least 600 ns | 1763 ns | tt, 27 C, 1.2 V | c |
-| cdm_on, gate past threshold after the CDM step | at most 500 ps | 143 ps | slow, unpowered | c |
-| ramp_quiet, 1e5 and 1e6 V/s power-up ramps | at most 1 mA | 0.145 mA | fast, 105 C, 1.08 V, 1e6 V/s | c |
-| ramp_mismatch, 16 samples | at most 1 mA | 0.045 mA | tt, 1.32 V, 1e6 V/s | c |
-| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.049 mA | fast, 105 C, 1.32 V | c |
-| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse, behind 0.1 ohm | at most 1 mA | 0.284 mA | tt, 105 C, 1.08 V | c |
-| release_stress, after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.44 us | slow, -40 C, 1.32 V | c |
-| release_stiff_stress (own row), after 1 A, 100 ns, behind 0.1 ohm | at most 5 us | 3.22 us | slow, -40 C, 1.08 V | c |
-| release_stiff_hbm (own row), after a powered 1.5 kV HBM, behind 0.1 ohm | at most 5 us | 3.10 us | slow, -40 C, 1.32 V | c |
-| release_mismatch, 16 samples, behind 10 ohm | at most 5 us | 2.91 us | tt, 27 C, 1.32 V | c |
-| release_test, after a test pulse, behind 10 ohm | at most 5 us | 1.71 us | slow, -40 C, 1.32 V | c |
-| release_stiff_test (own row), after a test pulse, behind 0.1 ohm | at most 5 us | 2.08 us | slow, -40 C, 1.32 V | c |
-| test_long_pulse (own row), after the fall of a 5 us test pulse, behind 0.1 ohm | at most 5 us | 2.08 us | slow, -40 C, 1.32 V | c |
+| hold_mismatch, 16 samples | at least 600 ns | 1801 ns | tt, 27 C, 1.2 V | c |
+| cdm_on, gate past threshold after the CDM step | at most 500 ps | 144 ps | slow, unpowered | c |
+| ramp_quiet, 1e5 and 1e6 V/s power-up ramps | at most 1 mA | 0.120 mA | fast, 105 C, 1.08 V, 1e6 V/s | c |
+| ramp_mismatch, 16 samples | at most 1 mA | 0.0462 mA | tt, 1.32 V, 1e6 V/s | c |
+| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.0482 mA | fast, 105 C, 1.32 V | c |
+| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse, behind 0.1 ohm | at most 1 mA | 0.223 mA | fast, 105 C, 1.08 V | c |
+| release_stress, after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.60 us | slow, -40 C, 1.32 V | c |
+| release_stiff_stress (own row), after 1 A, 100 ns, behind 0.1 ohm | at most 5 us | 3.35 us | slow, -40 C, 1.08 V | c |
+| release_stiff_hbm (own row), after a powered 1.5 kV HBM, behind 0.1 ohm | at most 5 us | 3.22 us | slow, -40 C, 1.32 V | c |
+| release_mismatch, 16 samples, behind 10 ohm | at most 5 us | 2.96 us | tt, 27 C, 1.32 V | c |
+| release_test, after a test pulse, behind 10 ohm | at most 5 us | 1.93 us | slow, -40 C, 1.32 V | c |
+| release_stiff_test (own row), after a test pulse, behind 0.1 ohm | at most 5 us | 2.17 us | slow, -40 C, 1.32 V | c |
+| test_long_pulse (own row), after the fall of a 5 us test pulse, behind 0.1 ohm | at most 5 us | 2.17 us | slow, -40 C, 1.32 V | c |
 | test_long_pulse_sink (own row), least sink through a 5 us test pulse, behind 0.1 ohm | at least 20 mA | 50.8 mA | slow, -40 C, 1.08 V | c |
-| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.094 V | fast, -40 C, 1.32 V, 10 ohm | c |
-| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.094 V | fast, -40 C, 1.32 V, 10 ohm | c |
+| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.0942 V | fast, -40 C, 1.32 V, 10 ohm | c |
+| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.0944 V | fast, -40 C, 1.32 V, 10 ohm | c |
 | gate_falls_stress, gate_falls_test (own rows) | exactly 1 | 1 | every run | c |
-| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.81 V | fast, 105 C, 1.08 V | c |
+| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.791 V | fast, 105 C, 1.08 V | c |
 | test_sink (stretch), sink at 1.08 V behind 1 ohm | at least 20 mA | 62.5 mA | tt | c |
 | function_tt, rail at 1 A, 100 ns | at most 3.3 V | 2.35 V | tt | c |
 | function, rail at 1 A, 100 ns | at most 3.3 V | 2.65 V | slow, 105 C, 1.32 V | c |
 | model_vpeak, model's HBM peak against the transistors' | at most 10 % | 2.1 % | fast, 1.32 V | model against c |
-| model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.57 V | tt, 1.2 V | model |
+| model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.58 V | tt, 1.2 V | model |
 
 The turn-on and 1 A figures read lower without wiring resistance, so the
 *rc* figures of the first table bind where a row stands in both. The
@@ -219,8 +219,8 @@ are in section 4).
 | fast, 105 C | unpowered | 109 ps | 1.82 V |
 | fast, 105 C | 1.32 V | 96 ps | 2.92 V |
 
-With wiring resistance the gate passes threshold in 158 ps unpowered and
-141 ps powered at slow, and the powered rail peaks at 3.24 V at 1.32 V
+With wiring resistance the gate passes threshold in 157 ps unpowered and
+136 ps powered at slow, and the powered rail peaks at 3.18 V at 1.32 V
 (`signoff run signoff/sevrail_layout.toml`, *rc*). The rail's peak follows
 the 3 V step through the rail's own capacitance before the clamp conducts,
 so a powered rail adds its supply to it.

@@ -114,3 +114,14 @@ its pulse; at tt it gave the same figures as before (2.5102 and 2.7433 V) in abo
 about 70 s. The run is 1.3 minutes over the 25-minute aim on 8 cores. On a
 2-core machine the 146 processor-minutes would take about 75 to 80 minutes,
 an estimate that was not run, inside CI's 120 minutes.
+
+On the compact layout, with the area rows and the whole-macro obstruction
+in the abstract, the whole `.ci/run` in a fresh clone, with an empty HOME
+and nothing beside it, exited 0 after 24.5 minutes of wall time and 147
+minutes of processor time on this 8-core machine. The drawn-clamp
+configuration took 53 s of extraction and 234 s of rows, and the models
+configuration 710 s of rows and 486 s of faults, as signoff printed them.
+The resistance extraction is four times faster than on the former layout,
+because the rails' stripes carry few Via3 (layout note, section 4). On a
+2-core machine the 147 processor-minutes would take about 75 to 80 minutes,
+an estimate that was not run, inside CI's 120 minutes.
