@@ -121,7 +121,7 @@ In the layout, a top-row finger left off the gate bus fails LVS. The whole
 0 after 24.5 minutes of wall time and 147 minutes of processor time on
 this 8-core machine (design note on the extracted run time). At the
 crossing of ff devices with wcs passives the 1e6 V/s power-up ramp draws
-at most 0.288 mA at 105 C (`make crossings`, *c*); it drew 1.39 mA there
+at most 0.138 mA at 105 C (`make crossings` on the compact layout, *c*); it drew 1.39 mA there
 before the start-up capacitor C_H (design note on the power-up ramp at ff
 devices with wcs passives).
 

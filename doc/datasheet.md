@@ -141,14 +141,15 @@ the transistor HBM on the *c* netlist.
 
 The turn-on and 1 A figures read lower without wiring resistance, so the
 *rc* figures of the first table bind where a row stands in both. The
-rows hold at the three corner crossings too (`make crossings`, *c*): the
-worst are hbm_peak 2.84 V at ss devices with bcs passives, 105 C, 1.32 V,
-hbm_hold 888 ns unpowered at every crossing, release_stress 3.90 us at ff
-devices with wcs passives, -40 C, 1.32 V, and ramp_quiet 0.288 mA at ff
-devices with wcs passives, 105 C.
-Behind 0.1 ohm the crossings release within 3.55 us of a 1 A pulse or a
-powered 1.5 kV HBM and within 2.63 us of a test pulse, all at ff devices
-with wcs passives (design note on stiff-supply release).
+rows hold at the three corner crossings too (`make crossings` on the
+compact layout, *c*): the worst are hbm_peak 2.84 V at ss devices with bcs
+passives, 105 C, 1.32 V, hbm_hold 888 ns unpowered at -40 C,
+release_stress 4.04 us at ff devices with wcs passives, -40 C, 1.32 V,
+release_trig_stress 0.097 V there, and ramp_quiet 0.138 mA at ff devices
+with wcs passives, 105 C. Behind 0.1 ohm the crossings release within
+3.63 us of a 1 A pulse or a powered 1.5 kV HBM and within 2.70 us of a
+test pulse, all at ff devices with wcs passives (corner crossings note,
+section 5).
 
 ## 5. ESD figures
 

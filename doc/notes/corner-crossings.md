@@ -81,3 +81,34 @@ the kick (design review, case L1); the whole-clamp cdm figures above do.
 The hold from an anode at the supply stays under 0.8 us at two crossings,
 as at the sign-off corners. It matters only for weak stresses and is a
 datasheet property.
+
+## 5. The compact layout
+
+`make crossings` was run again on the compact layout (commit 192f774, the
+tree of the last whole CI run but for the rail tracks, which only a
+planted fault uses), whole clamp on the extracted *c* netlist, block
+benches on the schematic. Every row is met at every crossing. The worst
+figures are given below; the leakage rows belong to their own corners and
+are left out.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| hbm_peak | at most 3.3 V | 2.84 V | slow_fastpass, 105 C, 1.32 V |
+| hbm_hold | at least 600 ns | 888 ns | fast_low, -40 C, unpowered |
+| cdm_on | at most 500 ps | 144 ps | slow_fastpass, unpowered |
+| ramp_quiet | at most 1 mA | 0.138 mA | fast_slowpass, 105 C, 1.08 V, 1e6 V/s |
+| release_stress, 10 ohm | at most 5 us | 4.04 us | fast_slowpass, -40 C, 1.32 V |
+| release_test, 10 ohm | at most 5 us | 2.10 us | fast_slowpass, 105 C, 1.32 V |
+| release_trig_stress, release_trig_test | at most 0.1 V | 0.097 V | fast_slowpass, -40 C, 1.32 V, 10 ohm |
+| release_stiff_stress | at most 5 us | 3.62 us | fast_slowpass, 105 C, 1.08 V |
+| release_stiff_test, test_long_pulse | at most 5 us | 2.70 us | fast_slowpass, 105 C, 1.32 V |
+| release_stiff_hbm | at most 5 us | 3.63 us | fast_slowpass, -40 C, 1.32 V |
+| test_long_pulse_sink | at least 20 mA | 50.9 mA | slow_fastpass, -40 C, 1.08 V |
+| test_sets_thyristor | at least 0.5 V | 0.79 V | fast_low, 105 C, 1.08 V |
+| function | at most 3.3 V | 2.65 V | slow_fastpass, 105 C, 1.32 V |
+
+The release after a 1 A pulse behind 10 ohm at ff devices with wcs
+passives grew from 3.90 to 4.04 us on the compact layout, and TRIG after
+that release reads 0.097 V against 0.1 V, the narrowest margin of the
+crossings.
+
