@@ -84,10 +84,9 @@ datasheet property.
 
 ## 5. The compact layout
 
-`make crossings` was run again on the compact layout (commit 192f774, the
-tree of the last whole CI run but for the rail tracks, which only a
-planted fault uses), whole clamp on the extracted *c* netlist, block
-benches on the schematic. Every row is met at every crossing. The worst
+`make crossings` was run again on the compact layout (the layout of the
+last whole CI run, commit ddfb267), whole clamp on the extracted *c*
+netlist, block benches on the schematic. Every row is met at every crossing. The worst
 figures are given below; the leakage rows belong to their own corners and
 are left out.
 
