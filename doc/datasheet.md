@@ -167,19 +167,23 @@ fully turned on (powered), or at the network's current peak of about
 The peak and on-time against the HBM level are given below, as the worst
 over the three corners, -40 and 105 C, and the supplies 0, 1.08 and
 1.32 V (`signoff sim signoff/sevrail.toml hbm --corner tt,slow,fast
---samples 0 -j 2 --at vhbm=250,500,1500`, *c*).
+--samples 0 -j 2 --at vhbm=250,500,1500`, *c*, on the compact layout).
 
 | HBM level | Supply | Peak rail, worst | On-time, shortest | On-time, longest |
 |---|---|---|---|---|
-| 250 V | unpowered | 1.62 V (slow, -40 C) | 562 ns (fast, 105 C) | 631 ns |
-| 250 V | 1.08 or 1.32 V | 2.62 V (slow, -40 C, 1.32 V) | 1167 ns (fast, 105 C, 1.08 V) | 2187 ns |
-| 500 V | unpowered | 1.71 V (slow, -40 C) | 729 ns (fast, -40 C) | 732 ns |
-| 500 V | 1.08 or 1.32 V | 2.70 V (slow, -40 C, 1.32 V) | 1171 ns (fast, 105 C, 1.08 V) | 2173 ns |
+| 250 V | unpowered | 2.83 V (fast, -40 C) | 583 ns (fast, 105 C) | 631 ns |
+| 250 V | 1.08 or 1.32 V | 2.62 V (slow, -40 C, 1.32 V) | 1201 ns (fast, 105 C, 1.08 V) | 2236 ns |
+| 500 V | unpowered | 1.72 V (slow, -40 C) | 729 ns (fast, -40 C) | 732 ns |
+| 500 V | 1.08 or 1.32 V | 2.70 V (slow, -40 C, 1.32 V) | 1205 ns (fast, 105 C, 1.08 V) | 2222 ns |
 | 1.5 kV | unpowered | 2.53 V (slow, 105 C) | 888 ns (fast, -40 C) | 891 ns |
-| 1.5 kV | 1.08 or 1.32 V | 2.83 V (slow, 105 C, 1.32 V) | 1347 ns (fast, 105 C, 1.08 V) | 2279 ns |
+| 1.5 kV | 1.08 or 1.32 V | 2.84 V (slow, 105 C, 1.32 V) | 1358 ns (fast, 105 C, 1.08 V) | 2298 ns |
 
 On an unpowered rail the on-time ends when the rail, discharging after the
 stress, falls below the clamp's threshold, so it grows with the level. At
+250 V at fast, -40 C the thyristor did not set in this run (the bench
+printed no t_set), the on-time read 595 ns, and the unpowered rail then
+rose slowly to 2.83 V at the end of the 5 us, under 3.3 V; on the former
+layout no unpowered run at 250 V passed 1.62 V. The cause was not studied. At
 250 V at fast, 105 C the thyristor resets first, at 562 ns, because the
 anode charges only to the low peak of a weak discharge. On a powered rail
 the supply holds the clamp on until the thyristor resets. The bench's peak
@@ -206,19 +210,19 @@ The cdm bench drives a 3 V step with a 100 ps rise through 10 ohm into VDD.
 The clamp gate passes threshold within the figures below, and the rail's
 own peak comes before the clamp conducts fully (`signoff sim
 signoff/sevrail.toml cdm --corner tt,slow,fast --samples 0 -j 2
---at vdd=0,1.08,1.2,1.32`, *c*; the row cdm_on and the own row cdm_on_rc
+--at vdd=0,1.08,1.2,1.32`, *c*, on the compact layout; the row cdm_on and the own row cdm_on_rc
 are in section 4).
 
 | Corner | Supply | Gate past threshold | Rail's peak |
 |---|---|---|---|
-| tt, 27 C | unpowered | 127 ps | 1.93 V |
-| tt, 27 C | 1.2 V | 111 ps | 2.87 V |
-| tt, 27 C | 1.32 V | 111 ps | 2.99 V |
-| slow, -40 C | unpowered | 143 ps | 2.02 V |
-| slow, -40 C | 1.08 V | 123 ps | 2.82 V |
-| slow, -40 C | 1.32 V | 122 ps | 3.06 V |
-| fast, 105 C | unpowered | 109 ps | 1.82 V |
-| fast, 105 C | 1.32 V | 96 ps | 2.92 V |
+| tt, 27 C | unpowered | 128 ps | 1.93 V |
+| tt, 27 C | 1.2 V | 112 ps | 2.87 V |
+| tt, 27 C | 1.32 V | 112 ps | 2.99 V |
+| slow, -40 C | unpowered | 144 ps | 2.02 V |
+| slow, -40 C | 1.08 V | 124 ps | 2.82 V |
+| slow, -40 C | 1.32 V | 124 ps | 3.06 V |
+| fast, 105 C | unpowered | 110 ps | 1.83 V |
+| fast, 105 C | 1.32 V | 97 ps | 2.92 V |
 
 With wiring resistance the gate passes threshold in 157 ps unpowered and
 136 ps powered at slow, and the powered rail peaks at 3.18 V at 1.32 V
