@@ -336,9 +336,9 @@ of 1.32 V behind 0.1 ohm while the clamp sinks. The release is counted
 when the supply current falls below 10 uA and stays there.
 
 Release holds for a supply behind 0.1 to 10 ohm. The rows, at every
-corner and at 1.08 and 1.32 V, -40 and 105 C, give at most 2.08 us after
-a test pulse and 3.22 us after a 1 A, 100 ns pulse behind 0.1 ohm, 1.71
-and 3.44 us behind 10 ohm, and 3.10 us after a powered 1.5 kV HBM behind
+corner and at 1.08 and 1.32 V, -40 and 105 C, give at most 2.17 us after
+a test pulse and 3.35 us after a 1 A, 100 ns pulse behind 0.1 ohm, 1.93
+and 3.60 us behind 10 ohm, and 3.22 us after a powered 1.5 kV HBM behind
 0.1 ohm (section 4). Behind 1 ohm the schematic releases within 2.94 us
 (design note on stiff-supply release). At 1.08 V behind 1 ohm the clamp
 sinks 62.5 mA at tt (stretch row test_sink), and through a 5 us pulse
@@ -346,8 +346,8 @@ behind 0.1 ohm at least 50.8 mA at slow, -40 C, 1.08 V (own row
 test_long_pulse_sink).
 
 If the supply falls to 0 V during a test pulse and comes back at 1e5 V/s
-with TM low, the clamp stays off on the way back: at most 0.284 mA of
-supply current (own row cycle_while_set, tt, 105 C, 1.08 V).
+with TM low, the clamp stays off on the way back: at most 0.223 mA of
+supply current (own row cycle_while_set, fast, 105 C, 1.08 V).
 
 ![Release after a test pulse](release_test.png)
 
