@@ -272,7 +272,8 @@ estimate for that reason.
 
 The rail goes at most 1.20 V below VSS (`signoff sim signoff/sevrail.toml
 hbm_neg --corner tt,slow,fast --samples 0 -j 3 --at vdd=0,1.08,1.32
---at temp=-40,105`, *c*, the commands of `make sweeps`). The 600 finger
+--at temp=-40,105`, *c*, the commands of `make sweeps`, on the compact
+layout, which read as on the former one). The 600 finger
 junctions share the discharge at about 1.5 mA each, under IMAX, so the
 linearised junction model does not set this figure; the netlist with the
 clamp as one instance read 4.4 to 6.0 V.
@@ -290,19 +291,22 @@ transistor points *c*).
 
 The transistor ramps are given below as the largest peak supply current
 over supply and temperature at each corner, and how many of the nine runs
-set the thyristor (`make sweeps`, *c*).
+set the thyristor (peak over 1 mA; `make sweeps`, *c*, on the compact
+layout).
 
 | Rate (V/s) | tt peak | tt set | slow peak | slow set | fast peak | fast set |
 |---|---|---|---|---|---|---|
-| 1e5 | 0.011 mA | 0 of 9 | 0.0070 mA | 0 of 9 | 0.019 mA | 0 of 9 |
-| 1e6 | 0.127 mA | 0 of 9 | 0.086 mA | 0 of 9 | 0.207 mA | 0 of 9 |
-| 3e6 | 4.26 mA | 3 of 9 | 1.67 mA | 2 of 9 | 8.44 mA | 3 of 9 |
-| 1e7 | 41.7 mA | 9 of 9 | 37.9 mA | 9 of 9 | 43.6 mA | 9 of 9 |
-| 1e8 | 42.6 mA | 9 of 9 | 38.1 mA | 9 of 9 | 47.1 mA | 9 of 9 |
+| 1e5 | 0.0099 mA | 0 of 9 | 0.0071 mA | 0 of 9 | 0.016 mA | 0 of 9 |
+| 1e6 | 0.084 mA | 0 of 9 | 0.065 mA | 0 of 9 | 0.120 mA | 0 of 9 |
+| 3e6 | 1.18 mA | 1 of 9 | 0.745 mA | 0 of 9 | 1.59 mA | 3 of 9 |
+| 1e7 | 40.6 mA | 4 of 9 | 32.2 mA | 2 of 9 | 44.5 mA | 6 of 9 |
+| 1e8 | 42.6 mA | 9 of 9 | 38.1 mA | 9 of 9 | 47.2 mA | 9 of 9 |
 | 1e9 | 42.6 mA | 9 of 9 | 38.1 mA | 9 of 9 | 47.2 mA | 9 of 9 |
 
-The clamp stays off up to 1e6 V/s and fires from 1e7 V/s at every
-corner, and from 3e6 V/s at 105 C. A ramp that fires releases within 5 us
+The clamp stays off up to 1e6 V/s and fires from 1e8 V/s at every point.
+At 1e7 V/s it fires at 12 of the 27 points, 8 of them at 105 C, and at
+3e6 V/s at 4 points, all at 105 C, with peaks under 1.6 mA. On the former
+layout it fired from 1e7 V/s everywhere. A ramp that fires releases within 5 us
 of its end. The model's threshold, V_set / tau_D corrected for the ramp's
 length, reads 1.6e7 to 2.7e7 V/s and so lies 1.6 to about 9 times above the
 transistors' (127 of 162 points agree, and the model is quiet at every
@@ -355,13 +359,14 @@ supply current (own row cycle_while_set, fast, 105 C, 1.08 V).
 
 The leak bench reads the supply current 1 ms after power-up, from a
 transient, with TM floating. The plot gives it against temperature at each
-corner's own supply (`make leak-plot`, *c*).
+corner's own supply (`make leak-plot` and `make sweeps`, *c*, on the
+compact layout).
 
 | Corner (supply) | -40 C | 0 C | 27 C | 50 C | 85 C | 105 C |
 |---|---|---|---|---|---|---|
-| tt (1.2 V) | 0.0015 nA | 0.037 nA | 0.43 nA | 2.6 nA | 29 nA | 100 nA |
-| slow (1.08 V) | 0.0009 nA | 0.0084 nA | 0.12 nA | 0.81 nA | 11 nA | 40 nA |
-| fast (1.32 V) | 0.0029 nA | 0.17 nA | 1.7 nA | 9.2 nA | 87 nA | 273 nA |
+| tt (1.2 V) | 0.0017 nA | 0.037 nA | 0.43 nA | 2.6 nA | 29 nA | 100 nA |
+| slow (1.08 V) | 0.0011 nA | 0.0085 nA | 0.12 nA | 0.81 nA | 11 nA | 40 nA |
+| fast (1.32 V) | 0.0035 nA | 0.17 nA | 1.7 nA | 9.2 nA | 87 nA | 273 nA |
 
 Nearly all of it is the clamp PMOS's subthreshold and junction current,
 which rises by about a decade every 30 C.

@@ -72,3 +72,18 @@ limit, and the reverse rail stays within 1.2 V of VSS. The kit's Magic
 rules extract no n-well to substrate diode, so this netlist carries the
 whole discharge in the drain to n-well junctions alone, and the figure is
 an upper estimate.
+
+## 5. The compact layout
+
+`make sweeps` was run again on the compact layout (the layout of commit
+ddfb267), extracted *c*, with the default -j. The negative HBM read as
+before to the last digit of the datasheet, -1.20 V at worst. The leakage
+moved only at -40 C, by up to 0.0006 nA. The ramps moved: the largest peak
+at 1e6 V/s fell from 0.207 to 0.120 mA at fast, and the clamp now fires at
+1e7 V/s at 12 of the 27 points (4 of 9 at tt, 2 at slow, 6 at fast,
+against 9 of 9 everywhere before) and at 3e6 V/s at 4 points, all at
+105 C, with peaks of 1.0 to 1.6 mA (against 8 points up to 8.4 mA). It
+fires at every point from 1e8 V/s. The cause was not studied: the
+detector is unchanged, the thyristor only in the finger counts of MT and
+C_FG, and the layout's wiring loads differ. The datasheet's table in
+section 6 is from this run.
