@@ -236,7 +236,8 @@ so a powered rail adds its supply to it.
 
 The tlp_iv bench drives 100 ns pulses from a 50 ohm line into the powered
 clamp and averages the rail and the current over 70 to 90 ns of each pulse
-(`make tlp-iv`, *c*). The line is charged to 50 ohm times the level plus
+(`make tlp-iv`, *c*, on the compact layout, which read as on the former
+one). The line is charged to 50 ohm times the level plus
 3.3 V, so the 1 A level repeats the tlp bench's stress. The figures read
 from the curve are given below.
 
@@ -287,7 +288,7 @@ ramp_quiet holds the peak supply current under 1 mA on ramps of 1e5 and
 The map below gives the model's threshold rate against temperature for
 each supply and corner, with the transistor ramps of `make sweeps` on it
 (`make model-map`, model with parameters from schematic block runs;
-transistor points *c*).
+transistor points *c*, on the compact layout).
 
 The transistor ramps are given below as the largest peak supply current
 over supply and temperature at each corner, and how many of the nine runs
@@ -308,9 +309,10 @@ At 1e7 V/s it fires at 12 of the 27 points, 8 of them at 105 C, and at
 3e6 V/s at 4 points, all at 105 C, with peaks under 1.6 mA. On the former
 layout it fired from 1e7 V/s everywhere. A ramp that fires releases within 5 us
 of its end. The model's threshold, V_set / tau_D corrected for the ramp's
-length, reads 1.6e7 to 2.7e7 V/s and so lies 1.6 to about 9 times above the
-transistors' (127 of 162 points agree, and the model is quiet at every
-point that differs). The map is given for the shape of the threshold over
+length, reads 1.6e7 to 2.7e7 V/s. On the compact layout 146 of the 162
+points agree (127 on the former layout); at the 16 that differ the
+transistors set at 3e6 or 1e7 V/s while the model is quiet, and its
+threshold lies 1.8 to 9.0 times above their rate (`make model-map`). The map is given for the shape of the threshold over
 supply and temperature. The transistor figures stand for the clamp.
 
 ![Trigger map](trigger_map.png)
@@ -324,18 +326,18 @@ thyristor's hold ends, and releases. The thyristor's anode is fed from the
 supply only while TRIG is high, so the hold runs down by its own charge
 after TM falls, and the release does not depend on how stiff the supply
 is. The plot shows a 2 us test pulse at tt, 1.32 V, with the supply behind
-0.1 ohm (`make release-plot`, *c*). The figures at that condition are
+0.1 ohm (`make release-plot`, *c*, on the compact layout). The figures at that condition are
 given below; the release is counted from TM's fall.
 
 | Temperature | Sink current | Release | G1 during the pulse | TRIG after release |
 |---|---|---|---|---|
-| -40 C | 179.1 mA | 1.96 us | 1.29 V | 0.007 V |
-| 27 C | 178.1 mA | 1.88 us | 1.29 V | 0.006 V |
-| 105 C | 179.8 mA | 1.87 us | 1.28 V | 0.006 V |
+| -40 C | 179.1 mA | 2.02 us | 1.29 V | 0.007 V |
+| 27 C | 178.1 mA | 1.95 us | 1.29 V | 0.006 V |
+| 105 C | 179.8 mA | 1.94 us | 1.28 V | 0.006 V |
 
 The same run holds TM high for 5 us at -40 and 105 C (the row
 test_long_pulse): the clamp sinks the same current through the whole pulse
-and releases 1.96 and 1.87 us after TM falls. The rail stays within 18 mV
+and releases 2.02 and 1.94 us after TM falls. The rail stays within 18 mV
 of 1.32 V behind 0.1 ohm while the clamp sinks. The release is counted
 when the supply current falls below 10 uA and stays there.
 

@@ -149,3 +149,15 @@ During the pulse the clamp sinks 178 mA at 27 C, and the rail stays at
 10 uA 1.88 us after TM is released, and the gate falls exactly once. The
 release counts from TM's fall, so a 5 us pulse gives the same figures as
 a 2 us one.
+
+## 6. The compact layout
+
+`make plots`, `make hbm` and `make model-map` were run again on the compact
+layout (the layout of commit ddfb267), extracted *c*, and the plots in doc/
+were written again. The TLP figures read as before to the datasheet's last
+digit. The leakage moved only at -40 C, by up to 0.0006 nA. The release
+after a 2 us test pulse at tt, 1.32 V behind 0.1 ohm grew by 0.06 to
+0.07 us, to 2.02 us at -40 C; the sink current, G1 and TRIG after the
+release read as before. The CDM figures of the datasheet's table came
+from the cdm bench at the three corners and four supplies on the same
+layout, within 1 ps and 0.01 V of the former ones.

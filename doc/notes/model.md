@@ -87,12 +87,16 @@ bench trigger), computes the slowest 0-to-vdd ramp whose TRIG reaches
 V_set, and draws it with the transistor ramps of `make sweeps` on top
 (doc/trigger_map.png). It needs build/sweeps/ramp.log from `make sweeps`.
 
-The run on this tree (`make model-map`, after the sweeps of the design note
-on the sweeps) gave thresholds of 1.6e7 to 2.7e7 V/s over the 27 points.
-The transistors set the thyristor from 1e7 V/s at every point and from
-3e6 V/s at 105 C, so the model and the transistors agree at 127 of the 162
-ramp points, and at every point where they differ the model is quiet and
-the transistors set. The model places the trigger 1.6 to about 9 times too high.
+The run on the former layout (`make model-map`, after the sweeps of the
+design note on the sweeps) gave thresholds of 1.6e7 to 2.7e7 V/s over the
+27 points. The transistors set the thyristor from 1e7 V/s at every point
+and from 3e6 V/s at 105 C, so the model and the transistors agreed at 127
+of the 162 ramp points, and at every point where they differed the model
+was quiet and the transistors set, 1.6 to about 9 times below the model's
+threshold. On the compact layout the transistors set less readily at
+1e7 V/s, and the same run gives 146 of 162, the model again quiet at the 16
+that differ and 1.8 to 9.0 times too high there (design note on the
+sweeps, section 5).
 Its trigger law holds TRIG to the detector alone, tau_D r, and so misses
 whatever lowers the set level on a slow rail ramp. That cause has not been
 found. The map therefore does not stand in for the transistor sweep, which
