@@ -81,10 +81,11 @@ sweeps: layout
 	if grep -qi 'not measured\|gave no value\|error' build/sweeps/*.log; then exit 1; fi
 	grep -h '^ramp \|^leak \|^hbm_neg ' build/sweeps/*.log
 
-# Trigger map of the model, outside CI: detector and set level from block
-# runs over supply and temperature at each corner, the threshold ramp rate
-# from the model, and the transistor ramps of `make sweeps` on top.
-model-map:
+# Trigger map of the model, outside CI: the detector's and the gate lag's
+# parameters from block runs over supply and temperature at each corner,
+# the threshold ramp rate from the model, and the transistor ramps of
+# `make sweeps` on top, with their agreement.
+model-map: layout
 	test -f build/sweeps/ramp.log || { echo "model-map needs make sweeps first"; exit 1; }
 	mkdir -p build/model_map
 	signoff sim model/map.toml trigger --corner tt,slow,fast --samples 0 \

@@ -53,6 +53,12 @@ foreach tag 1p32 2p0 2p5 3p0
   meas tran t_g1_{$tag} when v(xthy.g1)=0.25 fall=1 from=9u
   let t_hold = (t_g1_{$tag} - 9u)*1e9
   echo "t_hold_{$tag}_ns = $&t_hold"
+
+  * The anode follows the sagging rail until TRIG has fallen and FG has
+  * closed the feed, so the timer's own start is read 150 ns after the set.
+  meas tran v_a_closed_{$tag}_v find v(xthy.a) at=9.15u
+  let t_closed = (t_g1_{$tag} - 9.15u)*1e9
+  echo "t_hold_closed_{$tag}_ns = $&t_closed"
   let run = run + 1
 end
 .endc

@@ -9,6 +9,7 @@ SIGNOFF_DIR and SIGNOFF_VDD set. Prints figures as `name = number`; exits
 non-zero when a simulation or a fit fails.
 """
 
+import math
 import os
 import re
 import sys
@@ -34,7 +35,7 @@ def clamp_from(folder):
     return model.Clamp(volts, amps)
 
 
-def driver_from(path, step=0.1):
+def driver_from(path, start=-1.0, step=0.1):
     """Driver table from a nested DC sweep: TRIG inside, GATE outside."""
     data = runs.table(path, 2)
     restarts = np.nonzero(np.diff(data[:, 0]) < 0)[0]
@@ -45,7 +46,7 @@ def driver_from(path, step=0.1):
         raise model.FitError(f"{path}: {data.shape[0]} rows are not whole sweeps of {count}")
     trig, _ = model.monotonic_table(data[:count, 0], data[:count, 1], path)
     sink = -data[:, 1].reshape(-1, count)
-    gate = np.arange(sink.shape[0]) * step
+    gate = start + np.arange(sink.shape[0]) * step
     return model.Driver(trig, gate, sink)
 
 
@@ -73,15 +74,42 @@ def rail_from(folder):
     return model.Rail(volts, cap, data[:, 2], data[:, 3])
 
 
+LAG_RATES = {"2e6": 2e6, "3e6": 3e6}     # the ramps of model/decks/ramp_lag.sp
+
+
+def trigger_from(tau_log, set_log, lag_log, clamp, vdd):
+    """Power-up ramp paths: the detector's law and the gate's lag law."""
+    lags = [runs.figure(lag_log, f"gate_lag_{tag}_v") for tag in LAG_RATES]
+    gain_g, tau_g = model.fit_lag(list(LAG_RATES.values()), lags, vdd)
+    return model.Trigger(tau_d=runs.figure(tau_log, "tau_ns") * 1e-9,
+                         v_set=runs.figure(set_log, "v_set_v"),
+                         gain_g=gain_g, tau_g=tau_g, v_on=clamp.v_sg_at(model.FIRING_A))
+
+
+def print_trigger(trigger, vdd):
+    """The ramp figures; a gate lag whose limit b vdd stays under V_on never
+    fires the clamp and prints no rate."""
+    detector, gate = trigger.detector_rate(vdd), trigger.gate_rate(vdd)
+    print(f"gate_gain = {trigger.gain_g:.4g}")
+    print(f"tau_g_ns = {trigger.tau_g * 1e9:.4g}")
+    print(f"v_on_v = {trigger.v_on:.4g}")
+    print(f"gate_lag_limit_v = {trigger.gain_g * vdd:.4g}")
+    print(f"detector_rate_vps = {detector:.4g}")
+    if math.isfinite(gate):
+        print(f"gate_rate_vps = {gate:.4g}")
+    print(f"ramp_threshold_vps = {min(detector, gate):.4g}")
+
+
 def hold_from(text):
-    """Hold fit from thyristor_hold: anode start voltages and hold times."""
+    """Hold fit from thyristor_hold: the anode once the feed has closed, and
+    the hold from that moment."""
     tags, anode, hold = [], [], []
     for tag in HOLD_TAGS:
         if not re.search(rf"^\s*t_g1_{tag}\s*=", text, re.M):
             continue                         # G1 never fell: no hold to fit
         tags.append(tag)
-        anode.append(runs.figure(text, f"v_a_{tag}_v"))
-        hold.append(runs.figure(text, f"t_hold_{tag}_ns") * 1e-9)
+        anode.append(runs.figure(text, f"v_a_closed_{tag}_v"))
+        hold.append(runs.figure(text, f"t_hold_closed_{tag}_ns") * 1e-9)
     return model.fit_hold(anode, hold), tags, anode, hold
 
 
@@ -91,12 +119,14 @@ def hold_from(text):
 def main():
     try:
         header, netlist, work, vdd = runs.signoff_environment()
-    except runs.RunError as error:
+        level = float(os.environ.get("SIGNOFF_VHBM", "1500"))
+    except (runs.RunError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 2
 
-    def deck(path, name, supply=None, may_fail=()):
-        return runs.run_deck(path, os.path.join(work, name), header, netlist, supply, may_fail)
+    def deck(path, name, supply=None, may_fail=(), params=None):
+        return runs.run_deck(path, os.path.join(work, name), header, netlist, supply, may_fail,
+                             params=params)
 
     try:
         # blocks at this corner
@@ -104,7 +134,9 @@ def main():
         deck(os.path.join(runs.DECKS, "driver.sp"), "driver")
         gate_log = deck(os.path.join(runs.DECKS, "gate_charge.sp"), "gate_charge")
         set_log = deck(os.path.join(runs.DECKS, "set_level.sp"), "set_level")
+        feed_log = deck(os.path.join(runs.DECKS, "feed_level.sp"), "feed_level")
         deck(os.path.join(runs.DECKS, "rail_ac.sp"), "rail_ac")
+        lag_log = deck(os.path.join(runs.DECKS, "ramp_lag.sp"), "ramp_lag")
         tau_log = deck(os.path.join(runs.BENCHES, "detect_tau.sp"), "detect_tau")
         hold_log = deck(os.path.join(runs.BENCHES, "thyristor_hold.sp"), "thyristor_hold",
                         may_fail=[f"t_g1_{tag}" for tag in HOLD_TAGS])
@@ -120,16 +152,19 @@ def main():
             idle=driver_from(os.path.join(work, "driver", "driver_idle.txt")),
             held=driver_from(os.path.join(work, "driver", "driver_held.txt")),
             rail=rail_from(os.path.join(work, "rail_ac")),
+            v_feed=runs.figure(feed_log, "v_feed_v"),
         )
-        if not (params.tau_d > 0 and params.v_set > 0 and params.c_gate > 0):
-            raise model.FitError("tau_D, V_set and C_G must be positive")
+        if not (params.tau_d > 0 and params.v_set > 0 and params.v_feed > 0 and params.c_gate > 0):
+            raise model.FitError("tau_D, V_set, V_F and C_G must be positive")
         v_0, r_on = params.clamp.on_resistance()
+        trigger = trigger_from(tau_log, set_log, lag_log, params.clamp, vdd)
 
         # transistor HBM, unpowered and at the corner's supply
         transistor = {}
         for supply in (0.0, vdd):
             log = deck(os.path.join(runs.BENCHES, "hbm.sp"), f"hbm_{supply:g}", supply,
-                       may_fail=("t_turn_on", "t_moff", "t_set", "t_reset", "t_fall"))
+                       may_fail=("t_turn_on", "t_moff", "t_set", "t_reset", "t_fall"),
+                       params={"vhbm": level})
             transistor[supply] = (runs.figure(log, "vpeak_v"), runs.figure(log, "t_hold_ns"))
     except (runs.RunError, model.FitError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
@@ -138,7 +173,8 @@ def main():
     # fitted parameters
     print(f"tau_d_ns = {params.tau_d * 1e9:.4g}")
     print(f"v_set_v = {params.v_set:.4g}")
-    print(f"trigger_rate_vps = {params.trigger_rate():.4g}")
+    print(f"v_feed_v = {params.v_feed:.4g}")
+    print_trigger(trigger, vdd)
     print(f"tau_t_ns = {params.tau_t * 1e9:.4g}")
     print(f"v_off_v = {params.v_off:.4g}")
     for tag, volts, seconds in zip(tags, anode, hold):
@@ -152,13 +188,21 @@ def main():
 
     # model against transistors
     for supply in (0.0, vdd):
-        times, states, hold_end = model.simulate_hbm(params, supply)
+        times, states, hold_end = model.simulate_hbm(params, supply, model.Hbm(volts=level))
         if not np.all(np.isfinite(states)):
             print(f"model bench: the model's HBM at {supply:g} V diverged", file=sys.stderr)
             return 1
         v_model, _ = model.peak(times, states)
-        t_model = model.on_time(params, times, states, hold_end)
+        try:
+            t_model = model.on_time(params, times, states, hold_end)
+        except model.FitError as error:
+            print(f"model bench: HBM at {supply:g} V: {error}", file=sys.stderr)
+            return 1
         v_tran, t_tran = transistor[supply]
+        if t_tran <= 0:
+            print(f"model bench: the transistor clamp never turned on at {supply:g} V",
+                  file=sys.stderr)
+            return 1
         tag = "0" if supply == 0 else re.sub(r"\.", "p", f"{supply:g}")
         print(f"model_vpeak_{tag}_v = {v_model:.4g}")
         print(f"tran_vpeak_{tag}_v = {v_tran:.4g}")
@@ -166,6 +210,8 @@ def main():
         print(f"tran_on_{tag}_ns = {t_tran:.4g}")
         print(f"model_vpeak_v = {v_model:.4g}")
         print(f"vpeak_err_pct = {100 * abs(v_model - v_tran) / v_tran:.3g}")
+        print(f"on_err_{tag}_pct = {100 * (t_model * 1e9 - t_tran) / t_tran:.3g}")
+        print(f"on_err_pct = {100 * abs(t_model * 1e9 - t_tran) / t_tran:.3g}")
     return 0
 
 

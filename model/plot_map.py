@@ -10,22 +10,34 @@ Usage: plot_map.py TRIGGER_LOG RAMP_LOG --out PNG
 """
 
 import argparse
+import math
 import os
 import re
 import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-
-import sevrail_model as model                # noqa: E402
-
-TRIGGERED_MA = 1.0         # ramp_quiet's limit: a set thyristor draws tens of mA
+TRIGGERED_MA = 1.0         # ramp_quiet's limit
+AGREE_FACTOR = 1.5         # a point within this factor of the threshold agrees
 LINE = re.compile(r"^(\w+) (\w+) (.*?): (.*)$")
 
 
-def read_points(path, bench, names):
-    """{(corner, temp, vdd, rate): {name: value}} from a signoff sim log."""
+def compare(rate, fired, threshold, factor=AGREE_FACTOR):
+    """Whether a transistor ramp agrees with the model's threshold, and by
+    what ratio the two differ (1 where the model predicts the ramp). A ramp
+    within the factor of the threshold agrees either way."""
+    if threshold <= 0 or rate <= 0:
+        raise ValueError("rates must be positive")
+    if fired == (rate >= threshold):
+        return True, 1.0
+    ratio = max(rate / threshold, threshold / rate)
+    return ratio <= factor, ratio
+
+
+def read_points(path, bench, names, optional=()):
+    """{(corner, temp, vdd, rate): {name: value}} from a signoff sim log.
+    Every name must be there; an optional one may be missing, but not
+    garbled."""
     if not os.path.exists(path):
         raise SystemExit(f"plot_map: missing log {path}")
     points = {}
@@ -43,6 +55,8 @@ def read_points(path, bench, names):
                 key = (match.group(2), float(where["temp"]), float(where["vdd"]),
                        float(where.get("rate", "nan")))
                 points[key] = {name: float(values[name]) for name in names}
+                points[key].update({name: float(values[name]) for name in optional
+                                    if name in values})
             except (KeyError, ValueError) as error:
                 raise SystemExit(f"plot_map: unparsed line in {path}: {line.strip()} ({error})")
     if not points:
@@ -61,39 +75,40 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    blocks = read_points(args.trigger_log, "trigger", ("tau_d_ns", "v_set_v"))
+    blocks = read_points(args.trigger_log, "trigger", ("detector_rate_vps", "ramp_threshold_vps"),
+                         optional=("gate_rate_vps",))
     ramps = read_points(args.ramp_log, "ramp", ("i_peak_ma",))
     corners = ["tt", "slow", "fast"]
     supplies = sorted({key[2] for key in blocks})
     temps = sorted({key[1] for key in blocks})
-    rates = np.logspace(5, 9, 81)
 
-    # model threshold at each block point; a map of rate, supply, temperature
+    # model threshold at each block point: the detector's and the gate lag's
     threshold = {}
-    for (corner, temp, vdd, _), values in blocks.items():
-        threshold[(corner, temp, vdd)] = model.ramp_threshold(
-            values["tau_d_ns"] * 1e-9, values["v_set_v"], vdd)
-    print("corner  temp  vdd   model threshold (V/s)  model triggers at")
-    for key in sorted(threshold):
-        fires = [r for r in rates if r >= threshold[key]]
-        first = f"{fires[0]:.3g}" if fires else "none up to 1e9"
-        print(f"{key[0]:6s} {key[1]:6.0f} {key[2]:5.2f} {threshold[key]:12.4g}  {first}")
+    print("corner  temp  vdd   detector (V/s)  gate lag (V/s)  threshold (V/s)")
+    for (corner, temp, vdd, _), values in sorted(blocks.items()):
+        threshold[(corner, temp, vdd)] = values["ramp_threshold_vps"]
+        gate = values.get("gate_rate_vps", math.inf)
+        print(f"{corner:6s} {temp:6.0f} {vdd:5.2f} {values['detector_rate_vps']:14.4g} "
+              f"{gate:15.4g} {values['ramp_threshold_vps']:16.4g}")
 
     # transistor points against the model
-    agree, total, misses = 0, 0, []
+    exact, within, total, worst, misses = 0, 0, 0, 1.0, []
     for (corner, temp, vdd, rate), values in sorted(ramps.items()):
         if (corner, temp, vdd) not in threshold:
             raise SystemExit(f"plot_map: no block run at {corner}, {temp} C, {vdd} V")
-        transistor = values["i_peak_ma"] > TRIGGERED_MA
-        predicted = rate >= threshold[(corner, temp, vdd)]
+        fired = values["i_peak_ma"] > TRIGGERED_MA
+        agrees, ratio = compare(rate, fired, threshold[(corner, temp, vdd)])
         total += 1
-        if transistor == predicted:
-            agree += 1
-        else:
+        exact += ratio == 1.0
+        within += agrees
+        worst = max(worst, ratio)
+        if ratio > 1.0:
             misses.append(f"{corner} {temp:.0f} C {vdd} V {rate:.3g} V/s: "
                           f"transistors {values['i_peak_ma']:.3g} mA, model "
-                          f"{'sets' if predicted else 'quiet'}")
-    print(f"model and transistors agree at {agree} of {total} ramp points")
+                          f"{'fires' if not fired else 'quiet'}, ratio {ratio:.3g}"
+                          f"{'' if agrees else ', outside the factor'}")
+    print(f"model and transistors agree at {exact} of {total} ramp points, and at "
+          f"{within} within a factor of {AGREE_FACTOR:g} of the threshold; worst ratio {worst:.3g}")
     for miss in misses:
         print("  differs: " + miss)
 
@@ -101,7 +116,8 @@ def main():
     colours = dict(zip(supplies, ["tab:blue", "tab:green", "tab:red"]))
     for axis, corner in zip(axes, corners):
         for vdd in supplies:
-            line = [threshold[(corner, temp, vdd)] for temp in temps]
+            # a threshold past the axis, or none, is drawn at its edge
+            line = [min(threshold[(corner, temp, vdd)], 1e9) for temp in temps]
             axis.plot(line, temps, color=colours[vdd], label=f"model, {vdd:g} V")
             for (c, temp, v, rate), values in ramps.items():
                 if c != corner or v != vdd:
@@ -120,7 +136,7 @@ def main():
     axes[0].set_ylabel("temperature (C)", fontsize=8)
     axes[0].legend(fontsize=6, loc="lower left")
     figure.suptitle("Trigger map: model threshold (lines), transistor ramps "
-                    "(filled: set, open: quiet), extracted c", fontsize=8)
+                    "(filled: fired over 1 mA, open: quiet), extracted c", fontsize=8)
     figure.tight_layout()
     figure.savefig(args.out, dpi=100)
     print(f"wrote {args.out}")

@@ -62,11 +62,12 @@ def read_inlined(path):
     return out
 
 
-def deck_text(path, header, netlist, vdd=None):
+def deck_text(path, header, netlist, vdd=None, params=None):
     """The deck at path, ready to run: title, corner header, netlist, body.
 
-    Inner nets of an extracted instance are named as signoff names them
-    (v(xdut.xthy.g1) becomes v(xdut.xthy_g1)).
+    Parameters other than vdd replace the deck's own default, which must be
+    there. Inner nets of an extracted instance are named as signoff names
+    them (v(xdut.xthy.g1) becomes v(xdut.xthy_g1)).
     """
     lines = read_inlined(path)
     with open(header) as handle:
@@ -76,6 +77,12 @@ def deck_text(path, header, netlist, vdd=None):
             raise RunError(f"{header} sets no vdd")
         head = [f".param vdd={vdd}" if re.match(r"\.param\s+vdd\s*=", line, re.I) else line
                 for line in head]
+    for name, value in (params or {}).items():
+        default = re.compile(rf"\.param\s+{re.escape(name)}\s*=", re.I)
+        places = [n for n, line in enumerate(lines) if default.match(line)]
+        if len(places) != 1:
+            raise RunError(f"{path} has {len(places)} defaults of the parameter {name}")
+        lines[places[0]] = f".param {name} = {value}"
     flat = extracted_cells(netlist)
     flat = {name.lower() for name in flat}
     instances = [line.split()[0] for line in lines
@@ -89,13 +96,13 @@ def deck_text(path, header, netlist, vdd=None):
     return "\n".join([lines[0]] + head + [f".include {netlist}"] + body) + "\n"
 
 
-def run_deck(path, folder, header, netlist, vdd=None, may_fail=(), timeout=1800):
+def run_deck(path, folder, header, netlist, vdd=None, may_fail=(), timeout=1800, params=None):
     """Runs one deck in its own folder and returns the log text. A measure
     that fails is an error unless its name is in may_fail."""
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
-        handle.write(deck_text(path, header, netlist, vdd))
+        handle.write(deck_text(path, header, netlist, vdd, params))
     log = os.path.join(folder, "run.log")
     with open(log, "w") as handle:
         try:

@@ -8,12 +8,16 @@ Detector    dV_T/dt = a(V) dV/dt - V_T / tau_D
 Gate        dV_G/dt = k(V) dV/dt - I_K(V_T, V_G) / C_G, with I_K the driver's sink
             current, idle until V_T first reaches V_set, held for t_hold after
 HBM         L di/dt = V_S(t) - V_C - R i - V_D(i) - V,   C dV_C/dt = i
-Trigger     a ramp of rate r sets the thyristor when tau_D r (1 - e^(-t/tau_D))
-            reaches V_set, so the threshold rate is V_set / tau_D
+Trigger     a ramp of rate r fires the clamp by whichever path needs the
+            lower rate. TRIG reaches tau_D r (1 - e^(-t/tau_D)) and sets the
+            thyristor at V_set. GATE follows the rail through the driver's
+            pull-up and lags it by b tau_G r (1 - e^(-t/tau_G)), and the clamp
+            passes 1 mA when that lag reaches V_on. Both peak at the ramp's
+            top, t = vdd / r.
 Hold        t_hold = tau_T ln(V_T0 / V_off) from the closing of the anode
             feed. The feed ties the anode to the rail while TRIG is high, and
-            closes when TRIG falls back through V_set after the set, so V_T0
-            is the rail at that moment.
+            closes when TRIG falls back through its own level V_F after the
+            set, so V_T0 is the rail at that moment.
 """
 
 import math
@@ -23,6 +27,7 @@ import numpy as np
 
 THERMAL_V = 0.02585
 THRESHOLD_A = 2.4e-3      # clamp on: 0.2 uA/um, as the benches' |Vtp| reference
+FIRING_A = 1e-3           # a ramp fires the clamp: ramp_quiet's limit
 
 
 class FitError(ValueError):
@@ -94,6 +99,17 @@ class Clamp:
             raise FitError("clamp current does not rise with voltage")
         return float(np.interp(amps, self.amps, self.volts))
 
+    def v_sg_at(self, amps):
+        """Source-gate voltage at a small current, interpolated on the
+        current's logarithm, where the clamp conducts below threshold."""
+        live = self.amps > 0
+        volts, log_amps = self.volts[live], np.log(self.amps[live])
+        if volts.size < 2 or np.any(np.diff(log_amps) <= 0):
+            raise FitError("clamp current does not rise with voltage below threshold")
+        if not log_amps[0] <= math.log(amps) <= log_amps[-1]:
+            raise FitError(f"clamp table does not span {amps:.3g} A")
+        return float(np.interp(math.log(amps), log_amps, volts))
+
     def on_resistance(self, low=0.5, high=1.0):
         """V_0 and R_on of the line through the table between two currents."""
         points = np.linspace(low, high, 11)
@@ -144,18 +160,11 @@ class Parameters:
     idle: Driver            # HOLD_N high: kick and pull-up
     held: Driver            # HOLD_N low: kick and hold pull-down
     rail: Rail
+    v_feed: float           # TRIG at which the anode feed closes, V
 
     def threshold(self):
         """Clamp |Vtp| as the benches read it, from the clamp table."""
         return float(np.interp(THRESHOLD_A, self.clamp.amps, self.clamp.volts))
-
-    def trigger_rate(self):
-        """Slowest ramp rate that sets the thyristor, V/s."""
-        return self.v_set / self.tau_d
-
-    def trig_on_ramp(self, rate, t):
-        """TRIG on a ramp of the given rate, t after its start."""
-        return self.tau_d * rate * (1 - math.exp(-t / self.tau_d))
 
     def hold(self, anode_v):
         """Hold from an anode start voltage, s (0 below V_off)."""
@@ -189,6 +198,54 @@ def ramp_threshold(tau_d, v_set, vdd):
     return math.exp(high)
 
 
+def fit_lag(rates, lags, vdd):
+    """Gain b and time constant tau of the lag law
+    lag = b tau r (1 - e^(-t_r/tau)), t_r = vdd / r, from the lags at the
+    tops of two ramps. The ratio of the two lags falls from r2/r1 for a
+    short tau to 1 for a long one, so tau is found by bisection."""
+    (r1, l1), (r2, l2) = sorted(zip(rates, lags))
+    if not (r1 > 0 and r2 > r1 and l1 > 0 and l2 > 0 and vdd > 0):
+        raise FitError("the lag fit needs two rates and two positive lags")
+    ratio = l2 / l1
+    if not 1 < ratio < r2 / r1:
+        raise FitError(f"lags {l1:.3g} and {l2:.3g} V do not follow the lag law")
+
+    def lag_ratio(tau):
+        return ramp_peak_trig(tau, r2, vdd) / ramp_peak_trig(tau, r1, vdd)
+
+    low, high = math.log(1e-12), math.log(1e-3)
+    for _ in range(200):
+        middle = (low + high) / 2
+        if lag_ratio(math.exp(middle)) > ratio:
+            low = middle
+        else:
+            high = middle
+    tau = math.exp(high)
+    return l1 / ramp_peak_trig(tau, r1, vdd), tau
+
+
+@dataclass
+class Trigger:
+    """The two paths by which a power-up ramp turns the clamp on."""
+
+    tau_d: float            # detector time constant, s
+    v_set: float            # TRIG that sets the thyristor, V
+    gain_g: float           # share b of the lag law that GATE lags the rail by
+    tau_g: float            # GATE's lag time constant, s
+    v_on: float             # clamp V_SG at the firing current, V
+
+    def detector_rate(self, vdd):
+        """Slowest ramp whose TRIG sets the thyristor, V/s."""
+        return ramp_threshold(self.tau_d, self.v_set, vdd)
+
+    def gate_rate(self, vdd):
+        """Slowest ramp whose gate lag fires the clamp, V/s."""
+        return ramp_threshold(self.tau_g, self.v_on / self.gain_g, vdd)
+
+    def threshold(self, vdd):
+        return min(self.detector_rate(vdd), self.gate_rate(vdd))
+
+
 # --------------------------------------------------------------------------
 # HBM stress
 # --------------------------------------------------------------------------
@@ -210,7 +267,7 @@ class Hbm:
         return THERMAL_V * math.log1p(max(amps, 0.0) / self.diode_is)
 
 
-def simulate_hbm(params, vdd, hbm=None, stop=1.5e-6, supply_res=10.0):
+def simulate_hbm(params, vdd, hbm=None, stop=4e-6, supply_res=10.0):
     """Rail, gate and TRIG under an HBM stress, by fourth-order Runge-Kutta.
 
     vdd = 0 is the unpowered clamp with its gate on VSS; otherwise the gate
@@ -222,6 +279,7 @@ def simulate_hbm(params, vdd, hbm=None, stop=1.5e-6, supply_res=10.0):
     hbm = hbm or Hbm()
     gate0 = vdd if vdd > 0 else 0.0
     latch = {"set": None, "end": None}
+    last_trig = 0.0
 
     def slope(t, state, driver):
         v, amps, v_cap, trig, gate = state
@@ -238,7 +296,9 @@ def simulate_hbm(params, vdd, hbm=None, stop=1.5e-6, supply_res=10.0):
 
     # fine steps over the edge, coarser once the clamp carries the stress
     times = np.concatenate([np.arange(0, 10e-9, 1e-12), np.arange(10e-9, 150e-9, 5e-12),
-                            np.arange(150e-9, stop + 1e-12, 10e-12)])
+                            np.arange(150e-9, 600e-9, 10e-12),
+                            np.arange(600e-9, stop + 1e-12, 50e-12)])
+    times = times[times <= stop + 1e-15]
     states = np.empty((times.size, 5))
     state = np.array([vdd, 0.0, 0.0, 0.0, gate0])
     states[0] = state
@@ -246,9 +306,12 @@ def simulate_hbm(params, vdd, hbm=None, stop=1.5e-6, supply_res=10.0):
         t, span = times[n], times[n + 1] - times[n]
         if latch["set"] is None and state[3] >= params.v_set:
             latch["set"] = t
-        if latch["set"] is not None and latch["end"] is None and state[3] < params.v_set:
-            # the anode feed closes, and the anode starts from the rail
+        if (latch["set"] is not None and latch["end"] is None
+                and state[3] < params.v_feed and state[3] <= last_trig):
+            # TRIG falls back through V_F: the anode feed closes, and the
+            # anode starts from the rail
             latch["end"] = t + params.hold(state[0])
+        last_trig = state[3]
         held = latch["set"] is not None and (latch["end"] is None or t < latch["end"])
         driver = params.held if held else params.idle
 
@@ -271,17 +334,20 @@ def simulate_hbm(params, vdd, hbm=None, stop=1.5e-6, supply_res=10.0):
 def on_time(params, times, states, hold_end=None):
     """Clamp on-time from the stress start: to the gate margin falling back
     under |Vtp| after it first passed it, or to the end of the hold if that
-    comes first; 0 if the clamp never turned on."""
+    comes first; 0 if the clamp never turned on. A clamp still on at the end
+    of the run has no on-time to give."""
     margin = states[:, 0] - states[:, 4]
     on = margin > params.threshold()
     if not on.any():
         return 0.0
     first = int(np.argmax(on))
     off = np.nonzero(~on[first:])[0]
-    last = times[-1] if off.size == 0 else times[first + off[0]]
-    if hold_end is not None:
-        last = min(last, hold_end)
-    return float(last)
+    ends = [times[first + off[0]]] if off.size else []
+    if hold_end is not None and hold_end <= times[-1]:
+        ends.append(hold_end)
+    if not ends:
+        raise FitError(f"the clamp is still on at the end of the run ({times[-1] * 1e9:.0f} ns)")
+    return float(min(ends))
 
 
 def peak(times, states):

@@ -19,13 +19,15 @@ Cwts   trig 0    0.15p
 .control
 save i(vsgate)
 * current out of the driver's GATE pin, TRIG swept inside, GATE outside
-dc Vtrig 0 3 0.05 Vgate 0 3 0.1
+* GATE goes below VSS while the rail falls after a discharge, where the
+* hold pull-down conducts backwards and holds it near VSS.
+dc Vtrig 0 3 0.05 Vgate -1 3 0.1
 let i_idle = i(vsgate)
 set wr_singlescale
 wrdata driver_idle.txt i_idle
 alterparam hold = 0
 reset
-dc Vtrig 0 3 0.05 Vgate 0 3 0.1
+dc Vtrig 0 3 0.05 Vgate -1 3 0.1
 let i_held = i(vsgate)
 wrdata driver_held.txt i_held
 let points = length(i_held)

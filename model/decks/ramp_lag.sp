@@ -1,0 +1,30 @@
+sevrail model ramp_lag: clamp gate lag behind slow power-up ramps
+* ==========================================================================
+* ramp_lag.sp : gate lag of the drawn clamp on two supply ramps
+* ==========================================================================
+.include ../../cells/sevrail.spice
+.param rate = 2e6
+.csparam vsup = {vdd}
+
+* supply ramp behind 10 ohm, as in the ramp bench, TM left open
+Vsup   sup  0    PWL(0 0 {vdd/rate} {vdd})
+Rsup   sup  vdd  10
+Xdut   vdd  0    tm   sevrail
+
+* Both rates lie below every threshold, so GATE rises through the driver's
+* pull-up alone and the lag at the ramp's top follows the lag law.
+.control
+save v(vdd) v(xdut.gate)
+foreach tag 2e6 3e6
+  alterparam rate = $tag
+  reset
+  let ttop = vsup/$tag
+  let tstop = ttop + 20n
+  tran 1n $&tstop 0 2n uic
+  meas tran rail_top_{$tag}_v find v(vdd) at=$&ttop
+  meas tran gate_top_{$tag}_v find v(xdut.gate) at=$&ttop
+  let lag = rail_top_{$tag}_v - gate_top_{$tag}_v
+  echo "gate_lag_{$tag}_v = $&lag"
+end
+.endc
+.end
