@@ -384,9 +384,9 @@ capacitance only, the others from the model or the schematic blocks.
        everywhere and from 3e6 V/s at 105 C (*c*). The margin above
        1e6 V/s is a factor of 3 at 105 C.
      - serious for the model's map
-     - *not mended*. The cause of the lower set level on a slow ramp is not
-       found. The datasheet gives the transistor sweep as the figure and
-       the map for its shape only.
+     - Found: below 5e7 V/s a ramp fires the clamp through the gate's lag
+       behind the rail and through the hold path, never by setting the
+       thyristor. The model now carries the gate lag (case T7).
      - ``make sweeps`` and ``make model-map`` (design notes on the model
        and on the sweeps).
    * - V1
@@ -486,8 +486,17 @@ the schematic.
      - The model's trigger threshold lies 1.6 to 9 times above the
        transistors', and its on-time differs by -17 to +35 %.
      - serious for the model
-     - *not built yet*.
-     - *not built yet*.
+     - On-time: the driver's tables reach below VSS, where MD holds the
+       gate after a discharge, and the hold is fitted from the anode once
+       the feed has closed and starts in the model where TRIG falls
+       through the feed's own level V_F. Trigger: the thyristor does not
+       set on ramps up to 5e7 V/s, and the model's threshold is the lower
+       of the rates of the gate's lag law, fitted on the drawn clamp, and
+       of the detector's law. The hold path that fires the clamp from 1e7 to
+       2e7 V/s is not modelled (model note, sections 3 and 6).
+     - Own row model_on_time at every corner, unpowered and powered.
+       ``make sweeps`` and ``make model-map`` for the map, whose
+       agreement stands in the pending row model_trigger.
    * - T8
      - The drawn clamp is about five times its array in area. The small
        blocks leave most of their width empty.

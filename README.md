@@ -89,6 +89,7 @@ at the corner, with the transistor HBM on the *c* netlist.
 | function, rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.65 V | c | slow, 105 C, 1.32 V |
 | model_vpeak, model's HBM peak against the transistors' | at most 10 % | 2.1 % | model against c | fast, 1.32 V |
 | model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.58 V | model | tt, 1.2 V |
+| model_on_time (own row), model's HBM on-time against the transistors' | at most 10 % | 5.6 % | model against c | slow, 1.08 V |
 | hold_mismatch, 16 samples | at least 600 ns | 1801 ns | c | tt, 27 C, 1.2 V |
 | release_mismatch, 16 samples | at most 5 us | 2.96 us | c | tt, 1.32 V, 10 ohm |
 | ramp_mismatch, 16 samples | at most 1 mA | 0.0462 mA | c | tt, 1.32 V |
@@ -118,9 +119,10 @@ gate drawn to VSS lifts the model's own HBM peak to 4.20 V and fails
 model_hbm_peak.
 In the layout, a top-row finger left off the gate bus fails LVS. The whole
 .ci/run, in a fresh clone with an empty HOME and nothing beside it, exited
-0 after 24.5 minutes of wall time and 147 minutes of processor time on
-this 8-core machine (design note on the extracted run time). At the
-crossing of ff devices with wcs passives the 1e6 V/s power-up ramp draws
+0 after 51.1 minutes of wall time and 314 minutes of processor time on
+this 8-core machine, which ran the unchanged drawn-clamp configuration at
+about half the speed of the last record (design note on the extracted run
+time). At the crossing of ff devices with wcs passives the 1e6 V/s power-up ramp draws
 at most 0.138 mA at 105 C (`make crossings` on the compact layout, *c*); it drew 1.39 mA there
 before the start-up capacitor C_H (design note on the power-up ramp at ff
 devices with wcs passives).

@@ -138,6 +138,7 @@ the transistor HBM on the *c* netlist.
 | function, rail at 1 A, 100 ns | at most 3.3 V | 2.65 V | slow, 105 C, 1.32 V | c |
 | model_vpeak, model's HBM peak against the transistors' | at most 10 % | 2.1 % | fast, 1.32 V | model against c |
 | model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.58 V | tt, 1.2 V | model |
+| model_on_time (own row), model's HBM on-time against the transistors' | at most 10 % | 5.6 % | slow, 1.08 V | model against c |
 
 The turn-on and 1 A figures read lower without wiring resistance, so the
 *rc* figures of the first table bind where a row stands in both. The
@@ -178,6 +179,42 @@ over the three corners, -40 and 105 C, and the supplies 0, 1.08 and
 | 1.5 kV | unpowered | 2.53 V (slow, 105 C) | 888 ns (fast, -40 C) | 891 ns |
 | 1.5 kV | 1.08 or 1.32 V | 2.84 V (slow, 105 C, 1.32 V) | 1358 ns (fast, 105 C, 1.08 V) | 2298 ns |
 
+The model of section 11 predicts the same figures at each corner's own
+temperature, unpowered and at the corner's supply. Its predictions are
+given below beside the transistors' at the same point (`signoff sim
+signoff/sevrail.toml model --corner tt,slow,fast --samples 0 --at
+vhbm=250,500` for 250 and 500 V, and `signoff run signoff/sevrail.toml`
+for 1.5 kV; model against *c*).
+
+| HBM level | Corner | Supply | Peak, model | Peak, transistors | On-time, model | On-time, transistors |
+|---|---|---|---|---|---|---|
+| 250 V | tt, 27 C | unpowered | 1.38 V | 1.48 V | 629 ns | 629 ns |
+| 250 V | tt, 27 C | 1.2 V | 2.39 V | 2.39 V | 1739 ns | 1696 ns |
+| 250 V | slow, -40 C | unpowered | 1.53 V | 1.63 V | 628 ns | 628 ns |
+| 250 V | slow, -40 C | 1.08 V | 2.40 V | 2.39 V | 1916 ns | 1965 ns |
+| 250 V | fast, 105 C | unpowered | 1.49 V | 1.31 V | 429 ns | 583 ns |
+| 250 V | fast, 105 C | 1.32 V | 2.35 V | 2.36 V | 1418 ns | 1323 ns |
+| 500 V | tt, 27 C | unpowered | 1.52 V | 1.58 V | 730 ns | 730 ns |
+| 500 V | tt, 27 C | 1.2 V | 2.46 V | 2.47 V | 1749 ns | 1689 ns |
+| 500 V | slow, -40 C | unpowered | 1.60 V | 1.72 V | 729 ns | 729 ns |
+| 500 V | slow, -40 C | 1.08 V | 2.47 V | 2.47 V | 1936 ns | 1930 ns |
+| 500 V | fast, 105 C | unpowered | 1.46 V | 1.46 V | 730 ns | 732 ns |
+| 500 V | fast, 105 C | 1.32 V | 2.43 V | 2.46 V | 1426 ns | 1331 ns |
+| 1.5 kV | tt, 27 C | unpowered | 2.25 V | 2.25 V | 889 ns | 889 ns |
+| 1.5 kV | tt, 27 C | 1.2 V | 2.58 V | 2.62 V | 1789 ns | 1804 ns |
+| 1.5 kV | slow, -40 C | unpowered | 2.29 V | 2.29 V | 889 ns | 888 ns |
+| 1.5 kV | slow, -40 C | 1.08 V | 2.57 V | 2.60 V | 2161 ns | 2289 ns |
+| 1.5 kV | fast, 105 C | unpowered | 2.23 V | 2.23 V | 890 ns | 891 ns |
+| 1.5 kV | fast, 105 C | 1.32 V | 2.58 V | 2.63 V | 1455 ns | 1382 ns |
+
+At 250 and 500 V the model holds the powered peak within 1.2 % and the
+powered on-time within 7.2 %, and the unpowered on-time within 0.2 % where
+the rail's decay ends it. It reads the unpowered peak up to 7.3 % low at
+tt and slow and 14 % high at fast, 250 V (the cause was not studied). At
+fast, 250 V the thyristor resets first, and the model ends the hold at
+429 ns against the transistors' 583 ns: on a weak discharge the anode
+starts near V_off, where the log law is most sensitive to its start.
+
 On an unpowered rail the on-time ends when the rail, discharging after the
 stress, falls below the clamp's threshold, so it grows with the level. At
 250 V at fast, -40 C the thyristor did not set in this run (the bench
@@ -195,7 +232,7 @@ measurement after a weak discharge).
 The hold from an anode that starts at the supply, the case of a weak
 stress on a powered rail, is the thyristor_hold bench's t_hold_1p32 (anode
 at 1.32 V, schematic blocks with the extracted port loads). It reads
-827 ns at tt, 859 ns at slow and 725 ns at fast (the model bench's own
+856 ns at tt, 979 ns at slow and 698 ns at fast (the model bench's own
 runs at each corner, `signoff run signoff/sevrail.toml`), and the
 crossings give 557 ns at ss devices with bcs passives and 1245 ns at ff
 devices with wcs passives (`make crossings`). The 557 ns at the crossing
@@ -281,21 +318,16 @@ clamp as one instance read 4.4 to 6.0 V.
 
 ## 6. Power-up and the trigger map
 
-A supply ramp from 0 V sets the thyristor when TRIG reaches the set level,
-which on a ramp of rate r is TRIG = tau_D r (1 - e^(-t/tau_D)). The row
-ramp_quiet holds the peak supply current under 1 mA on ramps of 1e5 and
-1e6 V/s at every corner, at both supply ends and temperatures (section 4).
-The map below gives the model's threshold rate against temperature for
-each supply and corner, with the transistor ramps of `make sweeps` on it
-(`make model-map`, model with parameters from schematic block runs;
-transistor points *c*, on the compact layout).
+While the supply ramps up, the clamp gate follows the rail through the
+driver's pull-up and lags it, and the thyristor's anode and K lag the rail
+too. The row ramp_quiet holds the peak supply current under 1 mA on ramps
+of 1e5 and 1e6 V/s at every corner, at both supply ends and temperatures
+(section 4). The transistor ramps are given below as the largest peak
+supply current over supply and temperature at each corner, and how many of
+the nine runs fired the clamp (peak over 1 mA; `make sweeps`, *c*, on the
+compact layout).
 
-The transistor ramps are given below as the largest peak supply current
-over supply and temperature at each corner, and how many of the nine runs
-set the thyristor (peak over 1 mA; `make sweeps`, *c*, on the compact
-layout).
-
-| Rate (V/s) | tt peak | tt set | slow peak | slow set | fast peak | fast set |
+| Rate (V/s) | tt peak | tt fired | slow peak | slow fired | fast peak | fast fired |
 |---|---|---|---|---|---|---|
 | 1e5 | 0.0099 mA | 0 of 9 | 0.0071 mA | 0 of 9 | 0.016 mA | 0 of 9 |
 | 1e6 | 0.084 mA | 0 of 9 | 0.065 mA | 0 of 9 | 0.120 mA | 0 of 9 |
@@ -305,15 +337,38 @@ layout).
 | 1e9 | 42.6 mA | 9 of 9 | 38.1 mA | 9 of 9 | 47.2 mA | 9 of 9 |
 
 The clamp stays off up to 1e6 V/s and fires from 1e8 V/s at every point.
-At 1e7 V/s it fires at 12 of the 27 points, 8 of them at 105 C, and at
-3e6 V/s at 4 points, all at 105 C, with peaks under 1.6 mA. On the former
-layout it fired from 1e7 V/s everywhere. A ramp that fires releases within 5 us
-of its end. The model's threshold, V_set / tau_D corrected for the ramp's
-length, reads 1.6e7 to 2.7e7 V/s. On the compact layout 146 of the 162
-points agree (127 on the former layout); at the 16 that differ the
-transistors set at 3e6 or 1e7 V/s while the model is quiet, and its
-threshold lies 1.8 to 9.0 times above their rate (`make model-map`). The map is given for the shape of the threshold over
-supply and temperature. The transistor figures stand for the clamp.
+The thyristor does not set on a ramp up to 5e7 V/s: over 189 ramps of 2e6
+to 5e7 V/s at every corner, supply and temperature its state node G1 rose
+to 0.47 V at most, and the same ramps with TRIG held at VSS drew the same
+current (model note, section 3). Two other paths fire the clamp. From
+3e6 V/s at 105 C, and from 5e6 or 1e7 V/s at lower temperatures, the gate
+lags the rail by the clamp's threshold, and the clamp conducts 1 to 5 mA
+below threshold. From about 1e7 to 2e7 V/s the thyristor's buffer reads
+the lagging K as a set pair long enough for the driver to pull the gate
+down, and the clamp draws 20 to 47 mA until K has caught up. At nine of the
+27 points, all at -40 or 27 C, neither path fires below 5e7 V/s, and the
+kick fires the clamp at 1e8 V/s, where TRIG passes 1 V. Every ramp that
+fired released within 5 us of its end.
+
+The model (section 11) treats each path as a first-order lag of the ramp
+and gives the threshold as the lower of two rates: the one at which the
+gate's lag reaches the clamp's V_SG at 1 mA, and the one at which TRIG
+reaches V_set. The map below draws it against temperature for each
+supply and corner, with the transistor ramps on it (`make model-map`,
+model with the gate lag from the drawn clamp, *c*, and the other
+parameters from schematic block runs; transistor points *c*).
+
+On the rates of `make sweeps` the model predicts 161 of the 162 transistor
+ramps, and the one it misses (fast, 105 C, 1.08 V, 3e6 V/s, 1.01 mA) lies
+within a factor of 1.05 of its threshold. A finer grid of 2e6 to 5e7 V/s
+with the same bench (model note, section 6) shows where it is weakest. At
+nine points at -40 and 27 C, where the gate lag cannot reach the clamp's
+threshold, the model fires from 1.6e7 to 2.5e7 V/s by the detector's law,
+while the transistors stay quiet up to 5e7 V/s, so the model's threshold
+is at least 2.0 to 3.1 times too low there.
+Between 1e7 and 2e7 V/s the transistors also fire through the thyristor's
+buffer and hold path, which the model does not carry. The map is a design
+aid; the transistor sweep is the figure for the clamp.
 
 ![Trigger map](trigger_map.png)
 
@@ -457,55 +512,73 @@ integrates the equations below in time.
 | detector | dV_T/dt = a(V) dV/dt - V_T / tau_D |
 | gate | dV_G/dt = k(V) dV/dt - I_K(V_T, V_G) / C_G |
 | HBM network | L di/dt = V_S(t) - V_C - R i - V_D(i) - V, C dV_C/dt = i |
-| trigger | a ramp sets the thyristor when tau_D r (1 - e^(-t/tau_D)) reaches V_set, so the threshold rate is V_set / tau_D for slow ramps |
-| hold | t_hold = tau_T ln(V_T0 / V_off), from the moment TRIG falls back through V_set after the set, V_T0 the rail at that moment |
+| hold | t_hold = tau_T ln(V_T0 / V_off), from the moment TRIG falls back through the feed's level V_F after the set, V_T0 the rail at that moment |
+| power-up ramp, detector | TRIG = tau_D r (1 - e^(-t/tau_D)) reaches V_set |
+| power-up ramp, gate lag | V - V_G = b tau_G r (1 - e^(-t/tau_G)) reaches V_on, the clamp's V_SG at 1 mA |
+
+On a ramp of rate r to vdd both lags are largest at the ramp's top,
+t = vdd / r, and the model's threshold is the lower of the two paths' rates. The
+gate lag sets it wherever the clamp fires below 1e7 V/s (section 6).
 
 Every parameter comes from a block run at the corner, in the command bench
 model of signoff/sevrail.toml: the clamp's I(V) with GATE at VSS
 (I_C, V_0 and R_on), the driver's sink current over TRIG and GATE with
-HOLD_N idle and held (I_K), the gate's charge (C_G), the detector's step
-response (tau_D), the set level on a slow TRIG ramp (V_set), and the hold
-from four anode voltages (tau_T and V_off). The rail's capacitance C_R and
-its couplings k and a to GATE and TRIG are read from a small-signal run of
-the whole drawn clamp at 100 MHz, with the thyristor started in its reset
-state. The bench then runs the transistor HBM at the same corner, unpowered
-and at the corner's supply, and prints the model's error on the peak.
+HOLD_N idle and held (I_K, GATE from -1 to 3 V), the gate's charge (C_G),
+the detector's step response (tau_D), the set level on a slow TRIG ramp
+(V_set), the feed's closing level on a falling TRIG (V_F), and the hold
+from four anode voltages read once the feed has closed (tau_T and V_off).
+The rail's capacitance C_R and its couplings k and a to GATE and TRIG are
+read from a small-signal run of the whole drawn clamp at 100 MHz, with the
+thyristor started in its reset state. The bench then runs the transistor
+HBM at the same corner, unpowered and at the corner's supply, and prints
+the model's error on the peak and on the on-time. The ramp's gate lag b
+and tau_G come from the gate's lag behind the rail at the top of 2e6 and
+3e6 V/s ramps on the whole drawn clamp, and V_on from the clamp's I(V), in
+the map's own block runs (`make model-map`).
 
 The fitted parameters and the comparison at each corner are given below
 (`signoff run signoff/sevrail.toml`, bench model; model with parameters from
 schematic block runs and the drawn clamp's rail, transistors on the *c*
 netlist).
 
+The parameters are given below.
+
 | Parameter | tt | slow | fast |
 |---|---|---|---|
 | tau_D | 44.9 ns | 62.0 ns | 29.5 ns |
-| V_set | 0.676 V | 0.750 V | 0.585 V |
-| threshold rate V_set / tau_D | 1.51e7 V/s | 1.21e7 V/s | 1.98e7 V/s |
-| tau_T | 706 ns | 792 ns | 591 ns |
-| V_off | 0.37 V | 0.37 V | 0.39 V |
-| hold fit error, four anode voltages | within 5.7 % | within 5.6 % | within 4.8 % |
+| V_set | 0.676 V | 0.750 V | 0.587 V |
+| V_F | 0.838 V | 0.846 V | 0.830 V |
+| tau_T | 1749 ns | 2126 ns | 1242 ns |
+| V_off | 0.80 V | 0.84 V | 0.73 V |
+| hold fit error, four anode voltages | within 1.1 % | within 2.5 % | within 0.1 % |
 | C_G, gate node | 31.2 pF | 27.2 pF | 35.4 pF |
 | clamp V_0, R_on (0.5 to 1 A) | 1.26 V, 1.09 ohm | 1.32 V, 1.06 ohm | 1.19 V, 1.14 ohm |
 | clamp at 1 A, GATE on VSS | 2.33 V | 2.37 V | 2.32 V |
+| gate lag b, tau_G | 0.52, 834 ns | 0.44, 5115 ns | 0.56, 418 ns |
+| V_on, clamp at 1 mA | 0.598 V | 0.733 V | 0.436 V |
+| ramp threshold at the corner's supply | 1.79e7 V/s (gate lag) | 2.23e7 V/s (detector) | 2.69e6 V/s (gate lag) |
 
-| Corner | Supply | Model peak | Transistor peak | Error | Model on-time | Transistor on-time |
-|---|---|---|---|---|---|---|
-| tt, 27 C | unpowered | 2.249 V | 2.250 V | 0.04 % | 1256 ns | 889 ns |
-| tt, 27 C | 1.2 V | 2.574 V | 2.609 V | 1.4 % | 1290 ns | 1783 ns |
-| slow, -40 C | unpowered | 2.287 V | 2.288 V | 0.04 % | 1417 ns | 888 ns |
-| slow, -40 C | 1.08 V | 2.566 V | 2.591 V | 1.0 % | 1470 ns | 2279 ns |
-| fast, 105 C | unpowered | 2.230 V | 2.231 V | 0.02 % | 1040 ns | 891 ns |
-| fast, 105 C | 1.32 V | 2.574 V | 2.630 V | 2.1 % | 1056 ns | 1366 ns |
+The model's HBM against the transistors' is given below. The rows
+model_vpeak (at most 10 %) and model_on_time (own row, at most 10 %) take
+the worse of the two supplies at each corner.
 
-The clamp's on-resistance from the block run (about 1.1 ohm between 0.5
-and 1 A) is higher than the TLP curve's 0.82 to 0.89 ohm between 1 and
-2.5 A, because the clamp's current still rises faster than linearly at
-1 A.
+| Corner | Supply | Model peak | Transistor peak | Error | Model on-time | Transistor on-time | Error |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | unpowered | 2.249 V | 2.249 V | 0.02 % | 889 ns | 889 ns | 0.00 % |
+| tt, 27 C | 1.2 V | 2.580 V | 2.615 V | 1.3 % | 1789 ns | 1804 ns | -0.8 % |
+| slow, -40 C | unpowered | 2.287 V | 2.287 V | 0.01 % | 889 ns | 888 ns | 0.08 % |
+| slow, -40 C | 1.08 V | 2.572 V | 2.596 V | 0.9 % | 2161 ns | 2289 ns | -5.6 % |
+| fast, 105 C | unpowered | 2.230 V | 2.231 V | 0.02 % | 890 ns | 891 ns | -0.13 % |
+| fast, 105 C | 1.32 V | 2.580 V | 2.634 V | 2.1 % | 1455 ns | 1382 ns | 5.3 % |
 
-The model's on-time is 17 to 60 % longer than the transistors' after an
-unpowered discharge and 23 to 36 % shorter on a powered rail. Its hold
-starts when TRIG falls back through V_set, from the rail at that moment,
-while the feed's own gate has a threshold of its own. The log law also fits
-the present timer only to within about 6 %, because the well node W takes
-a share of the anode's charge once the rail falls below it. The on-time is
-printed for information and judges nothing.
+The unpowered on-time ends when the decaying rail falls back under the
+clamp's threshold, which the model follows with its gate held near VSS by
+the hold pull-down. The powered on-time ends with the thyristor's reset,
+from the anode that the feed leaves when TRIG falls through V_F. The log
+law then fits the timer within 2.5 % at every corner. The clamp's
+on-resistance from the block run (about 1.1 ohm between 0.5 and 1 A) is
+higher than the TLP curve's 0.82 to 0.89 ohm between 1 and 2.5 A, because
+the clamp's current still rises faster than linearly at 1 A. With the
+planted fault tests/faults/kick_gate_grounded.patch the model's own peak
+rises to 4.20 V, and the own row model_hbm_peak fails (design note on the
+model).

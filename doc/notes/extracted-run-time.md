@@ -125,3 +125,22 @@ The resistance extraction is four times faster than on the former layout,
 because the rails' stripes carry few Via3 (layout note, section 4). On a
 2-core machine the 147 processor-minutes would take about 75 to 80 minutes,
 an estimate that was not run, inside CI's 120 minutes.
+
+With the model's own on-time row (model_on_time) and its two new block
+decks in the model bench, the whole `.ci/run` in a fresh clone of commit
+5f463b7, with an empty HOME and nothing beside it, exited 0 after 51.1
+minutes of wall time and 314 minutes of processor time on this 8-core
+machine. The drawn-clamp configuration took 85 s of extraction and 483 s
+of rows, and the models configuration 1508 s of rows and 952 s of faults,
+as signoff printed them. Every row's figure other than the model's was the
+same as in the last record, and the drawn-clamp configuration, which this
+change did not touch, took 2.1 times its recorded 234 s of rows; the
+device tables (`make -C tables tables`), also unchanged, took 31 s against
+the recorded 20 s. So this machine ran at about half the speed of the one
+of the last record. The model bench took about 290 s a corner, of which
+the new decks (feed_level.sp and the two ramps of ramp_lag.sp on the drawn
+clamp) took about 31 s and the model's two integrations about 88 s. Its
+reruns under the fault kick_gate_grounded cost as much again. The run is
+21 minutes over the 30-minute aim on 8 cores. On a 2-core machine of this
+speed the 314 processor-minutes would take about 160 minutes, over CI's
+120, an estimate that was not run.
