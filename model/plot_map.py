@@ -15,8 +15,6 @@ import os
 import re
 import sys
 
-import numpy as np
-
 TRIGGERED_MA = 1.0         # ramp_quiet's limit
 AGREE_FACTOR = 1.5         # a point within this factor of the threshold agrees
 LINE = re.compile(r"^(\w+) (\w+) (.*?): (.*)$")
