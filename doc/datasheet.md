@@ -336,7 +336,8 @@ compact layout).
 | 1e8 | 42.6 mA | 9 of 9 | 38.1 mA | 9 of 9 | 47.2 mA | 9 of 9 |
 | 1e9 | 42.6 mA | 9 of 9 | 38.1 mA | 9 of 9 | 47.2 mA | 9 of 9 |
 
-The clamp stays off up to 1e6 V/s and fires from 1e8 V/s at every point.
+The clamp stays off up to 1e6 V/s, and from 1e8 V/s the supply current
+passes 1 mA at every point.
 The thyristor does not set on a ramp up to 5e7 V/s: over 189 ramps of 2e6
 to 5e7 V/s at every corner, supply and temperature its state node G1 rose
 to 0.47 V at most, and the same ramps with TRIG held at VSS drew the same
@@ -346,9 +347,10 @@ lags the rail by the clamp's threshold, and the clamp conducts 1 to 5 mA
 below threshold. From about 1e7 to 2e7 V/s the thyristor's buffer reads
 the lagging K as a set pair long enough for the driver to pull the gate
 down, and the clamp draws 20 to 47 mA until K has caught up. At nine of the
-27 points, all at -40 or 27 C, neither path fires below 5e7 V/s, and the
-kick fires the clamp at 1e8 V/s, where TRIG passes 1 V. Every ramp that
-fired released within 5 us of its end.
+27 points, all at -40 or 27 C, neither path fires below 5e7 V/s. At
+slow and tt, -40 C, 1.08 V a ramp of 1e8 V/s draws 1.3 to 1.5 mA, about
+the charging current of the rail's own capacitance, with TRIG at 0.70 to
+0.74 V. Every ramp that fired released within 5 us of its end.
 
 The model (section 11) treats each path as a first-order lag of the ramp
 and gives the threshold as the lower of two rates: the one at which the
@@ -365,10 +367,10 @@ with the same bench (model note, section 6) shows where it is weakest. At
 nine points at -40 and 27 C, where the gate lag cannot reach the clamp's
 threshold, the model fires from 1.6e7 to 2.5e7 V/s by the detector's law,
 while the transistors stay quiet up to 5e7 V/s, so the model's threshold
-is at least 2.0 to 3.1 times too low there.
-Between 1e7 and 2e7 V/s the transistors also fire through the thyristor's
-buffer and hold path, which the model does not carry. The map is a design
-aid; the transistor sweep is the figure for the clamp.
+is at least 2.0 to 3.1 times too low there. Between 1e7 and 2e7 V/s the
+transistors also fire through the thyristor's buffer and hold path, which
+the model does not carry. The map is a design aid, and the transistor
+sweep is the figure for the clamp.
 
 ![Trigger map](trigger_map.png)
 
@@ -517,8 +519,9 @@ integrates the equations below in time.
 | power-up ramp, gate lag | V - V_G = b tau_G r (1 - e^(-t/tau_G)) reaches V_on, the clamp's V_SG at 1 mA |
 
 On a ramp of rate r to vdd both lags are largest at the ramp's top,
-t = vdd / r, and the model's threshold is the lower of the two paths' rates. The
-gate lag sets it wherever the clamp fires below 1e7 V/s (section 6).
+t = vdd / r, and the model's threshold is the lower of the two paths'
+rates. The gate lag sets it wherever the clamp fires below 1e7 V/s
+(section 6).
 
 Every parameter comes from a block run at the corner, in the command bench
 model of signoff/sevrail.toml: the clamp's I(V) with GATE at VSS
@@ -533,15 +536,13 @@ thyristor started in its reset state. The bench then runs the transistor
 HBM at the same corner, unpowered and at the corner's supply, and prints
 the model's error on the peak and on the on-time. The ramp's gate lag b
 and tau_G come from the gate's lag behind the rail at the top of 2e6 and
-3e6 V/s ramps on the whole drawn clamp, and V_on from the clamp's I(V), in
-the map's own block runs (`make model-map`).
+3e6 V/s ramps on the whole drawn clamp, and V_on from the clamp's I(V).
+The bench prints the ramp threshold at its corner, and `make model-map`
+at every point of the map.
 
-The fitted parameters and the comparison at each corner are given below
-(`signoff run signoff/sevrail.toml`, bench model; model with parameters from
-schematic block runs and the drawn clamp's rail, transistors on the *c*
-netlist).
-
-The parameters are given below.
+The fitted parameters at each corner are given below (`signoff run
+signoff/sevrail.toml`, bench model, model with parameters from schematic
+block runs and from the drawn clamp's rail and gate lag).
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
@@ -558,7 +559,7 @@ The parameters are given below.
 | V_on, clamp at 1 mA | 0.598 V | 0.733 V | 0.436 V |
 | ramp threshold at the corner's supply | 1.79e7 V/s (gate lag) | 2.23e7 V/s (detector) | 2.69e6 V/s (gate lag) |
 
-The model's HBM against the transistors' is given below. The rows
+The model's HBM against the transistors' (*c*) is given below. The rows
 model_vpeak (at most 10 %) and model_on_time (own row, at most 10 %) take
 the worse of the two supplies at each corner.
 
