@@ -143,4 +143,7 @@ clamp) took about 31 s and the model's two integrations about 88 s. Its
 reruns under the fault kick_gate_grounded cost as much again. The run is
 21 minutes over the 30-minute aim on 8 cores. On a 2-core machine of this
 speed the 314 processor-minutes would take about 160 minutes, over CI's
-120, an estimate that was not run.
+120, an estimate that was not run. A second run, in a fresh clone of commit
+69d1630 (the same code with one unused import dropped and the documents
+renewed), also exited 0 with both configurations SIGNOFF PASS and the same
+figures, after 52.5 minutes of wall time.
