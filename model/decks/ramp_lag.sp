@@ -11,8 +11,9 @@ Vsup   sup  0    PWL(0 0 {vdd/rate} {vdd})
 Rsup   sup  vdd  10
 Xdut   vdd  0    tm   sevrail
 
-* Both rates lie below every threshold, so GATE rises through the driver's
-* pull-up alone and the lag at the ramp's top follows the lag law.
+* Both rates lie below the hold path's and the detector's thresholds, so
+* GATE rises through the driver's pull-up alone and the lag at the ramp's
+* top follows the lag law, even where the lag itself opens the clamp.
 .control
 save v(vdd) v(xdut.gate)
 foreach tag 2e6 3e6
