@@ -11,18 +11,23 @@ HBM_RUN := build/signoff/sevrail.sim.hbm/spec/hbm
 setup:
 	bash scripts/setup
 
-# layout of the whole clamp from the cell netlists, and its abstract
+# layout of the slice, the trigger and the macro from the cell netlists, and their abstracts
+DRAWN := sevrail sevrail_slice sevrail_trigger
+
 layout:
-	$(PYTHON) layout/sevrail.py --cells cells --out build/gds/sevrail.gds
+	$(PYTHON) layout/sevrail.py --cells cells --out build/gds
 	$(MAKE) --no-print-directory lef
 
-# LEF abstract, from the GDS that make layout wrote
+# LEF abstracts, from the GDS that make layout wrote
 lef:
-	$(PYTHON) layout/sevrail_lef.py --gds build/gds/sevrail.gds --out build/lef/sevrail.lef
+	for cell in $(DRAWN); do \
+	  $(PYTHON) layout/sevrail_lef.py --cell $$cell --gds build/gds/$$cell.gds \
+	    --spice cells/$$cell.spice --out build/lef/$$cell.lef || exit 1; \
+	done
 
-# picture of the layout for the documents
+# picture of the macro for the documents
 layout-png: layout
-	$(PYTHON) layout/plot_layout.py build/gds/sevrail.gds doc/sevrail_layout.png 800 664
+	$(PYTHON) layout/plot_layout.py build/gds/sevrail.gds doc/sevrail_layout.png 688 800
 
 # main job: HBM at the typical corner, figures and a plot
 hbm: layout
@@ -38,9 +43,13 @@ check:
 	$(PYTHON) -m unittest discover -s tables -p 'test_*.py'
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# sign-off, whole: the drawn clamp, then every row
+# sign-off, whole: the drawn cells and the compact macro, the network, then
+# every row
 signoff: layout
+	signoff run signoff/sevrail_slice.toml
+	signoff run signoff/sevrail_trigger.toml
 	signoff run signoff/sevrail_layout.toml
+	signoff run signoff/sevrail_network.toml
 	signoff run $(CONFIG)
 
 test: check signoff
@@ -144,6 +153,33 @@ release-plot: layout
 	if grep -qi $(RUN_LOG_BAD) $(PLOTS)/release.log; then cat $(PLOTS)/release.log; exit 1; fi
 	$(PYTHON) benches/plot_release.py $(PLOTS)/release/spec/testmode --temp 27 \
 	  --out doc/release_test.png --netlist $(NETLIST)
+
+# Network records, outside CI: the far HBM on the four-slice network, on
+# eight slices on one trigger and with the supply pad between slices 2 and
+# 3, the test mode through the network, and the largest ring segment that
+# keeps network_hbm_peak. Every call extracts the trigger and the slice
+# again. signoff sim exits 1 wherever a row is judged away from its own
+# corner, so a record fails only on a run that gave no figure.
+# NETWORK_FLAGS=--schematic runs the schematic in place of the layout.
+NETWORK       := build/network
+NETWORK_LOG   := $(NETWORK)/network.log
+NETWORK_FLAGS ?=
+NETWORK_RUN   := --corner tt,slow,fast --samples 0 -j 3
+
+.PHONY: network
+
+network: layout
+	mkdir -p $(NETWORK)
+	signoff sim benches/network.toml network_hbm network_eight network_midsupply $(NETWORK_RUN) \
+	  $(NETWORK_FLAGS) --at vdd=0,1.08,1.32 --at temp=-40,105 --at rsup=10 --at trun=16e-6 \
+	  --out $(NETWORK)/hbm > $(NETWORK_LOG) 2>&1 || true
+	signoff sim benches/network.toml network_testmode $(NETWORK_RUN) $(NETWORK_FLAGS) \
+	  --at vdd=1.08,1.32 --at temp=-40,105 --at rsup=10,0.1 \
+	  --out $(NETWORK)/testmode >> $(NETWORK_LOG) 2>&1 || true
+	if grep -qi 'not measured\|gave no value\|error' $(NETWORK_LOG); then cat $(NETWORK_LOG); exit 1; fi
+	grep -E '^network_(hbm|eight|midsupply|testmode) ' $(NETWORK_LOG)
+	$(PYTHON) benches/network_rseg.py --config signoff/sevrail_network.toml --out $(NETWORK)/rseg \
+	  $(NETWORK_FLAGS)
 
 clean:
 	rm -rf build

@@ -21,11 +21,14 @@ Bcdm   0    ncd  I = (max(v(cd)-v(vdd),0) + 1e-5*ln(1+exp(-abs(v(cd)-v(vdd))/1e-
 Vscdm  ncd  vdd  0
 
 .control
-save v(vdd) v(xdut.gate) v(xdut.trig) v(svt) i(vvt)
+save v(vdd) v(xdut.xs1.gate) v(xdut.xs2.gate) v(xdut.xs3.gate) v(xdut.xs4.gate) v(xdut.trig) v(svt) i(vvt)
+set rail = vdd
 tran 5p 5.02u 0 10n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
-let margin = v(vdd) - v(xdut.gate)
+.endc
+.include gates.inc
+.control
 meas tran t_cross when margin=vtp_v rise=1 from=5u
 meas tran v_at_on_v find v(vdd) when margin=vtp_v rise=1 from=5u
 meas tran trig_peak_v max v(xdut.trig) from=5u
@@ -37,6 +40,6 @@ echo "t_on_ps = $&t_on_ps"
 
 * waveforms for the datasheet plot, in this run's own folder
 set wr_singlescale
-wrdata cdm_wave.txt v(vdd) v(xdut.gate)
+wrdata cdm_wave.txt v(vdd) gate
 .endc
 .end

@@ -1,16 +1,22 @@
 sevrail clamp_iv: clamp I(V) with GATE on VSS
 * ==========================================================================
-* clamp_iv.sp : clamp alone, rail voltage up to 1 A
+* clamp_iv.sp : four slices' clamps, rail voltage up to 1 A
 * ==========================================================================
 .include ../cells/sevrail.spice
 
-* clamp forced with current, gate on VSS
+* clamps forced with current, gates on VSS
 Iforce 0    vdd  DC 0
-Xclamp vdd  0    0    sevrail_clamp
+Xclp1  vdd  0    0    sevrail_clamp
+Xclp2  vdd  0    0    sevrail_clamp
+Xclp3  vdd  0    0    sevrail_clamp
+Xclp4  vdd  0    0    sevrail_clamp
 
-* second clamp held at 3.3 V for the current at the HBM limit
+* second set held at 3.3 V for the current at the HBM limit
 Vfix   0    v33  DC -3.3
-Xclp33 v33  0    0    sevrail_clamp
+Xfix1  v33  0    0    sevrail_clamp
+Xfix2  v33  0    0    sevrail_clamp
+Xfix3  v33  0    0    sevrail_clamp
+Xfix4  v33  0    0    sevrail_clamp
 
 .control
 save v(vdd) i(vfix)

@@ -25,7 +25,7 @@ Vtm    tmd  0    PWL(0 0 {t0} 0 {t0+10n} {vdd} {t0+1u} {vdd} {t0+2u} 0)
 Rtm    tmd  tm   50
 
 .control
-save v(vdd) v(xdut.gate) v(xdut.xthy.g1) i(vsense)
+save v(vdd) v(xdut.xs1.gate) v(xdut.xs2.gate) v(xdut.xs3.gate) v(xdut.xs4.gate) v(xdut.xtrg.xthy_g1) i(vsense)
 let tstop_s = tup + 5u
 set tstop = "$&tstop_s"
 tran 200p $tstop 0 10n uic

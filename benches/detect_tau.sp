@@ -14,17 +14,17 @@ Vsup   sup  0    PWL(0 0 {tr} {vdd} {tstep} {vdd} {tstep+1n} {vdd+0.05})
 Rsup   sup  vdd  {rsup}
 
 * detector and the TRIG loads
-* Thyristor with TM on VSS, driver idle with HOLD_N on VDD and its clamp on GATE.
+* Thyristor with TM on VSS, four slices idle with HOLD_N on VDD.
 Xdet   vdd  0    trig sevrail_detect
 Xthy   vdd  0    trig 0    holdn sevrail_thyristor
-Xdrv   vdd  0    vdd  trig gate  sevrail_driver
-Xclamp vdd  0    gate sevrail_clamp
+XS1    vdd  0    trig vdd   sevrail_slice
+XS2    vdd  0    trig vdd   sevrail_slice
+XS3    vdd  0    trig vdd   sevrail_slice
+XS4    vdd  0    trig vdd   sevrail_slice
 
-* wiring of TRIG, GATE and HOLD_N, from the extracted layout of the whole clamp
+* wiring of TRIG and HOLD_N, from the extracted layout of the one-clamp macro
 Cwtd   trig vdd  0.45p
 Cwts   trig 0    0.15p
-Cwgd   gate vdd  1.3p
-Cwgs   gate 0    1.6p
 Cwh    holdn 0   0.09p
 
 .control

@@ -20,7 +20,7 @@ Vsense nsup vdd  0
 Xdut   vdd  0    tm   sevrail
 
 .control
-save v(vdd) v(xdut.gate) i(vsense)
+save v(vdd) v(xdut.xs1.gate) v(xdut.xs2.gate) v(xdut.xs3.gate) v(xdut.xs4.gate) i(vsense)
 tran 1n 30u 0 10n uic
 meas tran i_peak_a max i(vsense) from=20u to=30u
 let i_peak_ma = i_peak_a*1e3

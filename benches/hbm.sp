@@ -36,8 +36,9 @@ Dhbm   h3   vdd  dcouple
 .model dcouple D(is=1e-14 n=1)
 
 .control
-save v(vdd) v(vddc) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
+save v(vdd) v(vddc) v(xdut.xs1.gate) v(xdut.xs2.gate) v(xdut.xs3.gate) v(xdut.xs4.gate) v(xdut.trig) v(xdut.xtrg.xthy_g1) i(vsense) v(svt) i(vvt)
 set tstress = 5u
+set rail = vddc
 
 * release read from the discharge's start; trun sets the run length
 set tend = 5u
@@ -48,18 +49,20 @@ set ttail = "$&ttail_s"
 tran 100p $tstop 0 10n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
-let margin = v(vddc) - v(xdut.gate)
+.endc
+.include gates.inc
+.control
 
-* rail when the gate passes |Vtp|, and the gate margin 600 ns into the
-* stress. GATE is labelled at the clamp finger farthest from the kick, so
-* the margin is the slowest one.
+* rail when the last gate passes |Vtp|, and the least gate margin 600 ns
+* into the stress. Each slice's GATE is labelled at the clamp finger
+* farthest from its kick, so each margin is that slice's slowest one.
 meas tran v_at_gate_v find v(vdd) when margin=vtp_v rise=1 from=5u
 meas tran gate_margin_v find margin at=5.6u
 set tpeak_from = 4.9u
 
 * waveforms for the datasheet plot, in this run's own folder
 set wr_singlescale
-wrdata hbm_wave.txt v(vdd) v(xdut.gate) v(xdut.xthy.g1)
+wrdata hbm_wave.txt v(vdd) gate v(xdut.xtrg.xthy_g1)
 .endc
 .include peak.inc
 .include hold.inc

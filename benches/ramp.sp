@@ -15,7 +15,7 @@ sevrail ramp: supply ramp from 0 V, peak supply current
 Xdut   vdd  0    tm   sevrail
 
 .control
-save v(vdd) v(xdut.gate) i(vsense)
+save v(vdd) v(xdut.xs1.gate) v(xdut.xs2.gate) v(xdut.xs3.gate) v(xdut.xs4.gate) i(vsense)
 let tstop = tr + 5u
 set tstop = "$&tstop"
 let tmax = tr/10

@@ -21,7 +21,8 @@ Vtm    tmd  0    PWL(0 0 {tramp} {vdd} {tmoff} {vdd} {tmoff+10n} 0)
 Rtm    tmd  tm   50
 
 .control
-save v(vdd) v(tm) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
+save v(vdd) v(tm) v(xdut.xs1.gate) v(xdut.xs2.gate) v(xdut.xs3.gate) v(xdut.xs4.gate) v(xdut.trig) v(xdut.xtrg.xthy_g1) i(vsense) v(svt) i(vvt)
+set rail = vdd
 let tend_s = tmoff + 10n
 let tstop_s = tend_s + 13u
 let ttail_s = tstop_s - 2u
@@ -32,7 +33,9 @@ set ttail = "$&ttail_s"
 tran 200p $tstop 0 10n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
-let margin = v(vdd) - v(xdut.gate)
+.endc
+.include gates.inc
+.control
 
 * sink current just before TM falls
 meas tran i_sink_a find i(vsense) at=$&tlast_s

@@ -24,7 +24,8 @@ Vtm    tmd  0    PWL(0 0 {t0} 0 {t0+10n} {vdd} {t0+tpulse} {vdd} {t0+tpulse+10n}
 Rtm    tmd  tm   50
 
 .control
-save v(vdd) v(tm) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) v(svt) i(vvt)
+save v(vdd) v(tm) v(xdut.xs1.gate) v(xdut.xs2.gate) v(xdut.xs3.gate) v(xdut.xs4.gate) v(xdut.trig) v(xdut.xtrg.xthy_g1) i(vsense) v(svt) i(vvt)
+set rail = vdd
 let tend_s = 5u + tpulse + 10n
 let tstop_s = tend_s + tafter
 let ttail_s = tstop_s - 2u
@@ -35,7 +36,9 @@ set ttail = "$&ttail_s"
 tran 200p $tstop 0 10n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
-let margin = v(vdd) - v(xdut.gate)
+.endc
+.include gates.inc
+.control
 
 * sink current just before TM falls, and its least value over the pulse
 * from 200 ns after TM rises
@@ -47,11 +50,11 @@ let i_sink_min_ma = i_sink_min_a*1e3
 echo "i_sink_min_ma = $&i_sink_min_ma"
 
 * thyristor state during the pulse, so that the test exercises the set device
-meas tran g1_test_v max v(xdut.xthy.g1) from=5u to=$&tend_s
+meas tran g1_test_v max v(xdut.xtrg.xthy_g1) from=5u to=$&tend_s
 
 * waveforms for the datasheet plot, in this run's own folder
 set wr_singlescale
-wrdata testmode_wave.txt v(vdd) v(xdut.gate) i(vsense) v(tm)
+wrdata testmode_wave.txt v(vdd) gate i(vsense) v(tm)
 .endc
 .include release.inc
 .control

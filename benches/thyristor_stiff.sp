@@ -14,17 +14,17 @@ sevrail thyristor_stiff: thyristor hold on a stiff supply
 Vsup   sup  0    PWL(0 0 2u {vdd})
 Rsup   sup  vdd  {rsup}
 
-* thyristor, HOLD_N into the driver and its clamp
+* thyristor, HOLD_N into four slices
 * The kick input stays on VSS, so only the thyristor holds the clamp on.
 Xthy   vdd  0    trig 0    holdn sevrail_thyristor
-Xdrv   vdd  0    holdn 0   gate  sevrail_driver
-Xclamp vdd  0    gate sevrail_clamp
+XS1    vdd  0    0    holdn sevrail_slice
+XS2    vdd  0    0    holdn sevrail_slice
+XS3    vdd  0    0    holdn sevrail_slice
+XS4    vdd  0    0    holdn sevrail_slice
 
-* wiring of TRIG, GATE and HOLD_N, from the extracted layout of the whole clamp
+* wiring of TRIG and HOLD_N, from the extracted layout of the one-clamp macro
 Cwtd   trig vdd  0.45p
 Cwts   trig 0    0.15p
-Cwgd   gate vdd  1.3p
-Cwgs   gate 0    1.6p
 Cwh    holdn 0   0.09p
 
 * set pulse, 2 V for 20 ns through 1 kohm

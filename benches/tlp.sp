@@ -26,7 +26,8 @@ Btlp   0    ntl  I = (max(v(tl)-v(vdd),0) + 1e-4*ln(1+exp(-abs(v(tl)-v(vdd))/1e-
 Vstlp  ntl  vdd  0
 
 .control
-save v(vdd) v(xdut.gate) v(xdut.trig) v(xdut.xthy.g1) i(vsense) i(vstlp) v(svt) i(vvt)
+save v(vdd) v(xdut.xs1.gate) v(xdut.xs2.gate) v(xdut.xs3.gate) v(xdut.xs4.gate) v(xdut.trig) v(xdut.xtrg.xthy_g1) i(vsense) i(vstlp) v(svt) i(vvt)
+set rail = vdd
 let tend_s = 5.11u
 let tstop_s = tend_s + tafter
 let ttail_s = tstop_s - 2u
@@ -37,7 +38,9 @@ set ttail = "$&ttail_s"
 tran 200p $tstop 0 10n uic
 let ivt = -i(vvt)
 meas tran vtp_v find v(svt) when ivt=4e-6 cross=1
-let margin = v(vdd) - v(xdut.gate)
+.endc
+.include gates.inc
+.control
 
 * clamp voltage and pulse current
 meas tran v_clamp_v avg v(vdd) from=5.07u to=5.09u

@@ -2,8 +2,9 @@
 * sevrail.spice : rail clamp top level, wiring only
 * ==========================================================================
 .subckt sevrail VDD VSS TM
-XDET  VDD VSS TRIG                 sevrail_detect
-XTHY  VDD VSS TRIG TM HOLD_N       sevrail_thyristor
-XDRV  VDD VSS HOLD_N TRIG GATE     sevrail_driver
-XCLP  VDD VSS GATE                 sevrail_clamp
+XTRG  VDD VSS TM TRIG HOLD_N       sevrail_trigger
+XS1   VDD VSS TRIG HOLD_N          sevrail_slice
+XS2   VDD VSS TRIG HOLD_N          sevrail_slice
+XS3   VDD VSS TRIG HOLD_N          sevrail_slice
+XS4   VDD VSS TRIG HOLD_N          sevrail_slice
 .ends sevrail

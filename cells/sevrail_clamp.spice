@@ -1,12 +1,16 @@
 * ==========================================================================
-* sevrail_clamp.spice : thick-oxide PMOS rail clamp
+* sevrail_clamp.spice : one slice's thick-oxide PMOS rail clamp
 * ==========================================================================
 .subckt sevrail_clamp VDD VSS GATE
 
-* main clamp
-* 600 fingers of 20 um at L = 0.5 um, 12 mm in all. hv_idsat.csv gives
-* 102.8 uA/um at 2.9 V, ss, 105 C, so 1 A needs 9.7 mm and 12 mm keeps 24 %
-* margin. hv_ioff.csv gives 0.035 pA/um at tt, 27 C, 0.42 nA for the array.
-XMC   VSS  GATE VDD  VDD  sg13_hv_pmos w=12000u l=0.5u ng=600
+* slice clamp
+* 3 mm at L = 0.5 um. Four slices make the 12 mm that 1 A needs:
+* hv_idsat.csv gives 102.8 uA/um at 2.9 V, ss, 105 C, so 9.7 mm, and 12 mm
+* keeps 24 % margin. 0.1 nA off-current at tt, 27 C.
+* 160 fingers of 18.75 um, drawn in two rows that share one gate bar. Every
+* p+ point then lies within the 20 um of LU.a from a well tie below or above
+* the pair, so the rows need no tie between them and the slice keeps within
+* its 5,000 um2.
+XMC   VSS  GATE VDD  VDD  sg13_hv_pmos w=3000u l=0.5u ng=160
 
 .ends sevrail_clamp

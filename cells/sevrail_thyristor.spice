@@ -96,10 +96,14 @@ XRK   A    K    VSS  rhigh w=0.5u l=34u b=9
 XMS   K    TRIG VSS  VSS  sg13_hv_nmos w=1u l=1u ng=1
 
 * buffer to HOLD_N at the rail level
+* The output stage drives four slices' hold inverters (6 um of gate) and a
+* HOLD_N bus of up to three 1 mm Metal2 segments, about 0.6 pF. 4 um and
+* 2 um move that within a few ns at 1.08 V, against the hundreds of ns of
+* the hold and the release slew.
 XB1P  KB   K    VDD  VDD  sg13_hv_pmos w=1u   l=0.5u ng=1
 XB1N  KB   K    VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
-XB2P  HOLD_N KB VDD  VDD  sg13_hv_pmos w=2u   l=0.5u ng=1
-XB2N  HOLD_N KB VSS  VSS  sg13_hv_nmos w=1u   l=0.6u ng=1
+XB2P  HOLD_N KB VDD  VDD  sg13_hv_pmos w=4u   l=0.5u ng=1
+XB2N  HOLD_N KB VSS  VSS  sg13_hv_nmos w=2u   l=0.6u ng=1
 
 * test input
 * TM forces TRIG, so a test exercises the kick and the set device as a

@@ -509,3 +509,134 @@ the schematic.
      - Rows area, width and height of ``signoff run
        signoff/sevrail_layout.toml`` (sevrail.area_um2), with every other
        row of both configurations on the extracted netlist.
+
+7. Review of the split into a trigger and slices
+------------------------------------------------
+
+The plan to draw the clamp as one trigger cell and four slice cells, and to
+spread the slices along a core ring, was read before the cells were drawn.
+The figures in the Case column are estimates made in that reading from the
+one-clamp figures, except where a run is named. In the Covering run column,
+areas are of the drawn cells, figures marked *rc* come from the drawn
+trigger and slices extracted with wiring resistance, and the others from
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covering run
+   * - N1
+     - The compact macro as a trigger and four slices against the area row
+       of 35,000 um2. A slice that stands alone needs its own rings, well
+       edge, ties and driver band, and the trigger its own outline, about
+       37,000 to 40,000 um2 in all.
+     - serious
+     - Each cell got an area budget from a floor plan drawn before the
+       devices: the slice at most 5,000 um2 with its rings, the trigger at
+       most 14,000 um2. The slice's driver PMOS sit in the array's n-well
+       and its NMOS inside the array's p+ ring. The rings lie on the cell
+       outline, so mirrored neighbours share one ring and one VSS stripe.
+       The area row stays.
+     - Area rows of ``signoff run signoff/sevrail_slice.toml`` (77.16 by
+       63.92 um, 4,932 um2) and ``signoff run
+       signoff/sevrail_trigger.toml`` (170.74 by 70.08 um, 11,965 um2),
+       both verdict PASS, and sevrail.area_um2 of ``signoff run
+       signoff/sevrail_layout.toml --only drc,lvs,pex,lef`` (170.74 by
+       198.52 um, 33,895 um2), judged by its rows area, width and height
+       (layout note, section 1).
+   * - N2
+     - Block benches and the model on one slice. clamp_iv would force 1 A
+       into a 3 mm clamp that carries about 0.5 A at 3.3 V, and the model's
+       clamp would then peak near 4.5 V. C_G, the kick and the TRIG and
+       HOLD_N loads would read a quarter. A deck that reads one of four
+       gates passes with another slice late, and two planted faults patch
+       lines that no longer exist.
+     - fatal as written
+     - The block benches instantiate what the top level does, or load a
+       block with four slices. The model counts the slices in the top
+       netlist and scales the clamp's current, the kick and C_G by that
+       count. Every deck that read the clamp gate reads the least of the
+       four margins (latest turn-on, least margin at 600 ns), and
+       ``release.inc`` counts each slice's falls. The planted faults are
+       rebased on the slice (design note on the trigger and slice cells,
+       section 2).
+     - Model bench at every corner in ``signoff run
+       signoff/sevrail.toml`` (rows model_vpeak, model_hbm_peak,
+       model_on_time). hbm, cdm, tlp, testmode and ramp_tm through
+       ``gates.inc``, rows gate_falls_stress and gate_falls_test through
+       ``release.inc``, and the unit tests of the bench measures, which
+       feed both includes a late and a double-falling slice.
+       kick_gate_grounded.patch (every slice's kick gate on VSS) is aimed
+       at model_hbm_peak. clamp_finger_off_bus.patch fails LVS on the
+       macro with four floating gates (``signoff run
+       signoff/sevrail_layout.toml --only lvs`` on a patched copy, layout
+       note, section 1).
+   * - N3
+     - Network rows blind to the far slice. On the HBM edge the near
+       slices clamp the far pad within tens of mV, an unkicked far gate
+       still follows part of the step through C_G, and HOLD_N pulls it
+       down by the current peak. A cut far kick or HOLD_N tap moves the
+       far pad's peak by less than its margin, and a cell patch removes
+       every slice's kick at once.
+     - serious
+     - The network rows read the far slice's own gate against its own
+       rails. network_kick_gate reads it 5 ns after the HBM step, at most
+       0.6 V, a time and bound chosen from the far gate's waveforms so that
+       a gate left to C_G misses it. network_hold_margin reads the margin
+       less V_tp at 600 ns, at least 0 V. Two planted faults patch the
+       network bench alone: the far slice's TRIG input tied to its VSS,
+       and its HOLD_N input tied to its VDD.
+     - ``signoff sim signoff/sevrail_network.toml network_kick
+       network_hold network_cdm network_hbm --samples 0 -j 3``, as is and
+       with ``--schematic``: network_kick_gate at most 0.474 V *rc* and
+       0.372 V, network_hold_margin at least 0.151 V *rc* and 0.150 V.
+       network_trig_far_grounded.patch fails network_kick_gate at 12 of 12
+       points (at least 0.985 V *rc*), and network_hold_far_high.patch
+       fails network_hold_margin at 18 of 18 points *rc* and 17 of 18 on
+       the schematic. With the far HOLD_N input high the far pad moves by
+       less than 1 mV *rc* (design note on the network of slices, sections
+       2 and 3).
+   * - N4
+     - Far-zap peak on the wrong netlist and a cold ring. The far slice
+       carries about a third of the discharge at the current peak, where
+       wiring resistance sets the figure (on the one-clamp drawing the
+       rows function and function_rc read 2.65 V without and 2.77 V with
+       resistance at 1 A). A fixed 0.25 ohm a segment ignores metal's 1.28
+       times at 105 C, so a bisected largest R_seg comes out about 0.15
+       ohm high.
+     - serious
+     - network_hbm_peak runs on the trigger and slices extracted with
+       wiring resistance. R_seg is stated at 27 C, and the bench scales
+       every ring and bus resistance with metal's temperature coefficient
+       (1.28 times at 105 C, 0.76 times at -40 C). The bisection includes
+       slow, 105 C.
+     - network_hbm_peak in the ``signoff sim`` run of N3: at most 3.098 V
+       *rc* and 2.957 V, both at slow, 1.32 V, 105 C. The bisection of
+       ``make network`` gives the largest R_seg at 27 C as 0.377 ohm *rc*
+       at slow, 105 C, 1.32 V (0.540 ohm on the schematic), 0.911 ohm *rc*
+       at tt, 27 C, 1.2 V and 0.970 ohm *rc* at slow, -40 C, 1.32 V. The
+       binding limit lies 1.5 times above the 0.25 ohm at which the ring
+       is rated (design note on the network of slices, section 4.5).
+   * - N5
+     - Eight slices on one trigger. C_D is about 10.4 pF in inversion but
+       about 4 pF early in an unpowered edge, only about four times the
+       800 um of kick gate of four slices. Eight slices' kicks and bus
+       would lower TRIG by 13 to 21 %, and the eighth kick would see TRIG
+       about 0.7 ns late through seven bus segments.
+     - serious for the datasheet
+     - One trigger is rated for the four slices it is sized for. Eight
+       slices are a recorded run that prints TRIG at the far kick against
+       that slice's VSS, and the datasheet's slice count comes from runs.
+     - Eight-slice record of ``make network``, *rc*. TRIG at the far kick
+       reads at least 1.036 V against 1.141 V with four slices, and passes
+       0.5 V up to 333 ps after TRIG at the trigger, against 89 ps. The far
+       gate 5 ns into the stress stands above 0.6 V at five of 18
+       conditions (at most 0.770 V, fast, 1.32 V, -40 C), the far pad
+       reaches 3.295 V at slow, 1.32 V, 105 C (3.306 V on the schematic),
+       and the unpowered hold falls to 645 ns. The datasheet rates one
+       trigger for four slices (datasheet, section 12).

@@ -1,5 +1,5 @@
 # ==========================================================================
-# plot_layout.py : PNG picture of the drawn clamp
+# plot_layout.py : PNG picture of a drawn cell
 # ==========================================================================
 """Usage: python3 layout/plot_layout.py GDS PNG [WIDTH HEIGHT]"""
 

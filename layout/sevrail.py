@@ -1,13 +1,10 @@
 # ==========================================================================
-# sevrail.py : layout of the sevrail rail clamp
+# sevrail.py : layout of the sevrail slice, trigger and macro
 # ==========================================================================
-"""Draws the sevrail clamp into one GDS file, with device sizes from the cell
-netlists and devices from the kit's PCells: layout/sevrail.py [--cells DIR] [--out FILE]
-"""
+"""Draws sevrail_slice, sevrail_trigger and the macro sevrail from the cell netlists into three GDS files."""
 
 import argparse
 import os
-import re
 import shutil
 import sys
 import tempfile
@@ -17,24 +14,18 @@ import gdstk
 # --------------------------------------------------------------------------
 # Layers (IHP SG13G2 GDS numbers)
 # --------------------------------------------------------------------------
-ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
-NWELL, TGO = (31, 0), (44, 0)
+ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 
-# via size, space in arrays, enclosure below and above
-VIA_RULES = {
-    0: (0.16, 0.20, 0.07, 0.05),     # contact on Activ or GatPoly
-    1: (0.19, 0.29, 0.05, 0.05),
-    2: (0.19, 0.29, 0.05, 0.05),
-    3: (0.19, 0.29, 0.05, 0.05),
-    4: (0.19, 0.29, 0.05, 0.05),
-    5: (0.42, 0.42, 0.10, 0.42),     # TopVia1, Metal5 to TopMetal1
-}
-
+# via size, space in arrays, and the larger enclosure: contact, Via1 to Via4, TopVia1
+VIA_RULES = {0: (0.16, 0.20, 0.07), 1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05),
+             3: (0.19, 0.29, 0.05), 4: (0.19, 0.29, 0.05), 5: (0.42, 0.42, 0.42)}
 GRID = 0.005
+EDGE_RING = 0.5          # p+ ring on a cell outline
+TGO_INSET = 0.77         # thick-oxide edge inside it, 0.27 um off its Activ (TGO.b)
 PCELL_NAMES = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "rhigh": "rhigh"}
 
 
@@ -43,73 +34,61 @@ def snap(value):
 
 
 # --------------------------------------------------------------------------
-# Cell netlists
+# Cell netlists and the kit's PCells
 # --------------------------------------------------------------------------
 class Device:
     """One device line of a cell netlist."""
-
     def __init__(self, name, nodes, model, params):
-        self.name = name
-        self.nodes = nodes
-        self.model = model
-        self.params = params
+        self.name, self.nodes, self.model, self.params = name, nodes, model, params
+        self.fingers = int(params.get("ng", "1"))
+        self.terminals = dict(zip(("p", "n", "b") if model == "rhigh" else ("d", "g", "s", "b"), nodes))
 
     def um(self, key):
-        match = re.fullmatch(r"([0-9.eE+-]+)(u?)", self.params.get(key, ""))
-        if not match:
-            raise ValueError(f"{self.name}: cannot read {key}")
-        return float(match.group(1)) * (1.0 if match.group(2) else 1e6)
-
-    @property
-    def fingers(self):
-        return int(self.params.get("ng", "1"))
+        value = self.params[key]
+        return float(value[:-1]) if value.endswith("u") else float(value) * 1e6
 
 
 def read_cells(folder):
-    """Devices of every subcircuit in folder/*.spice, by subcircuit name."""
-    cells = {}
-    for file_name in sorted(os.listdir(folder)):
-        if not file_name.endswith(".spice"):
-            continue
-        current = None
+    """Devices and block instances of every subcircuit in folder/*.spice."""
+    cells, current = {}, None
+    for file_name in sorted(name for name in os.listdir(folder) if name.endswith(".spice")):
         with open(os.path.join(folder, file_name)) as handle:
-            for raw in handle:
-                line = raw.split(";")[0].strip()
-                if not line or line.startswith("*"):
-                    continue
-                words = line.split()
-                head = words[0].lower()
+            for words in (raw.split(";")[0].split() for raw in handle):
+                head = words[0].lower() if words else "*"
                 if head == ".subckt":
-                    current = words[1]
-                    cells[current] = {"ports": words[2:], "devices": {}}
+                    current = cells[words[1]] = {"ports": words[2:], "devices": {}, "blocks": []}
                 elif head == ".ends":
                     current = None
-                elif current and head.startswith("x"):
+                elif current is not None and head.startswith("x"):
                     params = dict(w.split("=", 1) for w in words if "=" in w)
                     plain = [w for w in words[1:] if "=" not in w]
-                    model = plain[-1]
-                    if model in PCELL_NAMES:
-                        device = Device(words[0], plain[:-1], model, params)
-                        cells[current]["devices"][words[0]] = device
-                elif current and head[0] in "crlm":
+                    if plain[-1] in PCELL_NAMES:
+                        current["devices"][words[0]] = Device(words[0], plain[:-1], plain[-1], params)
+                    else:
+                        current["blocks"].append((plain[-1], plain[:-1]))
+                elif current is not None and head[0] in "crlm":
                     raise ValueError(f"{file_name}: {words[0]} has no drawn counterpart")
     return cells
 
 
-# --------------------------------------------------------------------------
-# Kit PCells through KLayout
-# --------------------------------------------------------------------------
-class PCells:
-    """Device cells from the kit's KLayout PCells, turned into gdstk cells."""
+def block_devices(cells, name):
+    """The devices of a drawn cell's blocks, whose ports keep their names one level up."""
+    blocks = [cells[block] for block, nets in cells[name]["blocks"] if nets == cells[block]["ports"]]
+    devices = {key: device for block in blocks for key, device in block["devices"].items()}
+    if len(blocks) < len(cells[name]["blocks"]) or len(devices) < sum(len(b["devices"]) for b in blocks):
+        raise ValueError(f"{name}: a block is wired to other nets than its port names, or two share a device name")
+    return devices
 
-    def __init__(self, library):
+
+class PCells:
+    """Device cells from the kit's PCells as gdstk cells, and the fingers placed of each device."""
+    def __init__(self):
         kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
         sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
         import klayout.db as db
 
-        # The kit's library writes preprocessed modules under a fixed name in
-        # the temporary folder, so builds running side by side (one for each
-        # planted fault) race. Each build gets a folder of its own.
+        # The kit's library writes preprocessed modules under a fixed name in the temporary
+        # folder, so builds side by side (one for each planted fault) race. Each gets its own.
         shared = tempfile.tempdir
         tempfile.tempdir = tempfile.mkdtemp(prefix="sevrail_pcells_")
         try:
@@ -120,42 +99,47 @@ class PCells:
 
         self.layout = db.Layout()
         self.layout.technology_name = "sg13g2"
-        self.library = library
-        self.cache = {}
+        self.cache, self.placed = {}, {}
 
     def device(self, device):
         """The device cell for one netlist device, with its w, l, ng and b."""
         kind = PCELL_NAMES[device.model]
         params = {"w": f"{device.um('w')}u", "l": f"{device.um('l')}u"}
-        params["b" if kind == "rhigh" else "ng"] = device.params.get("b", "0") if kind == "rhigh" else str(device.fingers)
-        key = (kind, tuple(sorted(params.items())))
-        if key not in self.cache:
-            self.cache[key] = self._convert(kind, params)
-        return self.cache[key]
-
-    def _convert(self, kind, params):
-        source = self.layout.create_cell(kind, "SG13_dev", params)
-        if source is None:
-            raise RuntimeError(f"the kit has no PCell {kind}")
+        params.update({"b": device.params.get("b", "0")} if kind == "rhigh" else {"ng": str(device.fingers)})
         name = kind + "_" + "_".join(v.replace(".", "p") for _, v in sorted(params.items()))
-        cell = gdstk.Cell(name)
-        for index in self.layout.layer_indexes():
-            info = self.layout.get_info(index)
-            for shape in source.each_shape(index):
-                if shape.is_text() or shape.dpolygon is None:
-                    continue
-                points = [(p.x, p.y) for p in shape.dpolygon.each_point_hull()]
-                cell.add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
-        self.library.add(cell)
-        return cell
+        if name not in self.cache:
+            source, self.cache[name] = self.layout.create_cell(kind, "SG13_dev", params), gdstk.Cell(name)
+            for index, info in ((i, self.layout.get_info(i)) for i in self.layout.layer_indexes()):
+                for shape in source.each_shape(index):
+                    if not shape.is_text() and shape.dpolygon is not None:
+                        points = [(p.x, p.y) for p in shape.dpolygon.each_point_hull()]
+                        self.cache[name].add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
+        return self.cache[name]
+
+    def place(self, cell, device, x, y, rotation=0.0):
+        """A reference to the device's PCell, counted against its netlist line."""
+        reference = gdstk.Reference(self.device(device), (x, y), rotation=rotation)
+        cell.add(reference)
+        fingers, width = self.placed.get(device.name, (0, 0.0))
+        self.placed[device.name] = fingers + device.fingers, width + device.um("w")
+        return reference
+
+    def check(self, name, devices):
+        """Every device of the cell drawn exactly once, in all its fingers and width."""
+        for key in sorted(set(devices) | set(self.placed)):
+            fingers, width = self.placed.get(key, (0, 0.0))
+            device = devices.get(key)
+            if not device or fingers != device.fingers or abs(width - device.um("w")) > 1e-3:
+                raise ValueError(f"{name}: {key} drawn as {fingers} fingers, {width:.3f} um, "
+                                 f"not as in its netlist")
+        self.placed = {}
 
 
 # --------------------------------------------------------------------------
 # Drawing helpers
 # --------------------------------------------------------------------------
 def rect(cell, layer, x1, y1, x2, y2):
-    x1, x2 = sorted((snap(x1), snap(x2)))
-    y1, y2 = sorted((snap(y1), snap(y2)))
+    (x1, x2), (y1, y2) = sorted((snap(x1), snap(x2))), sorted((snap(y1), snap(y2)))
     if x2 - x1 <= 0 or y2 - y1 <= 0:
         raise ValueError(f"empty box on {layer}")
     cell.add(gdstk.rectangle((x1, y1), (x2, y2), layer=layer[0], datatype=layer[1]))
@@ -163,38 +147,22 @@ def rect(cell, layer, x1, y1, x2, y2):
 
 def via_array(cell, level, x1, y1, x2, y2):
     """Fills a box with cuts of one level (0 contact, 1 to 4 Via1 to Via4, 5 TopVia1)."""
-    size, space, below, above = VIA_RULES[level]
-    margin = max(below, above)
+    (size, space, margin), layer = VIA_RULES[level], CONT if level == 0 else VIA[level]
     pitch = size + space
-    nx = int((x2 - x1 - 2 * margin + space) // pitch)
-    ny = int((y2 - y1 - 2 * margin + space) // pitch)
+    nx, ny = (int((b - a - 2 * margin + space) // pitch) for a, b in ((x1, x2), (y1, y2)))
     if nx < 1 or ny < 1:
         raise ValueError(f"no room for a via{level} in ({x1}, {y1}, {x2}, {y2})")
-    layer = CONT if level == 0 else VIA[level]
-    x0 = (x1 + x2 - nx * pitch + space) / 2
-    y0 = (y1 + y2 - ny * pitch + space) / 2
-    for i in range(nx):
-        for j in range(ny):
-            x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
-            cell.add(gdstk.rectangle((x, y), (snap(x + size), snap(y + size)),
-                                     layer=layer[0], datatype=layer[1]))
+    x0, y0 = snap((x1 + x2 - nx * pitch + space) / 2), snap((y1 + y2 - ny * pitch + space) / 2)
+    for x, y in ((snap(x0 + i * pitch), snap(y0 + j * pitch)) for i in range(nx) for j in range(ny)):
+        cell.add(gdstk.rectangle((x, y), (snap(x + size), snap(y + size)), layer=layer[0], datatype=layer[1]))
 
 
-def via_column(cell, level, x, y1, y2, space=0.22):
-    """One column of cuts centred on x, for strips too narrow for an array."""
-    size = VIA_RULES[level][0]
-    layer = CONT if level == 0 else VIA[level]
-    pitch = size + space
-    n = int((y2 - y1 + space) // pitch)
-    y0 = (y1 + y2 - n * pitch + space) / 2
-    for j in range(n):
-        y = snap(y0 + j * pitch)
-        cell.add(gdstk.rectangle((snap(x - size / 2), y), (snap(x + size / 2), snap(y + size)),
-                                 layer=layer[0], datatype=layer[1]))
+def via_column(cell, level, x, y1, y2):
+    """One column of cuts centred on x, for a strip 0.3 um wide."""
+    via_array(cell, level, x - 0.15, y1 - 0.05, x + 0.15, y2 + 0.05)
 
 
 def stack(cell, low, high, x1, y1, x2, y2):
-    """Metal from level low to level high over one box, with every via between."""
     for level in range(low, high + 1):
         rect(cell, METAL[level], x1, y1, x2, y2)
     for level in range(low, high):
@@ -202,197 +170,267 @@ def stack(cell, low, high, x1, y1, x2, y2):
 
 
 def label(cell, level, x, y, name, port=True, half=0.3):
-    """A net name on a metal level, with a pin shape where it is a port."""
     if port:
         rect(cell, PIN[level], x - half, y - half, x + half, y + half)
-    layer = TEXT[level]
-    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=TEXT[level][0], texttype=TEXT[level][1]))
 
 
 def part(device, fingers):
     """Some of a device's fingers, drawn as one PCell."""
-    finger_w = device.um("w") / device.fingers
+    width = snap(device.um("w") / device.fingers * fingers)
     return Device(device.name, device.nodes, device.model,
-                  {"w": f"{snap(finger_w * fingers)}u", "l": device.params["l"], "ng": str(fingers)})
+                  {"w": f"{width}u", "l": device.params["l"], "ng": str(fingers)})
 
 
-def tie(cell, kind, x1, y1, x2, y2, inset=0.0, inset_y=0.0):
-    """A substrate (p) or well (n) tie; contacts keep inset from abutting ends."""
-    rect(cell, ACTIV, x1, y1, x2, y2)
-    if kind == "p":
-        rect(cell, PSD, x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
-    rect(cell, METAL[1], x1 - 0.05, y1 - 0.05, x2 + 0.05, y2 + 0.05)
+def tie(cell, kind, x1, y1, x2, y2, inset=0.0, inset_y=0.0, flush=False):
+    """A substrate (p) or well (n) tie; on an outline (flush) pSD.c1's 0.03 um of implant alone."""
+    for layer, grow in ((ACTIV, 0.0), (PSD, 0.03 if flush else 0.18), (METAL[1], 0.0 if flush else 0.05)):
+        if layer != PSD or kind == "p":
+            rect(cell, layer, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
     via_array(cell, 0, x1 + inset, y1 + inset_y, x2 - inset, y2 - inset_y)
 
 
-def ring(cell, kind, x1, y1, x2, y2, width):
-    """A closed tie ring whose outer edge is the box given."""
-    tie(cell, kind, x1, y1, x2, y1 + width)
-    tie(cell, kind, x1, y2 - width, x2, y2)
-    tie(cell, kind, x1, y1 + width, x1 + width, y2 - width, inset_y=0.2)
-    tie(cell, kind, x2 - width, y1 + width, x2, y2 - width, inset_y=0.2)
+def ring(cell, kind, x1, y1, x2, y2, width, flush=False):
+    """A tie ring inside the box; on an outline its corners keep off a neighbour's contacts."""
+    inset = 0.6 if flush else 0.0
+    tie(cell, kind, x1, y1, x2, y1 + width, inset=inset, flush=flush)
+    tie(cell, kind, x1, y2 - width, x2, y2, inset=inset, flush=flush)
+    tie(cell, kind, x1, y1 + width, x1 + width, y2 - width, inset_y=0.2, flush=flush)
+    tie(cell, kind, x2 - width, y1 + width, x2, y2 - width, inset_y=0.2, flush=flush)
 
 
-# --------------------------------------------------------------------------
-# Clamp: PMOS finger array, its rails in stripes over the rows
-# --------------------------------------------------------------------------
-CLAMP_ROWS = 3           # rows of fingers, the PCell once a row
-ROW_PITCH = 22.5         # finger width plus gate bar, tie and spaces
-STRIPES = 4              # rail stripes on each side of the spine, VDD first
-STRIPE_GAP = 3.0
-SPINE_WIDTH = 8.0        # gate spine, Metal4 to TopMetal1
-TIE_WIDTH = 0.7
-
-
-def draw_clamp(pcells, device):
-    """The clamp array. Returns the cell and the places the top level wires to."""
-    cell = gdstk.Cell("sevrail_clamp")
-    if device.fingers % CLAMP_ROWS:
-        raise ValueError(f"{device.name}: {device.fingers} fingers do not fill {CLAMP_ROWS} rows")
-    per_row = device.fingers // CLAMP_ROWS
-    row_cell = pcells.device(part(device, per_row))
-    finger_w, length = device.um("w") / device.fingers, device.um("l")
-    pitch = snap(length + 0.38)
-    width = snap(per_row * pitch + 0.3)
-    strips = [0.15 + i * pitch for i in range(per_row + 1)]
-    gates = [0.34 + length / 2 + i * pitch for i in range(per_row)]
-    gate_x1, gate_x2 = gates[0] - length / 2, gates[-1] + length / 2
-    top_row = (CLAMP_ROWS - 1) * ROW_PITCH
-    ring_y1, ring_y2 = -1.62, top_row + finger_w + 1.58
-    spine = (width / 2 - SPINE_WIDTH / 2, width / 2 + SPINE_WIDTH / 2)
-    stripe_w = (spine[0] - STRIPES * STRIPE_GAP) / STRIPES
-    starts = [(("VDD", "VSS")[i % 2], i * (stripe_w + STRIPE_GAP)) for i in range(STRIPES)]
-    stripes = [(net, x, x + stripe_w) for net, x in starts] + [(net, width - x - stripe_w, width - x) for net, x in starts]
-
-    for row in range(CLAMP_ROWS):
-        y = row * ROW_PITCH
-        top = y + finger_w
-        cell.add(gdstk.Reference(row_cell, (0, y)))
-
-        # source and drain strips
-        for i, x in enumerate(strips):
-            rect(cell, METAL[1], x - 0.15, y, x + 0.15, top)
-            rect(cell, METAL[2], x - 0.15, y, x + 0.15, top)
-            via_column(cell, 1, x, y + 0.05, top - 0.05)
-            if i % 2:
-                via_column(cell, 2, x, y + 0.35, y + finger_w / 2 - 0.45)
-            else:
-                via_column(cell, 2, x, y + finger_w / 2 + 0.45, top - 0.35)
-
-        # rail straps, drains below and sources above, onto the stripes
-        straps = {"VSS": (y + 0.3, y + finger_w / 2 - 0.4), "VDD": (y + finger_w / 2 + 0.4, top - 0.3)}
-        rect(cell, METAL[3], -4.15, straps["VSS"][0], width + 4.15, straps["VSS"][1])
-        rect(cell, METAL[3], -1.55, straps["VDD"][0], width + 1.55, straps["VDD"][1])
-        # Via3 in a 4 um patch: full arrays made the rc netlist five times larger
-        for net, x1, x2 in stripes:
-            via_array(cell, 3, (x1 + x2) / 2 - 2.0, straps[net][0], (x1 + x2) / 2 + 2.0, straps[net][1])
-
-        # gate bar, strapped on Metal2 and Metal3 along the row
-        rect(cell, GATPOLY, gate_x1, top + 0.18, gate_x2, top + 0.62)
-        for x in gates:
-            rect(cell, CONT, x - 0.08, top + 0.32, x + 0.08, top + 0.48)
-        rect(cell, METAL[1], gate_x1, top + 0.27, gate_x2, top + 0.53)
-        for x in strips[1:-1]:
-            rect(cell, VIA[1], x - 0.095, top + 0.31, x + 0.095, top + 0.50)
-        rect(cell, METAL[2], gate_x1, top + 0.26, gate_x2, top + 1.86)
-        stack(cell, 2, 3, gate_x1, top + 0.40, gate_x2, top + 1.72)
-        via_array(cell, 3, spine[0], top + 0.40, spine[1], top + 1.72)
-
-        # well tie between rows, part of the n+ ring
-        if row < CLAMP_ROWS - 1:
-            tie(cell, "n", -0.8, top + 0.88, width + 0.8, top + 0.88 + TIE_WIDTH, inset=0.25)
-
-    # n+ ring to VDD and p+ ring to VSS, where the straps cross them
-    outer = (-4.1, ring_y1 - 2.6, width + 4.1, ring_y2 + 2.6)
-    ring(cell, "n", -1.5, ring_y1, width + 1.5, ring_y2, TIE_WIDTH)
-    ring(cell, "p", *outer, 0.8)
-    rect(cell, NWELL, -2.3, ring_y1 - 0.8, width + 2.3, ring_y2 + 0.8)
-    for row in range(CLAMP_ROWS):
-        y = row * ROW_PITCH
-        for x, size in ((-1.55, 0.8), (width + 0.75, 0.8), (-4.15, 0.9), (width + 3.25, 0.9)):
-            y1 = y + 0.3 if size > 0.8 else y + finger_w / 2 + 0.4
-            stack(cell, 1, 3, x, y1, x + size, y1 + finger_w / 2 - 0.7)
-
-    # Metal4 of the stripes over the rows; Metal5 and TopMetal1 run on at the top level
+def rails(cell, stripes, width, height, low=None):
+    """Rail stripes on Metal5 and TopMetal1, on Metal4 too over low; cuts keep off the outline."""
     for net, x1, x2 in stripes:
-        rect(cell, METAL[4], x1, 0.3, x2, top_row + finger_w - 0.3)
-        via_array(cell, 4, x1, 0.3, x2, top_row + finger_w - 0.3)
-    stack(cell, 4, 5, spine[0], outer[1], spine[1], top_row + finger_w + 1.72)
-
-    return cell, {"stripes": stripes, "spine": spine, "outer": outer, "rows": (0.3, top_row + finger_w - 0.3),
-                  "bar": top_row + finger_w / 2 + 0.4,
-                  "far_gate": (gate_x2 - 0.5, top_row + finger_w + 1.06)}
+        a, b = max(x1, 0.6), min(x2, width - 0.6)
+        for level in (5, 6):
+            rect(cell, METAL[level], x1, 0, x2, height)
+        via_array(cell, 5, a, 0.6, b, height - 0.6)
+        if low:
+            rect(cell, METAL[4], x1, low[0], x2, low[1])
+            via_array(cell, 4, a, low[0], b, low[1])
+        for y1, y2 in ((0, 1.2), (height - 1.2, height)) if net == "VSS" else ():
+            rect(cell, METAL[1], x1, y1, x2, y2)
+            stack(cell, 1, 5, a, max(y1, 0.55), b, min(y2, height - 0.55))
 
 
 # --------------------------------------------------------------------------
-# Shelves: devices side by side in shared rings, terminals on stubs
+# Slice: clamp rows in one n-well over the driver band, in one p+ ring
 # --------------------------------------------------------------------------
-# A shelf is drawn with its gate bars below the fingers and every terminal
-# rising on a stub to a track above it; the top level mirrors the shelf over
-# the capacitor band. Strips on the ring's own net reach the ring on Metal1.
+# The driver band holds C_G in two halves either side of the kick, and the
+# hold path, C_H and R_U above the kick; its gate bars face the n-well, in
+# the 0.62 um that NW.d1 keeps. The clamp's lower row is shorter, and its
+# spare end holds XIHP and XMU in the same well.
+LOWER_ROW = 76           # clamp fingers in the lower row, the rest above
+NW_GAP = 0.35            # outline ring to the n-well
+NW_EDGE = 0.62           # NW.c1, NW.d1 and NW.e1
+ROW_GAP = 0.8            # between the two rows, their shared gate bar
+TIE = 0.36
+BAND_GAP = 0.36          # between the driver band's devices
+SPINE = 4.0              # gate spine, Metal4 and Metal5
+LINKS = {"TRIG": 15.0, "HOLD_N": 18.0}   # where the macro's Metal4 feeds enter
+SEAM = 0.3               # slice ring to trigger ring, whose contacts lie on other grids
+
+
+def strips(cell, x0, y1, y2, pitch, count, nets, reach, m2=None, via2=None):
+    """Metal1 over strips, on to reach[net]; Metal2 over m2 where no reach or Via2 over via2[net]."""
+    for i in range(count + 1):
+        x, net = x0 + 0.15 + i * pitch, nets[i % 2]
+        rect(cell, METAL[1], x - 0.15, min(y1, reach.get(net, y1)), x + 0.15, max(y2, reach.get(net, y2)))
+        if net in reach and net not in (via2 or {}):
+            continue
+        low, high = m2 or (y1, y2)
+        rect(cell, METAL[2], x - 0.15, low, x + 0.15, high)
+        via_column(cell, 1, x, low + 0.05, high - 0.05)
+        if net in (via2 or {}):
+            via_column(cell, 2, x, via2[net][0] + 0.05, via2[net][1] - 0.05)
+
+
+def poly_bar(cell, x1, x2, y, contacts, metal=True):
+    """A gate bar 0.44 um high from y, contacted at the x given."""
+    rect(cell, GATPOLY, x1, y, x2, y + 0.44)
+    for x in contacts:
+        rect(cell, CONT, x - 0.08, y + 0.14, x + 0.08, y + 0.30)
+    if metal:
+        rect(cell, METAL[1], x1 + 0.05, y + 0.09, x2 - 0.05, y + 0.35)
+
+
+def riser(cell, x, y, track, high, width=0.3):
+    """Via1 at (x, y), a Metal2 stub from there to a track, and Via2 onto it."""
+    rect(cell, METAL[1], x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+    rect(cell, VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, METAL[2], x - width / 2, min(track[0], y - 0.15), x + width / 2, max(track[1], high))
+    via_array(cell, 2, x - width / 2, track[0], x + width / 2, track[1])
+
+
+def draw_slice(pcells, devices):
+    cell = gdstk.Cell("sevrail_slice")
+    clamp, kick, cap = devices["XMC"], devices["XMK"], devices["XCG"]
+    finger, length = clamp.um("w") / clamp.fingers, clamp.um("l")
+    pitch, upper = length + 0.38, clamp.fingers - LOWER_ROW
+    x0 = EDGE_RING + NW_GAP + NW_EDGE
+    width = snap(2 * x0 + upper * pitch + 0.3)
+    band_x, y_band = TGO_INSET + 0.27, TGO_INSET + 0.52     # the NMOS PCells' thick oxide is 0.52 um deep
+    y_top, kick_top = y_band + cap.um("w") / cap.fingers, y_band + kick.um("w") / kick.fingers
+    y_tie1 = y_top + 2 * NW_EDGE
+    y_row1, y_row2 = y_tie1 + TIE + 0.45, y_tie1 + TIE + 0.45 + finger + ROW_GAP
+    y_tie2 = y_row2 + finger + 0.45
+    height = snap(y_tie2 + TIE + NW_EDGE + NW_GAP + EDGE_RING)
+    tracks = {"GATE": (kick_top - 6.4, kick_top - 4.4), "TRIG": (kick_top + 0.16, kick_top + 0.76),
+              "H": (kick_top + 2.21, kick_top + 2.81), "PU": (kick_top + 3.26, kick_top + 3.86),
+              "HOLD_N": (y_tie1 - 0.12, y_tie1 + 0.48)}
+
+    # clamp rows, sources reaching the ties, one gate bar between the rows
+    straps = []
+    for count, y, reach, m2 in ((LOWER_ROW, y_row1, y_tie1, (y_row1, y_row1 + finger - 0.5)),
+                                (upper, y_row2, y_tie2 + TIE, (y_row2 + 0.5, y_row2 + finger))):
+        pcells.place(cell, part(clamp, count), x0, y)
+        middle = y + finger / 2
+        spans = {"VSS": (y + 0.3, middle - 0.25), "VDD": (middle + 0.25, m2[1])} if y == y_row1 else \
+            {"VDD": (m2[0], middle - 0.25), "VSS": (middle + 0.25, y + finger - 0.3)}
+        strips(cell, x0, y, y + finger, pitch, count, ("VDD", "VSS"), {"VDD": reach}, m2, spans)
+        for net, (y1, y2) in spans.items():
+            rect(cell, METAL[3], x0, y1, x0 + count * pitch + 0.3, y2)
+            straps.append((net, x0, y1, x0 + count * pitch + 0.3, y2))
+    gates = [x0 + 0.34 + length / 2 + i * pitch for i in range(upper)]
+    gate_zone = (y_row1 + finger - 0.25, y_row2 + 0.25)
+    poly_bar(cell, gates[0] - length / 2, gates[-1] + length / 2, y_row1 + finger + 0.18, gates)
+    for x in (x0 + 0.15 + i * pitch for i in range(1, upper)):
+        rect(cell, VIA[1], x - 0.095, y_row1 + finger + 0.305, x + 0.095, y_row1 + finger + 0.495)
+    stack(cell, 2, 3, gates[0] - length / 2, gate_zone[0], gates[-1] + length / 2, gate_zone[1])
+    for y in (y_tie1, y_tie2):
+        tie(cell, "n", x0, y, width - x0, y + TIE, inset=0.25)
+    rect(cell, NWELL, x0 - NW_EDGE, y_top + NW_EDGE, width - x0 + NW_EDGE, y_tie2 + TIE + NW_EDGE)
+
+    # driver band: C_G halves either side of the kick, sources on the ring
+    half, x = cap.fingers // 2, band_x
+    for device in (part(cap, half), kick, part(cap, cap.fingers - half)):
+        count, device_pitch, top = device.fingers, device.um("l") + 0.38, y_band + device.um("w") / device.fingers
+        pcells.place(cell, device, x, y_band)
+        centres = [x + 0.34 + device.um("l") / 2 + i * device_pitch for i in range(count)]
+        if device is kick:
+            taps = [x + 0.15 + i * device_pitch for i in range(1, count)]
+            strips(cell, x, y_band, top, device_pitch, count, ("VSS", "GATE"), {"VSS": 0.25},
+                   via2={"GATE": tracks["GATE"]})
+            poly_bar(cell, centres[0] - 0.3, centres[-1] + 0.3, top + 0.18, centres)
+            for tap in taps:
+                rect(cell, VIA[1], tap - 0.095, top + 0.305, tap + 0.095, top + 0.495)
+            stack(cell, 2, 3, taps[0] - 0.2, top + 0.23, taps[-1] + 0.2, top + 0.71)
+        else:
+            strips(cell, x, y_band, top, device_pitch, count, ("VSS", "VSS"), {"VSS": 0.25})
+            poly_bar(cell, centres[0] - 2.5, centres[-1] + 2.5, top + 0.18, centres)
+            for stub in (centres[1], centres[3]) if x == band_x else (centres[0], centres[2]):
+                riser(cell, stub, top + 0.4, tracks["GATE"], top + 0.55, width=1.0)
+        x_cap, x = x, x + count * device_pitch + 0.3 + BAND_GAP
+    spine = (width / 2 - SPINE / 2, width / 2 + SPINE / 2)
+
+    # R_U folded above the kick, its GATE end under the spine
+    ru_x, ru_y = spine[0] + 0.35 - 5.92, kick_top + 1.565
+    pcells.place(cell, devices["XRU"], ru_x, ru_y + 0.295)
+    riser(cell, ru_x + 0.5, ru_y, tracks["PU"], ru_y)
+    stack(cell, 1, 4, ru_x + 6.0, ru_y - 0.2, ru_x + 6.8, ru_y + 0.2)
+
+    # hold pull-down, the hold inverter's NMOS and C_H beside R_U, their
+    # sources on a Metal1 bar to C_G
+    y_small = y_top - 5.0
+    for device, x in ((devices["XMD"], ru_x + 7.5), (devices["XIHN"], ru_x + 9.2), (devices["XCH"], ru_x + 10.9)):
+        h, drain, net = device.um("w"), x + 0.53 + device.um("l"), device.terminals["d"]
+        pcells.place(cell, device, x, y_small)
+        rect(cell, METAL[1], x, y_small - 0.7, x + 0.3, y_small + h)
+        rect(cell, METAL[1], drain - 0.15, y_small - (0.7 if net == "VSS" else 0), drain + 0.15, y_small + h)
+        if net != "VSS":
+            rect(cell, METAL[2], drain - 0.15, y_small if net == "GATE" else tracks["H"][0], drain + 0.15, y_small + h)
+            via_column(cell, 1, drain, y_small + 0.05, y_small + h - 0.05)
+            levels, (y1, y2) = ((2, 3), (y_small + 2.5, y_small + h - 0.3)) if net == "GATE" else ((2,), tracks["H"])
+            rect(cell, METAL[3], drain - 0.15, y1 - 0.1, drain + 0.15, y2 + 0.1)
+            for level in levels:
+                via_column(cell, level, drain, y1 + 0.05, y2 - 0.05)
+        if device.name == "XIHN":
+            gate = x + 0.34 + device.um("l") / 2
+            poly_bar(cell, gate - 0.3, gate + 0.3, y_small + h + 0.18, [gate], metal=False)
+            riser(cell, gate, y_small + h + 0.4, tracks["HOLD_N"], y_small + h + 0.4)
+    rect(cell, METAL[1], ru_x + 7.5, y_small - 0.7, x_cap + 0.3, y_small - 0.4)
+    h_gates = [ru_x + 7.84 + devices["XMD"].um("l") / 2] + [ru_x + 11.74 + i for i in range(5)]
+    poly_bar(cell, h_gates[0] - 0.3, ru_x + 11.24 + devices["XCH"].um("l"), y_top + 0.18, h_gates)
+    riser(cell, h_gates[-1] - 1.5, y_top + 0.4, tracks["H"], y_top + 0.55)
+
+    # XIHP and XMU at the lower row's spare end, gates out to the right
+    x_end = x0 + LOWER_ROW * pitch + 0.3
+    for name, x, gate_net in (("XIHP", x_end + 0.95, "HOLD_N"), ("XMU", x_end + 3.55, "H")):
+        device = devices[name]
+        h, drain, pad = device.um("w"), x + 0.53 + device.um("l"), x + 1.98
+        pcells.place(cell, device, x, y_row1)
+        rect(cell, METAL[1], x, y_tie1, x + 0.3, y_row1 + h)
+        rect(cell, METAL[1], drain - 0.15, y_row1, drain + 0.15, y_row1 + h)
+        riser(cell, drain, y_row1 + h - 0.2, tracks[device.terminals["d"]], y_row1 + h)
+        poly_bar(cell, x + 0.34, pad + 0.23, y_row1 + h + 0.18, [pad], metal=False)
+        riser(cell, pad, y_row1 + h + 0.4, tracks[gate_net], y_row1 + h + 0.53)
+
+    # tracks, the spine to the rows' gate bar, and the rails
+    for net, (y1, y2) in tracks.items():
+        x1, x2 = {"GATE": (band_x + 1.0, width - band_x - 1.0), "H": (ru_x + 9.0, x_end + 6.0),
+                  "PU": (ru_x + 0.2, x_end + 5.0)}.get(net, (0, width))
+        rect(cell, METAL[3], x1, y1, x2, y2)
+    for level in (4, 5):
+        rect(cell, METAL[level], spine[0], tracks["GATE"][0], spine[1], gate_zone[1])
+    for y1, y2 in (tracks["GATE"], gate_zone):
+        via_array(cell, 3, spine[0], y1, spine[1], y2)
+    via_array(cell, 4, spine[0], tracks["GATE"][0], spine[1], gate_zone[1])
+    stripes = [("VSS", 0, 10.0), ("VDD", 13.0, spine[0] - 2.0),
+               ("VDD", spine[1] + 2.0, width - 13.0), ("VSS", width - 10.0, width)]
+    rails(cell, stripes, width, height, (y_row1 + 0.3, y_row2 + finger - 0.3))
+    for net, x1, y1, x2, y2 in straps:
+        for lo, hi in ((max(x1, a, (a + b) / 2 - 2.0), min(x2, b, (a + b) / 2 + 2.0))
+                       for stripe_net, a, b in stripes if stripe_net == net):
+            if hi - lo > 1.0:
+                via_array(cell, 3, lo, y1, hi, y2)
+    ring(cell, "p", 0.03, 0.03, width - 0.03, height - 0.03, EDGE_RING - 0.06, flush=True)
+    rect(cell, TGO, TGO_INSET, TGO_INSET, width - TGO_INSET, height - TGO_INSET)
+
+    # ports, and the clamp finger farthest from the kick
+    for net, x, y in (("VSS", 5.0, height / 2), ("VDD", sum(stripes[1][1:]) / 2, height / 2)):
+        label(cell, 6, x, y, net, half=1.0)
+    for net in ("TRIG", "HOLD_N"):
+        label(cell, 3, 2.0, sum(tracks[net]) / 2, net, half=0.25)
+    label(cell, 2, gates[-1], sum(gate_zone) / 2, "GATE", port=False)
+    pcells.check("sevrail_slice", devices)
+    return cell, dict(width=width, height=height, stripes=stripes, tracks=tracks, gate=(gates[-1], sum(gate_zone) / 2))
+
+
+# --------------------------------------------------------------------------
+# Trigger: VDD shelf, capacitor band and logic shelf under one set of tracks
+# --------------------------------------------------------------------------
+# A shelf has its gate bars below the fingers and its terminals on stubs; the
+# VDD shelf hangs mirrored over the capacitor band and the logic shelf sits
+# below, so every terminal meets its track over the band. The band's gate bars
+# run on Metal1 alone, so that every track crosses it on Metal3.
 RING = 0.7
 OY = 2.3                 # ring, margin and gate bar below the fingers
 GROUP_GAP = 3.2          # two groups' wells of different nets stay 1.8 um apart
 DEVICE_GAP = 0.5         # last strip to the next device's gate riser
 STRIP_STUB = 0.5
-RISERS = {"XMK": 2.0, "XCG": 2.0, "XCD": 2.0, "XCT": 1.0, "XMT": 1.0, "XCW": 1.0}
+RISERS = {"XCD": 2.0, "XCT": 1.0, "XMT": 1.0, "XCW": 1.0}
 
 
 class Stub:
     """A wire from a terminal to its net's track: Metal2, or a Metal4 riser."""
-
-    def __init__(self, net, x, y, width=0.3, level=2):
+    def __init__(self, net, x, y, width=0.3, level=2, pad=None):
         self.net, self.x, self.y, self.width, self.level = net, x, y, width, level
-        self.pad = 0.74 if level == 4 else 0.0      # a riser starts at its gate pad
+        self.pad = pad if pad is not None else 0.74 if level == 4 else 0.0   # a riser starts at its gate pad
 
     def moved(self, dx, y0, sign):
-        y = y0 + self.y if sign > 0 else y0 - self.y - self.pad
-        return Stub(self.net, self.x + dx, y, self.width, self.level)
-
-
-def terminals(device):
-    names = ("d", "g", "s", "b") if device.model != "rhigh" else ("p", "n", "b")
-    return dict(zip(names, device.nodes))
-
-
-def gate_bar(cell, ox, oy, fingers, length, x1, riser, along=True):
-    """Gate bar under a row of fingers, out to a Metal4 riser whose left
-    edge is x1. Along Metal2 and Metal3, or on a wide Metal1 alone, so that
-    tracks and stubs may cross it."""
-    pitch = length + 0.38
-    x2 = ox + 0.34 + (fingers - 1) * pitch + length
-    rect(cell, GATPOLY, ox + 0.34, oy - 0.62, x2, oy - 0.18)
-    centres = [ox + 0.34 + length / 2 + i * pitch for i in range(fingers)]
-    for x in centres:
-        rect(cell, CONT, x - 0.08, oy - 0.48, x + 0.08, oy - 0.32)
-    if along:
-        rect(cell, METAL[1], ox + 0.34, oy - 0.53, x2, oy - 0.27)
-        taps = [ox + 0.15 + i * pitch for i in range(1, fingers)] or centres
-        for x in taps:
-            rect(cell, VIA[1], x - 0.095, oy - 0.495, x + 0.095, oy - 0.305)
-        stack(cell, 2, 3, x1, oy - 1.0, x2, oy - 0.26)
-    else:
-        rect(cell, METAL[1], x1, oy - 1.0, x2, oy - 0.27)
-        stack(cell, 1, 3, x1, oy - 1.0, x1 + riser, oy - 0.26)
-    via_array(cell, 3, x1, oy - 1.0, x1 + riser, oy - 0.26)
+        return Stub(self.net, self.x + dx, y0 + self.y if sign > 0 else y0 - self.y - self.pad, self.width,
+                    self.level, self.pad)
 
 
 def draw_mos(cell, pcells, device, riser_x, oy, reach, body, along=True):
-    """One device with its gate bar below. Strips on the body net run up by
-    reach to the tie above. Returns the right edge of its Activ and its stubs."""
-    nets = terminals(device)
-    fingers = device.fingers
-    finger_w = device.um("w") / fingers
-    length = device.um("l")
-    pitch = length + 0.38
-    riser = RISERS.get(device.name, 0.6)
-    ox = riser_x + riser + 0.4
-    top = oy + finger_w
-    cell.add(gdstk.Reference(pcells.device(device), (ox, oy)))
-    stubs = []
+    """One device, gate bar below, body strips up by reach; its Activ's right edge and its stubs."""
+    nets, fingers, length = device.terminals, device.fingers, device.um("l")
+    pitch, riser = length + 0.38, RISERS.get(device.name, 0.6)
+    ox, top, stubs = riser_x + riser + 0.4, oy + device.um("w") / fingers, []
+    pcells.place(cell, device, ox, oy)
     for i in range(fingers + 1):
-        x = ox + 0.15 + i * pitch
-        net = nets["s"] if i % 2 == 0 else nets["d"]
+        x, net = ox + 0.15 + i * pitch, nets["s"] if i % 2 == 0 else nets["d"]
         if net == body:
             rect(cell, METAL[1], x - 0.15, oy, x + 0.15, top + reach)
             continue
@@ -400,30 +438,42 @@ def draw_mos(cell, pcells, device, riser_x, oy, reach, body, along=True):
         rect(cell, METAL[2], x - STRIP_STUB / 2, oy, x + STRIP_STUB / 2, top)
         via_column(cell, 1, x, oy + 0.05, top - 0.05)
         stubs.append(Stub(net, x, oy, STRIP_STUB))
-    gate_bar(cell, ox, oy, fingers, length, riser_x, riser, along)
+
+    # gate bar to the riser, along Metal2 and Metal3, or on Metal1 alone so that tracks cross it
+    x2 = ox + 0.34 + (fingers - 1) * pitch + length
+    centres = [ox + 0.34 + length / 2 + i * pitch for i in range(fingers)]
+    poly_bar(cell, ox + 0.34, x2, oy - 0.62, centres, metal=False)
+    if along:
+        rect(cell, METAL[1], ox + 0.34, oy - 0.53, x2, oy - 0.27)
+        for x in [ox + 0.15 + i * pitch for i in range(1, fingers)] or centres:
+            rect(cell, VIA[1], x - 0.095, oy - 0.495, x + 0.095, oy - 0.305)
+        stack(cell, 2, 3, riser_x, oy - 1.0, x2, oy - 0.26)
+    else:
+        rect(cell, METAL[1], riser_x, oy - 1.0, x2, oy - 0.27)
+        stack(cell, 1, 3, riser_x, oy - 1.0, riser_x + riser, oy - 0.26)
+    via_array(cell, 3, riser_x, oy - 1.0, riser_x + riser, oy - 0.26)
     stubs.append(Stub(nets["g"], riser_x + riser / 2, oy - 1.0, riser, level=4))
     return ox + fingers * pitch + 0.3, stubs
 
 
-def draw_shelf(name, pcells, devices, groups, tied, avoid):
-    """Groups of devices in a row, each group in one ring on its body net."""
-    cell = gdstk.Cell(name)
+def draw_shelf(name, pcells, devices, order, bodies, tied, avoid):
+    """The devices in a row, grouped by body net in the order given, each group in one ring."""
+    cell, groups = gdstk.Cell(name), {body: [] for body in bodies}
+    for device_name in order:
+        groups.setdefault(devices[device_name].nodes[3], []).append(device_name)
+    groups = [(body, names) for body, names in groups.items() if names]
     height = max(devices[d].um("w") / devices[d].fingers for _, names in groups for d in names)
     y2 = OY + height + 1.0 + RING
     x, stubs, rings = 0.0, [], []
     for body, names in groups:
-        pmos = devices[names[0]].model.endswith("pmos")
-        cursor = x + RING + 0.5
-        for device_name in names:
-            device = devices[device_name]
-            # risers keep clear of risers; Metal2 strips of the band's gate pads
-            riser = RISERS.get(device_name, 0.6)
+        pmos, cursor = devices[names[0]].model.endswith("pmos"), x + RING + 0.5
+        for device in (devices[name] for name in names):
+            # risers keep clear of risers, stubs of the others' stubs
+            riser = RISERS.get(device.name, 0.6)
             span = riser + 0.4 + device.fingers * (device.um("l") + 0.38) + 0.3
-            strips = {device.nodes[0], device.nodes[2]} - {body}
             for x1, x2, pad in sorted(avoid):
-                reach = span if pad and strips else riser
-                if cursor < x2 + 0.3 and cursor + reach > x1 - 0.3:
-                    cursor = x2 + 0.3
+                reach = span if pad and {device.nodes[0], device.nodes[2]} - {body} else riser
+                cursor = x2 + 0.3 if cursor < x2 + 0.3 and cursor + reach > x1 - 0.3 else cursor
             reach = height - device.um("w") / device.fingers + 1.0
             right, new = draw_mos(cell, pcells, device, cursor, OY, reach, body)
             stubs += new
@@ -435,259 +485,209 @@ def draw_shelf(name, pcells, devices, groups, tied, avoid):
         if body != tied:
             rect(cell, VIA[1], x + 0.255, y2 - 0.445, x + 0.445, y2 - 0.255)
             stubs.append(Stub(body, x + 0.35, y2 - 0.5))
-        rings.append((body, x, x2))
-        x = x2 + GROUP_GAP
+        rings, x = rings + [(body, x, x2)], x2 + GROUP_GAP
     return cell, {"width": x - GROUP_GAP, "height": y2, "stubs": stubs, "rings": rings}
 
 
-def shelf_groups(devices, order, bodies):
-    """The shelf's devices in their order, grouped by body net in the order given."""
-    groups = {body: [] for body in bodies}
-    for name in order:
-        groups.setdefault(devices[name].nodes[3], []).append(name)
-    return [(body, names) for body, names in groups.items() if names]
+BAND_ROW = [("XCW", 4), ("XCT", 12)]
+RESISTORS = [("XRK", 2.2), ("XRP", 11.0), ("XRD", 17.0)]    # height in the band; XRK needs 40 um
 
 
-# --------------------------------------------------------------------------
-# Capacitor band: NMOS capacitors and the kick under the tracks
-# --------------------------------------------------------------------------
-# Two rows of 20 um fingers in one p+ ring. Gate bars run on Metal1 alone,
-# so every track of the clamp crosses the band on Metal3.
-BAND_ROWS = [  # bottom row first: device, fingers
-    [("XCW", 4), ("XCG", 16), ("XCT", 12)],
-    [("XCG", 12), ("XMK", 40), ("XCG", 12)],
-]
-
-
-def draw_band(pcells, devices, kick_centre):
+def draw_band(pcells, devices):
     cell = gdstk.Cell("sevrail_band")
-    stubs, rows, width = [], [], 0.0
-    for index, row in enumerate(BAND_ROWS):
-        oy = OY + index * 23.0
-        cursor = RING + 1.5
-        for name, fingers in row:
-            device = devices[name]
-            if name == "XMK":
-                cursor = max(cursor, kick_centre - (fingers * (device.um("l") + 0.38) + 0.3) / 2 - 2.4)
-            reach = 21.0 - device.um("w") / device.fingers
-            right, new = draw_mos(cell, pcells, part(device, fingers), cursor, oy, reach, "VSS", along=False)
-            stubs += new
-            if name == "XCG":
-                # second riser at the far end halves the Metal1 gate strap
-                stack(cell, 1, 3, right - 0.6, oy - 1.0, right + 0.7, oy - 0.26)
-                via_array(cell, 3, right - 0.3, oy - 1.0, right + 0.7, oy - 0.26)
-                stubs.append(Stub("GATE", right + 0.2, oy - 1.0, 1.0, level=4))
-                right += 0.7
-            cursor = right + DEVICE_GAP + 0.5
-        rows.append((oy - 1.0, oy - 0.26))
-        width = max(width, cursor)
-    width = width - DEVICE_GAP - 0.5 + 1.0 + RING
-    y2 = OY + 23.0 + 20.0 + 1.0 + RING
-    ring(cell, "p", 0, 0, width, y2, RING)
-    tie(cell, "p", RING, OY + 20.7, width - RING, OY + 21.4, inset=0.25)
-    return cell, {"width": width, "height": y2, "stubs": stubs, "gate_rows": rows}
+    stubs, cursor = [], RING + 1.5
+    for name, fingers in BAND_ROW:
+        right, new = draw_mos(cell, pcells, part(devices[name], fingers), cursor, OY, 1.0, "VSS", along=False)
+        stubs, cursor = stubs + new, right + DEVICE_GAP + 0.5
+    width, height = cursor + 40.0 + 3.5 + RING, OY + 20.0 + 1.0 + RING
+    ring(cell, "p", 0, 0, width, height, RING)
 
-
-# --------------------------------------------------------------------------
-# Top level
-# --------------------------------------------------------------------------
-# The VDD shelf hangs mirrored under the clamp, the band follows, and the
-# logic shelf sits at the bottom; the resistors stand beside the clamp. Every
-# terminal meets its track over the band, on Metal2 stubs and Metal4 risers.
-UPPER = ["XCD", "XMT", "XMU", "XIHP", "XB2P", "XB1P", "XTIP", "XSVP"]
-LOWER = ["XMR", "XWV", "XWA", "XSP", "XCGB", "XFP1", "XFP2", "XMW", "XRBP", "XWR", "XM2",
-         "XMD", "XTPD", "XTIN", "XIHN", "XSN", "XSVN", "XFN1", "XFN2", "XRBN", "XM1", "XMS",
-         "XB1N", "XB2N", "XCFG", "XCH"]
-RESISTORS = [("XRP", 0, 0.0, (None, None)), ("XRD", 0, 0.0, (1.5, None)),  # column, shift, stub
-             ("XRK", 1, 0.0, (None, None)), ("XRU", 1, 3.0, (0.2, 0.76))]    # offsets on the pads
-TRACKS = [("PU", 0.6), ("GATE", 2.0), (None, 0), ("TRIG", 1.0), ("HOLD_N", 0.6), ("H", 0.6), ("KB", 0.6),
-          ("K", 0.6), ("TMN", 0.6), ("TM", 0.6), ("GBV", 0.6), ("G1", 0.6), ("A", 0.6), ("W", 0.6),
-          ("FG", 0.6), ("GB", 0.6), ("FX", 0.6), ("RB", 0.6), ("VDD", 1.0), ("VSS", 0.6)]   # top to bottom; None skips
-                                                                               # to below the kick's gate
-SPACE = 0.6
-GAP = 1.2                # between a ring and the next block's well or ring
-
-
-def draw_resistors(top, pcells, devices, x0, y0):
-    """The resistors in two columns upwards; VSS pads run on Metal1 to the clamp's p+ ring."""
-    stubs, tops, column_x = [], [y0, y0], [x0 + 1.5, x0 + 6.0]
-    for name, column, shift, offsets in RESISTORS:
-        device = devices[name]
-        source = pcells.device(device)
-        (bx1, by1), (bx2, by2) = source.bounding_box()
-        ox, oy = column_x[column] + shift - bx1, tops[column] - by1
-        top.add(gdstk.Reference(source, (ox, oy)))
-        tops[column] += by2 - by1 + 1.0
-        pads = sorted((p.bounding_box() for p in source.polygons if (p.layer, p.datatype) == METAL[1]),
-                      key=lambda box: (round(box[0][1]), box[0][0]))
-        for net, ((px1, py1), (px2, py2)), offset in zip(terminals(device).values(), pads, offsets):
-            y = oy + (py1 + py2) / 2
-            if net == "VSS":
-                rect(top, METAL[1], x0 - 0.8, oy + py1, ox + px2, oy + py2)
+    # turned resistors: VSS ends on Metal1 to C_T's last strip, the others
+    # rise as stubs at the band's right end, past the logic shelf
+    for name, y in RESISTORS:
+        reference = pcells.place(cell, devices[name], 0, 0, rotation=1.5707963267948966)
+        (bx1, by1), (bx2, by2) = reference.bounding_box()
+        reference.origin, middle = (width - RING - 3.5 - bx2, OY + y - by1), width - RING - 3.5 - (bx2 - bx1) / 2
+        pads = sorted((p.bounding_box() for p in reference.get_polygons(layer=8, datatype=0)),
+                      key=lambda box: tuple(box[0]))
+        for net, ((px1, py1), (px2, py2)) in zip(devices[name].terminals.values(), pads[::-1]):
+            if px1 < middle:
+                rect(cell, METAL[1], cursor - DEVICE_GAP - 0.8, py1, px2, py2)
                 continue
-            x = ox + (px1 + px2) / 2 if offset is None else ox + px1 + offset
-            rect(top, VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            rect(top, METAL[1], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-            stubs.append(Stub(net, x, y + 0.15))
-    return stubs, max(column_x[1] + 7.5, x0 + 14.0)
+            x = width - RING - 3.0 + 0.7 * sum(stub.level == 2 for stub in stubs)
+            rect(cell, METAL[1], px1, py1, x + 0.15, py2)
+            rect(cell, VIA[1], x - 0.095, (py1 + py2) / 2 - 0.095, x + 0.095, (py1 + py2) / 2 + 0.095)
+            stubs.append(Stub(net, x, (py1 + py2) / 2 - 0.15, pad=0.3))
+    return cell, {"width": width, "height": height, "stubs": stubs, "gate_row": (OY - 1.0, OY - 0.26)}
 
 
-def check_spacing(boxes, level):
-    """Two nets' wires on one level must not touch."""
-    ordered = sorted(boxes)
-    for i, (ax1, ay1, ax2, ay2, net_a) in enumerate(ordered):
-        for bx1, by1, bx2, by2, net_b in ordered[i + 1:]:
-            if bx1 >= ax2 + 0.25:
-                break
-            if net_a != net_b and by1 < ay2 + 0.25 and ay1 < by2 + 0.25:
-                raise ValueError(f"Metal{level}: {net_a} at ({ax1:.2f}, {ay1:.2f}, {ax2:.2f}, {ay2:.2f})"
-                                 f" meets {net_b} at ({bx1:.2f}, {by1:.2f}, {bx2:.2f}, {by2:.2f})")
+UPPER = ["XCD", "XMT", "XB2P", "XB1P", "XTIP", "XSVP"]
+LOWER = ["XMR", "XWV", "XWA", "XSP", "XCGB", "XFP1", "XFP2", "XMW", "XRBP", "XWR", "XM2",
+         "XTPD", "XTIN", "XSN", "XSVN", "XFN1", "XFN2", "XRBN", "XM1", "XMS", "XB1N", "XB2N", "XCFG"]
+TRACKS = [("TRIG", 1.0), ("HOLD_N", 0.6), ("KB", 0.6), ("K", 0.6), ("TMN", 0.6), ("TM", 0.6),
+          ("GBV", 0.6), ("G1", 0.6), ("A", 0.6), ("W", 0.6), ("FG", 0.6), ("GB", 0.6), ("FX", 0.6),
+          ("RB", 0.6), ("VDD", 1.0), ("VSS", 0.6)]          # top to bottom
+SPACE = 0.5
+GAP = 1.2                # between a ring and the next block's well or ring
+MARGIN = 1.6             # outline ring to a shelf's well or ring
 
 
-def draw_top(cells, pcells, library):
-    top = gdstk.Cell("sevrail")
-    devices = {}
-    for cell in cells.values():
-        devices.update(cell["devices"])
-    clamp, places = draw_clamp(pcells, devices["XMC"])
-    library.add(clamp)
-    top.add(gdstk.Reference(clamp))
-    outer, spine, left = places["outer"], places["spine"], places["outer"][0]
+def draw_trigger(pcells, devices, pair_stripes, pair_width):
+    top = gdstk.Cell("sevrail_trigger")
+    band, info = draw_band(pcells, devices)
+    avoid = [(s.x - s.width / 2 - 0.62, s.x + s.width / 2 - 0.62, True) for s in info["stubs"]]
+    upper, up = draw_shelf("sevrail_vdd_shelf", pcells, devices, UPPER, ["VDD"], "VDD", avoid)
+    # Only the VDD shelf's stubs to tracks below TRIG can meet the logic shelf's.
+    avoid += [(s.x - s.width / 2, s.x + s.width / 2, s.level == 2) for s in up["stubs"] if s.net != "TRIG"]
+    lower, low = draw_shelf("sevrail_logic_shelf", pcells, devices, LOWER, ["W", "A", "VSS"], "VSS", avoid)
+    inner = max(up["width"] + 1.24, info["width"], low["width"] + 1.24)
+    width = max(snap(inner + 2 * MARGIN), pair_width)
+    left = snap((width - inner) / 2)
+    height = snap(2 * MARGIN + 4 * 0.62 + 2 * GAP + up["height"] + info["height"] + low["height"])
 
-    # the band's risers cross it whole, so the shelves keep their own clear
-    band, info = draw_band(pcells, devices, (spine[0] + spine[1]) / 2 - left)
-    risers = [s for s in info["stubs"] if s.level == 4]
-    avoid = [(s.x - s.width / 2 - 0.62, s.x + s.width / 2 - 0.62, True) for s in risers]
-
-    # VDD shelf, mirrored, so its terminals face the band below
-    upper, up = draw_shelf("sevrail_vdd_shelf", pcells, devices, shelf_groups(devices, UPPER, ["VDD"]),
-                           "VDD", avoid)
-    y_upper = outer[1] - GAP - 0.62
-    top.add(gdstk.Reference(upper, (left + 0.62, y_upper), x_reflection=True))
-    stubs = [s.moved(left + 0.62, y_upper, -1) for s in up["stubs"]]
-
-    # capacitor band
+    # rows from the top down: VDD shelf (mirrored), band, logic shelf
+    y_upper = height - MARGIN - 0.62
     y_band = y_upper - up["height"] - 0.62 - GAP - info["height"]
-    top.add(gdstk.Reference(band, (left, y_band)))
-    stubs += [s.moved(left, y_band, 1) for s in info["stubs"]]
-
-    # logic shelf
-    lower, low = draw_shelf("sevrail_logic_shelf", pcells, devices,
-                            shelf_groups(devices, LOWER, ["W", "A", "VSS"]), "VSS",
-                            avoid + [(s.x - s.width / 2, s.x + s.width / 2, False) for s in up["stubs"] if s.level == 4])
     y_lower = y_band - GAP - 0.62 - low["height"]
-    top.add(gdstk.Reference(lower, (left + 0.62, y_lower)))
-    stubs += [s.moved(left + 0.62, y_lower, 1) for s in low["stubs"]]
-    library.add(upper, band, lower)
-
-    # resistors beside the clamp
-    new, right = draw_resistors(top, pcells, devices, outer[2], outer[1] + 0.2)
-    stubs += new
-    bottom = y_lower - 0.62
+    stubs = []
+    for shelf, shelf_info, x, y, sign in ((upper, up, left + 0.62, y_upper, -1), (band, info, left, y_band, 1),
+                                          (lower, low, left + 0.62, y_lower, 1)):
+        top.add(gdstk.Reference(shelf, (x, y), x_reflection=sign < 0))
+        stubs += [s.moved(x, y, sign) for s in shelf_info["stubs"]]
 
     # tracks over the band, clear of its gate bars
-    keep_out = [(y_band + a - 0.3, y_band + b + 0.3) for a, b in info["gate_rows"]]
+    a, b = (y_band + y for y in info["gate_row"])
     y, tracks = y_band + info["height"] - RING - 0.3, {}
-    for net, width in TRACKS:
-        if net is None:
-            y = min(y, keep_out[1][0])
-            continue
-        for a, b in keep_out:
-            if y - width < b and y > a:
-                y = a
-        tracks[net] = (y - width, y)
-        y -= width + SPACE
+    for net, track_width in TRACKS:
+        y = a - 0.3 if y - track_width < b + 0.3 and y > a - 0.3 else y
+        tracks[net] = (y - track_width, y)
+        y -= track_width + SPACE
     if y < y_band + RING:
         raise ValueError("the tracks do not fit over the band")
-    m2 = [(left + s.x - s.width / 2, y_band + s.y, left + s.x + s.width / 2, y_band + s.y + s.pad, s.net)
-          for s in risers]
-    m4 = []
+    stripes = [(net, x1 + (width - pair_width) / 2, x2 + (width - pair_width) / 2) for net, x1, x2 in pair_stripes]
     for net, (y1, y2) in tracks.items():
         ends = [x for s in stubs if s.net == net for x in (s.x - s.width / 2 - 0.3, s.x + s.width / 2 + 0.3)]
-        ends += [left - 0.5] if net == "TM" else []
-        ends += [x for n, x1, x2 in places["stripes"] if ends and n == net for x in (x1, x2)]
+        ends += [x for n, x1, x2 in stripes if ends and n == net for x in (x1, x2)]
+        ends += [0.0, width] if net in ("TRIG", "HOLD_N", "TM") else []
         if ends:
             rect(top, METAL[3], min(ends), y1, max(ends), y2)
-    drawn = [(spine[0], tracks["GATE"][0], spine[1], tracks["GATE"][1])]
+    m4, drawn = [], []
     for stub in stubs:
         y1, y2 = tracks[stub.net]
         x1, x2 = stub.x - stub.width / 2, stub.x + stub.width / 2
         low_y, high_y = (stub.y, y2) if stub.y < y1 else (y1, stub.y + stub.pad)
         rect(top, METAL[stub.level], x1, low_y, x2, high_y)
-        (m4 if stub.level == 4 else m2).append((x1, low_y, x2, high_y, stub.net))
-        if stub.level == 4:
-            if not any(a < x2 and x1 < b and c < y2 and y1 < d for a, c, b, d in drawn):
-                via_array(top, 3, x1, y1, x2, y2)
-                drawn.append((x1, y1, x2, y2))
-        else:
+        m4 += [(x1, low_y, x2, high_y, stub.net)] if stub.level == 4 else []
+        if stub.level == 2:
             via_column(top, 2, stub.x, y1 + 0.05, y2 - 0.05)
+        elif not any(a < x2 and x1 < b and c < y2 and y1 < d for a, c, b, d in drawn):
+            via_array(top, 3, x1, y1, x2, y2)
+            drawn.append((x1, y1, x2, y2))
 
-    # gate spine from the clamp down to the GATE track over the kick
-    g1, g2 = tracks["GATE"]
-    for level in (4, 5):
-        rect(top, METAL[level], spine[0], g1, spine[1], outer[1] + 0.5)
-    via_array(top, 4, spine[0], g1, spine[1], outer[1] - 0.3)
-    via_array(top, 3, spine[0], g1, spine[1], g2)
-    m4.append((spine[0], g1, spine[1], outer[1], "GATE"))
+    # rails: the stripes tied to the VDD and VSS tracks and to the shelves' rings
+    vss_ring = [(left + 0.62 + x1, left + 0.62 + x2) for body, x1, x2 in low["rings"] if body == "VSS"][0]
+    for net, x1, x2 in stripes:
+        y1, y2 = tracks[net]
+        free = [x for x in (x1 + 0.5 * i for i in range(int((x2 - x1) / 0.5) - 4))
+                if all(q[2] < x - 0.3 or q[0] > x + 2.3 or q[3] < y1 - 0.3 or q[1] > y2 + 0.3 for q in m4)]
+        if not free:
+            raise ValueError(f"no room for the {net} track's via stack in {x1:.2f}..{x2:.2f}")
+        patches = [(free[0], free[0] + 2.0, y1, y2, 3)]
+        a, b, y1, y2 = (x1, x2, y_upper - RING, y_upper) if net == "VDD" else \
+            (max(x1, vss_ring[0]), min(x2, vss_ring[1]), y_lower, y_lower + RING)
+        a, b = max(a, (a + b) / 2 - 2.0), min(b, (a + b) / 2 + 2.0)
+        patches += [(a, b, y1, y2, 1)] if b - a > 1.0 else []
+        for a, b, y1, y2, level in patches:
+            stack(top, level, 5, a, y1, b, y2)
+            m4.append((a, y1, b, y2, net))
 
-    # rails: stripes on Metal5 and TopMetal1, tied to the rings' outer edges and
-    # the VDD track; TopMetal1 combs join them, VDD over the clamp's top row
-    # and VSS over the logic shelf, and carry the pins
-    y_top, vss_ring = places["rows"][1], next((x1, x2) for body, x1, x2 in low["rings"] if body == "VSS")
-    bars = {"VDD": (places["bar"], outer[3]), "VSS": (bottom, y_lower + low["height"] + 0.62)}
-    span = max(x2 for _, _, x2 in places["stripes"])
-    for net, (y1, y2) in bars.items():
-        rect(top, METAL[6], 0.0, y1, span, y2)
-        label(top, 6, span / 2, (y1 + y2) / 2, net, half=1.0)
-    for net, x1, x2 in places["stripes"]:
-        y1, y2 = (bars["VSS"][1] + 2.0, y_top) if net == "VDD" else (bottom, bars["VDD"][0] - 2.0)
-        rect(top, METAL[5], x1, bottom, x2, y_top)
-        rect(top, METAL[6], x1, y1, x2, outer[3] if net == "VDD" else y2)
-        via_array(top, 5, x1, y1, x2, y2)
-        if any(s.net == net for s in stubs):
-            y1, y2 = tracks[net]
-            free = [x for x in (x1 + 0.5 * i for i in range(int((x2 - x1) / 0.5) - 4))
-                    if all(b[2] < x - 0.3 or b[0] > x + 2.3 or b[3] < y1 - 0.3 or b[1] > y2 + 0.3 for b in m4)]
-            if not free:
-                raise ValueError(f"no room for the {net} track's via stack in {x1:.2f}..{x2:.2f}")
-            stack(top, 3, 5, free[0], y1, free[0] + 2.0, y2)
-            m4.append((free[0], y1, free[0] + 2.0, y2, net))
-        if net == "VDD":
-            stack(top, 1, 5, x1, y_upper - RING, x2, y_upper)
-        else:
-            a, b = max(x1, left + 0.62 + vss_ring[0]), min(x2, left + 0.62 + vss_ring[1])
-            if b - a > 1.0:
-                stack(top, 1, 5, a, y_lower, b, y_lower + RING)
-            if x2 < spine[1] + 25.0:
-                stack(top, 1, 5, x1, y_band + info["height"] - RING, x2, y_band + info["height"])
-                m2.append((x1, y_band + info["height"] - RING, x2, y_band + info["height"], "VSS"))
-    check_spacing(m2, 2)
-    check_spacing(m4, 4)
+    # the band's ring joins the logic shelf's VSS ring on Metal1
+    b = min(vss_ring[1], left + info["width"])
+    for x in (vss_ring[0] + 1.0, (vss_ring[0] + b) / 2, b - 3.0):
+        rect(top, METAL[1], x, y_lower + low["height"] - RING, x + 2.0, y_band + RING)
 
-    # thick-oxide marker over the whole macro, ports and the far gate
-    rect(top, TGO, left - 0.5, bottom - 0.5, right + 0.5, outer[3] + 0.5)
-    t1, t2 = tracks["TM"]
-    label(top, 3, left, (t1 + t2) / 2, "TM", half=0.25)
-    x, y = places["far_gate"]
-    label(top, 2, x, y, "GATE", port=False)
+    # outline, rails and ports
+    rails(top, stripes, width, height)
+    ring(top, "p", 0.03, 0.03, width - 0.03, height - 0.03, EDGE_RING - 0.06, flush=True)
+    rect(top, TGO, TGO_INSET, TGO_INSET, width - TGO_INSET, height - TGO_INSET)
+    for net in ("TM", "TRIG", "HOLD_N"):
+        label(top, 3, 1.0, sum(tracks[net]) / 2, net, half=0.25)
+    for net in ("VDD", "VSS"):
+        label(top, 6, sum(next(s for s in stripes if s[0] == net)[1:]) / 2, height / 2, net, half=1.0)
+    pcells.check("sevrail_trigger", devices)
+    return top, {"width": width, "height": height, "tracks": tracks, "m4": m4, "stripes": stripes}
+
+
+# --------------------------------------------------------------------------
+# Macro: the trigger between two mirrored pairs of slices, and main
+# --------------------------------------------------------------------------
+def draw_macro(slice_cell, piece, trigger, info):
+    top = gdstk.Cell("sevrail")
+    width, height, (gate_x, gate_y) = piece["width"], piece["height"], piece["gate"]
+    dx = (info["width"] - (2 * width - EDGE_RING)) / 2
+    y_trigger, y_upper = height + SEAM, height + info["height"] + 2 * SEAM
+    top.add(gdstk.Reference(trigger, (0, y_trigger)))
+    blocked = [(x1, y1 + y_trigger, x2, y2 + y_trigger, net) for x1, y1, x2, y2, net in info["m4"]]
+
+    # bands face the trigger, mirrored neighbours share a ring, and each far gate is named (the macro extracts flat)
+    for oy, sy in ((height, -1), (y_upper, 1)):
+        for ox, sx in ((dx + width, -1), (dx + width - EDGE_RING, 1)):
+            top.add(gdstk.Reference(slice_cell, (ox, oy), rotation=3.141592653589793 * (sx < 0),
+                                    x_reflection=sx != sy))
+            label(top, 2, ox + sx * gate_x, oy + sy * gate_y, f"xs{len(top.references) - 1}_gate", port=False)
+
+            # TRIG and HOLD_N on Metal4 from the trigger's tracks to the slice's
+            for net, x_link in LINKS.items():
+                a, b = sorted(oy + sy * y for y in piece["tracks"][net])
+                c, d = (y_trigger + y for y in info["tracks"][net])
+                y1, y2 = min(a, c), max(b, d)
+                for x in (ox + sx * (x_link + 0.5 * (i // 2) * (-1) ** i) for i in range(24)):
+                    if all(q[2] < x - 0.8 or q[0] > x + 0.8 or q[3] < y1 or q[1] > y2 for q in blocked):
+                        break
+                else:
+                    raise ValueError(f"no free Metal4 for the {net} feed at {ox:.2f}")
+                rect(top, METAL[4], x - 0.5, y1, x + 0.5, y2)
+                blocked.append((x - 1.0, y1, x + 1.0, y2, net))
+                for y1, y2 in ((a, b), (c, d)):
+                    via_array(top, 3, x - 0.5, y1, x + 0.5, y2)
+
+    # stripes across the seams, and one implant over each
+    for y in (y_trigger, y_upper - SEAM):
+        rect(top, PSD, 0, y - SEAM - 0.3, info["width"], y + 0.3)
+        for level, (net, x1, x2) in ((level, s) for level in (5, 6) for s in info["stripes"]):
+            rect(top, METAL[level], x1, y - SEAM - 1.0, x2, y + 1.0)
+
+    # ports
+    for net, x in (("VSS", dx + width - EDGE_RING / 2), ("VDD", dx + 1.5 * width - 10.25)):
+        rect(top, METAL[6], x - 1.0, y_trigger - 2.0, x + 1.0, y_trigger + 2.0)
+        label(top, 6, x, y_trigger, net, half=1.0)
+    label(top, 3, 1.0, y_trigger + sum(info["tracks"]["TM"]) / 2, "TM", half=0.25)
     return top
 
 
-# --------------------------------------------------------------------------
-# Main
-# --------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--cells", default="cells")
-    parser.add_argument("--out", default="build/gds/sevrail.gds")
+    parser.add_argument("--out", default="build/gds")
     args = parser.parse_args()
 
-    cells = read_cells(args.cells)
-    library = gdstk.Library("sevrail", unit=1e-6, precision=1e-9)
-    pcells = PCells(library)
-    library.add(draw_top(cells, pcells, library))
-    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
-    library.write_gds(args.out)
+    cells, pcells = read_cells(args.cells), PCells()
+    slice_cell, piece = draw_slice(pcells, block_devices(cells, "sevrail_slice"))
+
+    # two slices' stripes, the shared VSS stripe as one
+    width, stripes = piece["width"], piece["stripes"]
+    shifted = [(net, width - EDGE_RING + x1, width - EDGE_RING + x2) for net, x1, x2 in stripes]
+    pair = stripes[:-1] + [("VSS", stripes[-1][1], shifted[0][2])] + shifted[1:]
+    trigger, info = draw_trigger(pcells, block_devices(cells, "sevrail_trigger"), pair, 2 * width - EDGE_RING)
+    macro = draw_macro(slice_cell, piece, trigger, info)
+
+    os.makedirs(args.out, exist_ok=True)
+    for cell in (slice_cell, trigger, macro):
+        library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
+        library.add(cell, *cell.dependencies(True))
+        library.write_gds(os.path.join(args.out, cell.name + ".gds"))
+        (x1, y1), (x2, y2) = cell.bounding_box()
+        print(f"{cell.name}: {x2 - x1:.2f} x {y2 - y1:.2f} um, {(x2 - x1) * (y2 - y1):,.0f} um2")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,9 @@
 # ==========================================================================
-# sevrail_lef.py : LEF abstract of the drawn sevrail layout
+# sevrail_lef.py : LEF abstracts of the drawn sevrail cells
 # ==========================================================================
-"""Writes the LEF abstract of sevrail from its GDS.
+"""Writes the LEF abstract of one drawn sevrail cell from its GDS.
 
-Usage: python3 layout/sevrail_lef.py [--gds FILE] [--spice FILE] [--out FILE]
+Usage: python3 layout/sevrail_lef.py [--cell NAME] [--gds FILE] [--spice FILE] [--out FILE]
 """
 
 import argparse
@@ -16,7 +16,6 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sevrail import GRID, METAL, TEXT  # noqa: E402
 
-TOP = "sevrail"
 LAYERS = {
     "Metal1":    METAL[1],
     "Metal2":    METAL[2],
@@ -29,12 +28,14 @@ LAYERS = {
 TEXT_LEVELS = {TEXT[level]: level for level in TEXT}
 LAYER_NAMES = {level: name for name, level in zip(LAYERS, range(1, 8))}
 
-# port, direction, use
-PORTS = [
-    ("VDD", "INOUT", "POWER"),
-    ("VSS", "INOUT", "GROUND"),
-    ("TM",  "INPUT", "SIGNAL"),
-]
+# port, direction, use, for each drawn cell
+RAILS = [("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
+PORTS = {
+    "sevrail":         RAILS + [("TM", "INPUT", "SIGNAL")],
+    "sevrail_slice":   RAILS + [("TRIG", "INPUT", "SIGNAL"), ("HOLD_N", "INPUT", "SIGNAL")],
+    "sevrail_trigger": RAILS + [("TM", "INPUT", "SIGNAL"), ("TRIG", "OUTPUT", "SIGNAL"),
+                                ("HOLD_N", "OUTPUT", "SIGNAL")],
+}
 
 
 class AbstractError(Exception):
@@ -52,16 +53,16 @@ def kit_layers():
     return set(re.findall(r"^LAYER\s+(\S+)\s+TYPE\s+ROUTING\s*;", text, re.MULTILINE))
 
 
-def netlist_ports(path):
+def netlist_ports(path, top):
     """Ports of the top subcircuit in its netlist."""
     if not os.path.isfile(path):
         raise AbstractError(f"{path}: no such file")
     with open(path) as handle:
         for line in handle:
             words = line.split()
-            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == TOP:
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == top:
                 return words[2:]
-    raise AbstractError(f"{path}: no .subckt {TOP}")
+    raise AbstractError(f"{path}: no .subckt {top}")
 
 
 def number(value):
@@ -80,20 +81,20 @@ def shape_line(polygon):
     return "POLYGON " + " ".join(f"{number(x)} {number(y)}" for x, y in points) + " ;"
 
 
-def find_top(path):
+def find_top(path, name):
     if not os.path.isfile(path):
         raise AbstractError(f"{path}: no such file; run make layout first")
     library = gdstk.read_gds(path)
     for cell in library.cells:
-        if cell.name == TOP:
+        if cell.name == name:
             return cell
-    raise AbstractError(f"{path}: no cell {TOP}")
+    raise AbstractError(f"{path}: no cell {name}")
 
 
-def port_components(top, metal):
+def port_components(top, metal, ports):
     """The merged metal pieces under each port's labels in the top cell."""
     pins = {}
-    for name, _, _ in PORTS:
+    for name, _, _ in ports:
         labels = [label for label in top.labels if label.text == name
                   and (label.layer, label.texttype) in TEXT_LEVELS]
         if not labels:
@@ -132,42 +133,44 @@ def unique(lines):
     return list(dict.fromkeys(lines))
 
 
-def write_lef(gds_path, spice_path, out_path):
-    ports = netlist_ports(spice_path)
-    if sorted(ports) != sorted(name for name, _, _ in PORTS):
+def write_lef(name, gds_path, spice_path, out_path):
+    if name not in PORTS:
+        raise AbstractError(f"{name}: no port list for this cell")
+    ports = netlist_ports(spice_path, name)
+    if sorted(ports) != sorted(port for port, _, _ in PORTS[name]):
         raise AbstractError(f"{spice_path}: ports {' '.join(ports)} differ from the abstract's")
     names = kit_layers()
     missing = [name for name in LAYERS if name not in names]
     if missing:
         raise AbstractError(f"the technology LEF has no routing layer {', '.join(missing)}")
 
-    top = find_top(gds_path)
+    top = find_top(gds_path, name)
     (x0, y0), (x1, y1) = top.bounding_box()
     metal = {level: [] for level in range(1, 8)}
     for polygon in top.get_polygons():
         for level, layer in enumerate(LAYERS.values(), start=1):
             if (polygon.layer, polygon.datatype) == layer:
                 metal[level].append(polygon)
-    pins = port_components(top, metal)
+    pins = port_components(top, metal, PORTS[name])
 
     # pin shapes, by layer
-    pin_lines = {name: {} for name, _, _ in PORTS}
+    pin_lines = {port: {} for port, _, _ in PORTS[name]}
     for level, polygons in metal.items():
         rest = polygons
-        for name, _, _ in PORTS:
-            pieces = pins[name].get(level, [])
+        for port, _, _ in PORTS[name]:
+            pieces = pins[port].get(level, [])
             if not pieces:
                 continue
             inside, rest = split(rest, pieces)
-            pin_lines[name][level] = unique(shape_line(p) for p in inside)
+            pin_lines[port][level] = unique(shape_line(p) for p in inside)
 
     # The obstruction covers the whole macro on every metal the layout draws,
     # to keep wires off the rails, which couple to the discharge.
     used = [level for level, polygons in metal.items() if polygons]
     block = "RECT " + " ".join(number(v) for v in (x0, y0, x1, y1)) + " ;"
 
-    # The GDS origin lies inside the clamp. Shapes keep their GDS coordinates
-    # and ORIGIN brings the lower-left corner to the placement point.
+    # Shapes keep their GDS coordinates, and ORIGIN brings the lower-left
+    # corner to the placement point wherever the GDS origin lies.
     lines = [
         f"# {os.path.basename(out_path)} : generated by layout/sevrail_lef.py from {gds_path}",
         "# Never edit by hand: make lef writes it again from the layout.",
@@ -175,23 +178,23 @@ def write_lef(gds_path, spice_path, out_path):
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
         "",
-        f"MACRO {TOP}",
+        f"MACRO {name}",
         "  CLASS BLOCK ;",
         f"  ORIGIN {number(-x0)} {number(-y0)} ;",
-        f"  FOREIGN {TOP} 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {number(x1 - x0)} BY {number(y1 - y0)} ;",
         "  SYMMETRY X Y ;",
     ]
-    for name, direction, use in PORTS:
-        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
-        for level, shapes in pin_lines[name].items():
+    for port, direction, use in PORTS[name]:
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for level, shapes in pin_lines[port].items():
             lines.append(f"      LAYER {LAYER_NAMES[level]} ;")
             lines += ["        " + shape for shape in shapes]
-        lines += ["    END", f"  END {name}"]
+        lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
     for level in used:
         lines += [f"    LAYER {LAYER_NAMES[level]} ;", "      " + block]
-    lines += ["  END", f"END {TOP}", "", "END LIBRARY", ""]
+    lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
 
     os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
     with open(out_path, "w") as handle:
@@ -202,12 +205,14 @@ def write_lef(gds_path, spice_path, out_path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--gds", default="build/gds/sevrail.gds")
-    parser.add_argument("--spice", default="cells/sevrail.spice")
-    parser.add_argument("--out", default="build/lef/sevrail.lef")
+    parser.add_argument("--cell", default="sevrail", choices=sorted(PORTS))
+    parser.add_argument("--gds")
+    parser.add_argument("--spice")
+    parser.add_argument("--out")
     args = parser.parse_args()
     try:
-        write_lef(args.gds, args.spice, args.out)
+        write_lef(args.cell, args.gds or f"build/gds/{args.cell}.gds",
+                  args.spice or f"cells/{args.cell}.spice", args.out or f"build/lef/{args.cell}.lef")
     except AbstractError as error:
         sys.exit(f"sevrail_lef: {error}")
 

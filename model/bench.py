@@ -27,16 +27,19 @@ HOLD_TAGS = ("1p32", "2p0", "2p5", "3p0")
 # --------------------------------------------------------------------------
 # Block results to parameters
 # --------------------------------------------------------------------------
-def clamp_from(folder):
+def clamp_from(folder, slices=1):
+    """The whole clamp: one slice's I(V) times the slice count."""
     data = runs.table(os.path.join(folder, "clamp_iv.txt"), 2)
-    volts, amps = model.monotonic_table(data[:, 0], data[:, 1], "clamp I(V)")
+    volts, amps = model.monotonic_table(data[:, 0], data[:, 1] * slices, "clamp I(V)")
     if amps[-1] < 1.0:
         raise model.FitError(f"clamp table ends at {amps[-1]:.3g} A, under the 1 A of a stress")
     return model.Clamp(volts, amps)
 
 
-def driver_from(path, start=-1.0, step=0.1):
-    """Driver table from a nested DC sweep: TRIG inside, GATE outside."""
+def driver_from(path, start=-1.0, step=0.1, slices=1):
+    """Driver table from a nested DC sweep: TRIG inside, GATE outside. One
+    slice's sink current times the slice count, since the slices share TRIG
+    and HOLD_N."""
     data = runs.table(path, 2)
     restarts = np.nonzero(np.diff(data[:, 0]) < 0)[0]
     if restarts.size == 0:
@@ -45,7 +48,7 @@ def driver_from(path, start=-1.0, step=0.1):
     if data.shape[0] % count:
         raise model.FitError(f"{path}: {data.shape[0]} rows are not whole sweeps of {count}")
     trig, _ = model.monotonic_table(data[:count, 0], data[:count, 1], path)
-    sink = -data[:, 1].reshape(-1, count)
+    sink = -data[:, 1].reshape(-1, count) * slices
     gate = start + np.arange(sink.shape[0]) * step
     return model.Driver(trig, gate, sink)
 
@@ -120,7 +123,8 @@ def main():
     try:
         header, netlist, work, vdd = runs.signoff_environment()
         level = float(os.environ.get("SIGNOFF_VHBM", "1500"))
-    except (runs.RunError, ValueError) as error:
+        slices = model.slice_count(os.path.join(runs.ROOT, "cells", "sevrail.spice"))
+    except (runs.RunError, model.FitError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 2
 
@@ -129,7 +133,7 @@ def main():
                              params=params)
 
     try:
-        # blocks at this corner
+        # blocks at this corner; the clamp, driver and gate decks hold one slice
         deck(os.path.join(runs.DECKS, "clamp_iv.sp"), "clamp_iv")
         deck(os.path.join(runs.DECKS, "driver.sp"), "driver")
         gate_log = deck(os.path.join(runs.DECKS, "gate_charge.sp"), "gate_charge")
@@ -147,10 +151,10 @@ def main():
             v_set=runs.figure(set_log, "v_set_v"),
             tau_t=tau_t,
             v_off=v_off,
-            c_gate=runs.figure(gate_log, "c_gate_pf") * 1e-12,
-            clamp=clamp_from(os.path.join(work, "clamp_iv")),
-            idle=driver_from(os.path.join(work, "driver", "driver_idle.txt")),
-            held=driver_from(os.path.join(work, "driver", "driver_held.txt")),
+            c_gate=runs.figure(gate_log, "c_gate_pf") * 1e-12 * slices,
+            clamp=clamp_from(os.path.join(work, "clamp_iv"), slices),
+            idle=driver_from(os.path.join(work, "driver", "driver_idle.txt"), slices=slices),
+            held=driver_from(os.path.join(work, "driver", "driver_held.txt"), slices=slices),
             rail=rail_from(os.path.join(work, "rail_ac")),
             v_feed=runs.figure(feed_log, "v_feed_v"),
         )
@@ -171,6 +175,7 @@ def main():
         return 1
 
     # fitted parameters
+    print(f"slices = {slices}")
     print(f"tau_d_ns = {params.tau_d * 1e9:.4g}")
     print(f"v_set_v = {params.v_set:.4g}")
     print(f"v_feed_v = {params.v_feed:.4g}")

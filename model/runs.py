@@ -4,8 +4,9 @@
 """Runs a deck with signoff's corner header and netlist, and reads its output.
 
 The header and the netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-A deck's own `.include ../cells/...` lines are dropped, as signoff drops them,
-and its other includes are made absolute.
+A deck's own `.include ../cells/...` lines are dropped where the netlist
+supplies their cells, as signoff drops them, and its other includes are read
+in place.
 """
 
 import os
@@ -41,8 +42,31 @@ def extracted_cells(netlist):
     return set(re.findall(r"^\*\s*(\w+), extracted by", text, re.M))
 
 
-def read_inlined(path):
-    """A deck's lines with its own includes (not the cells) read in place."""
+def subcircuits(lines):
+    """Instances of each subcircuit in lines, {cell: {instance: cell}}, all
+    lower case; the lines outside any subcircuit come under the key None."""
+    cells, current = {None: {}}, None
+    for line in lines:
+        words = line.split(";", 1)[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            cells[current] = {}
+        elif head == ".ends":
+            current = None
+        elif head.startswith("x"):
+            plain = [w for w in words[1:] if "=" not in w]
+            if plain:
+                cells[current][head] = plain[-1].lower()
+    return cells
+
+
+def read_inlined(path, supplied=()):
+    """A deck's lines with its own includes read in place. A cells/ file
+    whose subcircuits signoff's netlist supplies is dropped, as signoff
+    drops it; one that the netlist lacks is read in."""
     folder = os.path.dirname(os.path.abspath(path))
     with open(path) as handle:
         lines = handle.read().splitlines()
@@ -50,16 +74,36 @@ def read_inlined(path):
     for line in lines:
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if match:
-            target = match.group(1)
-            if "cells/" in target:
-                continue
-            target = os.path.normpath(os.path.join(folder, target))
+            target = os.path.normpath(os.path.join(folder, match.group(1)))
             if not os.path.exists(target):
                 raise RunError(f"{path} includes missing {target}")
-            out.extend(read_inlined(target))
+            if "cells/" in match.group(1):
+                with open(target) as handle:
+                    defined = set(subcircuits(handle.read().splitlines())) - {None}
+                if defined and defined <= set(supplied):
+                    continue
+            out.extend(read_inlined(target, supplied))
             continue
         out.append(line)
     return out
+
+
+def probe_names(line, cells, flat):
+    """Inner nets of an extracted instance as signoff names them: below the
+    first instance whose cell is extracted, the path's dots become
+    underscores (v(xdut.xtrg.xthy.g1) becomes v(xdut.xtrg.xthy_g1))."""
+    def rename(match):
+        parts = match.group(0).split(".")
+        scope = cells.get(None, {})
+        for index, part in enumerate(parts[:-1]):
+            cell = scope.get(part.lower())
+            if cell is None:
+                break
+            if cell in flat:
+                return ".".join(parts[:index + 1]) + "." + "_".join(parts[index + 1:])
+            scope = cells.get(cell, {})
+        return match.group(0)
+    return re.sub(r"(?<![\w.])x\w+(?:\.\w+)+", rename, line, flags=re.I)
 
 
 def deck_text(path, header, netlist, vdd=None, params=None):
@@ -67,9 +111,11 @@ def deck_text(path, header, netlist, vdd=None, params=None):
 
     Parameters other than vdd replace the deck's own default, which must be
     there. Inner nets of an extracted instance are named as signoff names
-    them (v(xdut.xthy.g1) becomes v(xdut.xthy_g1)).
+    them.
     """
-    lines = read_inlined(path)
+    with open(netlist) as handle:
+        supplied = set(subcircuits(handle.read().splitlines())) - {None}
+    lines = read_inlined(path, supplied)
     with open(header) as handle:
         head = handle.read().splitlines()
     if vdd is not None:
@@ -83,16 +129,9 @@ def deck_text(path, header, netlist, vdd=None, params=None):
         if len(places) != 1:
             raise RunError(f"{path} has {len(places)} defaults of the parameter {name}")
         lines[places[0]] = f".param {name} = {value}"
-    flat = extracted_cells(netlist)
-    flat = {name.lower() for name in flat}
-    instances = [line.split()[0] for line in lines
-                 if line[:1] in ("x", "X") and line.split()[-1].lower() in flat]
-    body = []
-    for line in lines[1:]:
-        for name in instances:
-            line = re.sub(rf"\b({name})\.(\w+(?:\.\w+)+)",
-                          lambda m: m.group(1) + "." + m.group(2).replace(".", "_"), line, flags=re.I)
-        body.append(line)
+    flat = {name.lower() for name in extracted_cells(netlist)}
+    cells = subcircuits(lines[1:])
+    body = [probe_names(line, cells, flat) for line in lines[1:]]
     return "\n".join([lines[0]] + head + [f".include {netlist}"] + body) + "\n"
 
 

@@ -74,6 +74,33 @@ def monotonic_table(x, y, name):
     return x, y
 
 
+def slice_count(path, top="sevrail", cell="sevrail_slice"):
+    """Slices that the top level places: instance lines of cell in top."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise FitError(f"cannot read the top netlist: {error}") from error
+    inside, found, count = False, False, 0
+    for raw in lines:
+        words = raw.split(";", 1)[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == top
+            found = found or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and words[-1] == cell:
+            count += 1
+    if not found:
+        raise FitError(f"{path} has no subcircuit {top}")
+    if count == 0:
+        raise FitError(f"{path}: {top} places no {cell}")
+    return count
+
+
 # --------------------------------------------------------------------------
 # Parameters from block runs
 # --------------------------------------------------------------------------

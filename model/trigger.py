@@ -31,7 +31,8 @@ def main():
         set_log = deck(runs.DECKS, "set_level")
         deck(runs.DECKS, "clamp_iv")
         lag_log = deck(runs.DECKS, "ramp_lag")
-        clamp = bench.clamp_from(os.path.join(work, "clamp_iv"))
+        slices = model.slice_count(os.path.join(runs.ROOT, "cells", "sevrail.spice"))
+        clamp = bench.clamp_from(os.path.join(work, "clamp_iv"), slices)
         trigger = bench.trigger_from(tau_log, set_log, lag_log, clamp, vdd)
     except (runs.RunError, model.FitError) as error:
         print(f"trigger: {error}", file=sys.stderr)

@@ -39,6 +39,9 @@ def run_deck(case, fields, benches=BENCHES):
     with open(os.path.join(HERE, "cases", case)) as handle:
         text = handle.read()
     fields = dict(fields, BENCHES=benches)
+    for slice_number in range(1, 5):
+        if "GATE" in fields:
+            fields.setdefault(f"GATE{slice_number}", fields["GATE"])
     for key, value in fields.items():
         text = text.replace(f"@{key}@", value)
     if re.search(r"@[A-Z_]+@", text):
@@ -119,11 +122,31 @@ class HoldTest(unittest.TestCase):
 
     def test_missing_state_node_fails(self):
         with open(os.path.join(HERE, "cases", "measure_hold.sp")) as handle:
-            self.assertIn("Xthy", handle.read())
+            self.assertIn("xthy_g1", handle.read())
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(BENCHES, "hold.inc")) as handle:
-                text = handle.read().replace("xdut.xthy.g1", "xdut.xthy.nothing")
+                text = handle.read().replace("xdut.xtrg.xthy_g1", "xdut.xtrg.xthy_nothing")
             with open(os.path.join(folder, "hold.inc"), "w") as handle:
+                handle.write(text)
+            with self.assertRaises(DeckError):
+                run_deck("measure_hold.sp",
+                         {"GATE": clamp_on_then_off(5.9e-6),
+                          "G1": state_set_then_reset(6.2e-6)}, benches=folder)
+
+    def test_first_slice_off_ends_the_hold(self):
+        # one slice lets go at 5.7 us, the others at 5.9 us, in either place
+        g1 = state_set_then_reset(6.2e-6)
+        for early in ("GATE1", "GATE4"):
+            fields = {"GATE": clamp_on_then_off(5.9e-6), "G1": g1, early: clamp_on_then_off(5.7e-6)}
+            hold = run_deck("measure_hold.sp", fields)["t_hold_ns"]
+            self.assertAlmostEqual(hold, 700.4, delta=2.0, msg=early)
+
+    def test_missing_slice_gate_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(os.path.join(BENCHES, "hold.inc"), folder)
+            with open(os.path.join(BENCHES, "gates.inc")) as handle:
+                text = handle.read().replace("xdut.xs3.gate", "xdut.xs3.nothing")
+            with open(os.path.join(folder, "gates.inc"), "w") as handle:
                 handle.write(text)
             with self.assertRaises(DeckError):
                 run_deck("measure_hold.sp",
@@ -140,12 +163,12 @@ class HoldTest(unittest.TestCase):
 class ReleaseTest(unittest.TestCase):
     QUIET_TRIG = pwl([(0, 0.0), (20e-6, 0.0)])
 
-    def release(self, load, gate=None, g1=None, trig=None):
-        return run_deck("measure_release.sp", {
+    def release(self, load, gate=None, g1=None, trig=None, slices=None):
+        return run_deck("measure_release.sp", dict({
             "ILOAD": load,
             "GATE": gate or clamp_on_then_off(7.0e-6),
             "G1": g1 or state_set_then_reset(6.5e-6, 20e-6),
-            "TRIG": trig or self.QUIET_TRIG})
+            "TRIG": trig or self.QUIET_TRIG}, **(slices or {})))
 
     def test_release_time(self):
         # 50 mA until 7.0 us, then down to 0 at 7.1 us: 10 uA at 7.09998 us
@@ -184,6 +207,30 @@ class ReleaseTest(unittest.TestCase):
         twice = self.release(load, gate=twice_gate)["gate_falls"]
         self.assertEqual(once, 1.0)
         self.assertEqual(twice, 2.0)
+
+    TWICE = pwl([(0, 1.32), (5.0005e-6, 1.32), (5.0015e-6, 0.0), (7.0e-6, 0.0),
+                 (7.001e-6, 1.32), (9.0e-6, 1.32), (9.001e-6, 0.0), (10e-6, 0.0),
+                 (10.001e-6, 1.32), (20e-6, 1.32)])
+    NEVER = pwl([(0, 1.32), (20e-6, 1.32)])
+
+    def test_one_slice_falls_twice(self):
+        load = pwl([(0, 0), (20e-6, 0)])
+        for slice_name in ("GATE1", "GATE4"):
+            figures = self.release(load, slices={slice_name: self.TWICE})
+            self.assertEqual(figures["gate_falls"], 2.0, msg=slice_name)
+            self.assertEqual(figures["gate_falls_" + slice_name[-1]], 2.0)
+
+    def test_one_slice_never_on(self):
+        load = pwl([(0, 0), (20e-6, 0)])
+        for slice_name in ("GATE2", "GATE3"):
+            figures = self.release(load, slices={slice_name: self.NEVER})
+            self.assertEqual(figures["gate_falls"], 0.0, msg=slice_name)
+
+    def test_twice_outweighs_never(self):
+        load = pwl([(0, 0), (20e-6, 0)])
+        for twice, never in (("GATE1", "GATE4"), ("GATE4", "GATE1")):
+            figures = self.release(load, slices={twice: self.TWICE, never: self.NEVER})
+            self.assertEqual(figures["gate_falls"], 2.0, msg=twice)
 
     def test_trig_after_reset(self):
         # a 0.5 V TRIG spike before the reset at 6.5 us is not counted,

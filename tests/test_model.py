@@ -324,6 +324,16 @@ class Readers(unittest.TestCase):
         with self.assertRaises(model.FitError):
             bench.driver_from(self.write("short.txt", rows + "0.0 0.0\n"))
 
+    def test_slices_scale_driver_and_clamp(self):
+        rows = "".join(f"{t} {-(t + g)}\n" for g in (0.0, 0.1) for t in (0.0, 1.0, 2.0))
+        driver = bench.driver_from(self.write("driver.txt", rows), start=0.0, slices=4)
+        self.assertAlmostEqual(driver.current(1.0, 0.1), 4.4)
+        self.write("clamp_iv.txt", "".join(f"{v} {0.3 * v * v}\n" for v in (0.0, 1.0, 2.0, 3.0)))
+        one = bench.clamp_from(self.folder.name, 1)
+        four = bench.clamp_from(self.folder.name, 4)
+        self.assertAlmostEqual(four.current(2.5) / one.current(2.5), 4.0)
+        self.assertLess(four.voltage(1.0), one.voltage(1.0))
+
     def test_rail_lines(self):
         good = "rail 0 9.5 0.5 0.8 0\nrail 1 11.0 0.33 0.91 1e-9\n"
         self.write("rail_ac.txt", good)
@@ -441,30 +451,93 @@ class Environment(unittest.TestCase):
 
 
 class Decks(unittest.TestCase):
+    def write(self, folder, netlist_text, header_text=".temp 27\n.param vdd=1.2\n"):
+        header = os.path.join(folder, "header.spice")
+        netlist = os.path.join(folder, "cells.spice")
+        with open(header, "w") as handle:
+            handle.write(header_text)
+        with open(netlist, "w") as handle:
+            handle.write(netlist_text)
+        return header, netlist
+
+    EXTRACTED = ("* sevrail_trigger, extracted by Magic\n.subckt sevrail_trigger VDD VSS TM TRIG HOLD_N\n"
+                 ".ends\n* sevrail_slice, extracted by Magic\n.subckt sevrail_slice VDD VSS TRIG HOLD_N\n"
+                 ".ends\n")
+
     def test_header_supply_and_inner_nets(self):
         with tempfile.TemporaryDirectory() as folder:
-            header = os.path.join(folder, "header.spice")
-            netlist = os.path.join(folder, "cells.spice")
-            with open(header, "w") as handle:
-                handle.write(".temp 27\n.param vdd=1.2\n")
-            with open(netlist, "w") as handle:
-                handle.write("* sevrail, extracted by Magic\n.subckt sevrail VDD VSS TM\n.ends\n")
-            text = runs.deck_text(os.path.join(ROOT, "benches", "hbm.sp"), header, netlist, 0.0)
+            header, netlist = self.write(folder, self.EXTRACTED)
+            hbm = os.path.join(ROOT, "benches", "hbm.sp")
+            text = runs.deck_text(hbm, header, netlist, 0.0)
             self.assertIn(".param vdd=0.0", text)
             self.assertNotIn(".param vdd=1.2", text)
-            self.assertIn("v(xdut.xthy_g1)", text)
-            text = runs.deck_text(os.path.join(ROOT, "benches", "hbm.sp"), header, netlist, 0.0,
-                                  {"vhbm": 250})
+            self.assertIn("v(xdut.xtrg.xthy_g1)", text)
+            self.assertNotIn("xdut.xtrg.xthy.g1", text)
+            text = runs.deck_text(os.path.join(ROOT, "model", "decks", "rail_ac.sp"), header, netlist)
+            self.assertIn("v(xdut.xtrg.xthy_g1)", text)
+            self.assertNotIn("xdut.xtrg.xthy.g1", text)
+            self.assertIn("v(xdut.xs1.gate)", text)
+            text = runs.deck_text(hbm, header, netlist, 0.0, {"vhbm": 250})
             self.assertIn(".param vhbm = 250", text)
             self.assertNotIn("1500", text)
             with self.assertRaises(runs.RunError):
-                runs.deck_text(os.path.join(ROOT, "benches", "hbm.sp"), header, netlist, 0.0,
-                               {"vhbx": 250})
-            self.assertNotIn("xdut.xthy.g1", text)
-            with open(header, "w") as handle:
-                handle.write(".temp 27\n")
+                runs.deck_text(hbm, header, netlist, 0.0, {"vhbx": 250})
+            header, netlist = self.write(folder, self.EXTRACTED, ".temp 27\n")
             with self.assertRaises(runs.RunError):
-                runs.deck_text(os.path.join(ROOT, "benches", "hbm.sp"), header, netlist, 0.0)
+                runs.deck_text(hbm, header, netlist, 0.0)
+
+    def test_top_level_read_in_where_not_supplied(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header, netlist = self.write(folder, self.EXTRACTED)
+            text = runs.deck_text(os.path.join(ROOT, "benches", "hbm.sp"), header, netlist, 0.0)
+            self.assertEqual(text.count(".subckt sevrail VDD VSS TM"), 1)
+            supplied = self.EXTRACTED + ".subckt sevrail VDD VSS TM\n.ends\n"
+            header, netlist = self.write(folder, supplied)
+            text = runs.deck_text(os.path.join(ROOT, "benches", "hbm.sp"), header, netlist, 0.0)
+            self.assertNotIn(".subckt sevrail VDD VSS TM", text)
+
+    def test_schematic_names_kept(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header, netlist = self.write(folder, ".subckt sevrail_trigger VDD VSS TM TRIG HOLD_N\n.ends\n"
+                                                 ".subckt sevrail_slice VDD VSS TRIG HOLD_N\n.ends\n")
+            text = runs.deck_text(os.path.join(ROOT, "model", "decks", "rail_ac.sp"), header, netlist)
+            self.assertIn("v(xdut.xtrg.xthy.g1)", text)
+
+    def test_probe_names(self):
+        cells = runs.subcircuits(["Xdut a b c top", ".subckt top A B C", "XT A B flat",
+                                  "XS A B plain", ".ends", ".subckt plain A B", "XI A B flat", ".ends"])
+        self.assertEqual(runs.probe_names("v(xdut.xt.xi.n)", cells, {"flat"}), "v(xdut.xt.xi_n)")
+        self.assertEqual(runs.probe_names("v(xdut.xs.xi.n.m)", cells, {"flat"}), "v(xdut.xs.xi.n_m)")
+        self.assertEqual(runs.probe_names("v(xdut.xs.n)", cells, {"flat"}), "v(xdut.xs.n)")
+        self.assertEqual(runs.probe_names("v(xother.a.b)", cells, {"flat"}), "v(xother.a.b)")
+
+
+class Slices(unittest.TestCase):
+    def count(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "top.spice")
+            with open(path, "w") as handle:
+                handle.write(text)
+            return model.slice_count(path)
+
+    def test_known_counts(self):
+        self.assertEqual(model.slice_count(os.path.join(ROOT, "cells", "sevrail.spice")), 4)
+        eight = "".join(f"XS{n} VDD VSS TRIG HOLD_N sevrail_slice\n" for n in range(8))
+        self.assertEqual(self.count(".subckt sevrail VDD VSS TM\nXTRG VDD VSS TM TRIG HOLD_N sevrail_trigger\n"
+                                    + eight + ".ends\n"), 8)
+
+    def test_other_subcircuits_and_comments_not_counted(self):
+        text = ("* XS9 VDD VSS TRIG HOLD_N sevrail_slice\n.subckt other A\nXS1 A A A A sevrail_slice\n.ends\n"
+                ".subckt sevrail VDD VSS TM\nXS1 VDD VSS TRIG HOLD_N sevrail_slice\n.ends\n")
+        self.assertEqual(self.count(text), 1)
+
+    def test_missing_or_empty_fails(self):
+        with self.assertRaises(model.FitError):
+            model.slice_count("/nonexistent/sevrail.spice")
+        with self.assertRaises(model.FitError):
+            self.count(".subckt other A\n.ends\n")
+        with self.assertRaises(model.FitError):
+            self.count(".subckt sevrail VDD VSS TM\nXTRG VDD VSS TM TRIG HOLD_N sevrail_trigger\n.ends\n")
 
 
 if __name__ == "__main__":

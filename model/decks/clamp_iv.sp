@@ -2,7 +2,7 @@ sevrail model clamp_iv: clamp current against rail voltage, GATE on VSS
 * ==========================================================================
 * clamp_iv.sp : clamp I(V) table for the model
 * ==========================================================================
-* clamp alone, gate on VSS
+* one slice's clamp alone, gate on VSS
 Vrail  vdd  0    DC 0
 Xclamp vdd  0    0    sevrail_clamp
 .control

@@ -2,7 +2,8 @@ sevrail model driver: current that the driver sinks from GATE
 * ==========================================================================
 * driver.sp : kick I(TRIG, GATE) and gate capacitance for the model
 * ==========================================================================
-* stiff supply, driver with its clamp; HOLD_N idle (high), then held (low)
+* stiff supply, one slice's driver with its clamp; HOLD_N idle (high), then
+* held (low)
 .param hold = 1
 Vsup   vdd  0    DC {vdd}
 Vhold  holdn 0   DC {hold*vdd}
@@ -11,11 +12,9 @@ Xclamp vdd  0    gate sevrail_clamp
 Vgate  gate 0    DC 0
 Vsgate gated gate 0
 Vtrig  trig 0    DC 0
-* wiring of GATE and TRIG, from the extracted layout of the whole clamp
-Cwgd   gate vdd  1.3p
-Cwgs   gate 0    1.6p
-Cwtd   trig vdd  0.45p
-Cwts   trig 0    0.15p
+* wiring of GATE, a quarter of the one-clamp estimate
+Cwgd   gate vdd  0.325p
+Cwgs   gate 0    0.4p
 .control
 save i(vsgate)
 * current out of the driver's GATE pin, TRIG swept inside, GATE outside

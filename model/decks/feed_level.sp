@@ -8,10 +8,10 @@ sevrail model feed_level: TRIG at which the anode feed closes
 .csparam vhalf = {vrail/2}
 Vsup   vdd  0    PWL(0 0 1u {vdd} 2u {vdd} 2.5u {vrail})
 Xthy   vdd  0    trig 0    holdn sevrail_thyristor
-Xdrv   vdd  0    holdn 0    gate sevrail_driver
-Xclamp vdd  0    gate sevrail_clamp
-Cwgd   gate vdd  1.3p
-Cwgs   gate 0    1.6p
+XS1    vdd  0    0    holdn sevrail_slice
+XS2    vdd  0    0    holdn sevrail_slice
+XS3    vdd  0    0    holdn sevrail_slice
+XS4    vdd  0    0    holdn sevrail_slice
 Cwh    holdn 0   0.09p
 
 * TRIG sets the pair, then falls 2 V in 10 us

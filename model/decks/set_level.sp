@@ -4,12 +4,12 @@ sevrail model set_level: TRIG level that sets the thyristor
 * ==========================================================================
 Vsup   vdd  0    PWL(0 0 1u {vdd})
 Xthy   vdd  0    trig 0    holdn sevrail_thyristor
-Xdrv   vdd  0    holdn 0    gate sevrail_driver
-Xclamp vdd  0    gate sevrail_clamp
+XS1    vdd  0    0    holdn sevrail_slice
+XS2    vdd  0    0    holdn sevrail_slice
+XS3    vdd  0    0    holdn sevrail_slice
+XS4    vdd  0    0    holdn sevrail_slice
 Cwtd   trig vdd  0.45p
 Cwts   trig 0    0.15p
-Cwgd   gate vdd  1.3p
-Cwgs   gate 0    1.6p
 Cwh    holdn 0   0.09p
 * TRIG ramp, 1 V in 10 us after the supply settles
 .csparam vhalf = {vdd/2}

@@ -4,13 +4,32 @@ release measurement on known waveforms
 * ==========================================================================
 * Placeholders in @...@ are filled in by tests/test_bench_measures.py.
 
-.subckt fake_thyristor ref
-Vg1    g1   ref  PWL(@G1@)
+.subckt fake_trigger ref
+Vg1    xthy_g1 ref PWL(@G1@)
+.ends
+
+.subckt fake_slice_1 ref
+Vgate  gate ref  PWL(@GATE1@)
+.ends
+
+.subckt fake_slice_2 ref
+Vgate  gate ref  PWL(@GATE2@)
+.ends
+
+.subckt fake_slice_3 ref
+Vgate  gate ref  PWL(@GATE3@)
+.ends
+
+.subckt fake_slice_4 ref
+Vgate  gate ref  PWL(@GATE4@)
 .ends
 
 .subckt sevrail VDD VSS TM
-Xthy   VSS  fake_thyristor
-Vgate  gate 0    PWL(@GATE@)
+Xtrg   VSS  fake_trigger
+Xs1    VSS  fake_slice_1
+Xs2    VSS  fake_slice_2
+Xs3    VSS  fake_slice_3
+Xs4    VSS  fake_slice_4
 Vtrig  trig 0    PWL(@TRIG@)
 Iload  VDD  VSS  PWL(@ILOAD@)
 .ends
@@ -25,8 +44,9 @@ set tend = 5.11u
 set tstop = 20u
 set ttail = 18u
 tran 1n $tstop 0 1n
-let margin = v(vdd) - v(xdut.gate)
 let vtp_v = 0.7
+set rail = vdd
 .endc
+.include @BENCHES@/gates.inc
 .include @BENCHES@/release.inc
 .end

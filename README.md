@@ -15,30 +15,41 @@ release rows are run at both ends of that range (section 2).
 
 ## 1. Block diagram
 
-The signal path is shown below.
+sevrail is drawn as two cells. The trigger (sevrail_trigger) holds the
+detector and the thyristor, and a slice (sevrail_slice) holds a driver and
+a quarter of the clamp PMOS. The compact macro sevrail is the trigger with
+four slices on one TRIG line and one HOLD_N line, which run across every
+slice to the next. The drawing shows the trigger and one slice, with VDD
+and VSS left out.
 
 ```
- VDD ──┬─────────────────┬───────────────────┬──────────────────┐
-       │                 │                   │                  │ source, n-well
-  ┌────┴─────┐ TRIG  ┌───┴──────────┐ HOLD_N ┌┴─────────┐  GATE ┌┴────────────┐
-  │ detect   ├───┬──►│ thyristor    ├───────►│ driver   ├──────►│ clamp PMOS  │
-  │ rhigh +  │   │   │ set, timer,  │        │ kick on  │       │ 600 fingers │
-  │ MOS cap  │   │TM►│ TM pulls     │   ┌───►│ TRIG     │       │ of 20 um    │
-  └────┬─────┘   │   │ TRIG up      │   │    └┬─────────┘       └┬────────────┘
-       │         │   └───┬──────────┘   │     │                  │
-       │         └──────────────────────┘     │                  │ drain
- VSS ──┴─────────────────┴────────────────────┴──────────────────┘
+ ╔═ sevrail_trigger ══════════════════╗ ╔═ sevrail_slice, one of four ═══════════════╗
+ ║              ┌─ TRIG ──────────────╫─╫───────┬────────────────────────────────────╫──►
+ ║ ┌─────────┐  │     ┌─────────────┐ ║ ║ ┌─────▼───────┐  GATE   ┌────────────────┐ ║
+ ║ │ detect  ├──┴────►│ thyristor   │ ║ ║ │ driver      ├────────►│ clamp PMOS     │ ║
+ ║ │ rhigh + │        │ set, timer, │ ║ ║ │ 200 um kick │         │ 3 mm in 160    │ ║
+ ║ │ MOS cap │    ┌──►│ TM pulls    │ ║ ║ │ on TRIG,    │         │ fingers,       │ ║
+ ║ └─────────┘    │   │ TRIG up     │ ║ ║ │ hold on     │         │ source on VDD, │ ║
+ ║                │   │             │ ║ ║ │ HOLD_N      │         │ drain on VSS   │ ║
+ ║                │   └────┬────────┘ ║ ║ │             │         └────────────────┘ ║
+ ║                │        │          ║ ║ └─────▲───────┘                            ║
+ ║                │        └─ HOLD_N ─╫─╫───────┴────────────────────────────────────╫──►
+ ╚════════════════╪═══════════════════╝ ╚════════════════════════════════════════════╝
+                 TM
 ```
 
-The blocks are one hand-written SPICE subcircuit each, in cells/.
+Every cell is one hand-written SPICE subcircuit in cells/. The three upper
+cells are wiring only, and the driver and the clamp are sized for one slice.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| sevrail | VDD VSS TM | top level, wiring only |
+| sevrail | VDD VSS TM | compact macro: the trigger and four slices |
+| sevrail_trigger | VDD VSS TM TRIG HOLD_N | detector and thyristor |
+| sevrail_slice | VDD VSS TRIG HOLD_N | one driver and one clamp |
 | sevrail_detect | VDD VSS TRIG | hv PMOS capacitor C_D (about 10 pF) and rhigh R_D (about 3.6 kohm), tau near 40 ns |
-| sevrail_thyristor | VDD VSS TRIG TM HOLD_N | anode feed gated by the set state and TRIG, recharge feed, timing capacitor C_T, SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N, TM input pulling TRIG up |
-| sevrail_driver | VDD VSS HOLD_N TRIG GATE | 800 um kick NMOS on TRIG, gate coupling capacitor C_G to VSS (about 17.6 pF), hold pull-down from HOLD_N, start-up capacitor C_H on its inverter, pull-up through a switch and rhigh |
-| sevrail_clamp | VDD VSS GATE | sg13_hv_pmos, 12 mm at L = 0.5 um in 600 fingers |
+| sevrail_thyristor | VDD VSS TRIG TM HOLD_N | anode feed gated by the set state and TRIG, recharge feed, timing capacitor C_T, SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N for four slices, TM input pulling TRIG up |
+| sevrail_driver | VDD VSS HOLD_N TRIG GATE | 200 um kick NMOS on TRIG, gate coupling capacitor C_G to VSS (about 4.4 pF), 5 um hold pull-down from HOLD_N, start-up capacitor C_H (about 0.11 pF) on its inverter, pull-up through a 4 um switch and rhigh R_U (40 um long) |
+| sevrail_clamp | VDD VSS GATE | sg13_hv_pmos, 3 mm at L = 0.5 um in 160 fingers of 18.75 um, 12 mm in the four slices |
 
 TM is active high at the rail's level, with a weak pull-down. Nothing in
 sevrail is clocked, so it has no logic. The check's logic rows (logic,
@@ -69,36 +80,36 @@ at the corner, with the transistor HBM on the *c* netlist.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|
-| leak_typ, leakage at 1.2 V, 27 C, tt | at most 50 nA | 0.428 nA | c | tt |
+| leak_typ, leakage at 1.2 V, 27 C, tt | at most 50 nA | 0.429 nA | c | tt |
 | leak_fast_hot, leakage at 1.32 V, 105 C, ff | at most 10000 nA | 273 nA | c | fast |
-| leak_typ_stretch (stretch) | at most 5 nA | 0.428 nA | c | tt |
+| leak_typ_stretch (stretch) | at most 5 nA | 0.429 nA | c | tt |
 | hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.84 V | c | slow, 105 C, 1.32 V |
 | hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 888 ns | c | fast, -40 C, unpowered |
-| cdm_on, gate past threshold after the CDM step | at most 500 ps | 144 ps | c | slow, unpowered |
-| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.120 mA | c | fast, 105 C, 1.08 V, 1e6 V/s |
-| release_stress, release after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.60 us | c | slow, -40 C, 1.32 V |
+| cdm_on, gate past threshold after the CDM step | at most 500 ps | 145 ps | c | slow, unpowered |
+| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.119 mA | c | fast, 105 C, 1.08 V, 1e6 V/s |
+| release_stress, release after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.59 us | c | slow, -40 C, 1.32 V |
 | release_test, release after a test pulse, behind 10 ohm | at most 5 us | 1.93 us | c | slow, -40 C, 1.32 V |
-| release_stiff_test (own row), release after a test pulse, behind 0.1 ohm | at most 5 us | 2.17 us | c | slow, -40 C, 1.32 V |
-| release_stiff_stress (own row), release after 1 A, 100 ns, behind 0.1 ohm | at most 5 us | 3.35 us | c | slow, -40 C, 1.08 V |
-| release_stiff_hbm (own row), release after a powered 1.5 kV HBM, behind 0.1 ohm | at most 5 us | 3.22 us | c | slow, -40 C, 1.32 V |
-| test_long_pulse (own row), release after a 5 us test pulse, behind 0.1 ohm | at most 5 us | 2.17 us | c | slow, -40 C, 1.32 V |
+| release_stiff_test (own row), release after a test pulse, behind 0.1 ohm | at most 5 us | 2.15 us | c | slow, -40 C, 1.32 V |
+| release_stiff_stress (own row), release after 1 A, 100 ns, behind 0.1 ohm | at most 5 us | 3.34 us | c | slow, -40 C, 1.08 V |
+| release_stiff_hbm (own row), release after a powered 1.5 kV HBM, behind 0.1 ohm | at most 5 us | 3.21 us | c | slow, -40 C, 1.08 V |
+| test_long_pulse (own row), release after a 5 us test pulse, behind 0.1 ohm | at most 5 us | 2.15 us | c | slow, -40 C, 1.32 V |
 | test_long_pulse_sink (own row), least sink through a 5 us test pulse | at least 20 mA | 50.8 mA | c | slow, -40 C, 1.08 V |
-| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse | at most 1 mA | 0.223 mA | c | fast, 105 C, 1.08 V |
+| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse | at most 1 mA | 0.215 mA | c | fast, 105 C, 1.08 V |
 | test_sink (stretch), sink at 1.08 V behind 1 ohm | at least 20 mA | 62.5 mA | c | tt |
 | function_tt, rail at 1 A, 100 ns, typical | at most 3.3 V | 2.35 V | c | tt |
 | function, rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.65 V | c | slow, 105 C, 1.32 V |
-| model_vpeak, model's HBM peak against the transistors' | at most 10 % | 2.1 % | model against c | fast, 1.32 V |
-| model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.58 V | model | tt, 1.2 V |
-| model_on_time (own row), model's HBM on-time against the transistors' | at most 10 % | 5.6 % | model against c | slow, 1.08 V |
-| hold_mismatch, 16 samples | at least 600 ns | 1801 ns | c | tt, 27 C, 1.2 V |
-| release_mismatch, 16 samples | at most 5 us | 2.96 us | c | tt, 1.32 V, 10 ohm |
-| ramp_mismatch, 16 samples | at most 1 mA | 0.0462 mA | c | tt, 1.32 V |
-| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.0482 mA | c | fast, 105 C, 1.32 V |
-| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.0942 V | c | fast, -40 C, 1.32 V, 10 ohm |
-| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.0944 V | c | fast, -40 C, 1.32 V, 10 ohm |
+| model_vpeak, model's HBM peak against the transistors' | at most 10 % | 1.9 % | model against c | fast, 1.32 V |
+| model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.58 V | model | fast, 1.32 V |
+| model_on_time (own row), model's HBM on-time against the transistors' | at most 10 % | 6.4 % | model against c | slow, 1.08 V |
+| hold_mismatch, 16 samples | at least 600 ns | 1780 ns | c | tt, 27 C, 1.2 V |
+| release_mismatch, 16 samples | at most 5 us | 3.03 us | c | tt, 1.32 V, 10 ohm |
+| ramp_mismatch, 16 samples | at most 1 mA | 0.0459 mA | c | tt, 1.32 V |
+| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.0479 mA | c | fast, 105 C, 1.32 V |
+| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.0963 V | c | fast, -40 C, 1.32 V, 10 ohm |
+| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.0963 V | c | fast, -40 C, 1.32 V, 10 ohm |
 | gate_falls_stress (own row), GATE falls | exactly 1 | 1 | c | every run |
 | gate_falls_test (own row), GATE falls | exactly 1 | 1 | c | every run |
-| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.791 V | c | fast, 105 C, 1.08 V |
+| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.808 V | c | fast, 105 C, 1.08 V |
 
 The turn-on and 1 A figures read lower without resistance, so the *rc*
 figures of the first table are the binding ones. The hbm bench also prints
@@ -131,14 +142,18 @@ The datasheet (doc/datasheet.md) gives the curves, the ESD figures against
 level and corner, the trigger map and the model. Every open item is listed
 in signoff/pending.
 
-The drawn clamp is shown below (`make layout-png`). Its area is
-sevrail.area_um2 = 33,013 um2, 199.5 um by 165.5 um, an aspect ratio of
-1.21 (`signoff run signoff/sevrail_layout.toml`, rows area, width and
-height). The clamp array, three rows of 200 fingers with the rails in
-stripes over them, takes about 13,600 um2. The capacitors and the kick lie
-in one band under the tracks, and the other devices on two shelves in
-shared rings, one for each body potential, so the thyristor's wells stay
-apart (layout note).
+The drawn macro is shown below (`make layout-png`). It measures 170.74 um
+by 198.52 um, 1.16 times as high as it is wide, and its area is
+sevrail.area_um2 = 33,895 um2, from the drawn layout (`signoff run
+signoff/sevrail_layout.toml --only drc,lvs,pex,lef`). A mirrored pair of
+slices sits above the trigger and another below it. Each slice, 77.16 um
+by 63.92 um and 4,932 um2 (`signoff run signoff/sevrail_slice.toml`),
+holds its 160 clamp fingers in two rows in one n-well and its driver in a
+band under them, inside one p+ ring on its outline that a mirrored
+neighbour shares. The trigger, 170.74 um by 70.08 um and 11,965 um2
+(`signoff run signoff/sevrail_trigger.toml`), holds C_D on a VDD shelf,
+C_T and C_W in a band below it and the thyristor's logic on a shelf under
+that, with the thyristor's wells kept apart (layout note).
 
 ![Layout](doc/sevrail_layout.png)
 

@@ -26,37 +26,52 @@ last `signoff run` of both configurations on this tree (signoff 1.6c,
 
 ## 1. Description
 
-The clamp consists of four blocks, shown below.
+The clamp is drawn as two cells. The trigger (sevrail_trigger) holds the
+detector and the thyristor, which carry nearly all the capacitors. A slice
+(sevrail_slice) holds a quarter of the clamp PMOS with its own driver. The
+macro sevrail places the trigger once and the slice four times, all on one
+TRIG line and one HOLD_N line, which run across every slice to the next.
+The drawing shows the trigger and one slice. VDD and VSS reach every block
+and are left out.
 
 ```
- VDD ──┬─────────────────┬───────────────────┬──────────────────┐
-       │                 │                   │                  │ source, n-well
-  ┌────┴─────┐ TRIG  ┌───┴──────────┐ HOLD_N ┌┴─────────┐  GATE ┌┴────────────┐
-  │ detect   ├───┬──►│ thyristor    ├───────►│ driver   ├──────►│ clamp PMOS  │
-  │ rhigh +  │   │   │ set, timer,  │        │ kick on  │       │ 600 fingers │
-  │ MOS cap  │   │TM►│ TM pulls     │   ┌───►│ TRIG     │       │ of 20 um    │
-  └────┬─────┘   │   │ TRIG up      │   │    └┬─────────┘       └┬────────────┘
-       │         │   └───┬──────────┘   │     │                  │
-       │         └──────────────────────┘     │                  │ drain
- VSS ──┴─────────────────┴────────────────────┴──────────────────┘
+ ╔═ sevrail_trigger ══════════════════╗ ╔═ sevrail_slice, one of four ═══════════════╗
+ ║              ┌─ TRIG ──────────────╫─╫───────┬────────────────────────────────────╫──►
+ ║ ┌─────────┐  │     ┌─────────────┐ ║ ║ ┌─────▼───────┐  GATE   ┌────────────────┐ ║
+ ║ │ detect  ├──┴────►│ thyristor   │ ║ ║ │ driver      ├────────►│ clamp PMOS     │ ║
+ ║ │ rhigh + │        │ set, timer, │ ║ ║ │ 200 um kick │         │ 3 mm in 160    │ ║
+ ║ │ MOS cap │    ┌──►│ TM pulls    │ ║ ║ │ on TRIG,    │         │ fingers,       │ ║
+ ║ └─────────┘    │   │ TRIG up     │ ║ ║ │ hold on     │         │ source on VDD, │ ║
+ ║                │   │             │ ║ ║ │ HOLD_N      │         │ drain on VSS   │ ║
+ ║                │   └────┬────────┘ ║ ║ │             │         └────────────────┘ ║
+ ║                │        │          ║ ║ └─────▲───────┘                            ║
+ ║                │        └─ HOLD_N ─╫─╫───────┴────────────────────────────────────╫──►
+ ╚════════════════╪═══════════════════╝ ╚════════════════════════════════════════════╝
+                 TM
 ```
 
-The blocks and their main devices are listed below.
+The blocks and their main devices are listed below, the driver and the
+clamp as they stand in each slice.
 
-| Block | Contents |
-|---|---|
-| detector | hv PMOS capacitor C_D (about 10 pF) from VDD to TRIG, rhigh R_D (about 3.6 kohm) to VSS |
-| thyristor | anode feed gated by the set state and TRIG, recharge feed, timing capacitor C_T (about 5.2 pF), SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N, TM input that pulls TRIG up |
-| driver | 800 um kick NMOS on TRIG, gate coupling capacitor C_G (about 17.6 pF), hold pull-down from HOLD_N, start-up capacitor C_H, pull-up through a switch and rhigh R_U |
-| clamp | sg13_hv_pmos, 12 mm at L = 0.5 um in 600 fingers, drain on VSS |
+| Block | Cell | Contents |
+|---|---|---|
+| detector | sevrail_trigger | hv PMOS capacitor C_D (about 10 pF) from VDD to TRIG, rhigh R_D (about 3.6 kohm) to VSS |
+| thyristor | sevrail_trigger | anode feed gated by the set state and TRIG, recharge feed, timing capacitor C_T (about 5.2 pF), SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N for four slices, TM input that pulls TRIG up |
+| driver | sevrail_slice | 200 um kick NMOS on TRIG, gate coupling capacitor C_G (about 4.4 pF), 5 um hold pull-down from HOLD_N, start-up capacitor C_H (about 0.11 pF), pull-up through a 4 um switch and rhigh R_U (40 um long) |
+| clamp | sevrail_slice | sg13_hv_pmos, 3 mm at L = 0.5 um in 160 fingers of 18.75 um, drain on VSS, 12 mm in the four slices |
 
-In normal operation the clamp gate sits at VDD and the clamp draws only
-its leakage. An ESD edge turns the clamp on within a few hundred
-picoseconds through the kick. The thyristor's timing capacitor then holds
-HOLD_N low, and the driver keeps the gate at VSS until the capacitor has
-discharged to the thyristor's holding level. The pull-up then lifts the
-gate over several hundred nanoseconds, so a powered rail steps back slowly
-and TRIG stays below the set level.
+Every device of a slice's driver is a quarter of what one driver for the
+whole clamp would need, so the four slices load TRIG and HOLD_N as one
+such driver would, and each gate keeps the same release slew (R_U four
+times longer against a quarter of the gate capacitance).
+
+In normal operation every slice's clamp gate sits at VDD and the clamp
+draws only its leakage. An ESD edge turns every slice on within a few
+hundred picoseconds, each through its own kick. The thyristor's timing
+capacitor then holds HOLD_N low, and each driver keeps its gate at VSS
+until the capacitor has discharged to the thyristor's holding level. The
+pull-ups then lift the gates over several hundred nanoseconds, so a
+powered rail steps back slowly and TRIG stays below the set level.
 
 The anode feed charges C_T from VDD only while the thyristor is reset or
 TRIG is high. Once the stress or the test pulse is over, nothing fed from
@@ -73,6 +88,26 @@ The pins of sevrail are listed below.
 | VDD | inout | protected rail, 1.2 V core supply |
 | VSS | inout | ground |
 | TM | input | test mode, active high at the rail's level, weak pull-down inside; tie to VSS when unused |
+
+The trigger and the slice can also be placed apart, with the slices along
+a core ring (section 12). The pins of sevrail_trigger are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | inout | protected rail |
+| VSS | inout | ground |
+| TM | input | test mode, as on sevrail |
+| TRIG | output | detector output to every slice's kick, high on a fast rail edge and while TM is high |
+| HOLD_N | output | low while the thyristor is set, to every slice's hold path |
+
+The pins of sevrail_slice are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | inout | protected rail, the clamp's source and n-well |
+| VSS | inout | ground, the clamp's drain |
+| TRIG | input | from the trigger, turns the slice's kick on |
+| HOLD_N | input | from the trigger, holds the slice's clamp gate at VSS while low |
 
 ## 3. Operating conditions
 
@@ -110,35 +145,35 @@ the transistor HBM on the *c* netlist.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| leak_typ, leakage at 1.2 V, 27 C | at most 50 nA | 0.428 nA | tt | c |
-| leak_typ_stretch (stretch) | at most 5 nA | 0.428 nA | tt | c |
+| leak_typ, leakage at 1.2 V, 27 C | at most 50 nA | 0.429 nA | tt | c |
+| leak_typ_stretch (stretch) | at most 5 nA | 0.429 nA | tt | c |
 | leak_fast_hot, leakage at 1.32 V, 105 C | at most 10000 nA | 273 nA | fast | c |
 | hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.84 V | slow, 105 C, 1.32 V | c |
 | hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 888 ns | fast, -40 C, unpowered | c |
-| hold_mismatch, 16 samples | at least 600 ns | 1801 ns | tt, 27 C, 1.2 V | c |
-| cdm_on, gate past threshold after the CDM step | at most 500 ps | 144 ps | slow, unpowered | c |
-| ramp_quiet, 1e5 and 1e6 V/s power-up ramps | at most 1 mA | 0.120 mA | fast, 105 C, 1.08 V, 1e6 V/s | c |
-| ramp_mismatch, 16 samples | at most 1 mA | 0.0462 mA | tt, 1.32 V, 1e6 V/s | c |
-| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.0482 mA | fast, 105 C, 1.32 V | c |
-| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse, behind 0.1 ohm | at most 1 mA | 0.223 mA | fast, 105 C, 1.08 V | c |
-| release_stress, after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.60 us | slow, -40 C, 1.32 V | c |
-| release_stiff_stress (own row), after 1 A, 100 ns, behind 0.1 ohm | at most 5 us | 3.35 us | slow, -40 C, 1.08 V | c |
-| release_stiff_hbm (own row), after a powered 1.5 kV HBM, behind 0.1 ohm | at most 5 us | 3.22 us | slow, -40 C, 1.32 V | c |
-| release_mismatch, 16 samples, behind 10 ohm | at most 5 us | 2.96 us | tt, 27 C, 1.32 V | c |
+| hold_mismatch, 16 samples | at least 600 ns | 1780 ns | tt, 27 C, 1.2 V | c |
+| cdm_on, gate past threshold after the CDM step | at most 500 ps | 145 ps | slow, unpowered | c |
+| ramp_quiet, 1e5 and 1e6 V/s power-up ramps | at most 1 mA | 0.119 mA | fast, 105 C, 1.08 V, 1e6 V/s | c |
+| ramp_mismatch, 16 samples | at most 1 mA | 0.0459 mA | tt, 1.32 V, 1e6 V/s | c |
+| dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.0479 mA | fast, 105 C, 1.32 V | c |
+| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse, behind 0.1 ohm | at most 1 mA | 0.215 mA | fast, 105 C, 1.08 V | c |
+| release_stress, after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.59 us | slow, -40 C, 1.32 V | c |
+| release_stiff_stress (own row), after 1 A, 100 ns, behind 0.1 ohm | at most 5 us | 3.34 us | slow, -40 C, 1.08 V | c |
+| release_stiff_hbm (own row), after a powered 1.5 kV HBM, behind 0.1 ohm | at most 5 us | 3.21 us | slow, -40 C, 1.08 V | c |
+| release_mismatch, 16 samples, behind 10 ohm | at most 5 us | 3.03 us | tt, 27 C, 1.32 V | c |
 | release_test, after a test pulse, behind 10 ohm | at most 5 us | 1.93 us | slow, -40 C, 1.32 V | c |
-| release_stiff_test (own row), after a test pulse, behind 0.1 ohm | at most 5 us | 2.17 us | slow, -40 C, 1.32 V | c |
-| test_long_pulse (own row), after the fall of a 5 us test pulse, behind 0.1 ohm | at most 5 us | 2.17 us | slow, -40 C, 1.32 V | c |
+| release_stiff_test (own row), after a test pulse, behind 0.1 ohm | at most 5 us | 2.15 us | slow, -40 C, 1.32 V | c |
+| test_long_pulse (own row), after the fall of a 5 us test pulse, behind 0.1 ohm | at most 5 us | 2.15 us | slow, -40 C, 1.32 V | c |
 | test_long_pulse_sink (own row), least sink through a 5 us test pulse, behind 0.1 ohm | at least 20 mA | 50.8 mA | slow, -40 C, 1.08 V | c |
-| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.0942 V | fast, -40 C, 1.32 V, 10 ohm | c |
-| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.0944 V | fast, -40 C, 1.32 V, 10 ohm | c |
+| release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.0963 V | fast, -40 C, 1.32 V, 10 ohm | c |
+| release_trig_test (own row), TRIG after release | at most 0.1 V | 0.0963 V | fast, -40 C, 1.32 V, 10 ohm | c |
 | gate_falls_stress, gate_falls_test (own rows) | exactly 1 | 1 | every run | c |
-| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.791 V | fast, 105 C, 1.08 V | c |
+| test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.808 V | fast, 105 C, 1.08 V | c |
 | test_sink (stretch), sink at 1.08 V behind 1 ohm | at least 20 mA | 62.5 mA | tt | c |
 | function_tt, rail at 1 A, 100 ns | at most 3.3 V | 2.35 V | tt | c |
 | function, rail at 1 A, 100 ns | at most 3.3 V | 2.65 V | slow, 105 C, 1.32 V | c |
-| model_vpeak, model's HBM peak against the transistors' | at most 10 % | 2.1 % | fast, 1.32 V | model against c |
-| model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.58 V | tt, 1.2 V | model |
-| model_on_time (own row), model's HBM on-time against the transistors' | at most 10 % | 5.6 % | slow, 1.08 V | model against c |
+| model_vpeak, model's HBM peak against the transistors' | at most 10 % | 1.9 % | fast, 1.32 V | model against c |
+| model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.58 V | fast, 1.32 V | model |
+| model_on_time (own row), model's HBM on-time against the transistors' | at most 10 % | 6.4 % | slow, 1.08 V | model against c |
 
 The turn-on and 1 A figures read lower without wiring resistance, so the
 *rc* figures of the first table bind where a row stands in both. The
@@ -434,63 +469,122 @@ which rises by about a decade every 30 C.
 
 ## 9. Layout and area
 
-The clamp is drawn as the cell sevrail by layout/sevrail.py from the cell
-netlists with the kit's PCells. The PMOS array is three rows of 200 fingers
-in one n-well with an n+ ring on VDD and a p+ ring on VSS. Its rails come
-down over the rows as eight stripes on Metal4 to TopMetal1, which end on
-TopMetal1 in a comb for each rail, and its gate spine runs down the middle.
-Below the array, the capacitors C_G, C_T and C_W and the kick lie in one
-band under the Metal3 tracks, and the other devices stand on two shelves in
-shared rings, one for each body potential, so the thyristor's PMOS on VDD,
-on its well node and on its anode keep their wells apart. It passes the
-kit's DRC deck and LVS (`signoff run signoff/sevrail_layout.toml`).
+The clamp is drawn as three cells by layout/sevrail.py from the cell
+netlists with the kit's PCells: the slice, the trigger, and the macro
+sevrail, which places the trigger once and the slice four times. The
+floor plan set each cell's budget before any device was drawn. The
+outlines and areas are given below, from the drawn layout:
+sevrail_slice.area_um2 of `signoff run signoff/sevrail_slice.toml` and
+sevrail_trigger.area_um2 of `signoff run signoff/sevrail_trigger.toml`
+(both SIGNOFF PASS), and sevrail.area_um2 of `signoff run
+signoff/sevrail_layout.toml --only drc,lvs,pex,lef`, the figure that the
+rows area, width and height of that configuration judge.
 
-The drawn clamp measures 199.5 um by 165.5 um (the LEF abstract from
-`make lef`), an aspect ratio of 1.21, and its area is sevrail.area_um2 =
-33,013 um2 (`signoff run signoff/sevrail_layout.toml`, rows area, width
-and height). The clamp array with its rings takes about 13,600 um2 of that.
-By hand, from the drawn geometry, the gate lag from the kick to the farthest
-finger is about 21 ps at 27 C and 27 ps at 105 C, inside its 40 ps budget,
-and the rails drop about 45 mV at 1 A (layout note).
+| Cell | Outline | Area | Budget |
+|---|---|---|---|
+| sevrail_slice | 77.16 um by 63.92 um | 4,932 um2 | at most 5,000 um2 |
+| sevrail_trigger | 170.74 um by 70.08 um | 11,965 um2 | at most 14,000 um2 |
+| sevrail | 170.74 um by 198.52 um | 33,895 um2 | at most 35,000 um2, each side at least 118.33 um |
+
+A slice is one p+ ring on VSS along its outline, so that a mirrored
+neighbour shares it. Inside the ring one n-well holds the clamp PMOS in
+two rows of 18.75 um fingers, 76 and 84, which share one gate bar, and the
+driver's hold inverter PMOS and pull-up switch at the lower row's spare
+end. The rest of the driver lies in a band under the well: the kick's 20
+fingers with C_G either side of it, and the hold pull-down, the hold
+inverter's NMOS, C_H and R_U above the kick. GATE rises from the kick's
+drains to the rows' gate bar on a spine at the middle of the slice. TRIG
+and HOLD_N cross the whole slice on Metal3, so abutted slices join them.
+The rails cross it as stripes on Metal5 and TopMetal1 (Metal4 over the
+rows): a VSS stripe 10 um wide on each edge, shared with a mirrored
+neighbour, and a VDD stripe 21.6 um wide either side of the spine.
+
+The trigger keeps the shelves of the one-clamp drawing. A VDD shelf with
+C_D and the VDD-bodied buffers lies over a capacitor band with C_W, C_T and
+the resistors, and a logic shelf below holds the wells on the thyristor's
+anode and well node apart from the VDD shelf's. A p+ ring on VSS runs on
+its outline, the rails cross it in the stripes of two abutted slices, and
+TM, TRIG and HOLD_N cross its whole width on Metal3.
+
+The macro, 1.16 times as high as it is wide, places a mirrored pair of
+slices above the trigger and another below it, so that each slice's driver
+band faces the trigger. Neighbours in a pair share their side ring and VSS
+stripe. TRIG and HOLD_N run on Metal4 from the trigger's tracks to each
+slice's tracks. The three cells pass the kit's DRC deck and match their
+schematics in LVS (the runs above).
+
+Each slice's kick drives only its own 160 fingers. By hand, from the
+geometry that `make layout` draws and the kit's Magic extraction values,
+the gate lag from the kick to the farthest finger is about 8.5 ps at 27 C
+and about 11 ps at 105 C, against a budget of 40 ps (layout note,
+section 2). The drop of the rails
+at 1 A has not been worked out by hand for the macro. The row function_rc
+judges it on the macro extracted with wiring resistance (section 4).
 
 ![Layout](sevrail_layout.png)
 
 ## 10. Placement
 
-The clamp is placed as the macro sevrail, of class BLOCK and 199.5 um by
-165.48 um (SIZE in the LEF abstract build/lef/sevrail.lef, `make lef`),
+The clamp is placed as the macro sevrail, of class BLOCK and 170.74 um by
+198.52 um (SIZE in the LEF abstract build/lef/sevrail.lef, `make lef`),
 together with its xschem symbol (xschem/sevrail.sym) and its Verilog black
 box (cells/sevrail.v). The pins of the abstract are listed below, with
-each shape's lower-left corner measured from the macro's lower-left
-corner.
+each shape measured from the macro's lower-left corner.
 
-| Pin | Direction | Use | Layer | Shapes |
+| Pin | Direction | Use | Layer | Shape |
 |---|---|---|---|---|
-| VDD | INOUT | POWER | TopMetal1 | a comb: its bar, 176.3 um by 13.78 um, at (4.6, 151.2) um along the top edge, and four stripes 18 um wide down to 17.74 um |
-| VSS | INOUT | GROUND | TopMetal1 | a comb: its bar, 176.3 um by 15.24 um, at (4.6, 0.5) um along the bottom edge, and four stripes 18 um wide up to 149.2 um |
-| TM | INPUT | SIGNAL | Metal3 | one track, 166.62 um by 0.6 um, at (0, 32.74) um from the left edge |
+| VDD | INOUT | POWER | TopMetal1 | a stripe 21.58 um wide at x = 98.12 um, over the whole height |
+| VSS | INOUT | GROUND | TopMetal1 | a stripe 19.5 um wide at x = 75.62 um, over the whole height |
+| TM | INPUT | SIGNAL | Metal3 | a track 0.6 um wide at y = 98.76 um, over the whole width |
 
-The abstract obstructs the whole macro, 199.5 um by 165.48 um, on every
+The macro's TopMetal1 carries seven stripes over its whole height, four on
+VDD and three on VSS, which are joined inside the macro. The abstract
+names the two at its middle as the pins, the ones that the layout's pin
+labels lie on (build/gds/sevrail.gds from `make layout`).
+
+The abstract obstructs the whole macro, 170.74 um by 198.52 um, on every
 metal layer that the layout draws: Metal1, Metal2, Metal3, Metal4, Metal5
 and TopMetal1. The layers are read from the GDS whenever the LEF is
 written. No wire of the chip may cross the clamp on these layers, because
-a wire over the rail combs would couple to the discharge. TopMetal2 is not
-drawn and carries no obstruction. The pins lie inside the blockage: the
-VDD comb's bar along the top edge, the VSS comb's bar along the bottom
-edge, and TM where its track meets the left edge.
+a wire over the rail stripes would couple to the discharge. TopMetal2 is
+not drawn and carries no obstruction. The pins lie inside the blockage:
+the VDD and VSS stripes reach the upper and lower edges, and TM's track
+reaches the left and right edges.
+
+The trigger and the slice have abstracts of their own, written the same
+way (build/lef/sevrail_trigger.lef and build/lef/sevrail_slice.lef,
+`make lef`), with the same whole-cell obstruction on Metal1 to TopMetal1,
+and Verilog black boxes (cells/sevrail_trigger.v, cells/sevrail_slice.v).
+Both are of class BLOCK. Their sizes and pins are given below, each shape
+measured from the cell's lower-left corner.
+
+| Cell | Size | Pin | Direction | Layer | Shape |
+|---|---|---|---|---|---|
+| sevrail_trigger | 170.74 um by 70.08 um | VDD | INOUT | TopMetal1 | a stripe 21.58 um wide at x = 21.46 um, over the whole height |
+| | | VSS | INOUT | TopMetal1 | a stripe 10 um wide at x = 8.46 um, over the whole height |
+| | | TM | INPUT | Metal3 | a track 0.6 um wide at y = 34.54 um, over the whole width |
+| | | TRIG | OUTPUT | Metal3 | a track 1 um wide at y = 40.04 um, over the whole width |
+| | | HOLD_N | OUTPUT | Metal3 | a track 0.6 um wide at y = 38.94 um, over the whole width |
+| sevrail_slice | 77.16 um by 63.92 um | VDD | INOUT | TopMetal1 | a stripe 21.58 um wide at x = 13 um, over the whole height |
+| | | VSS | INOUT | TopMetal1 | a stripe 10 um wide at x = 0, over the whole height |
+| | | TRIG | INPUT | Metal3 | a track 0.6 um wide at y = 11.45 um, over the whole width |
+| | | HOLD_N | INPUT | Metal3 | a track 0.6 um wide at y = 22.41 um, over the whole width |
 
 The clamp is placed beside the VDD and VSS pad pair of the supply that it
 protects, and both rails are run from the pads to the clamp's pins on
-short, wide buses. A bus meets its comb's bar along the bar's edge on
-TopMetal1, or from above on TopMetal2 through TopVia2, which the blockage
-leaves free; TM is reached on Metal3 at the left edge. The discharge flows out through the VDD bus and back
-through the VSS bus, so the pads see the clamp's rail plus the drop on
-both buses. The largest resistance of each rail's bus, pad to clamp, at
-which the peak rail still meets the 3.3 V of hbm_peak is given below. It
-comes from the bisection of `make rbus`, the hbm bench with the
-resistance rbus in each rail, on the drawn clamp extracted with wiring
-resistance (*rc*, tree at commit 2f1ac7e), to within 0.02 ohm (design
-note on the bus resistance).
+short, wide buses. A bus meets its pin stripe at the macro's upper or
+lower edge on TopMetal1, or from above on TopMetal2 through TopVia2, which
+the blockage leaves free. TM is reached on Metal3 at either side edge. The
+discharge flows out through the VDD bus and back through the VSS bus, so
+the pads see the clamp's rail plus the drop on both buses.
+
+The largest resistance of each rail's bus, pad to clamp, at which the peak
+rail still meets the 3.3 V of hbm_peak is given below. It was measured on
+the former one-clamp compact drawing (the tree at commit 2f1ac7e), and it
+has not been rerun on the macro of a trigger and four slices. It comes
+from the bisection of `make rbus`, the hbm bench with the resistance rbus
+in each rail, on that drawing extracted with wiring resistance (*rc*), to
+within 0.02 ohm (design note on the bus resistance).
 
 | Corner | Supply | Peak with no bus | Largest bus, each rail | Peak there |
 |---|---|---|---|---|
@@ -498,10 +592,12 @@ note on the bus resistance).
 | tt, 27 C | unpowered | 2.37 V | 0.500 ohm | 3.28 V |
 | tt, 27 C | 1.2 V | 2.65 V | 0.500 ohm | 3.28 V |
 
-Each rail's bus must stay below 0.48 ohm, the limit at slow, -40 C,
-1.32 V. Above about 0.25 ohm the peak rises by 1.82 V for every ohm in
-each bus, because about 0.91 A of the discharge flows through both. The
-fast corner and 105 C were not run with a bus.
+On that drawing each rail's bus had to stay below 0.48 ohm, the limit at
+slow, -40 C, 1.32 V. Above about 0.25 ohm the peak rose by 1.82 V for
+every ohm in each bus, because about 0.91 A of the discharge flows through
+both. The fast corner and 105 C were not run with a bus. Where the pads
+lie farther from one clamp than such a bus allows, the slices are spread
+along the ring instead (section 12).
 
 ## 11. Model
 
@@ -542,22 +638,26 @@ at every point of the map.
 
 The fitted parameters at each corner are given below (`signoff run
 signoff/sevrail.toml`, bench model, model with parameters from schematic
-block runs and from the drawn clamp's rail and gate lag).
+block runs and from the rail and gate lag of the drawn trigger and
+slices). The clamp, driver and gate-charge decks hold one slice, and the
+bench scales the clamp's current, the driver's sink current and C_G by the
+four slices that cells/sevrail.spice places; the figures below are the
+whole clamp's.
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
-| tau_D | 44.9 ns | 62.0 ns | 29.5 ns |
-| V_set | 0.676 V | 0.750 V | 0.587 V |
+| tau_D | 45.3 ns | 62.6 ns | 29.8 ns |
+| V_set | 0.678 V | 0.752 V | 0.587 V |
 | V_F | 0.838 V | 0.846 V | 0.830 V |
-| tau_T | 1749 ns | 2126 ns | 1242 ns |
-| V_off | 0.80 V | 0.84 V | 0.73 V |
-| hold fit error, four anode voltages | within 1.1 % | within 2.5 % | within 0.1 % |
-| C_G, gate node | 31.2 pF | 27.2 pF | 35.4 pF |
-| clamp V_0, R_on (0.5 to 1 A) | 1.26 V, 1.09 ohm | 1.32 V, 1.06 ohm | 1.19 V, 1.14 ohm |
+| tau_T | 1727 ns | 2072 ns | 1241 ns |
+| V_off | 0.80 V | 0.83 V | 0.72 V |
+| hold fit error, four anode voltages | within 1.4 % | within 1.8 % | within 0.1 % |
+| C_G, gate node | 31.7 pF | 27.6 pF | 35.9 pF |
+| clamp V_0, R_on (0.5 to 1 A) | 1.26 V, 1.08 ohm | 1.32 V, 1.06 ohm | 1.19 V, 1.14 ohm |
 | clamp at 1 A, GATE on VSS | 2.33 V | 2.37 V | 2.32 V |
-| gate lag b, tau_G | 0.52, 834 ns | 0.44, 5115 ns | 0.56, 418 ns |
+| gate lag b, tau_G | 0.52, 804 ns | 0.45, 4697 ns | 0.57, 402 ns |
 | V_on, clamp at 1 mA | 0.598 V | 0.733 V | 0.436 V |
-| ramp threshold at the corner's supply | 1.79e7 V/s (gate lag) | 2.23e7 V/s (detector) | 2.69e6 V/s (gate lag) |
+| ramp threshold at the corner's supply | 1.92e7 V/s (gate lag) | 2.23e7 V/s (detector) | 2.71e6 V/s (gate lag) |
 
 The model's HBM against the transistors' (*c*) is given below. The rows
 model_vpeak (at most 10 %) and model_on_time (own row, at most 10 %) take
@@ -565,12 +665,12 @@ the worse of the two supplies at each corner.
 
 | Corner | Supply | Model peak | Transistor peak | Error | Model on-time | Transistor on-time | Error |
 |---|---|---|---|---|---|---|---|
-| tt, 27 C | unpowered | 2.249 V | 2.249 V | 0.02 % | 889 ns | 889 ns | 0.00 % |
-| tt, 27 C | 1.2 V | 2.580 V | 2.615 V | 1.3 % | 1789 ns | 1804 ns | -0.8 % |
-| slow, -40 C | unpowered | 2.287 V | 2.287 V | 0.01 % | 889 ns | 888 ns | 0.08 % |
-| slow, -40 C | 1.08 V | 2.572 V | 2.596 V | 0.9 % | 2161 ns | 2289 ns | -5.6 % |
-| fast, 105 C | unpowered | 2.230 V | 2.231 V | 0.02 % | 890 ns | 891 ns | -0.13 % |
-| fast, 105 C | 1.32 V | 2.580 V | 2.634 V | 2.1 % | 1455 ns | 1382 ns | 5.3 % |
+| tt, 27 C | unpowered | 2.248 V | 2.249 V | 0.04 % | 889 ns | 889 ns | 0.02 % |
+| tt, 27 C | 1.2 V | 2.579 V | 2.608 V | 1.1 % | 1773 ns | 1791 ns | -1.0 % |
+| slow, -40 C | unpowered | 2.287 V | 2.287 V | 0.03 % | 889 ns | 888 ns | 0.08 % |
+| slow, -40 C | 1.08 V | 2.570 V | 2.588 V | 0.7 % | 2127 ns | 2272 ns | -6.4 % |
+| fast, 105 C | unpowered | 2.229 V | 2.230 V | 0.04 % | 890 ns | 891 ns | -0.11 % |
+| fast, 105 C | 1.32 V | 2.580 V | 2.630 V | 1.9 % | 1455 ns | 1372 ns | 6.0 % |
 
 The unpowered on-time ends when the decaying rail falls back under the
 clamp's threshold, which the model follows with its gate held near VSS by
@@ -583,3 +683,194 @@ the clamp's current still rises faster than linearly at 1 A. With the
 planted fault tests/faults/kick_gate_grounded.patch the model's own peak
 rises to 4.20 V, and the own row model_hbm_peak fails (design note on the
 model).
+
+## 12. Distributed use
+
+A chip's core supply enters through several VDD and VSS pad pairs, joined
+by the core power ring. The compact macro protects the pads within the bus
+resistance of section 10. Where the clamp must be spread along the ring,
+the trigger is placed once and the slices beside the other supply pads,
+and TRIG and HOLD_N are routed from the trigger to every slice, as in a
+distributed rail clamp network ("Boosted and distributed rail clamp
+networks for ESD protection in advanced CMOS technologies", EOS/ESD
+Symposium 2003). The cells are listed below with their pins (section 2)
+and their sizes (section 10).
+
+| Cell | Placed | Size | Pins |
+|---|---|---|---|
+| sevrail_trigger | once, beside a supply pad pair | 170.74 um by 70.08 um | VDD VSS TM TRIG HOLD_N |
+| sevrail_slice | four times, one beside each supply pad pair | 77.16 um by 63.92 um | VDD VSS TRIG HOLD_N |
+
+The runs below use the network bench. It places the trigger beside
+slice 1 at the first supply pad pair and three more slices along the ring,
+one beside each further pad pair, with slice 4 the far slice, three
+segments from the trigger. The 1.5 kV HBM and the CDM step
+enter at the far slice's pads, and the supply enters at the trigger's pad
+pair behind 10 ohm unless stated. The elements between neighbouring slices
+are listed below.
+
+| Element, each segment | Value at 27 C | Modelled in the bench as |
+|---|---|---|
+| VDD ring | R_seg = 0.25 ohm | resistor |
+| VSS ring | R_seg = 0.25 ohm | resistor |
+| TRIG line | 44 ohm and 0.106 pF (1 mm of 2 um Metal2 over field) | four pi sections, the capacitance to the VSS of each end |
+| HOLD_N line | 44 ohm and 0.106 pF (1 mm of 2 um Metal2 over field) | four pi sections, the capacitance to the VSS of each end |
+
+Every ring and line resistance follows metal's temperature coefficient,
+1.28 times the 27 C value at 105 C and 0.76 times at -40 C. The metal
+values stay at the kit's nominal values at every corner.
+
+### 12.1 Slices on one trigger
+
+One trigger drives four slices. With four slices on 0.25 ohm segments,
+every stress row of the network is met on the trigger and slices extracted
+with wiring resistance (*rc*) and on the schematic (`signoff sim
+signoff/sevrail_network.toml network_kick network_hold network_cdm
+network_hbm --samples 0 -j 3`, once as it is and once with
+`--schematic`). The rows read the far slice's own gate against its own
+rails, and the far pad as V(VDD) - V(VSS) at the far slice. The power-up
+row network_ramp_quiet is missed on the extracted cells (section 12.6).
+
+| Row | Limit | Worst, *rc* | Worst, schematic |
+|---|---|---|---|
+| network_hbm_peak, far pad under the far 1.5 kV HBM | at most 3.3 V | 3.098 V (slow, 1.32 V, 105 C) | 2.957 V (slow, 1.32 V, 105 C) |
+| network_kick_gate, far gate 5 ns into the far HBM | at most 0.6 V | 0.474 V (fast, 1.32 V, -40 C) | 0.372 V (fast, 1.32 V, 105 C) |
+| network_hold_margin, far gate margin less V_tp at 600 ns | at least 0 V | 0.151 V (fast, unpowered, -40 C) | 0.150 V (fast, unpowered, -40 C) |
+| network_cdm_on, far gate past threshold after the far CDM step | at most 500 ps | 146 ps (slow, unpowered) | 106 ps (slow, unpowered) |
+| network_release_stiff, release after a powered far HBM behind 0.1 ohm | at most 5 us | 3.14 us (slow) | 2.49 us (slow) |
+
+Eight slices on one trigger are too many. The eight-slice record places
+the far slice seven segments from the trigger, with the same segments,
+stresses and supply. Its figures are compared below with the four-slice
+record, each the worst over the three corners, 0, 1.08 and 1.32 V, -40 and
+105 C (`make network`, *rc*).
+
+| Figure | Four slices | Eight slices | Eight, where |
+|---|---|---|---|
+| Far pad peak | 3.095 V | 3.295 V | slow, 1.32 V, 105 C |
+| Far gate 5 ns into the stress | 0.480 V | 0.770 V | fast, 1.32 V, -40 C |
+| TRIG at the far kick against the far VSS, lowest | 1.141 V | 1.036 V | fast, 0 V, -40 C |
+| TRIG lag from the trigger to the far kick, at 0.5 V | 89 ps | 333 ps | fast, 1.32 V, 105 C |
+| Far gate margin less V_tp at 600 ns | 0.150 V | 0.095 V | fast, 0 V, -40 C |
+| Hold | 891 ns | 645 ns | fast, 0 V, 105 C |
+| Release | 3.62 us | 4.14 us | slow, 1.32 V, -40 C |
+
+With eight slices the far gate 5 ns into the stress stands above the kick
+row's 0.6 V at five of the 18 conditions, all at 1.32 V, and the far pad
+keeps only 5 mV under 3.3 V (on the schematic it exceeds 3.3 V, with
+3.306 V). TRIG at the far kick stands about 9 % lower and arrives late
+through seven segments. One trigger is therefore rated for four slices.
+
+### 12.2 Ring resistance
+
+The largest R_seg, at 27 C, at which the far HBM still meets the 3.3 V of
+network_hbm_peak is given below. It comes from the bisection in `make
+network` on the network_hold bench, to within 0.02 ohm, on the extracted
+cells (*rc*).
+
+| Corner | Temperature | Supply | Largest R_seg met | Far pad there |
+|---|---|---|---|---|
+| slow | -40 C | 1.32 V | 0.970 ohm | 3.298 V |
+| slow | 105 C | 1.32 V | 0.377 ohm | 3.297 V |
+| tt | 27 C | 1.2 V | 0.911 ohm | 3.296 V |
+
+The binding case is slow, 105 C, 1.32 V, where each segment of each rail
+may have at most 0.377 ohm at 27 C (0.48 ohm at 105 C). The ring is rated
+at 0.25 ohm a segment in each rail at 27 C, two thirds of that limit,
+where network_hbm_peak reads 3.098 V (section 12.1) and every stress row of
+the network is met on the extracted cells.
+
+### 12.3 Routing TRIG and HOLD_N
+
+The runs cover each line as 2 um Metal2 over field, 1 mm between
+neighbouring slices and three segments from the trigger to the far slice,
+about 132 ohm and 0.32 pF in all at 27 C. Over the conditions of
+network_hbm_peak the far kick sees at least 1.141 V of TRIG against its
+own VSS, and TRIG reaches 0.5 V there at most 89 ps after it does at the
+trigger (four-slice record of `make network`, *rc*). The far discharge
+returns through the far VSS pad, so the far slice's VSS is the lowest
+point of the VSS ring, and TRIG, read against it, does not lose the drop
+of the three segments.
+
+Each line should therefore stay within what the runs cover, which is at
+most the 44 ohm and 0.106 pF at 27 C of 1 mm of 2 um Metal2 between
+neighbouring slices and at most three such segments from the trigger. A
+route beyond that has not been run. The eight-slice record shows the
+direction. With seven segments and eight kicks, TRIG reaches 0.5 V at the
+far kick up to 333 ps after the trigger, against 89 ps, and stands 9 %
+lower. The HOLD_N line of the runs is already long enough to fire the
+clamp on a fast power-up ramp (section 12.6). The cells' TRIG and HOLD_N
+pins are Metal3 tracks that reach the cells' side edges (section 10), so
+each line leaves and enters a cell there.
+
+The bench couples neither line to the other or to any other net. As advice
+that no run covers, TRIG and HOLD_N should be kept away from switching
+signals, with a VSS line beside or under them where they must run close to
+such a signal, because an edge coupled onto TRIG kicks every slice and can
+set the thyristor on a powered rail.
+
+### 12.4 Supply pad position
+
+The supply pad pair need not carry a slice of its own. The record with the
+supply pad pair in the middle of the segment between slices 2 and 3, and
+the trigger still at the end of the line, agrees with the four-slice
+record within 14 mV, 0.014 us and 8 ns. The far pad reads 3.095 V at
+worst, the far gate margin at 600 ns 0.150 V and the release 3.64 us
+(`make network`, *rc*, supply behind 10 ohm). Behind 10 ohm the supply
+carries little of the discharge, so its place along the ring does not
+matter to the far zap. No other position and no stiffer supply was run
+with the supply between slices.
+
+### 12.5 Test mode through the network
+
+TM is a pin of the trigger alone. A 2 us pulse at the supply level through
+50 ohm, at the trigger, fires every slice through TRIG. The figures below
+are the least and the greatest over every corner, 1.08 and 1.32 V, -40 and
+105 C, with the supply behind 10 and 0.1 ohm, 24 runs (`make network`,
+*rc*).
+
+| Figure | Least | Greatest |
+|---|---|---|
+| Sink current before TM falls | 15.90 mA (slow, 1.08 V, -40 C, 10 ohm) | 185.2 mA (fast, 1.32 V, -40 C, 0.1 ohm) |
+| Far slice's share of it | 3.80 mA | 40.5 mA |
+| Far gate margin over V_tp before TM falls | 0.138 V (slow, 1.08 V, -40 C, 10 ohm) | 0.658 V (fast, 1.32 V, 105 C, 0.1 ohm) |
+| Release, supply current below 10 uA | 1.25 us (fast, 1.08 V, 105 C, 10 ohm) | 2.15 us (slow, 1.32 V, -40 C, 0.1 ohm) |
+| Release, far slice's current below 10 uA | 0.93 us (fast, 1.08 V, -40 C, 10 ohm) | 1.83 us (slow, 1.32 V, 105 C, 0.1 ohm) |
+
+The far slice carries 21 to 24 % of the sink current, about its quarter.
+Its gate falls once in each run, and twice at tt and fast, -40 C, 1.32 V,
+the conditions at which the four-slice record shows a short turn-on during
+the bench's own power-up ramp (section 12.6).
+
+### 12.6 Power-up ramp
+
+On a power-up ramp of 1e6 V/s the network of the runs fires the clamp.
+The row network_ramp_quiet applies ramp_quiet (section 6) to the network.
+It ramps the supply from 0 to vdd at the trigger's end behind 10 ohm, at
+1e5 and 1e6 V/s, 1.08 and 1.32 V, -40 and 105 C and every corner, and
+holds the peak supply current under 1 mA. On the extracted cells every
+1e6 V/s point misses, with 3.9 to 15.5 mA and the worst 15.5 mA at slow,
+-40 C, 1.32 V, while every 1e5 V/s point is met at 0.088 mA at most
+(`signoff sim signoff/sevrail_network.toml network_ramp --samples 0 -j 4`,
+*rc*). The row is open.
+
+While the rail is below about 1 V the thyristor's anode is still empty,
+its buffer reads the pair as set, and neither of its output transistors
+drives HOLD_N. The HOLD_N line's capacitance to VSS, 0.32 pF over three
+segments, then holds HOLD_N low, every slice's hold path pulls its gate
+down, and the clamp conducts (at 0.95 to 1.0 V of rail at slow, -40 C)
+until K has caught up and the buffer drives HOLD_N high. At slow, -40 C,
+1.32 V, 1e6 V/s the peak falls to 0.044 mA when the same line is run
+without its capacitance. The records' own power-up ramp of 2 us to 1.32 V
+(6.6e5 V/s) shows the same path, with a short turn-on of the far gate and
+2.5 mA at tt, -40 C (a copy of the four-slice record's bench, *rc*).
+
+The compact macro meets the same ramp with its drawn wiring, at most
+0.106 mA at 1e6 V/s, 1.32 V, -40 and 105 C and every corner (ramp bench
+on the flat macro of signoff/sevrail_layout.toml, *rc*). The network
+reads at most 0.31 mA under the same conditions on the schematic (the
+network_ramp bench, schematic). A distributed network with the HOLD_N
+line of the runs therefore draws up to 15.5 mA through its clamps on a
+1e6 V/s power-up. Ramps of 1e5 V/s are met, no rate between the two has
+been run, and no HOLD_N line shorter than three 1 mm segments has been
+run apart from the compact macro's.

@@ -2,120 +2,151 @@
 
 ## 1. Structure
 
-layout/sevrail.py draws the whole clamp as the cell sevrail. Every device is
-a kit PCell made through KLayout's Python module with the w, l, ng and b of
-its line in the cell netlists, and `make layout` writes
-build/gds/sevrail.gds. The drawn clamp is 199.5 um by 165.5 um,
-33,013 um2 (sevrail.area_um2 of `signoff run signoff/sevrail_layout.toml`).
-It is drawn in four parts, which follow the devices' bodies rather than the
-four blocks of the schematic, since the extracted netlist is flat.
+layout/sevrail.py draws three cells from the cell netlists, every device a
+kit PCell made through KLayout's Python module with the w, l, ng and b of
+its line, and `make layout` writes build/gds/sevrail_slice.gds,
+build/gds/sevrail_trigger.gds and build/gds/sevrail.gds with their LEF
+abstracts under build/lef/. The script counts the fingers and width it
+places of every device of the slice's blocks (sevrail_driver,
+sevrail_clamp) and of the trigger's (sevrail_detect, sevrail_thyristor),
+and stops unless each is drawn exactly once.
 
-The clamp PMOS is three rows of 200 fingers of 20 um at L = 0.5 um, in one
-n-well with an n+ ring on VDD and a well tie between the rows, inside a p+
-ring on VSS. Every source and drain strip carries Metal1 and Metal2 with a
-column of Via1. Metal3 straps cross each row, VSS over the lower half of the
-fingers and VDD over the upper half. The rails come down over the rows as
-eight stripes 18 um wide, four for each rail, on Metal4, Metal5 and
-TopMetal1, each tied by Via3 to its own straps. The gate bar of each row is
-strapped on Metal2 and Metal3 and joins a spine of Metal4 and Metal5, 8 um
-wide, down the middle of the array between the stripes. On TopMetal1 the
-stripes end in two combs: the VDD comb's bar lies over the upper half of the
-top row and the VSS comb's bar over the logic shelf at the bottom. The bars
-are the pins.
+The floor plan was set before the devices were drawn. The table gives each
+cell's outline and budget; the figures are sevrail_slice.area_um2,
+sevrail_trigger.area_um2 and sevrail.area_um2 of
+`signoff run signoff/sevrail_slice.toml --only drc,lvs,pex,lef`, the same
+for signoff/sevrail_trigger.toml and signoff/sevrail_layout.toml.
 
-Below the clamp lie three shelves that share one set of Metal3 tracks,
-which run over the middle one:
+| Cell | Outline (um) | Area (um2) | Budget (um2) |
+|---|---|---|---|
+| sevrail_slice | 77.16 x 63.92 | 4,932 | 5,000 |
+| sevrail_trigger | 170.74 x 70.08 | 11,965 | 14,000 |
+| sevrail (macro) | 170.74 x 198.52 | 33,895 | 35,000, each side at least 118.33 |
 
-| Part | Devices | Wells and rings |
+### 1.1 Slice
+
+A p+ ring on VSS, 0.5 um wide, lies on the slice's outline, so that a
+mirrored neighbour shares it. Inside it one n-well holds the clamp PMOS in
+two rows of 18.75 um fingers at L = 0.5 um, 76 below and 84 above, and the
+two rows share one gate bar between them. Every p+ point then lies within
+the 20 um of LU.a from the well tie below the lower row or above the upper
+one, so no tie is needed between the rows. Source strips reach the ties on
+Metal1. The lower row's spare end holds XIHP and XMU in the same well.
+
+The driver band lies under the well, inside the same p+ ring: C_G in two
+halves of five fingers either side of the kick, whose 20 fingers of 10 um
+fill the lower half of the band. XMD, XIHN, C_H and R_U (folded into six
+segments, b = 5) sit above the kick. The band's gate bars face the well and
+sit in the 0.62 um that NW.d1 keeps between n-well and N+ Activ. GATE runs
+on a Metal3 track over the kick's drains and rises on a Metal4 and Metal5
+spine, 4 um wide, at the middle of the slice to the rows' shared gate bar,
+which is strapped on Metal2 and Metal3 along the rows.
+
+TRIG and HOLD_N run on Metal3 tracks across the whole width of the slice,
+so that abutted slices join them. The rails are vertical stripes on
+Metal5 and TopMetal1 (Metal4 over the rows): VSS 10 um wide on each edge,
+shared with a mirrored neighbour, and VDD 21.6 um wide either side of the
+spine. The stripes reach the rows' Metal3 straps through 4 um Via3
+patches, and the VSS stripes reach the ring through via stacks just inside
+it, whose cuts keep 0.55 um off the outline so that a neighbour's cuts
+never meet them.
+
+| Pin | Layer | Place |
 |---|---|---|
-| VDD shelf | C_D, MT, MU, IHP and the thyristor's PMOS on VDD | one n-well and n+ ring on VDD |
-| capacitor band | C_G, C_T, C_W and the kick, two rows of 20 um fingers | one p+ ring, a tie between the rows |
-| logic shelf | the PMOS on W, M2 on A, every small NMOS, C_FG and C_H | an n-well for W, one for A, one p+ ring for the NMOS |
+| VDD | TopMetal1 | left VDD stripe |
+| VSS | TopMetal1 | left VSS stripe |
+| TRIG | Metal3 | full-width track over the kick's gate bar |
+| HOLD_N | Metal3 | full-width track over the lower well tie |
 
-The VDD shelf is drawn mirrored, so its gate bars face the clamp and its
-terminals face the band. Strips on a ring's own net reach the ring on
-Metal1, so that the capacitors and the sources on VDD or VSS need no wire.
-Every other terminal meets its track over the band: sources and drains on
-Metal2 stubs, gates on Metal4 risers. The band's gate bars are strapped on
-Metal1 alone, 0.73 um wide, and fed at both ends for C_G, so that every
-track and stub may cross them. The PMOS bodies of the thyristor sit at VDD,
-at W and at A, so its wells stay apart. The resistors stand in two columns
-beside the clamp, and their VSS ends run on Metal1 to its p+ ring. The rails
-reach the rings at their outer edges through Via1 to TopVia1 stacks under
-the stripes, and reach the logic shelf's VDD track through a Via3 to Via4
-stack. GATE is labelled at the end of the top row, the finger farthest from
-the kick, so v(xdut.gate) reads the slowest gate.
+GATE is a text label, not a pin, on the gate strap at the upper row's last
+finger, the finger farthest from the kick. The finger count of the clamp
+(160 of 18.75 um) and of the kick (20 of 10 um) and the fold of R_U
+(l = 5.65 um, b = 5, 39.99 um in the kit model's count) are set in
+sevrail_clamp.spice and sevrail_driver.spice, so the simulated devices
+match the drawn ones; total W, L and R_U's length are unchanged.
 
-The script checks, as it draws, that no two nets' stubs or risers touch on
-Metal2 or Metal4. A gate tied to a rail, as three of the planted faults do,
-meets a VDD or VSS track that spans its rail's stripes. In the first
-drawing such a track ran only the length of its stubs and floated, so the
-fault's layout failed LVS, its extracted nets kept no schematic names, and
-its rows found no G1 to probe. The layout passes the kit's DRC deck, which holds LU.a,
-LU.b and the wide-line spacing rules, and matches its schematic in LVS
-(`signoff run signoff/sevrail_layout.toml`).
+### 1.2 Trigger
+
+The trigger keeps the shelves of the one-clamp drawing: a VDD shelf (C_D,
+MT and the VDD-bodied buffers), mirrored, over a capacitor band (C_W and
+C_T in one row of 20 um fingers, with R_K, R_P and R_D turned beside them),
+and a logic shelf below with the wells on W and A and the small NMOS. Every
+terminal meets its track over the band, on Metal2 stubs and Metal4 risers.
+The resistors' stubs rise at the band's right end, beyond the logic shelf's
+stubs. A p+ ring on VSS runs on the outline, and the rails cross the
+trigger in the same stripes as two abutted slices. TM, TRIG and HOLD_N run
+across the whole width on Metal3, and their pins sit at the left edge.
+
+### 1.3 Macro
+
+The macro references the slice cell four times and the trigger once. The
+slices form two mirrored pairs, one above the trigger and one below it
+(the lower pair mirrored in y), so that each slice's driver band faces the
+trigger. Neighbours in a pair share their side ring and VSS stripe. A slice
+ring and the trigger's ring stay 0.3 um apart, because their contacts lie on
+different grids; one pSD implant covers each seam and the stripes continue
+across it. TRIG and HOLD_N run on Metal4 from the trigger's tracks to each
+slice's tracks at free columns that the script finds, with no router. The
+VDD and VSS pins lie on TopMetal1 stripes at the trigger's lower edge, TM
+at its left edge.
+
+The three cells pass the kit's DRC deck, which holds LU.a and the
+wide-line spacing rules, and match their schematics in LVS and in the LEF
+check (the commands in the table's introduction). The planted fault
+tests/faults/clamp_finger_off_bus.patch stops the rows' gate bar one finger
+short; LVS then fails on the macro with four floating gates
+(`make layout` and `signoff run signoff/sevrail_layout.toml --only lvs` on a
+patched copy).
 
 ## 2. Gate lag to the farthest finger
 
-The values below are the kit's Magic extraction values at room
-temperature: 88 mohm/sq for Metal2 to Metal5, 110 mohm/sq for Metal1,
-18 mohm/sq for TopMetal1, 9 ohm a cut for Via1 to Via4 and 17 ohm a contact.
-Metal is about 1.28 times higher at 105 C. The clamp's gate and its wiring
-(about 20 pF) are taken as spread evenly over the three rows.
+Each slice's kick drives its own 160 fingers. The values below are the
+kit's Magic extraction values at room temperature: 88 mohm/sq for Metal2 to
+Metal5, 110 mohm/sq for Metal1, 9 ohm a cut for Via1 to Via4 and 15 ohm a
+poly contact. The kit's values give gate poly no resistance. A slice's
+clamp gate and wiring, about 5 pF (a quarter of the one-clamp figure), is
+taken as spread evenly over both rows; C_G (4.4 pF) hangs on the GATE track
+near the kick and counts only in the first segment. The estimate is made by
+hand from the geometry that `make layout` draws.
 
 | Segment | Geometry | R (ohm) | Elmore share (ps) |
 |---|---|---|---|
-| kick drains | 20 strips, Metal2 0.5 um over Metal1, up to the GATE track near their top | 0.04 | 1.4 |
-| GATE track | Metal3 2 um, 16 um each way from the spine to the ends of the kick | 0.12 | 2.3 |
-| track to spine | 68 Via3 | 0.13 | 2.6 |
-| spine to the first row | Metal4 and Metal5, 8 um wide, 56 um | 0.31 | 6.2 |
-| spine on to the top row | two steps of 22.5 um | 0.25 | 2.5 |
-| spine into the top row | 51 Via3 | 0.18 | 1.2 |
-| top row strap | Metal2 1.6 um and Metal3 1.32 um, 84 um from the spine to the end | 2.53 | 4.2 |
-| last finger | Via1 and contact | | 0.9 |
-| in all | | | about 21 |
+| kick drains | 10 strips, Metal2 0.3 um over Metal1, about 3 um to the GATE track | 0.03 | 0.2 |
+| GATE track | Metal3 2 um, up to 10 um each way from the spine | 0.11 | 0.6 |
+| track to spine | 32 Via3 | 0.28 | 1.4 |
+| spine | Metal4 and Metal5, 4 um wide, 37 um | 0.40 | 2.0 |
+| spine into the gate strap | 24 Via3 | 0.38 | 1.9 |
+| gate strap | Metal2 and Metal3, 1.3 um each, 37 um from the spine to the end | 1.25 | 1.6 |
+| last finger | Via1 and poly contact | | 0.8 |
+| in all | | | about 8.5 |
 
-At 105 C the lag is about 27 ps, against a budget of 40 ps. The row straps
-are longer than in a narrow array and carry a fifth of the lag, and the
-spine has no TopMetal1, since the VDD comb's bar lies over the top row. C_G
-hangs on the same GATE track at up to 70 um from the kick, about 3 ohm away
-on Metal3 for its farthest quarter; that time constant, about 16 ps, is
-short against a CDM edge.
+At 105 C the metal is about 1.28 times higher and the lag about 11 ps,
+against a budget of 40 ps. The one-clamp drawing gave about 21 ps; the
+slice's spine is shorter and its strap carries a quarter of the load.
 
 ## 3. Rails at 1 A
 
-The hand figures assume that a chip's bus feeds each comb's bar along its
-outer edge.
-
-| Segment, VDD | Geometry | Drop at 1 A, 27 C (mV) |
-|---|---|---|
-| stripes | TopMetal1 and Metal5 (and Metal4 over the rows), 18 um wide, 0.25 A each, 10 to 55 um from the bar | 3 |
-| Via3 into the straps | 152 cuts in a 4 um patch, four stripes on each of three straps | 5 |
-| Metal3 straps | 9.3 um, up to 12 um from a stripe to the fingers between | 1 |
-| Via2 to the source strips | 22 cuts on each of 300 strips | 1 |
-| strips, Via1 and contacts | Metal1 and Metal2 0.3 um, 48 Via1, 58 contacts | 4 |
-| in all | | 14 |
-
-VSS is alike but reaches the rows from its bar under the logic shelf, 80 to
-125 um below them on TopMetal1 and Metal5 alone, which adds about 17 mV.
-Both rails together come to about 45 mV at 27 C and 58 mV at 105 C, inside
-the 0.2 V budget.
+The hand figures of the one-clamp drawing (about 45 mV at 27 C for both
+rails) no longer apply to the macro and have not been repeated for it. At
+1 A each slice carries about 0.25 A through its own stripes; the rail drop
+of the extracted macro is judged by the function_rc row of
+signoff/sevrail_layout.toml, which has not yet been run on the macro.
 
 ## 4. What the extracted runs show
 
-The extracted netlist has one port point for each rail, the centre of its
-comb's bar, which the bench drives, so the bar itself carries the current
-sideways to the outer stripes. In simulation the rails and gate wiring cost
-0.13 V at 1 A: function reads 2.65 V on the capacitance-only netlist
-(`signoff run signoff/sevrail.toml`) and function_rc 2.77 V with resistance
-(`signoff run signoff/sevrail_layout.toml`), both at slow, 105 C, 1.32 V,
-against 0.26 V on the former, narrow layout. That is inside the 0.64 ohm
-that the function row leaves. With resistance, hbm_peak reads 2.88 V at
-worst (slow, -40 C, 1.32 V) and cdm_on_rc 157 ps (slow, -40 C, unpowered).
+The figures in this section come from the one-clamp drawing and are kept
+for the lesson they carry. That drawing's first version tied the stripes to
+the row straps with Via3 across their whole width, 700 cuts a crossing.
+Magic's resistance extraction then gave the rails 28,800 resistors, against
+6,100 for the former layout, and one powered HBM run with resistance had
+not ended after 21 minutes, where it had taken 40 s. A 4 um patch at each
+crossing brought the netlist back to 6,000 resistors and the runs to their
+former time, for about 5 mV at 1 A. The slice keeps 4 um Via3 patches at
+each crossing of a stripe and a strap; the resistance extraction of the
+macro takes 164 s (pex of
+`signoff run signoff/sevrail_layout.toml --only drc,lvs,pex,lef`).
 
-The first drawing tied the stripes to the row straps with Via3 across their
-whole width, 700 cuts a crossing. Magic's resistance extraction then gave
-the rails 28,800 resistors, against 6,100 for the former layout, and one
-powered HBM run with resistance had not ended after 21 minutes, where it had
-taken 40 s. A 4 um patch at each crossing brought the netlist back to
-6,000 resistors and the runs to their former time, for about 5 mV at 1 A.
+On the one-clamp drawing the rails and gate wiring cost 0.13 V at 1 A
+(function 2.65 V capacitance only, function_rc 2.77 V with resistance, both
+at slow, 105 C, 1.32 V), hbm_peak read 2.88 V at worst with resistance and
+cdm_on_rc 157 ps. These rows have not been run on the macro.

@@ -45,18 +45,27 @@ cached. The bench prints the ramp threshold at its corner, and the
 trigger's decks run again at each point of the map, outside CI
 (model/trigger.py, bench trigger of model/map.toml).
 
+The clamp is four slices, each with its own driver, sharing TRIG and
+HOLD_N. The model has one gate node that stands for the four. The clamp,
+driver and gate-charge decks hold one slice, and the bench multiplies the
+clamp's current, the driver's sink current and C_G by the slice count,
+which it reads from the instances of sevrail_slice in cells/sevrail.spice
+(slice_count in model/sevrail_model.py). The other decks load four slices,
+as the top level does, and the rail and ramp-lag decks run the whole macro
+and read the four gates (the ramp lag as the largest of the four).
+
 | Deck | Blocks | Gives |
 |---|---|---|
-| model/decks/clamp_iv.sp | clamp | I(V), GATE on VSS, 0 to 4 V; V_on at 1 mA on the current's logarithm |
-| model/decks/driver.sp | driver and clamp, extracted GATE and TRIG loads | sink current over TRIG 0 to 3 V and GATE -1 to 3 V, HOLD_N high and low |
-| model/decks/gate_charge.sp | driver and clamp, extracted GATE loads | C_G from the charge of a VDD-to-VSS gate swing |
-| model/decks/set_level.sp | thyristor, driver, clamp | V_set, TRIG at which HOLD_N falls on a 0.1 V/us TRIG ramp |
-| model/decks/feed_level.sp | thyristor, driver, clamp | V_F, TRIG at which FG rises on a set pair, rail at 2 V, TRIG falling 0.2 V/us |
+| model/decks/clamp_iv.sp | one slice's clamp | I(V), GATE on VSS, 0 to 4 V; V_on at 1 mA on the current's logarithm |
+| model/decks/driver.sp | one slice's driver and clamp, a quarter of the estimated GATE load | sink current over TRIG 0 to 3 V and GATE -1 to 3 V, HOLD_N high and low |
+| model/decks/gate_charge.sp | one slice's driver and clamp, a quarter of the estimated GATE load | C_G from the charge of a VDD-to-VSS gate swing |
+| model/decks/set_level.sp | thyristor, four slices | V_set, TRIG at which HOLD_N falls on a 0.1 V/us TRIG ramp |
+| model/decks/feed_level.sp | thyristor, four slices | V_F, TRIG at which FG rises on a set pair, rail at 2 V, TRIG falling 0.2 V/us |
 | benches/detect_tau.sp | detector with its loads | tau_D |
-| benches/thyristor_hold.sp | thyristor, driver, clamp | hold from the anode once the feed has closed, four starts, fitted to tau_T ln(V_T0 / V_off) |
-| model/decks/rail_ac.sp | whole drawn clamp | C_R, k and a at 100 MHz, biases 0 to 4 V |
-| model/decks/ramp_lag.sp | whole drawn clamp | gate lag at the top of 2e6 and 3e6 V/s ramps, fitted to b and tau_G |
-| benches/hbm.sp | whole drawn clamp | the transistors' peak and on-time, unpowered and at the corner's supply |
+| benches/thyristor_hold.sp | thyristor, four slices | hold from the anode once the feed has closed, four starts, fitted to tau_T ln(V_T0 / V_off) |
+| model/decks/rail_ac.sp | drawn trigger and four drawn slices | C_R, k and a at 100 MHz, biases 0 to 4 V |
+| model/decks/ramp_lag.sp | drawn trigger and four drawn slices | gate lag at the top of 2e6 and 3e6 V/s ramps, fitted to b and tau_G |
+| benches/hbm.sp | drawn trigger and four drawn slices | the transistors' peak and on-time, unpowered and at the corner's supply |
 
 The rail's capacitance and couplings and the gate lag come from the drawn
 clamp rather than the schematic blocks, because the schematic's single

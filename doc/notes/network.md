@@ -1,0 +1,340 @@
+# Network of slices on one trigger
+
+## 1. Network bench
+
+The network bench (benches/network.inc) places the trigger beside slice 1
+at the first supply pad pair and three more slices along the core ring, one
+beside each further pad pair, with slice 4 the far slice. The elements
+between neighbouring slices are listed below. The trigger abuts slice 1, so
+TRIG and HOLD_N reach the far slice through three bus segments.
+
+| Element | Value at 27 C | Model |
+|---|---|---|
+| VDD ring, each segment | rseg = 0.25 ohm | resistor |
+| VSS ring, each segment | rseg = 0.25 ohm | resistor |
+| TRIG bus, each segment | 44 ohm, 0.106 pF | four pi sections |
+| HOLD_N bus, each segment | 44 ohm, 0.106 pF | four pi sections |
+
+A bus segment is 1 mm of 2 um Metal2 over field, with the kit's 88 mohm/sq
+and its nominal Metal2 area and fringe capacitance to substrate (IHP SG13G2
+Magic technology, extract section). Each half of a segment's capacitance
+goes to the VSS of its own end. Every ring and bus resistance takes metal's
+temperature coefficient, 3.59e-3 /K from 27 C, which gives 1.28 times at
+105 C and 0.76 times at -40 C. The metal values do not follow the corners'
+wcs and bcs settings.
+
+The 1.5 kV HBM (benches/network_zap.inc) and the CDM step enter at the far
+slice between its VDD and VSS pads, and the discharge returns through the
+far VSS pad. The supply (vdd behind rsup, sourcing only, as in the compact
+clamp's benches) enters at the trigger's pad pair, and TM is held low
+through 50 ohm at the trigger's VSS. The far slice's supply current is
+sensed at its VDD pin. The ring segment between slices 2 and 3 is split at
+its middle, where a supply pad without a slice can be placed.
+
+Because the far zap returns through the far VSS pad, the far VSS is the
+lowest point of the VSS ring during the stress, and the nearer slices' VSS
+lies above it by their current times the ring. The far kick's TRIG, read
+against the far slice's own VSS, therefore does not lose the drop of three
+segments. The table compares it with TRIG at the trigger, read against the
+trigger's VSS, over the 18 conditions of network_hbm_peak (the *rc* runs
+of section 2 and the schematic records of section 4.1).
+
+| Netlist | TRIG at the far kick | TRIG at the trigger | Far less trigger |
+|---|---|---|---|
+| *rc* | 1.144 to 1.598 V | 1.166 to 1.427 V | -0.044 to +0.187 V |
+| schematic | 1.080 to 1.555 V | 1.060 to 1.286 V | +0.018 to +0.270 V |
+
+On both netlists the far kick sees the least TRIG powered at -40 C on the
+fast corner, and the most unpowered at 105 C on the slow corner.
+
+## 2. Rows
+
+The rows of signoff/sevrail_network.toml read the far slice's own gate
+against its own rails, and the zapped pad as V(VDD_far) - V(VSS_far). The
+figures below come from `signoff sim signoff/sevrail_network.toml
+network_kick network_hold network_cdm network_hbm --samples 0 -j 3`, once
+on the trigger and slices extracted with wiring resistance (*rc*) and once
+with `--schematic` on their schematic. The layout was the working tree's
+at commit 54afeb0, with uncommitted changes in layout/ and cells/, and
+both cells passed LVS.
+
+| Row | Bench | Conditions | Runs | Worst, *rc* | Worst, schematic |
+|---|---|---|---|---|---|
+| network_hbm_peak | network_hold | every corner, 0, 1.08, 1.32 V, -40, 105 C | 18 | 3.098 V, slow, 1.32 V, 105 C | 2.957 V, slow, 1.32 V, 105 C |
+| network_kick_gate | network_kick | every corner, 0, 1.32 V, -40, 105 C | 12 | 0.474 V, fast, 1.32 V, -40 C | 0.372 V, fast, 1.32 V, 105 C |
+| network_hold_margin | network_hold | as network_hbm_peak, same runs | 0 | 0.151 V, fast, 0 V, -40 C | 0.150 V, fast, 0 V, -40 C |
+| network_cdm_on | network_cdm | slow, 0, 1.08, 1.32 V | 3 | 146 ps, slow, 0 V | 106 ps, slow, 0 V |
+| network_release_stiff | network_hbm | every corner at its own supply and temperature, 0.1 ohm, 16 us | 3 | 3.14 us, slow | 2.49 us, slow |
+
+The limits are 3.3 V, 0.6 V, 0 V (a minimum), 500 ps and 5 us. Every row
+is met on both netlists. The rows take 36 runs, and the two planted faults
+30 more. The 36 extracted runs took 9 minutes 19 s of wall time on three
+cores, extraction included, while other jobs shared the machine. On the
+schematic they took 24 s.
+
+### 2.1 Kick time and bound
+
+The kick row reads the far gate against the far VSS 5 ns after the HBM
+step. The time and the bound were chosen from the far gate's waveforms at
+every corner, with vdd at 0, 1.08 and 1.32 V and temperature at -40 and
+105 C, once with the bench as it is and once with the far slice's TRIG
+input tied to its own VSS (the first planted fault), where the gate is
+left to C_G and the hold path. These waveforms came from a copy of
+network_kick.sp that wrote the far gate to a file, run with `signoff sim
+... --schematic` on the schematic. The table gives the highest kicked gate
+and the lowest gate left to C_G at each time.
+
+| Time after the step | Kicked, highest | Left to C_G, lowest |
+|---|---|---|
+| 3 ns | 0.877 V (fast, 1.32 V, 105 C) | 0.971 V (fast, 0 V, -40 C) |
+| 4 ns | 0.643 V (fast, 1.32 V, -40 C) | 1.006 V (fast, 0 V, -40 C) |
+| 5 ns | 0.373 V (fast, 1.32 V, 105 C) | 0.979 V (fast, 0 V, -40 C) |
+| 6 ns | 0.172 V (fast, 1.32 V, -40 C) | 0.906 V (fast, 0 V, -40 C) |
+
+On the extracted cells the kicked gate reads at most 0.474 V at 5 ns (fast,
+1.32 V, -40 C), and with the far TRIG input grounded at least 0.985 V
+(section 3), so the bound of 0.6 V separates the two on both netlists.
+
+Before 5 ns the powered kicked gate has not come down far enough to be told
+from an unkicked one with margin. After 5 ns the hold path pulls the
+unkicked gate down too (at tt it reaches the far VSS by about 20 ns). At
+5 ns a bound of 0.6 V leaves 0.23 V to the kicked gate and 0.38 V to a gate
+left to C_G. Unpowered, the unkicked gate stands at 0.98 to 1.37 V at 5 ns,
+0.45 to 0.49 of the pad, more than the third of the rail assumed when the
+row was planned. The powered gate starts at VDD, so the kick has the larger
+swing to pull there, which is why the row runs at 0 and 1.32 V.
+
+### 2.2 Window of the peak row
+
+The network_hold bench stops 700 ns into the stress, and the peak row reads
+the zapped pad over that window. The whole 10 us run of network_hbm
+(`signoff sim signoff/sevrail_network.toml network_hbm --samples 0
+--schematic --at vdd=0,1.08,1.32 --at temp=-40,105 --at rsup=10 --at
+trun=10e-6 -j 3`) reads the same peak within 1 mV at all 18 conditions.
+Powered at -40 C, and at 1.32 V, 105 C at tt and fast, the pad peaks 1.1
+to 1.3 ns after the step. Elsewhere it peaks 16 to 18 ns after it.
+
+## 3. Planted faults
+
+Each fault is a patch to benches/network.inc, so it changes the far slice
+alone. Each was applied to a copy of the project and its row's bench run
+at every corner with `signoff sim signoff/sevrail_network.toml BENCH
+--samples 0 -j 3`, on the extracted cells (*rc*, the layout of section 2)
+and with `--schematic`. The table gives each row's result.
+
+| Fault | Row | Netlist | Result | Worst | Nearest the limit |
+|---|---|---|---|---|---|
+| network_trig_far_grounded.patch | network_kick_gate | *rc* | missed, 12 of 12 outside | 2.026 V, slow, 1.32 V, 105 C | 0.985 V |
+| network_trig_far_grounded.patch | network_kick_gate | schematic | missed, 12 of 12 outside | 2.056 V, slow, 1.32 V, 105 C | 0.981 V |
+| network_hold_far_high.patch | network_hold_margin | *rc* | missed, 18 of 18 outside | -0.478 V, fast, 0 V, -40 C | -0.194 V |
+| network_hold_far_high.patch | network_hold_margin | schematic | missed, 17 of 18 outside | -0.380 V, fast, 1.32 V, -40 C | 0.018 V |
+
+On the schematic with the far TRIG input grounded, the zapped pad reads
+3.315 V at slow, 1.32 V, 105 C (network_hold on the patched copy), 0.36 V
+above the bench as it is, so the peak row alone would catch that fault by
+only 15 mV. With the far HOLD_N input high, the zapped pad moves by 2 mV on
+the schematic and by less than 1 mV on the extracted cells, and only the
+far gate's own margin shows the fault.
+
+## 4. Records
+
+`make network` runs the records below at every corner, outside CI, and
+writes them to build/network/. Every figure in this section comes from
+`make network` on the trigger and the slices extracted with wiring
+resistance (*rc*), with the supply behind 10 ohm and 16 us runs unless
+stated. The schematic figures kept beside them come from `make -o layout
+network NETWORK_FLAGS=--schematic` and are marked as such.
+
+### 4.1 Four slices, far HBM
+
+The far HBM on the four-slice network (network_hbm) gives the figures
+below, each the worst over the three corners, vdd at 0, 1.08 and 1.32 V
+and temperature at -40 and 105 C.
+
+| Figure | Worst, *rc* | Where | Worst, schematic |
+|---|---|---|---|
+| Zapped pad peak | 3.095 V | slow, 1.32 V, 105 C | 2.957 V |
+| Far gate 5 ns into the stress | 0.480 V | fast, 1.32 V, -40 C | 0.372 V |
+| TRIG at the far kick, against the far VSS, lowest | 1.141 V | fast, 1.32 V, -40 C | 1.080 V |
+| TRIG at the trigger, against its VSS, lowest | 1.164 V | fast, 1.32 V, -40 C | 1.060 V |
+| TRIG lag to the far kick, at 0.5 V | 89 ps | fast, 1.08 and 1.32 V, 105 C | 95 ps |
+| Far gate margin less Vtp at 600 ns | 0.150 V | fast, 0 V, -40 C | 0.150 V |
+| Hold | 891 ns | fast, 0 V, -40 C | 891 ns |
+| Release | 3.62 us | slow, 1.32 V, -40 C | 2.87 us |
+
+The extracted cells read the zapped pad 0.14 V higher than the schematic
+and release 0.75 us later, while the hold and the margin at 600 ns read the
+same. Each figure that a network row bounds stays within its limit.
+
+The far gate fell once in every run except at tt and fast, -40 C, 1.32 V,
+where gate_falls counts two. The second fall is the stress. The first is a
+short pass of |Vtp| during the bench's own power-up ramp (1.32 V in 2 us,
+6.6e5 V/s), at 1.36 to 1.40 us and 0.875 V of rail, where the supply draws
+2.5 mA at tt, -40 C, 1.32 V (a scratch copy of the bench that saved the far
+gate, *rc*, not kept). It comes from the same power-up path as the failure
+of section 5.
+
+### 4.2 Eight slices on one trigger
+
+The network_eight bench places eight slices along the ring, the far slice
+seven segments from the trigger, with the same segments, stress and
+supply. The table compares it with four slices, each figure the worst over
+the same 18 conditions.
+
+| Figure | Four slices, *rc* | Eight slices, *rc* | Eight, where | Eight, schematic |
+|---|---|---|---|---|
+| Zapped pad peak | 3.095 V | 3.295 V | slow, 1.32 V, 105 C | 3.306 V |
+| Far gate 5 ns into the stress | 0.480 V | 0.770 V | fast, 1.32 V, -40 C | 0.734 V |
+| TRIG at the far kick, against the far VSS, lowest | 1.141 V | 1.036 V | fast, 0 V, -40 C | 1.046 V |
+| TRIG lag to the far kick, at 0.5 V | 89 ps | 333 ps | fast, 1.32 V, 105 C | 366 ps |
+| Far gate margin less Vtp at 600 ns | 0.150 V | 0.095 V | fast, 0 V, -40 C | 0.095 V |
+| Hold | 891 ns | 645 ns | fast, 0 V, 105 C | 527 ns |
+| Release | 3.62 us | 4.14 us | slow, 1.32 V, -40 C | 3.35 us |
+
+With eight slices the far gate 5 ns into the stress stands above the kick
+row's 0.6 V at five of the 18 conditions, all at 1.32 V (tt at -40 and
+105 C, slow at -40 C, fast at -40 and 105 C). The zapped pad stays under
+3.3 V by only 5 mV at slow, 1.32 V, 105 C, where the schematic exceeds it.
+TRIG at the far kick stands about 9 % lower than with four slices and
+reaches 0.5 V up to 333 ps after TRIG at the trigger, against 89 ps. The
+unpowered hold falls from about 890 ns to between 645 and 801 ns. The far
+gate counts two falls at all 12 powered conditions, and these runs were
+not examined further. One trigger is therefore rated for the four slices
+it is sized for.
+
+### 4.3 Supply pad between slices
+
+The network_midsupply bench moves the supply pad pair to the middle of the
+ring segment between slices 2 and 3, with no slice of its own, and keeps
+the trigger at the end of the line. Every figure agrees with section 4.1
+within 14 mV, 0.014 us and 8 ns. At worst the zapped pad reads 3.095 V, the
+far gate margin at 600 ns 0.150 V and the release 3.64 us. The far gate
+counts two falls at the same two conditions as in section 4.1. Behind
+10 ohm the supply carries little of the discharge, so its place along the
+ring does not matter to the far zap.
+
+### 4.4 Test mode through the network
+
+The network_testmode bench drives TM at the trigger for 2 us at the supply
+level through 50 ohm, with the supply at the trigger's end, at 1.08 and
+1.32 V, -40 and 105 C, behind 10 and 0.1 ohm. The table gives the least
+and the greatest figures over the 24 runs.
+
+| Figure | Least | Greatest |
+|---|---|---|
+| Sink current before TM falls | 15.90 mA (slow, 1.08 V, -40 C, 10 ohm) | 185.2 mA (fast, 1.32 V, -40 C, 0.1 ohm) |
+| Far slice's share of it | 3.80 mA | 40.5 mA |
+| Far gate margin over Vtp before TM falls | 0.138 V (slow, 1.08 V, -40 C, 10 ohm) | 0.658 V (fast, 1.32 V, 105 C, 0.1 ohm) |
+| Release, supply current below 10 uA | 1.25 us (fast, 1.08 V, 105 C, 10 ohm) | 2.15 us (slow, 1.32 V, -40 C, 0.1 ohm) |
+| Release, far slice's current below 10 uA | 0.93 us (fast, 1.08 V, -40 C, 10 ohm) | 1.83 us (slow, 1.32 V, 105 C, 0.1 ohm) |
+
+The far slice carries 21 to 24 % of the sink current, about its quarter.
+The longest release is 0.22 us longer than on the schematic (1.93 us). The
+far gate counts two falls at tt and fast, -40 C, 1.32 V behind either
+supply resistance, the conditions at which the four-slice record shows the
+power-up pass of section 4.1, and once in every other run.
+
+### 4.5 Largest ring segment
+
+benches/network_rseg.py bisects rseg (at 27 C, so 1.28 times that at
+105 C) against network_hbm_peak, three new points to a call of `signoff
+sim signoff/sevrail_network.toml network_hold`, until the largest passing
+and the smallest failing value lie within 0.02 ohm.
+
+| Corner | Temperature | Supply | Largest rseg met, *rc* | Smallest rseg failed, *rc* | Largest met, schematic |
+|---|---|---|---|---|---|
+| slow | -40 C | 1.32 V | 0.970 ohm (3.298 V) | 0.985 ohm (3.305 V) | 1.672 ohm |
+| slow | 105 C | 1.32 V | 0.377 ohm (3.297 V) | 0.391 ohm (3.318 V) | 0.540 ohm |
+| tt | 27 C | 1.2 V | 0.911 ohm (3.296 V) | 0.926 ohm (3.303 V) | 1.469 ohm |
+
+The binding condition is slow, 105 C, 1.32 V, where the ring may have at
+most 0.377 ohm a segment at 27 C (0.48 ohm at 105 C), 1.5 times the 0.25
+ohm of the bench. There the peak climbs steeply, from 2.962 V at 0.05 ohm
+to 3.159 V at 0.2875 ohm and 3.485 V at 0.525 ohm. At -40 C the powered
+pad peaks about 1 ns after the step, before much current flows
+(network_hbm, section 4.1), and the peak rises only 0.37 V from 0.05 to
+0.97 ohm. The extracted limits lie 0.16 to 0.70 ohm below the schematic's.
+The script writes every run to build/network/rseg/runs.csv and the table
+to build/network/rseg/table.txt.
+
+## 5. Power-up ramp
+
+The row network_ramp_quiet applies the specification's ramp_quiet to the
+network. The network_ramp bench ramps the supply from 0 to vdd at the
+trigger's end behind 10 ohm, with TM held low through 50 ohm, and reads
+the peak supply current at 1e5 and 1e6 V/s, vdd at 1.08 and 1.32 V,
+-40 and 105 C and every corner, against at most 1 mA. On the extracted
+cells (`signoff sim signoff/sevrail_network.toml network_ramp --samples 0
+-j 4`, *rc*) the row is missed at 12 of 24 points, which are the 1e6 V/s points.
+The table gives the peak at each corner and temperature.
+
+| Corner | 1e6 V/s, -40 C | 1e6 V/s, 105 C | 1e5 V/s, highest |
+|---|---|---|---|
+| tt | 14.08 mA | 4.29 mA | 0.048 mA |
+| slow | 15.24 mA (1.08 V), 15.50 mA (1.32 V) | 4.98 mA | 0.021 mA |
+| fast | 11.96 mA | 3.87 mA | 0.088 mA |
+
+Apart from slow, -40 C, the peak is the same at 1.08 and 1.32 V, as
+expected where the clamp conducts before either ramp ends (at 0.95 to
+1.0 V of rail at slow, -40 C, section 5.1). The row stays open.
+
+### 5.1 Cause
+
+The cause was found at slow, -40 C, 1.32 V, 1e6 V/s, on scratch copies of
+the bench that saved the trigger's nodes (*rc*, not kept). At power-up the
+anode A stays empty until the rail passes about 0.5 V, so K stays low
+(0.02 to 0.09 V up to 0.6 V of rail), and the thyristor's buffer reads the
+pair as set. The buffer's node KB rides at 0.2 to 0.4 V, neither output
+transistor drives HOLD_N, and HOLD_N is left to capacitive division. In
+the compact macro the slices' hold inverters couple it up with the rail.
+In the network the HOLD_N bus segments (3 x 0.106 pF to VSS) hold it at
+0.01 to 0.09 V until the rail reaches about 1.0 V, when K has caught up
+(0.78 V), KB falls and HOLD_N rises. Meanwhile each slice's XIHP drives H
+high, MD pulls the gate down (the far gate stands at 0.04 V at 1.1 us),
+and the clamp sinks 15 mA at a rail of 0.95 to 1.0 V.
+
+Isolation runs at the same point changed the buses of the bench alone,
+keeping each segment's 44 ohm. The table gives the peak supply current.
+
+| HOLD_N segments | TRIG segments | Peak |
+|---|---|---|
+| 44 ohm and 0.106 pF | 44 ohm, no capacitance | 15.49 mA |
+| 44 ohm, no capacitance | 44 ohm and 0.106 pF | 0.044 mA |
+| 44 ohm, no capacitance | 44 ohm, no capacitance | 0.044 mA |
+
+The HOLD_N bus's capacitance alone fires the clamp. Without it the same
+ramp meets the limit. The compact macro with its drawn wiring (the ramp
+bench on the flat macro of signoff/sevrail_layout.toml, *rc*, 1e6 V/s,
+1.32 V, -40 and 105 C, every corner) reads at most 0.106 mA (fast, 105 C).
+The network_ramp bench on the schematic (slow, tt and fast, 1.32 V, -40
+and 105 C, 1e6 V/s) reads at most 0.31 mA (fast, 105 C).
+
+### 5.2 Attempts
+
+Three changes to the trigger were tried, each on a scratch copy with the
+layout redrawn and extracted (*rc*). None was adopted. The table gives the
+peak at slow, -40 C, 1.32 V, 1e6 V/s.
+
+| Change | Peak | Points run | Missed |
+|---|---|---|---|
+| HOLD_N output PMOS XB2P widened from 4 um to 16 um | 11.0 mA | 1e6 V/s, 1.32 V, -40 and 105 C, every corner | 6 of 6 |
+| XB2P widened to 32 um | 9.4 mA | as above | 6 of 6 |
+| Buffer input taken from GBV (the VDD-domain reading of G1, which reads reset at power-up) in place of K | 27.5 mA | every point of the row | 24 of 24, the 1e5 V/s points included |
+
+Two fixes have not been tried. A capacitor from HOLD_N to VDD in the
+trigger that outweighs the bus's capacitance to VSS would couple HOLD_N up
+with the rail as the slices' inverters do in the compact macro. An
+active-high hold bus would read idle while the bus's capacitance holds it
+low.
+
+## 6. Not yet run
+
+The two untried fixes of section 5.2 have not been run, so
+network_ramp_quiet stays open. No HOLD_N bus between the compact macro's
+drawn one and the three 1 mm segments of the bench has been run on the
+ramp, and no rate between 1e5 and 1e6 V/s. The double falls of the
+eight-slice and test-mode records were not examined. The bisection covers
+the three conditions of section 4.5, not the fast corner. The supply
+between slices was run only at the one position and behind 10 ohm. The
+metal values of the ring and the bus stay at the kit's nominal values at
+every corner.
