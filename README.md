@@ -57,26 +57,66 @@ liberty, arcs, reference) do not apply and print N/A.
 
 ## 2. Results
 
-The figures below come from the two sign-off runs on this tree, with
-signoff 1.6c on 2026-12-25. Every figure is from the drawn clamp's extracted
-netlist, as the column says: *rc* with wiring resistance and capacitance,
-*c* with capacitance only. The worst figure over the row's corners,
-temperatures, supplies and mismatch samples is given.
+The figures below come from the five sign-off runs on this tree, with
+signoff 1.6c on 2026-12-25. Every figure is from an extracted netlist of
+the drawn cells, as the column says: *rc* with wiring resistance and
+capacitance, *c* with capacitance only. The worst figure over the row's
+corners, temperatures, supplies and mismatch samples is given. Only SIGNOFF
+PASS is signed off.
 
-`signoff run signoff/sevrail_layout.toml` judges the drawn clamp. Its
-verdict was SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match,
-and the rows below, which depend on wiring resistance.
+`signoff run signoff/sevrail_slice.toml` and `signoff run
+signoff/sevrail_trigger.toml` judge each drawn cell alone: zero DRC errors
+in the kit's deck, an LVS match, its area against its floor-plan budget and
+one row on the cell. Both verdicts were SIGNOFF PASS.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.88 V | rc | slow, -40 C, 1.32 V |
-| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 157 ps | rc | slow, unpowered |
-| function_rc (own row), rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.77 V | rc | slow, 105 C, 1.32 V |
+| sevrail_slice area (own row) | at most 5,000 um2 | 4,932 um2 | layout | bounding box |
+| slice_rail (own row), one slice at 0.25 A, 100 ns, TRIG high | at most 3.3 V | 2.50 V | rc | slow |
+| sevrail_trigger area (own row) | at most 14,000 um2 | 11,965 um2 | layout | bounding box |
+| trigger_hold (own row), HOLD_N low after a TRIG pulse, rail at 2.5 V | at least 800 ns | 1586 ns | rc | fast |
 
-`signoff run signoff/sevrail.toml` judges every row on the
-capacitance-only netlist. Its verdict was SIGNOFF PASS. The model rows
-compare the Python model, whose parameters come from schematic block runs
-at the corner, with the transistor HBM on the *c* netlist.
+`signoff run signoff/sevrail_layout.toml` judges the compact macro, the
+trigger and four slices drawn as one cell and extracted flat. Its verdict
+was SIGNOFF PASS: zero DRC errors, an LVS match, and the rows below, which
+depend on wiring resistance.
+
+| Row | Limit | Worst | Netlist | Where |
+|---|---|---|---|---|
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 3.04 V | rc | slow, 105 C, 1.32 V |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 144 ps | rc | slow, unpowered |
+| function_rc (own row), rail at 1 A, 100 ns, every corner | at most 3.3 V | 3.19 V | rc | slow, 105 C, 1.32 V |
+| area, the macro's bounding box | at most 35,000 um2 | 33,895 um2 | layout | 170.74 um by 198.52 um |
+
+`signoff run signoff/sevrail_network.toml` judges the network mode: the
+trigger at one end of a line of four slices, with 0.25 ohm (at 27 C, 1.28
+times at 105 C) in each rail and 1 mm of 2 um Metal2 on TRIG and HOLD_N
+between neighbours, the stress at the far slice and the supply at the
+trigger's end (design note on the network). The rows read the far slice's
+own gate against its local rails. Its verdict was SIGNOFF OPEN: the
+power-up ramp row is missed and stands in signoff/pending.
+
+| Row | Limit | Worst | Netlist | Where |
+|---|---|---|---|---|
+| network_hbm_peak (own row), zapped far pad, 1.5 kV HBM | at most 3.3 V | 3.09 V | rc | slow, 105 C, 1.32 V |
+| network_kick_gate (own row), far gate against its VSS 5 ns into the far HBM | at most 0.6 V | 0.480 V | rc | fast, -40 C, 1.32 V |
+| network_hold_margin (own row), far V(VDD) - V(GATE) - \|V_tp\| at 600 ns | at least 0 V | 0.151 V | rc | fast, -40 C, unpowered |
+| network_cdm_on (own row), far gate past threshold after the far CDM step | at most 500 ps | 148 ps | rc | slow, unpowered |
+| network_release_stiff (own row), release after a powered far HBM, behind 0.1 ohm | at most 5 us | 3.14 us | rc | slow |
+| network_ramp_quiet (own row), 1e5 and 1e6 V/s power-up ramps at the trigger's end | at most 1 mA | 15.5 mA, missed | rc | slow, -40 C, 1.32 V, 1e6 V/s |
+
+On the network a power-up ramp of 1e6 V/s fires the clamp: the HOLD_N
+bus's capacitance holds HOLD_N low while the empty anode makes the
+thyristor's buffer read set, and each slice's hold path pulls its gate down
+(design note on the network, three attempts). The compact macro with its
+drawn wiring meets the same ramp (0.106 mA at fast, 105 C, 1.32 V, the
+ramp bench on the flat macro of signoff/sevrail_layout.toml, *rc*).
+
+`signoff run signoff/sevrail.toml` judges every row on the trigger and
+slices extracted with capacitance only, under the wiring-only top level.
+Its verdict was SIGNOFF PASS. The model rows compare the Python model,
+whose parameters come from schematic block runs at the corner, with the
+transistor HBM on the *c* netlist.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|
@@ -112,11 +152,13 @@ at the corner, with the transistor HBM on the *c* netlist.
 | test_sets_thyristor (own row), G1 during a test pulse | at least 0.5 V | 0.808 V | c | fast, 105 C, 1.08 V |
 
 The turn-on and 1 A figures read lower without resistance, so the *rc*
-figures of the first table are the binding ones. The hbm bench also prints
-the gate margin of the clamp finger farthest from the kick at the moment of
-the peak (gate_margin_peak_v), at least 0.90 V at every powered corner in
-the *rc* run. The cdm bench prints the rail's own peak (vpeak_v), which on a
-powered rail reaches 3.18 V at slow, 1.32 V (*rc*) before the clamp
+figures of the macro's table are the binding ones. The macro's rails and
+gate wiring take 0.54 V at 1 A, against 0.13 V on the former one-clamp
+drawing (layout note, section 4). The hbm bench also prints the least of
+the four slices' gate margins at the moment of the peak
+(gate_margin_peak_v), at least 2.17 V at every powered corner in the *rc*
+run. The cdm bench prints the rail's own peak (vpeak_v), which on a
+powered rail reaches 3.16 V at slow, 1.32 V (*rc*) before the clamp
 conducts. After a powered HBM the bench's one-way supply leaves the rail a
 little above vdd, because nothing sinks the generator's last charge.
 
@@ -134,7 +176,7 @@ In the layout, a top-row finger left off the gate bus fails LVS. The whole
 this 8-core machine, which ran the unchanged drawn-clamp configuration at
 about half the speed of the last record (design note on the extracted run
 time). At the crossing of ff devices with wcs passives the 1e6 V/s power-up ramp draws
-at most 0.138 mA at 105 C (`make crossings` on the compact layout, *c*); it drew 1.39 mA there
+at most 0.138 mA at 105 C (`make crossings` on the former one-clamp drawing, *c*); it drew 1.39 mA there
 before the start-up capacitor C_H (design note on the power-up ramp at ff
 devices with wcs passives).
 

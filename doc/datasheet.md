@@ -21,8 +21,12 @@ Every figure names the run that made it and the netlist it comes from:
 *rc* is the drawn clamp extracted with wiring resistance and capacitance,
 *c* the same with capacitance only, *schematic* the hand-written cells, and
 *model* the Python model of section 11. The sign-off figures come from the
-last `signoff run` of both configurations on this tree (signoff 1.6c,
-2026-12-25).
+last `signoff run` of the configurations on this tree (signoff 1.6c,
+2026-12-25). Sections 5 to 8 and the trigger map of section 6 give the
+curves and swept figures of the former one-clamp drawing (one 12 mm PMOS
+with one driver), whose sign-off rows the trigger with four slices repeats
+within a few percent on the *c* netlist (section 4); they were not rerun
+on the trigger and slices.
 
 ## 1. Description
 
@@ -129,19 +133,21 @@ The rows of the specification and the project's own rows are given below
 with their limits and their worst figures over every corner, supply,
 temperature and mismatch sample that the row runs. The first table comes
 from `signoff run signoff/sevrail_layout.toml` (verdict SIGNOFF PASS), which
-judges the rows whose figures depend on wiring resistance on the *rc*
-netlist.
+judges the rows whose figures depend on wiring resistance on the compact
+macro extracted flat with resistance (*rc*). The cells' own rows and the
+network's rows are in section 12 and in the README.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.88 V | slow, -40 C, 1.32 V | rc |
-| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 157 ps | slow, unpowered | rc |
-| function_rc (own row), rail at 1 A, 100 ns | at most 3.3 V | 2.77 V | slow, 105 C, 1.32 V | rc |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 3.04 V | slow, 105 C, 1.32 V | rc |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 144 ps | slow, unpowered | rc |
+| function_rc (own row), rail at 1 A, 100 ns | at most 3.3 V | 3.19 V | slow, 105 C, 1.32 V | rc |
 
 The second table comes from `signoff run signoff/sevrail.toml` (verdict
-SIGNOFF PASS), which judges every row on the *c* netlist. The model rows
-compare the model, whose parameters come from schematic block runs, with
-the transistor HBM on the *c* netlist.
+SIGNOFF PASS), which judges every row on the trigger and the four slices,
+each extracted with capacitance only (*c*), under the wiring-only top
+level. The model rows compare the model, whose parameters come from
+schematic block runs, with the transistor HBM on the *c* netlist.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -177,9 +183,9 @@ the transistor HBM on the *c* netlist.
 
 The turn-on and 1 A figures read lower without wiring resistance, so the
 *rc* figures of the first table bind where a row stands in both. The
-rows hold at the three corner crossings too (`make crossings` on the
-compact layout, *c*): the worst are hbm_peak 2.84 V at ss devices with bcs
-passives, 105 C, 1.32 V, hbm_hold 888 ns unpowered at -40 C,
+rows held at the three corner crossings too on the former one-clamp
+drawing (`make crossings`, *c*, not rerun on the trigger and slices): the
+worst are hbm_peak 2.84 V at ss devices with bcs passives, 105 C, 1.32 V, hbm_hold 888 ns unpowered at -40 C,
 release_stress 4.04 us at ff devices with wcs passives, -40 C, 1.32 V,
 release_trig_stress 0.097 V there, and ramp_quiet 0.138 mA at ff devices
 with wcs passives, 105 C. Behind 0.1 ohm the crossings release within
