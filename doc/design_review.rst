@@ -571,8 +571,9 @@ the schematic.
        ``gates.inc``, rows gate_falls_stress and gate_falls_test through
        ``release.inc``, and the unit tests of the bench measures, which
        feed both includes a late and a double-falling slice.
-       kick_gate_grounded.patch (every slice's kick gate on VSS) is aimed
-       at model_hbm_peak. clamp_finger_off_bus.patch fails LVS on the
+       kick_gate_grounded.patch (every slice's kick gate on VSS) fails
+       model_hbm_peak, the model's peak at 4.11 V at tt and 4.21 V at slow
+       (fault check of ``.ci/run``). clamp_finger_off_bus.patch fails LVS on the
        macro with four floating gates (``signoff run
        signoff/sevrail_layout.toml --only lvs`` on a patched copy, layout
        note, section 1).

@@ -162,20 +162,22 @@ powered rail reaches 3.16 V at slow, 1.32 V (*rc*) before the clamp
 conducts. After a powered HBM the bench's one-way supply leaves the rail a
 little above vdd, because nothing sinks the generator's last charge.
 
-Seven planted faults (tests/faults/) were each caught. On the extracted
-netlist, with the layout redrawn from the patched cell: a timing capacitor
-at a quarter of its size fails hbm_hold, an anode feed with its gate on
-VSS fails release_stress, the earlier anode switch (gate on G1, n-well on
-the anode) put back fails release_stiff_test, a dead test pull-up fails
-release_test, an open set device fails test_sets_thyristor, and the kick's
-gate drawn to VSS lifts the model's own HBM peak to 4.20 V and fails
-model_hbm_peak.
-In the layout, a top-row finger left off the gate bus fails LVS. The whole
-.ci/run, in a fresh clone with an empty HOME and nothing beside it, exited
-0 after 51.1 minutes of wall time and 314 minutes of processor time on
-this 8-core machine, which ran the unchanged drawn-clamp configuration at
-about half the speed of the last record (design note on the extracted run
-time). At the crossing of ff devices with wcs passives the 1e6 V/s power-up ramp draws
+Eight of the nine planted faults (tests/faults/) were caught in the same
+runs. On the extracted netlist, with the layout redrawn from the patched
+cell: an anode feed with its gate on VSS fails release_stress, the earlier anode switch (gate
+on G1, n-well on the anode) put back fails release_stiff_test, a dead test
+pull-up fails release_test, an open set device fails test_sets_thyristor,
+and every slice's kick gate drawn to VSS lifts the model's own HBM peak
+to 4.21 V and fails model_hbm_peak. A timing capacitor at a quarter of its
+size was not caught: its runs stopped on the probe of G1, whose name the
+fault's extraction of the trigger does not keep (run-time note). In the
+layout, a clamp finger left off the gate bar fails LVS on the macro. On the
+network, the far slice's TRIG input tied to its own VSS fails
+network_kick_gate, and its HOLD_N input tied to its own VDD fails
+network_hold_margin. The whole .ci/run, in a fresh clone with an empty
+HOME and nothing beside it, exited 2 after 97 minutes on this 8-core
+machine, on that fault alone (design note on the extracted run time).
+At the crossing of ff devices with wcs passives the 1e6 V/s power-up ramp draws
 at most 0.138 mA at 105 C (`make crossings` on the former one-clamp drawing, *c*); it drew 1.39 mA there
 before the start-up capacitor C_H (design note on the power-up ramp at ff
 devices with wcs passives).

@@ -686,9 +686,9 @@ law then fits the timer within 2.5 % at every corner. The clamp's
 on-resistance from the block run (about 1.1 ohm between 0.5 and 1 A) is
 higher than the TLP curve's 0.82 to 0.89 ohm between 1 and 2.5 A, because
 the clamp's current still rises faster than linearly at 1 A. With the
-planted fault tests/faults/kick_gate_grounded.patch the model's own peak
-rises to 4.20 V, and the own row model_hbm_peak fails (design note on the
-model).
+planted fault tests/faults/kick_gate_grounded.patch, every slice's kick
+gate on VSS, the model's own peak rises to 4.11 V at tt and 4.21 V at slow,
+and the own row model_hbm_peak fails (the fault check of `.ci/run`).
 
 ## 12. Distributed use
 

@@ -147,3 +147,31 @@ speed the 314 processor-minutes would take about 160 minutes, over CI's
 69d1630 (the same code with one unused import dropped and the documents
 renewed), also exited 0 with both configurations SIGNOFF PASS and the same
 figures, after 52.5 minutes of wall time.
+
+With the clamp split into a trigger and four slices, the whole `.ci/run`
+in a fresh clone of commit 0be7002, with an empty HOME and nothing beside
+it, exited 2 after 97 minutes of wall time on this 8-core machine, because
+one planted fault was not caught (below).
+Processor time was not measured for this run. `make test` now runs five
+configurations. signoff printed these times: the slice and the trigger
+alone, under a minute of checks each; the compact macro with resistance,
+112 s of extraction, 850 s of rows (483 s for the one-clamp drawing) and
+27 s for its layout fault; the network, 464 s of rows and 300 s for its
+two faults, all new; the models configuration, 1754 s of rows (1508 s
+before) and 2348 s of faults (952 s before). The benches that grew
+are the macro's hbm, cdm and tlp on the flat *rc* netlist of the drawn
+macro, whose rails now extract into more pieces, and the model bench,
+whose thyristor_hold and detect_tau decks load four slices. The fault
+kick_gate_grounded reruns the model bench one corner after another, about
+13 minutes a corner, and is the longest single step. The run is over the
+30-minute aim on 8 cores, and on a 2-core machine of this speed it would
+not end inside CI's 120 minutes (an estimate that was not run).
+
+The failed fault is timing_cap_quarter. With C_T at a quarter, the
+patched trigger is extracted for the fault without the schematic's net
+names, and every hbm run stopped on the probe v(xdut.xtrg.xthy_g1), so
+hbm_hold gave no value rather than failing. The other five faults of the
+models configuration, the macro's layout fault and the two network faults
+were caught. The probe needs a name that holds in a fault's extraction,
+such as a label on G1 in the trigger's top cell, as the slices' far gates
+have in the macro; that change was not made or run.
