@@ -641,3 +641,21 @@ the schematic.
        reaches 3.295 V at slow, 1.32 V, 105 C (3.306 V on the schematic),
        and the unpowered hold falls to 645 ns. The datasheet rates one
        trigger for four slices (datasheet, section 12).
+   * - N6
+     - Found on the drawn cells, not in the plan: a power-up ramp on the
+       network. At power-up the empty anode makes the thyristor's buffer
+       read set and HOLD_N is driven by neither output transistor. The
+       HOLD_N bus's capacitance (three 1 mm segments, 0.106 pF each) holds
+       it low until the rail reaches about 1.0 V, and every slice's hold
+       path pulls its gate down: 15.5 mA at slow, -40 C, 1.32 V, 1e6 V/s,
+       *rc*. The compact macro with its drawn wiring meets the same ramp
+       (0.106 mA, *rc*).
+     - serious
+     - Open. Three attempts (HOLD_N pull-up at 16 and 32 um, the buffer
+       driven from G1's reading) were not adopted (design note on the
+       network, section 5); a capacitor from HOLD_N to VDD in the trigger,
+       or an active-high hold bus, was not tried.
+     - Own row network_ramp_quiet of ``signoff run
+       signoff/sevrail_network.toml`` (1e5 and 1e6 V/s, 1.08 and 1.32 V,
+       -40 and 105 C, every corner), missed at every 1e6 V/s point and
+       listed in signoff/pending.
