@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/sevrail.toml
 HBM_RUN := build/signoff/sevrail.sim.hbm/spec/hbm
 
-.PHONY: setup hbm layout lef layout-png tables check test signoff crossings sweeps model-map rbus clean
+.PHONY: setup hbm layout lef layout-png tables check test signoff signoff-macro-network signoff-rows crossings sweeps model-map rbus clean
 
 # tools the project needs beyond the machine's EDA set
 setup:
@@ -43,13 +43,20 @@ check:
 	$(PYTHON) -m unittest discover -s tables -p 'test_*.py'
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# sign-off, whole: the drawn cells and the compact macro, the network, then
-# every row
+# sign-off, whole: the drawn cells, then the compact macro and the network
+# beside every row of the main configuration. The two streams share the
+# cores, so the macro's and the network's runs fill the cores that the
+# planted faults, one core each, leave idle.
 signoff: layout
 	signoff run signoff/sevrail_slice.toml
 	signoff run signoff/sevrail_trigger.toml
+	$(MAKE) --no-print-directory -j 2 -O signoff-macro-network signoff-rows
+
+signoff-macro-network:
 	signoff run signoff/sevrail_layout.toml
 	signoff run signoff/sevrail_network.toml
+
+signoff-rows:
 	signoff run $(CONFIG)
 
 test: check signoff

@@ -31,7 +31,9 @@ Cwh    holdn 0   0.09p
 save v(vdd) v(trig)
 let tstop = tstep + 500n
 set tstop = "$&tstop"
-tran 100p $tstop 0 500p
+* A 2 ns step limit reads tau within 0.1 % of a 0.5 ns one (tt) at a
+* quarter of the run time.
+tran 100p $tstop 0 2n
 
 * TRIG at the end of the ramp
 meas tran trig_1e6_v find v(trig) at=$&tr

@@ -41,7 +41,8 @@ foreach tag 1p32 2p0 2p5 3p0
   let vstart = start[run]
   alterparam vt0 = $&vstart
   reset
-  tran 1n 19u 0 5n
+  * a 20 ns step limit moves the hold by under 0.3 % against 5 ns (tt)
+  tran 1n 19u 0 20n
 
   * state before the set, anode at the set, rail during the hold
   meas tran g1_pre_{$tag}_v find v(xthy.g1) at=8.99u

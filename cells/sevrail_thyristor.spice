@@ -105,6 +105,17 @@ XB1N  KB   K    VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
 XB2P  HOLD_N KB VDD  VDD  sg13_hv_pmos w=4u   l=0.5u ng=1
 XB2N  HOLD_N KB VSS  VSS  sg13_hv_nmos w=2u   l=0.6u ng=1
 
+* start-up capacitor C_HN
+* hv PMOS, gate on HOLD_N, up to about 0.18 pF to VDD. At power-up the
+* empty anode holds K low, the buffer reads set and KB rides between the
+* rails, so neither output device drives HOLD_N. A HOLD_N bus's capacitance
+* to VSS then held it low, every slice pulled its gate down and the network
+* drew 15.5 mA on a 1e6 V/s ramp (slow, -40 C). C_HN couples HOLD_N up
+* with the rail instead, 0.26 mA at fast, 105 C. One 20 um finger, 2 um
+* long, is what the VDD shelf has room for (design note on the network,
+* section 5). Once powered, XB2P holds HOLD_N at VDD.
+XCHN  VDD  HOLD_N VDD VDD sg13_hv_pmos w=20u  l=2u   ng=1
+
 * test input
 * TM forces TRIG, so a test exercises the kick and the set device as a
 * stress does. MT holds TRIG within about 0.1 V of a rail that sags to

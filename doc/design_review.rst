@@ -544,10 +544,10 @@ the schematic.
        The area row stays.
      - Area rows of ``signoff run signoff/sevrail_slice.toml`` (77.16 by
        63.92 um, 4,932 um2) and ``signoff run
-       signoff/sevrail_trigger.toml`` (170.74 by 70.08 um, 11,965 um2),
+       signoff/sevrail_trigger.toml`` (174.92 by 70.08 um, 12,258 um2),
        both verdict PASS, and sevrail.area_um2 of ``signoff run
-       signoff/sevrail_layout.toml --only drc,lvs,pex,lef`` (170.74 by
-       198.52 um, 33,895 um2), judged by its rows area, width and height
+       signoff/sevrail_layout.toml --only drc,lvs,pex,lef`` (174.92 by
+       198.52 um, 34,725 um2), judged by its rows area, width and height
        (layout note, section 1).
    * - N2
      - Block benches and the model on one slice. clamp_iv would force 1 A
@@ -651,11 +651,12 @@ the schematic.
        *rc*. The compact macro with its drawn wiring meets the same ramp
        (0.106 mA, *rc*).
      - serious
-     - Open. Three attempts (HOLD_N pull-up at 16 and 32 um, the buffer
-       driven from G1's reading) were not adopted (design note on the
-       network, section 5); a capacitor from HOLD_N to VDD in the trigger,
-       or an active-high hold bus, was not tried.
+     - Fixed. Three attempts (HOLD_N pull-up at 16 and 32 um, the buffer
+       driven from G1's reading) were not adopted. A start-up capacitor
+       C_HN from HOLD_N to VDD in the trigger (hv PMOS, 20 by 2 um)
+       couples HOLD_N up with the rail (design note on the network,
+       section 5).
      - Own row network_ramp_quiet of ``signoff run
        signoff/sevrail_network.toml`` (1e5 and 1e6 V/s, 1.08 and 1.32 V,
-       -40 and 105 C, every corner), missed at every 1e6 V/s point and
-       listed in signoff/pending.
+       -40 and 105 C, every corner, *rc*): at most 0.277 mA at fast, 105
+       C, 1.08 V, 1e6 V/s.

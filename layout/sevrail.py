@@ -489,15 +489,15 @@ def draw_shelf(name, pcells, devices, order, bodies, tied, avoid):
     return cell, {"width": x - GROUP_GAP, "height": y2, "stubs": stubs, "rings": rings}
 
 
-BAND_ROW = [("XCW", 4), ("XCT", 12)]
+BAND_ROW = ["XCW", "XCT"]      # strips reach the band's top ring, however tall
 RESISTORS = [("XRK", 2.2), ("XRP", 11.0), ("XRD", 17.0)]    # height in the band; XRK needs 40 um
 
 
 def draw_band(pcells, devices):
     cell = gdstk.Cell("sevrail_band")
     stubs, cursor = [], RING + 1.5
-    for name, fingers in BAND_ROW:
-        right, new = draw_mos(cell, pcells, part(devices[name], fingers), cursor, OY, 1.0, "VSS", along=False)
+    for device in (devices[name] for name in BAND_ROW):
+        right, new = draw_mos(cell, pcells, device, cursor, OY, 21 - device.um("w") / device.fingers, "VSS", False)
         stubs, cursor = stubs + new, right + DEVICE_GAP + 0.5
     width, height = cursor + 40.0 + 3.5 + RING, OY + 20.0 + 1.0 + RING
     ring(cell, "p", 0, 0, width, height, RING)
@@ -521,7 +521,7 @@ def draw_band(pcells, devices):
     return cell, {"width": width, "height": height, "stubs": stubs, "gate_row": (OY - 1.0, OY - 0.26)}
 
 
-UPPER = ["XCD", "XMT", "XB2P", "XB1P", "XTIP", "XSVP"]
+UPPER = ["XCD", "XMT", "XB2P", "XCHN", "XB1P", "XTIP", "XSVP"]
 LOWER = ["XMR", "XWV", "XWA", "XSP", "XCGB", "XFP1", "XFP2", "XMW", "XRBP", "XWR", "XM2",
          "XTPD", "XTIN", "XSN", "XSVN", "XFN1", "XFN2", "XRBN", "XM1", "XMS", "XB1N", "XB2N", "XCFG"]
 TRACKS = [("TRIG", 1.0), ("HOLD_N", 0.6), ("KB", 0.6), ("K", 0.6), ("TMN", 0.6), ("TM", 0.6),
@@ -641,7 +641,7 @@ def draw_macro(slice_cell, piece, trigger, info):
                 a, b = sorted(oy + sy * y for y in piece["tracks"][net])
                 c, d = (y_trigger + y for y in info["tracks"][net])
                 y1, y2 = min(a, c), max(b, d)
-                for x in (ox + sx * (x_link + 0.5 * (i // 2) * (-1) ** i) for i in range(24)):
+                for x in (ox + sx * (x_link + 0.5 * (i // 2) * (-1) ** i) for i in range(40)):
                     if all(q[2] < x - 0.8 or q[0] > x + 0.8 or q[3] < y1 or q[1] > y2 for q in blocked):
                         break
                 else:

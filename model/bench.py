@@ -13,6 +13,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -22,6 +23,7 @@ import runs                                  # noqa: E402
 import sevrail_model as model                # noqa: E402
 
 HOLD_TAGS = ("1p32", "2p0", "2p5", "3p0")
+WORKERS = min(4, os.cpu_count() or 1)       # ngspice processes at once
 
 
 # --------------------------------------------------------------------------
@@ -132,19 +134,25 @@ def main():
         return runs.run_deck(path, os.path.join(work, name), header, netlist, supply, may_fail,
                              params=params)
 
+    # Block decks at this corner (clamp, driver and gate hold one slice) and
+    # the transistor HBM, unpowered and at the corner's supply. The decks are
+    # independent, so they run side by side, one ngspice process each, the
+    # longest first.
+    hbm_fails = ("t_turn_on", "t_moff", "t_set", "t_reset", "t_fall")
+    jobs = [
+        (os.path.join(runs.BENCHES, "thyristor_hold.sp"), "thyristor_hold", None,
+         [f"t_g1_{tag}" for tag in HOLD_TAGS], None),
+        (os.path.join(runs.BENCHES, "detect_tau.sp"), "detect_tau", None, (), None),
+        (os.path.join(runs.BENCHES, "hbm.sp"), "hbm_0", 0.0, hbm_fails, {"vhbm": level}),
+        (os.path.join(runs.BENCHES, "hbm.sp"), f"hbm_{vdd:g}", vdd, hbm_fails, {"vhbm": level}),
+    ] + [(os.path.join(runs.DECKS, f"{name}.sp"), name, None, (), None) for name in
+         ("feed_level", "rail_ac", "set_level", "ramp_lag", "clamp_iv", "driver", "gate_charge")]
     try:
-        # blocks at this corner; the clamp, driver and gate decks hold one slice
-        deck(os.path.join(runs.DECKS, "clamp_iv.sp"), "clamp_iv")
-        deck(os.path.join(runs.DECKS, "driver.sp"), "driver")
-        gate_log = deck(os.path.join(runs.DECKS, "gate_charge.sp"), "gate_charge")
-        set_log = deck(os.path.join(runs.DECKS, "set_level.sp"), "set_level")
-        feed_log = deck(os.path.join(runs.DECKS, "feed_level.sp"), "feed_level")
-        deck(os.path.join(runs.DECKS, "rail_ac.sp"), "rail_ac")
-        lag_log = deck(os.path.join(runs.DECKS, "ramp_lag.sp"), "ramp_lag")
-        tau_log = deck(os.path.join(runs.BENCHES, "detect_tau.sp"), "detect_tau")
-        hold_log = deck(os.path.join(runs.BENCHES, "thyristor_hold.sp"), "thyristor_hold",
-                        may_fail=[f"t_g1_{tag}" for tag in HOLD_TAGS])
-
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            futures = {job[1]: pool.submit(deck, *job) for job in jobs}
+            logs = {name: future.result() for name, future in futures.items()}
+        gate_log, set_log, feed_log, lag_log, tau_log, hold_log = (logs[name] for name in (
+            "gate_charge", "set_level", "feed_level", "ramp_lag", "detect_tau", "thyristor_hold"))
         (tau_t, v_off), tags, anode, hold = hold_from(hold_log)
         params = model.Parameters(
             tau_d=runs.figure(tau_log, "tau_ns") * 1e-9,
@@ -163,13 +171,9 @@ def main():
         v_0, r_on = params.clamp.on_resistance()
         trigger = trigger_from(tau_log, set_log, lag_log, params.clamp, vdd)
 
-        # transistor HBM, unpowered and at the corner's supply
-        transistor = {}
-        for supply in (0.0, vdd):
-            log = deck(os.path.join(runs.BENCHES, "hbm.sp"), f"hbm_{supply:g}", supply,
-                       may_fail=("t_turn_on", "t_moff", "t_set", "t_reset", "t_fall"),
-                       params={"vhbm": level})
-            transistor[supply] = (runs.figure(log, "vpeak_v"), runs.figure(log, "t_hold_ns"))
+        transistor = {supply: (runs.figure(logs[f"hbm_{supply:g}"], "vpeak_v"),
+                               runs.figure(logs[f"hbm_{supply:g}"], "t_hold_ns"))
+                      for supply in (0.0, vdd)}
     except (runs.RunError, model.FitError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -47,7 +47,7 @@ cells are wiring only, and the driver and the clamp are sized for one slice.
 | sevrail_trigger | VDD VSS TM TRIG HOLD_N | detector and thyristor |
 | sevrail_slice | VDD VSS TRIG HOLD_N | one driver and one clamp |
 | sevrail_detect | VDD VSS TRIG | hv PMOS capacitor C_D (about 10 pF) and rhigh R_D (about 3.6 kohm), tau near 40 ns |
-| sevrail_thyristor | VDD VSS TRIG TM HOLD_N | anode feed gated by the set state and TRIG, recharge feed, timing capacitor C_T, SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N for four slices, TM input pulling TRIG up |
+| sevrail_thyristor | VDD VSS TRIG TM HOLD_N | anode feed gated by the set state and TRIG, recharge feed, timing capacitor C_T, SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N for four slices with its start-up capacitor C_HN, TM input pulling TRIG up |
 | sevrail_driver | VDD VSS HOLD_N TRIG GATE | 200 um kick NMOS on TRIG, gate coupling capacitor C_G to VSS (about 4.4 pF), 5 um hold pull-down from HOLD_N, start-up capacitor C_H (about 0.11 pF) on its inverter, pull-up through a 4 um switch and rhigh R_U (40 um long) |
 | sevrail_clamp | VDD VSS GATE | sg13_hv_pmos, 3 mm at L = 0.5 um in 160 fingers of 18.75 um, 12 mm in the four slices |
 
@@ -73,7 +73,7 @@ one row on the cell. Both verdicts were SIGNOFF PASS.
 |---|---|---|---|---|
 | sevrail_slice area (own row) | at most 5,000 um2 | 4,932 um2 | layout | bounding box |
 | slice_rail (own row), one slice at 0.25 A, 100 ns, TRIG high | at most 3.3 V | 2.50 V | rc | slow |
-| sevrail_trigger area (own row) | at most 14,000 um2 | 11,965 um2 | layout | bounding box |
+| sevrail_trigger area (own row) | at most 14,000 um2 | 12,258 um2 | layout | bounding box |
 | trigger_hold (own row), HOLD_N low after a TRIG pulse, rail at 2.5 V | at least 800 ns | 1586 ns | rc | fast |
 
 `signoff run signoff/sevrail_layout.toml` judges the compact macro, the
@@ -86,15 +86,14 @@ depend on wiring resistance.
 | hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 3.04 V | rc | slow, 105 C, 1.32 V |
 | cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 144 ps | rc | slow, unpowered |
 | function_rc (own row), rail at 1 A, 100 ns, every corner | at most 3.3 V | 3.19 V | rc | slow, 105 C, 1.32 V |
-| area, the macro's bounding box | at most 35,000 um2 | 33,895 um2 | layout | 170.74 um by 198.52 um |
+| area, the macro's bounding box | at most 35,000 um2 | 34,725 um2 | layout | 174.92 um by 198.52 um |
 
 `signoff run signoff/sevrail_network.toml` judges the network mode: the
 trigger at one end of a line of four slices, with 0.25 ohm (at 27 C, 1.28
 times at 105 C) in each rail and 1 mm of 2 um Metal2 on TRIG and HOLD_N
 between neighbours, the stress at the far slice and the supply at the
 trigger's end (design note on the network). The rows read the far slice's
-own gate against its local rails. Its verdict was SIGNOFF OPEN: the
-power-up ramp row is missed and stands in signoff/pending.
+own gate against its local rails.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|
@@ -103,14 +102,14 @@ power-up ramp row is missed and stands in signoff/pending.
 | network_hold_margin (own row), far V(VDD) - V(GATE) - \|V_tp\| at 600 ns | at least 0 V | 0.151 V | rc | fast, -40 C, unpowered |
 | network_cdm_on (own row), far gate past threshold after the far CDM step | at most 500 ps | 148 ps | rc | slow, unpowered |
 | network_release_stiff (own row), release after a powered far HBM, behind 0.1 ohm | at most 5 us | 3.14 us | rc | slow |
-| network_ramp_quiet (own row), 1e5 and 1e6 V/s power-up ramps at the trigger's end | at most 1 mA | 15.5 mA, missed | rc | slow, -40 C, 1.32 V, 1e6 V/s |
+| network_ramp_quiet (own row), 1e5 and 1e6 V/s power-up ramps at the trigger's end | at most 1 mA | 0.277 mA | rc | fast, 105 C, 1.08 V, 1e6 V/s |
 
-On the network a power-up ramp of 1e6 V/s fires the clamp: the HOLD_N
-bus's capacitance holds HOLD_N low while the empty anode makes the
-thyristor's buffer read set, and each slice's hold path pulls its gate down
-(design note on the network, three attempts). The compact macro with its
-drawn wiring meets the same ramp (0.106 mA at fast, 105 C, 1.32 V, the
-ramp bench on the flat macro of signoff/sevrail_layout.toml, *rc*).
+At power-up the thyristor's buffer drives HOLD_N neither way until the
+rail nears 1 V, and on the network the HOLD_N bus's capacitance to VSS
+held it low, so that every slice's hold path pulled its gate down (15.5
+mA at slow, -40 C, 1.32 V, 1e6 V/s). The trigger's start-up capacitor
+C_HN from HOLD_N to VDD couples it up with the rail instead (design note
+on the network, section 5).
 
 `signoff run signoff/sevrail.toml` judges every row on the trigger and
 slices extracted with capacitance only, under the wiring-only top level.
@@ -186,15 +185,15 @@ The datasheet (doc/datasheet.md) gives the curves, the ESD figures against
 level and corner, the trigger map and the model. Every open item is listed
 in signoff/pending.
 
-The drawn macro is shown below (`make layout-png`). It measures 170.74 um
+The drawn macro is shown below (`make layout-png`). It measures 174.92 um
 by 198.52 um, 1.16 times as high as it is wide, and its area is
-sevrail.area_um2 = 33,895 um2, from the drawn layout (`signoff run
+sevrail.area_um2 = 34,725 um2, from the drawn layout (`signoff run
 signoff/sevrail_layout.toml --only drc,lvs,pex,lef`). A mirrored pair of
 slices sits above the trigger and another below it. Each slice, 77.16 um
 by 63.92 um and 4,932 um2 (`signoff run signoff/sevrail_slice.toml`),
 holds its 160 clamp fingers in two rows in one n-well and its driver in a
 band under them, inside one p+ ring on its outline that a mirrored
-neighbour shares. The trigger, 170.74 um by 70.08 um and 11,965 um2
+neighbour shares. The trigger, 174.92 um by 70.08 um and 12,258 um2
 (`signoff run signoff/sevrail_trigger.toml`), holds C_D on a VDD shelf,
 C_T and C_W in a band below it and the thyristor's logic on a shelf under
 that, with the thyristor's wells kept apart (layout note).
@@ -283,6 +282,6 @@ The tree is laid out as follows.
 | model/ | the Python model, its command bench and block decks, and the trigger map |
 | tables/ | gm/ID, threshold, leakage, capacitance and delay tables of sg13_hv devices, with their generator |
 | xschem/ | the symbol of sevrail |
-| signoff/ | the two configurations, the locked limits copies and the pending list |
+| signoff/ | the five configurations (main, macro, network, slice, trigger), the locked limits copies and the pending list |
 | doc/ | datasheet, design review table, design notes and plots |
 | tests/ | tests of the benches' measurements on known waveforms (cases/) and of the model, and deliberate test bugs that signoff applies to a copy (faults/) |

@@ -60,7 +60,7 @@ clamp as they stand in each slice.
 | Block | Cell | Contents |
 |---|---|---|
 | detector | sevrail_trigger | hv PMOS capacitor C_D (about 10 pF) from VDD to TRIG, rhigh R_D (about 3.6 kohm) to VSS |
-| thyristor | sevrail_trigger | anode feed gated by the set state and TRIG, recharge feed, timing capacitor C_T (about 5.2 pF), SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N for four slices, TM input that pulls TRIG up |
+| thyristor | sevrail_trigger | anode feed gated by the set state and TRIG, recharge feed, timing capacitor C_T (about 5.2 pF), SCR pair with R_P and R_K, set device on TRIG, buffer to HOLD_N for four slices with its start-up capacitor C_HN, TM input that pulls TRIG up |
 | driver | sevrail_slice | 200 um kick NMOS on TRIG, gate coupling capacitor C_G (about 4.4 pF), 5 um hold pull-down from HOLD_N, start-up capacitor C_H (about 0.11 pF), pull-up through a 4 um switch and rhigh R_U (40 um long) |
 | clamp | sevrail_slice | sg13_hv_pmos, 3 mm at L = 0.5 um in 160 fingers of 18.75 um, drain on VSS, 12 mm in the four slices |
 
@@ -489,8 +489,8 @@ rows area, width and height of that configuration judge.
 | Cell | Outline | Area | Budget |
 |---|---|---|---|
 | sevrail_slice | 77.16 um by 63.92 um | 4,932 um2 | at most 5,000 um2 |
-| sevrail_trigger | 170.74 um by 70.08 um | 11,965 um2 | at most 14,000 um2 |
-| sevrail | 170.74 um by 198.52 um | 33,895 um2 | at most 35,000 um2, each side at least 118.33 um |
+| sevrail_trigger | 174.92 um by 70.08 um | 12,258 um2 | at most 14,000 um2 |
+| sevrail | 174.92 um by 198.52 um | 34,725 um2 | at most 35,000 um2, each side at least 118.33 um |
 
 A slice is one p+ ring on VSS along its outline, so that a mirrored
 neighbour shares it. Inside the ring one n-well holds the clamp PMOS in
@@ -531,7 +531,7 @@ judges it on the macro extracted with wiring resistance (section 4).
 
 ## 10. Placement
 
-The clamp is placed as the macro sevrail, of class BLOCK and 170.74 um by
+The clamp is placed as the macro sevrail, of class BLOCK and 174.92 um by
 198.52 um (SIZE in the LEF abstract build/lef/sevrail.lef, `make lef`),
 together with its xschem symbol (xschem/sevrail.sym) and its Verilog black
 box (cells/sevrail.v). The pins of the abstract are listed below, with
@@ -539,8 +539,8 @@ each shape measured from the macro's lower-left corner.
 
 | Pin | Direction | Use | Layer | Shape |
 |---|---|---|---|---|
-| VDD | INOUT | POWER | TopMetal1 | a stripe 21.58 um wide at x = 98.12 um, over the whole height |
-| VSS | INOUT | GROUND | TopMetal1 | a stripe 19.5 um wide at x = 75.62 um, over the whole height |
+| VDD | INOUT | POWER | TopMetal1 | a stripe 21.58 um wide at x = 100.21 um, over the whole height |
+| VSS | INOUT | GROUND | TopMetal1 | a stripe 19.5 um wide at x = 77.71 um, over the whole height |
 | TM | INPUT | SIGNAL | Metal3 | a track 0.6 um wide at y = 98.76 um, over the whole width |
 
 The macro's TopMetal1 carries seven stripes over its whole height, four on
@@ -548,7 +548,7 @@ VDD and three on VSS, which are joined inside the macro. The abstract
 names the two at its middle as the pins, the ones that the layout's pin
 labels lie on (build/gds/sevrail.gds from `make layout`).
 
-The abstract obstructs the whole macro, 170.74 um by 198.52 um, on every
+The abstract obstructs the whole macro, 174.92 um by 198.52 um, on every
 metal layer that the layout draws: Metal1, Metal2, Metal3, Metal4, Metal5
 and TopMetal1. The layers are read from the GDS whenever the LEF is
 written. No wire of the chip may cross the clamp on these layers, because
@@ -566,8 +566,8 @@ measured from the cell's lower-left corner.
 
 | Cell | Size | Pin | Direction | Layer | Shape |
 |---|---|---|---|---|---|
-| sevrail_trigger | 170.74 um by 70.08 um | VDD | INOUT | TopMetal1 | a stripe 21.58 um wide at x = 21.46 um, over the whole height |
-| | | VSS | INOUT | TopMetal1 | a stripe 10 um wide at x = 8.46 um, over the whole height |
+| sevrail_trigger | 174.92 um by 70.08 um | VDD | INOUT | TopMetal1 | a stripe 21.58 um wide at x = 23.55 um, over the whole height |
+| | | VSS | INOUT | TopMetal1 | a stripe 10 um wide at x = 10.55 um, over the whole height |
 | | | TM | INPUT | Metal3 | a track 0.6 um wide at y = 34.54 um, over the whole width |
 | | | TRIG | OUTPUT | Metal3 | a track 1 um wide at y = 40.04 um, over the whole width |
 | | | HOLD_N | OUTPUT | Metal3 | a track 0.6 um wide at y = 38.94 um, over the whole width |
@@ -704,7 +704,7 @@ and their sizes (section 10).
 
 | Cell | Placed | Size | Pins |
 |---|---|---|---|
-| sevrail_trigger | once, beside a supply pad pair | 170.74 um by 70.08 um | VDD VSS TM TRIG HOLD_N |
+| sevrail_trigger | once, beside a supply pad pair | 174.92 um by 70.08 um | VDD VSS TM TRIG HOLD_N |
 | sevrail_slice | four times, one beside each supply pad pair | 77.16 um by 63.92 um | VDD VSS TRIG HOLD_N |
 
 The runs below use the network bench. It places the trigger beside
@@ -735,7 +735,7 @@ signoff/sevrail_network.toml network_kick network_hold network_cdm
 network_hbm --samples 0 -j 3`, once as it is and once with
 `--schematic`). The rows read the far slice's own gate against its own
 rails, and the far pad as V(VDD) - V(VSS) at the far slice. The power-up
-row network_ramp_quiet is missed on the extracted cells (section 12.6).
+row network_ramp_quiet is given in section 12.6.
 
 | Row | Limit | Worst, *rc* | Worst, schematic |
 |---|---|---|---|
@@ -850,33 +850,19 @@ the bench's own power-up ramp (section 12.6).
 
 ### 12.6 Power-up ramp
 
-On a power-up ramp of 1e6 V/s the network of the runs fires the clamp.
 The row network_ramp_quiet applies ramp_quiet (section 6) to the network.
 It ramps the supply from 0 to vdd at the trigger's end behind 10 ohm, at
 1e5 and 1e6 V/s, 1.08 and 1.32 V, -40 and 105 C and every corner, and
-holds the peak supply current under 1 mA. On the extracted cells every
-1e6 V/s point misses, with 3.9 to 15.5 mA and the worst 15.5 mA at slow,
--40 C, 1.32 V, while every 1e5 V/s point is met at 0.088 mA at most
-(`signoff sim signoff/sevrail_network.toml network_ramp --samples 0 -j 4`,
-*rc*). The row is open.
+holds the peak supply current under 1 mA. It is met at every point, at
+most 0.277 mA at fast, 105 C, 1.08 V, 1e6 V/s (`signoff run
+signoff/sevrail_network.toml`, *rc*).
 
 While the rail is below about 1 V the thyristor's anode is still empty,
 its buffer reads the pair as set, and neither of its output transistors
-drives HOLD_N. The HOLD_N line's capacitance to VSS, 0.32 pF over three
-segments, then holds HOLD_N low, every slice's hold path pulls its gate
-down, and the clamp conducts (at 0.95 to 1.0 V of rail at slow, -40 C)
-until K has caught up and the buffer drives HOLD_N high. At slow, -40 C,
-1.32 V, 1e6 V/s the peak falls to 0.044 mA when the same line is run
-without its capacitance. The records' own power-up ramp of 2 us to 1.32 V
-(6.6e5 V/s) shows the same path, with a short turn-on of the far gate and
-2.5 mA at tt, -40 C (a copy of the four-slice record's bench, *rc*).
-
-The compact macro meets the same ramp with its drawn wiring, at most
-0.106 mA at 1e6 V/s, 1.32 V, -40 and 105 C and every corner (ramp bench
-on the flat macro of signoff/sevrail_layout.toml, *rc*). The network
-reads at most 0.31 mA under the same conditions on the schematic (the
-network_ramp bench, schematic). A distributed network with the HOLD_N
-line of the runs therefore draws up to 15.5 mA through its clamps on a
-1e6 V/s power-up. Ramps of 1e5 V/s are met, no rate between the two has
-been run, and no HOLD_N line shorter than three 1 mm segments has been
-run apart from the compact macro's.
+drives HOLD_N. The trigger's start-up capacitor C_HN (20 um by 2 um of hv
+PMOS from HOLD_N to VDD) couples HOLD_N up with the rail meanwhile, so
+that the slices' hold paths stay off. Without it the HOLD_N line's
+capacitance to VSS held HOLD_N low, and the network drew up to 15.5 mA at
+slow, -40 C, 1.32 V, 1e6 V/s (design note on the network, section 5).
+A HOLD_N line longer than the three 1 mm segments of the runs has not
+been run on the ramp, and no rate between 1e5 and 1e6 V/s.

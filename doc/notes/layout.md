@@ -20,8 +20,8 @@ for signoff/sevrail_trigger.toml and signoff/sevrail_layout.toml.
 | Cell | Outline (um) | Area (um2) | Budget (um2) |
 |---|---|---|---|
 | sevrail_slice | 77.16 x 63.92 | 4,932 | 5,000 |
-| sevrail_trigger | 170.74 x 70.08 | 11,965 | 14,000 |
-| sevrail (macro) | 170.74 x 198.52 | 33,895 | 35,000, each side at least 118.33 |
+| sevrail_trigger | 174.92 x 70.08 | 12,258 | 14,000 |
+| sevrail (macro) | 174.92 x 198.52 | 34,725 | 35,000, each side at least 118.33 |
 
 ### 1.1 Slice
 
@@ -68,12 +68,15 @@ match the drawn ones; total W, L and R_U's length are unchanged.
 ### 1.2 Trigger
 
 The trigger keeps the shelves of the one-clamp drawing: a VDD shelf (C_D,
-MT and the VDD-bodied buffers), mirrored, over a capacitor band (C_W and
-C_T in one row of 20 um fingers, with R_K, R_P and R_D turned beside them),
+MT, the VDD-bodied buffers and C_HN), mirrored, over a capacitor band (C_W
+and C_T in one row of fingers, with R_K, R_P and R_D turned beside them),
 and a logic shelf below with the wells on W and A and the small NMOS. Every
 terminal meets its track over the band, on Metal2 stubs and Metal4 risers.
 The resistors' stubs rise at the band's right end, beyond the logic shelf's
-stubs. A p+ ring on VSS runs on the outline, and the rails cross the
+stubs. The band's body strips run up to its top ring whatever the fingers'
+height, so a smaller C_T (the planted fault timing_cap_quarter) is drawn
+with its strips and the resistors' VSS ends still joined. The VDD shelf
+sets the trigger's width. A p+ ring on VSS runs on the outline, and the rails cross the
 trigger in the same stripes as two abutted slices. TM, TRIG and HOLD_N run
 across the whole width on Metal3, and their pins sit at the left edge.
 
@@ -86,7 +89,8 @@ trigger. Neighbours in a pair share their side ring and VSS stripe. A slice
 ring and the trigger's ring stay 0.3 um apart, because their contacts lie on
 different grids; one pSD implant covers each seam and the stripes continue
 across it. TRIG and HOLD_N run on Metal4 from the trigger's tracks to each
-slice's tracks at free columns that the script finds, with no router. The
+slice's tracks at free columns that the script finds within 10 um of
+their nominal place, with no router. The
 VDD and VSS pins lie on TopMetal1 stripes at the trigger's lower edge, TM
 at its left edge.
 

@@ -263,10 +263,11 @@ The row network_ramp_quiet applies the specification's ramp_quiet to the
 network. The network_ramp bench ramps the supply from 0 to vdd at the
 trigger's end behind 10 ohm, with TM held low through 50 ohm, and reads
 the peak supply current at 1e5 and 1e6 V/s, vdd at 1.08 and 1.32 V,
--40 and 105 C and every corner, against at most 1 mA. On the extracted
-cells (`signoff sim signoff/sevrail_network.toml network_ramp --samples 0
--j 4`, *rc*) the row is missed at 12 of 24 points, which are the 1e6 V/s points.
-The table gives the peak at each corner and temperature.
+-40 and 105 C and every corner, against at most 1 mA. The trigger first
+built for the network missed it at 12 of 24 points, every 1e6 V/s point
+(`signoff sim signoff/sevrail_network.toml network_ramp --samples 0
+-j 4`, *rc*). The table gives that trigger's peak at each corner and
+temperature.
 
 | Corner | 1e6 V/s, -40 C | 1e6 V/s, 105 C | 1e5 V/s, highest |
 |---|---|---|---|
@@ -274,14 +275,15 @@ The table gives the peak at each corner and temperature.
 | slow | 15.24 mA (1.08 V), 15.50 mA (1.32 V) | 4.98 mA | 0.021 mA |
 | fast | 11.96 mA | 3.87 mA | 0.088 mA |
 
-Apart from slow, -40 C, the peak is the same at 1.08 and 1.32 V, as
+Apart from slow, -40 C, the peak was the same at 1.08 and 1.32 V, as
 expected where the clamp conducts before either ramp ends (at 0.95 to
-1.0 V of rail at slow, -40 C, section 5.1). The row stays open.
+1.0 V of rail at slow, -40 C, section 5.1). The capacitor C_HN of section
+5.3 mends it.
 
 ### 5.1 Cause
 
-The cause was found at slow, -40 C, 1.32 V, 1e6 V/s, on scratch copies of
-the bench that saved the trigger's nodes (*rc*, not kept). At power-up the
+The cause was found on the trigger before C_HN, at slow, -40 C, 1.32 V,
+1e6 V/s, on scratch copies of the bench that saved the trigger's nodes (*rc*, not kept). At power-up the
 anode A stays empty until the rail passes about 0.5 V, so K stays low
 (0.02 to 0.09 V up to 0.6 V of rail), and the thyristor's buffer reads the
 pair as set. The buffer's node KB rides at 0.2 to 0.4 V, neither output
@@ -321,16 +323,47 @@ peak at slow, -40 C, 1.32 V, 1e6 V/s.
 | XB2P widened to 32 um | 9.4 mA | as above | 6 of 6 |
 | Buffer input taken from GBV (the VDD-domain reading of G1, which reads reset at power-up) in place of K | 27.5 mA | every point of the row | 24 of 24, the 1e5 V/s points included |
 
-Two fixes have not been tried. A capacitor from HOLD_N to VDD in the
-trigger that outweighs the bus's capacitance to VSS would couple HOLD_N up
-with the rail as the slices' inverters do in the compact macro. An
-active-high hold bus would read idle while the bus's capacitance holds it
-low.
+A fourth change was adopted (section 5.3).
+
+### 5.3 Start-up capacitor on HOLD_N
+
+A capacitor from HOLD_N to VDD in the trigger, larger than the bus's
+capacitance to VSS, couples HOLD_N up with the rail while the buffer
+drives neither way. It was first run as an ideal capacitor between HOLD_N
+and VDD at the trigger in a scratch copy of the network_ramp bench, on
+the cells without it (*rc*, slow, -40 C, 1.32 V, 1e6 V/s): 0.5, 1, 2 and
+4 pF each give 0.043 to 0.044 mA. An hv PMOS with its gate on HOLD_N and
+its source, drain and n-well on VDD was then run in the same copy at 1.32
+V, 1e6 V/s, -40 and 105 C. The table gives the highest peak of each size.
+
+| C_HN | Corners | Highest peak |
+|---|---|---|
+| 5 um by 5 um, two fingers | slow, fast | 0.69 mA (fast, 105 C) |
+| 20 um by 5 um, two fingers | slow, fast | 0.16 mA (fast, 105 C) |
+| 20 um by 2 um, one finger | tt, slow, fast | 0.26 mA (fast, 105 C) |
+| 20 um by 3 um, one finger | tt, slow, fast | 0.20 mA (fast, 105 C) |
+
+The trigger's width is set by its VDD shelf, and the compact macro had
+5.6 um of width left under 35,000 um2, so C_HN is one finger of 20 um by
+2 um beside XB2P (XCHN in the thyristor). The trigger grows to 174.92 um by
+70.08 um (12,258 um2) and the macro to 174.92 um by 198.52 um (34,725 um2).
+The macro's Metal4 feeds of TRIG and HOLD_N may now sit up to 10 um from
+their nominal place, since the shifted shelf moved the VDD via stack into
+the old 6 um window.
+
+With C_HN drawn, `signoff run signoff/sevrail_network.toml` (*rc*) meets
+network_ramp_quiet at every point, at most 0.277 mA at fast, 105 C,
+1.08 V, 1e6 V/s (24 values from 0.0074 to 0.277 mA). The other rows of
+the run read network_hbm_peak 3.097 V (slow, 105 C, 1.32 V),
+network_kick_gate 0.480 V (fast, -40 C, 1.32 V), network_hold_margin
+0.150 V (fast, -40 C, unpowered), network_cdm_on 148 ps (slow, unpowered)
+and network_release_stiff 3.14 us (slow), and both planted faults are
+caught. The records of section 4 were run before C_HN and were not rerun.
 
 ## 6. Not yet run
 
-The two untried fixes of section 5.2 have not been run, so
-network_ramp_quiet stays open. No HOLD_N bus between the compact macro's
+The records of section 4 (`make network`) were run on the trigger before
+C_HN and not repeated with it. No HOLD_N bus between the compact macro's
 drawn one and the three 1 mm segments of the bench has been run on the
 ramp, and no rate between 1e5 and 1e6 V/s. The double falls of the
 eight-slice and test-mode records were not examined. The bisection covers

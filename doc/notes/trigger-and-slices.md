@@ -30,7 +30,9 @@ the architecture names only the devices on GATE, because C_H must keep its
 ratio to XIHP: XIHP charges H at power-up, and C_H holds H low while the
 thyristor's buffer still reads set. The thyristor's output stage XB2P and
 XB2N is doubled to 4 um and 2 um, to drive four slices' hold inverters and
-a HOLD_N bus of up to three 1 mm Metal2 segments (about 0.32 pF).
+a HOLD_N bus of up to three 1 mm Metal2 segments (about 0.32 pF). The
+start-up capacitor C_HN from HOLD_N to VDD was added later for the
+network's power-up ramp (design note on the network, section 5).
 
 ## 2. Measuring the whole clamp
 
