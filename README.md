@@ -57,8 +57,8 @@ liberty, arcs, reference) do not apply and print N/A.
 
 ## 2. Results
 
-The figures below come from the five sign-off runs on this tree, with
-signoff 1.6c on 2026-12-25. Every figure is from an extracted netlist of
+The figures below come from the five sign-off runs of `.ci/run` in a
+fresh clone of commit 53096db, with signoff 1.6c on 2026-12-25. Every figure is from an extracted netlist of
 the drawn cells, as the column says: *rc* with wiring resistance and
 capacitance, *c* with capacitance only. The worst figure over the row's
 corners, temperatures, supplies and mismatch samples is given. Only SIGNOFF
@@ -74,7 +74,7 @@ one row on the cell. Both verdicts were SIGNOFF PASS.
 | sevrail_slice area (own row) | at most 5,000 um2 | 4,932 um2 | layout | bounding box |
 | slice_rail (own row), one slice at 0.25 A, 100 ns, TRIG high | at most 3.3 V | 2.50 V | rc | slow |
 | sevrail_trigger area (own row) | at most 14,000 um2 | 12,258 um2 | layout | bounding box |
-| trigger_hold (own row), HOLD_N low after a TRIG pulse, rail at 2.5 V | at least 800 ns | 1586 ns | rc | fast |
+| trigger_hold (own row), HOLD_N low after a TRIG pulse, rail at 2.5 V | at least 800 ns | 1590 ns | rc | fast |
 
 `signoff run signoff/sevrail_layout.toml` judges the compact macro, the
 trigger and four slices drawn as one cell and extracted flat. Its verdict
@@ -83,9 +83,9 @@ depend on wiring resistance.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 3.04 V | rc | slow, 105 C, 1.32 V |
-| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 144 ps | rc | slow, unpowered |
-| function_rc (own row), rail at 1 A, 100 ns, every corner | at most 3.3 V | 3.19 V | rc | slow, 105 C, 1.32 V |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 3.06 V | rc | slow, 105 C, 1.32 V |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 143 ps | rc | slow, unpowered |
+| function_rc (own row), rail at 1 A, 100 ns, every corner | at most 3.3 V | 3.21 V | rc | slow, 105 C, 1.32 V |
 | area, the macro's bounding box | at most 35,000 um2 | 34,725 um2 | layout | 174.92 um by 198.52 um |
 
 `signoff run signoff/sevrail_network.toml` judges the network mode: the
@@ -97,9 +97,9 @@ own gate against its local rails.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|
-| network_hbm_peak (own row), zapped far pad, 1.5 kV HBM | at most 3.3 V | 3.09 V | rc | slow, 105 C, 1.32 V |
+| network_hbm_peak (own row), zapped far pad, 1.5 kV HBM | at most 3.3 V | 3.10 V | rc | slow, 105 C, 1.32 V |
 | network_kick_gate (own row), far gate against its VSS 5 ns into the far HBM | at most 0.6 V | 0.480 V | rc | fast, -40 C, 1.32 V |
-| network_hold_margin (own row), far V(VDD) - V(GATE) - \|V_tp\| at 600 ns | at least 0 V | 0.151 V | rc | fast, -40 C, unpowered |
+| network_hold_margin (own row), far V(VDD) - V(GATE) - \|V_tp\| at 600 ns | at least 0 V | 0.150 V | rc | fast, -40 C, unpowered |
 | network_cdm_on (own row), far gate past threshold after the far CDM step | at most 500 ps | 148 ps | rc | slow, unpowered |
 | network_release_stiff (own row), release after a powered far HBM, behind 0.1 ohm | at most 5 us | 3.14 us | rc | slow |
 | network_ramp_quiet (own row), 1e5 and 1e6 V/s power-up ramps at the trigger's end | at most 1 mA | 0.277 mA | rc | fast, 105 C, 1.08 V, 1e6 V/s |
@@ -125,24 +125,24 @@ transistor HBM on the *c* netlist.
 | hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.84 V | c | slow, 105 C, 1.32 V |
 | hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 888 ns | c | fast, -40 C, unpowered |
 | cdm_on, gate past threshold after the CDM step | at most 500 ps | 145 ps | c | slow, unpowered |
-| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.119 mA | c | fast, 105 C, 1.08 V, 1e6 V/s |
-| release_stress, release after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.59 us | c | slow, -40 C, 1.32 V |
+| ramp_quiet, peak current on 1e5 and 1e6 V/s ramps | at most 1 mA | 0.090 mA | c | fast, 105 C, 1.08 V, 1e6 V/s |
+| release_stress, release after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.60 us | c | slow, -40 C, 1.32 V |
 | release_test, release after a test pulse, behind 10 ohm | at most 5 us | 1.93 us | c | slow, -40 C, 1.32 V |
 | release_stiff_test (own row), release after a test pulse, behind 0.1 ohm | at most 5 us | 2.15 us | c | slow, -40 C, 1.32 V |
 | release_stiff_stress (own row), release after 1 A, 100 ns, behind 0.1 ohm | at most 5 us | 3.34 us | c | slow, -40 C, 1.08 V |
 | release_stiff_hbm (own row), release after a powered 1.5 kV HBM, behind 0.1 ohm | at most 5 us | 3.21 us | c | slow, -40 C, 1.08 V |
 | test_long_pulse (own row), release after a 5 us test pulse, behind 0.1 ohm | at most 5 us | 2.15 us | c | slow, -40 C, 1.32 V |
 | test_long_pulse_sink (own row), least sink through a 5 us test pulse | at least 20 mA | 50.8 mA | c | slow, -40 C, 1.08 V |
-| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse | at most 1 mA | 0.215 mA | c | fast, 105 C, 1.08 V |
+| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse | at most 1 mA | 0.238 mA | c | fast, 105 C, 1.08 V |
 | test_sink (stretch), sink at 1.08 V behind 1 ohm | at least 20 mA | 62.5 mA | c | tt |
 | function_tt, rail at 1 A, 100 ns, typical | at most 3.3 V | 2.35 V | c | tt |
 | function, rail at 1 A, 100 ns, every corner | at most 3.3 V | 2.65 V | c | slow, 105 C, 1.32 V |
 | model_vpeak, model's HBM peak against the transistors' | at most 10 % | 1.9 % | model against c | fast, 1.32 V |
 | model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.58 V | model | fast, 1.32 V |
-| model_on_time (own row), model's HBM on-time against the transistors' | at most 10 % | 6.4 % | model against c | slow, 1.08 V |
-| hold_mismatch, 16 samples | at least 600 ns | 1780 ns | c | tt, 27 C, 1.2 V |
-| release_mismatch, 16 samples | at most 5 us | 3.03 us | c | tt, 1.32 V, 10 ohm |
-| ramp_mismatch, 16 samples | at most 1 mA | 0.0459 mA | c | tt, 1.32 V |
+| model_on_time (own row), model's HBM on-time against the transistors' | at most 10 % | 5.9 % | model against c | slow, 1.08 V |
+| hold_mismatch, 16 samples | at least 600 ns | 1784 ns | c | tt, 27 C, 1.2 V |
+| release_mismatch, 16 samples | at most 5 us | 3.02 us | c | tt, 1.32 V, 10 ohm |
+| ramp_mismatch, 16 samples | at most 1 mA | 0.0457 mA | c | tt, 1.32 V |
 | dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.0479 mA | c | fast, 105 C, 1.32 V |
 | release_trig_stress (own row), TRIG after release | at most 0.1 V | 0.0963 V | c | fast, -40 C, 1.32 V, 10 ohm |
 | release_trig_test (own row), TRIG after release | at most 0.1 V | 0.0963 V | c | fast, -40 C, 1.32 V, 10 ohm |
@@ -152,30 +152,30 @@ transistor HBM on the *c* netlist.
 
 The turn-on and 1 A figures read lower without resistance, so the *rc*
 figures of the macro's table are the binding ones. The macro's rails and
-gate wiring take 0.54 V at 1 A, against 0.13 V on the former one-clamp
+gate wiring take 0.56 V at 1 A, against 0.13 V on the former one-clamp
 drawing (layout note, section 4). The hbm bench also prints the least of
 the four slices' gate margins at the moment of the peak
-(gate_margin_peak_v), at least 2.17 V at every powered corner in the *rc*
+(gate_margin_peak_v), at least 2.19 V at every powered corner in the *rc*
 run. The cdm bench prints the rail's own peak (vpeak_v), which on a
 powered rail reaches 3.16 V at slow, 1.32 V (*rc*) before the clamp
 conducts. After a powered HBM the bench's one-way supply leaves the rail a
 little above vdd, because nothing sinks the generator's last charge.
 
-Eight of the nine planted faults (tests/faults/) were caught in the same
-runs. On the extracted netlist, with the layout redrawn from the patched
-cell: an anode feed with its gate on VSS fails release_stress, the earlier anode switch (gate
-on G1, n-well on the anode) put back fails release_stiff_test, a dead test
-pull-up fails release_test, an open set device fails test_sets_thyristor,
-and every slice's kick gate drawn to VSS lifts the model's own HBM peak
-to 4.21 V and fails model_hbm_peak. A timing capacitor at a quarter of its
-size was not caught: its runs stopped on the probe of G1, whose name the
-fault's extraction of the trigger does not keep (run-time note). In the
-layout, a clamp finger left off the gate bar fails LVS on the macro. On the
-network, the far slice's TRIG input tied to its own VSS fails
-network_kick_gate, and its HOLD_N input tied to its own VDD fails
-network_hold_margin. The whole .ci/run, in a fresh clone with an empty
-HOME and nothing beside it, exited 2 after 97 minutes on this 8-core
-machine, on that fault alone (design note on the extracted run time).
+Every planted fault (tests/faults/) was caught in the same runs. On the
+extracted netlist, with the layout redrawn from the patched cell: an anode
+feed with its gate on VSS fails release_stress, the earlier anode switch
+(gate on G1, n-well on the anode) put back fails release_stiff_test, a
+dead test pull-up fails release_test, an open set device fails
+test_sets_thyristor, a timing capacitor at a quarter of its size fails
+hbm_hold (421 ns at fast, 105 C, 1.08 V), and every slice's kick gate
+drawn to VSS lifts the model's own HBM peak to 4.21 V and fails
+model_hbm_peak. In the layout, a clamp finger left off the gate bar fails
+LVS on the macro. On the network, the far slice's TRIG input tied to its
+own VSS fails network_kick_gate, and its HOLD_N input tied to its own VDD
+fails network_hold_margin. The whole .ci/run, in a fresh clone with an
+empty HOME and nothing beside it, exited 0 after 61 minutes on this
+8-core machine and used 432 processor-minutes (design note on the
+extracted run time).
 At the crossing of ff devices with wcs passives the 1e6 V/s power-up ramp draws
 at most 0.138 mA at 105 C (`make crossings` on the former one-clamp drawing, *c*); it drew 1.39 mA there
 before the start-up capacitor C_H (design note on the power-up ramp at ff

@@ -131,7 +131,8 @@ that carry their own supplies and temperatures run them at each corner.
 
 The rows of the specification and the project's own rows are given below
 with their limits and their worst figures over every corner, supply,
-temperature and mismatch sample that the row runs. The first table comes
+temperature and mismatch sample that the row runs, from the runs of
+`.ci/run` in a fresh clone of commit 53096db. The first table comes
 from `signoff run signoff/sevrail_layout.toml` (verdict SIGNOFF PASS), which
 judges the rows whose figures depend on wiring resistance on the compact
 macro extracted flat with resistance (*rc*). The cells' own rows and the
@@ -139,9 +140,9 @@ network's rows are in section 12 and in the README.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 3.04 V | slow, 105 C, 1.32 V | rc |
-| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 144 ps | slow, unpowered | rc |
-| function_rc (own row), rail at 1 A, 100 ns | at most 3.3 V | 3.19 V | slow, 105 C, 1.32 V | rc |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 3.06 V | slow, 105 C, 1.32 V | rc |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 143 ps | slow, unpowered | rc |
+| function_rc (own row), rail at 1 A, 100 ns | at most 3.3 V | 3.21 V | slow, 105 C, 1.32 V | rc |
 
 The second table comes from `signoff run signoff/sevrail.toml` (verdict
 SIGNOFF PASS), which judges every row on the trigger and the four slices,
@@ -156,16 +157,16 @@ schematic block runs, with the transistor HBM on the *c* netlist.
 | leak_fast_hot, leakage at 1.32 V, 105 C | at most 10000 nA | 273 nA | fast | c |
 | hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.84 V | slow, 105 C, 1.32 V | c |
 | hbm_hold, clamp on-time, 1.5 kV HBM | at least 600 ns | 888 ns | fast, -40 C, unpowered | c |
-| hold_mismatch, 16 samples | at least 600 ns | 1780 ns | tt, 27 C, 1.2 V | c |
+| hold_mismatch, 16 samples | at least 600 ns | 1784 ns | tt, 27 C, 1.2 V | c |
 | cdm_on, gate past threshold after the CDM step | at most 500 ps | 145 ps | slow, unpowered | c |
-| ramp_quiet, 1e5 and 1e6 V/s power-up ramps | at most 1 mA | 0.119 mA | fast, 105 C, 1.08 V, 1e6 V/s | c |
-| ramp_mismatch, 16 samples | at most 1 mA | 0.0459 mA | tt, 1.32 V, 1e6 V/s | c |
+| ramp_quiet, 1e5 and 1e6 V/s power-up ramps | at most 1 mA | 0.090 mA | fast, 105 C, 1.08 V, 1e6 V/s | c |
+| ramp_mismatch, 16 samples | at most 1 mA | 0.0457 mA | tt, 1.32 V, 1e6 V/s | c |
 | dip_quiet (own row), dip to 0.4 V and back at 1e6 V/s | at most 1 mA | 0.0479 mA | fast, 105 C, 1.32 V | c |
-| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse, behind 0.1 ohm | at most 1 mA | 0.215 mA | fast, 105 C, 1.08 V | c |
-| release_stress, after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.59 us | slow, -40 C, 1.32 V | c |
+| cycle_while_set (own row), supply current on the ramp back after a power cycle during a test pulse, behind 0.1 ohm | at most 1 mA | 0.238 mA | fast, 105 C, 1.08 V | c |
+| release_stress, after 1 A, 100 ns, behind 10 ohm | at most 5 us | 3.60 us | slow, -40 C, 1.32 V | c |
 | release_stiff_stress (own row), after 1 A, 100 ns, behind 0.1 ohm | at most 5 us | 3.34 us | slow, -40 C, 1.08 V | c |
 | release_stiff_hbm (own row), after a powered 1.5 kV HBM, behind 0.1 ohm | at most 5 us | 3.21 us | slow, -40 C, 1.08 V | c |
-| release_mismatch, 16 samples, behind 10 ohm | at most 5 us | 3.03 us | tt, 27 C, 1.32 V | c |
+| release_mismatch, 16 samples, behind 10 ohm | at most 5 us | 3.02 us | tt, 27 C, 1.32 V | c |
 | release_test, after a test pulse, behind 10 ohm | at most 5 us | 1.93 us | slow, -40 C, 1.32 V | c |
 | release_stiff_test (own row), after a test pulse, behind 0.1 ohm | at most 5 us | 2.15 us | slow, -40 C, 1.32 V | c |
 | test_long_pulse (own row), after the fall of a 5 us test pulse, behind 0.1 ohm | at most 5 us | 2.15 us | slow, -40 C, 1.32 V | c |
@@ -179,7 +180,7 @@ schematic block runs, with the transistor HBM on the *c* netlist.
 | function, rail at 1 A, 100 ns | at most 3.3 V | 2.65 V | slow, 105 C, 1.32 V | c |
 | model_vpeak, model's HBM peak against the transistors' | at most 10 % | 1.9 % | fast, 1.32 V | model against c |
 | model_hbm_peak (own row), model's HBM peak | at most 3.3 V | 2.58 V | fast, 1.32 V | model |
-| model_on_time (own row), model's HBM on-time against the transistors' | at most 10 % | 6.4 % | slow, 1.08 V | model against c |
+| model_on_time (own row), model's HBM on-time against the transistors' | at most 10 % | 5.9 % | slow, 1.08 V | model against c |
 
 The turn-on and 1 A figures read lower without wiring resistance, so the
 *rc* figures of the first table bind where a row stands in both. The
@@ -724,32 +725,35 @@ are listed below.
 
 Every ring and line resistance follows metal's temperature coefficient,
 1.28 times the 27 C value at 105 C and 0.76 times at -40 C. The metal
-values stay at the kit's nominal values at every corner.
+values stay at the kit's nominal values at every corner. The records of `make network` (sections 12.1 to 12.5) were run on the
+trigger before its start-up capacitor C_HN was added and were not
+repeated with it. The rows were run again with C_HN (section 12.6).
 
 ### 12.1 Slices on one trigger
 
 One trigger drives four slices. With four slices on 0.25 ohm segments,
 every stress row of the network is met on the trigger and slices extracted
-with wiring resistance (*rc*) and on the schematic (`signoff sim
+with wiring resistance (*rc*, `signoff run signoff/sevrail_network.toml`
+in `.ci/run` of commit 53096db) and on the schematic (`signoff sim
 signoff/sevrail_network.toml network_kick network_hold network_cdm
-network_hbm --samples 0 -j 3`, once as it is and once with
-`--schematic`). The rows read the far slice's own gate against its own
+network_hbm --samples 0 -j 3 --schematic`, before the start-up capacitor
+C_HN was added to the trigger). The rows read the far slice's own gate against its own
 rails, and the far pad as V(VDD) - V(VSS) at the far slice. The power-up
 row network_ramp_quiet is given in section 12.6.
 
 | Row | Limit | Worst, *rc* | Worst, schematic |
 |---|---|---|---|
-| network_hbm_peak, far pad under the far 1.5 kV HBM | at most 3.3 V | 3.098 V (slow, 1.32 V, 105 C) | 2.957 V (slow, 1.32 V, 105 C) |
-| network_kick_gate, far gate 5 ns into the far HBM | at most 0.6 V | 0.474 V (fast, 1.32 V, -40 C) | 0.372 V (fast, 1.32 V, 105 C) |
-| network_hold_margin, far gate margin less V_tp at 600 ns | at least 0 V | 0.151 V (fast, unpowered, -40 C) | 0.150 V (fast, unpowered, -40 C) |
-| network_cdm_on, far gate past threshold after the far CDM step | at most 500 ps | 146 ps (slow, unpowered) | 106 ps (slow, unpowered) |
+| network_hbm_peak, far pad under the far 1.5 kV HBM | at most 3.3 V | 3.097 V (slow, 1.32 V, 105 C) | 2.957 V (slow, 1.32 V, 105 C) |
+| network_kick_gate, far gate 5 ns into the far HBM | at most 0.6 V | 0.480 V (fast, 1.32 V, -40 C) | 0.372 V (fast, 1.32 V, 105 C) |
+| network_hold_margin, far gate margin less V_tp at 600 ns | at least 0 V | 0.150 V (fast, unpowered, -40 C) | 0.150 V (fast, unpowered, -40 C) |
+| network_cdm_on, far gate past threshold after the far CDM step | at most 500 ps | 148 ps (slow, unpowered) | 106 ps (slow, unpowered) |
 | network_release_stiff, release after a powered far HBM behind 0.1 ohm | at most 5 us | 3.14 us (slow) | 2.49 us (slow) |
 
 Eight slices on one trigger are too many. The eight-slice record places
 the far slice seven segments from the trigger, with the same segments,
 stresses and supply. Its figures are compared below with the four-slice
 record, each the worst over the three corners, 0, 1.08 and 1.32 V, -40 and
-105 C (`make network`, *rc*).
+105 C (`make network`, *rc*, on the trigger before C_HN).
 
 | Figure | Four slices | Eight slices | Eight, where |
 |---|---|---|---|
@@ -783,7 +787,7 @@ cells (*rc*).
 The binding case is slow, 105 C, 1.32 V, where each segment of each rail
 may have at most 0.377 ohm at 27 C (0.48 ohm at 105 C). The ring is rated
 at 0.25 ohm a segment in each rail at 27 C, two thirds of that limit,
-where network_hbm_peak reads 3.098 V (section 12.1) and every stress row of
+where network_hbm_peak reads 3.097 V (section 12.1) and every stress row of
 the network is met on the extracted cells.
 
 ### 12.3 Routing TRIG and HOLD_N

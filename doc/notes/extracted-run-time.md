@@ -167,11 +167,55 @@ kick_gate_grounded reruns the model bench one corner after another, about
 30-minute aim on 8 cores, and on a 2-core machine of this speed it would
 not end inside CI's 120 minutes (an estimate that was not run).
 
-The failed fault is timing_cap_quarter. With C_T at a quarter, the
-patched trigger is extracted for the fault without the schematic's net
-names, and every hbm run stopped on the probe v(xdut.xtrg.xthy_g1), so
-hbm_hold gave no value rather than failing. The other five faults of the
-models configuration, the macro's layout fault and the two network faults
-were caught. The probe needs a name that holds in a fault's extraction,
-such as a label on G1 in the trigger's top cell, as the slices' far gates
-have in the macro; that change was not made or run.
+The failed fault is timing_cap_quarter. With C_T at a quarter, every hbm
+run stopped on the probe v(xdut.xtrg.xthy_g1), so hbm_hold gave no value
+rather than failing. The cause was the drawing, not the probe. C_T keeps
+its 12 fingers at a quarter of the width, so they are 5 um tall, and the
+band drew each body strip only 1 um above its fingers. The strips then
+stopped short of the band's top ring and of the resistors' VSS ends, the
+patched trigger failed LVS (`signoff extract signoff/sevrail.toml
+sevrail_trigger` on a patched copy: 25 NMOS in the layout against 14 in
+the schematic), and its netlist carried no schematic names. The band's
+strips now reach its top ring whatever the fingers' height, which leaves
+the nominal drawing unchanged (every polygon of the three GDS files
+compared equal). On the patched copy the trigger then matches, and
+`signoff sim signoff/sevrail.toml hbm --corner fast --samples 0 --at
+vdd=0,1.32 --at temp=-40,105` reads hbm_hold 424 to 462 ns, under 600 ns
+at every point (at tt, 27 C, unpowered it still reads 632 ns).
+
+Three changes then shortened the run. The model bench runs its decks up
+to four at a time, one single-threaded ngspice process each, so one
+corner takes about as long as its longest deck (model note, section 2).
+detect_tau runs with a 2 ns step limit in place of 0.5 ns and
+thyristor_hold with 20 ns in place of 5 ns: at tt, on the extracted cells,
+tau moved from 45.32 to 45.30 ns and the four holds by 0.3 % at most,
+while the two decks ran in 46 s and 113 s against about 160 s and 255 s
+(`signoff sim signoff/sevrail.toml detect_tau` and `thyristor_hold`, tt,
+one core, with the step limit changed in a copy of each run's deck). The
+three corners of the model bench then took 4.4 minutes together on 8
+cores (`signoff sim signoff/sevrail.toml model --corner tt,slow,fast
+--samples 0 -j 3`), and every model row stayed met. Last, `make signoff`
+runs the slice and the trigger first, then the macro and the network one
+after the other beside the main configuration (`make -j 2 -O`), so that
+their runs use the cores that the planted faults, one core each, leave
+idle.
+
+With the three changes and the trigger's start-up capacitor C_HN (design
+note on the network, section 5), `.ci/run` in a fresh clone of commit
+53096db, with an empty HOME and nothing beside it, exited 0 after 61.0
+minutes of wall time on this 8-core machine, with every configuration
+SIGNOFF PASS. It used 432 processor-minutes (25,851 s user and 99 s
+system, from /usr/bin/time around the run, which counts every waited-for
+child). signoff printed these times, with the two streams sharing the
+cores: the macro, 140 s of extraction, 1600 s of rows and 42 s for its
+fault; the network, 845 s of rows and 491 s for its faults; the main
+configuration, 2512 s of rows and 1025 s of faults (the fault
+kick_gate_grounded 806 s, against 2342 s before). The main
+configuration's rows and faults are the longest stream, about 59
+minutes. The run is still twice the 30-minute aim on 8 cores, and on a
+2-core machine of this speed the 432 processor-minutes would take about
+216 minutes, over CI's 120 (an estimate that was not run). The benches
+that carry the time are the main configuration's tlp, testmode, hbm,
+dip and cycle runs, 160 runs that averaged 49 to 75 s each on the *c*
+netlist in the run of 0be7002, and the macro's hbm, cdm and tlp on its
+flat *rc* netlist.

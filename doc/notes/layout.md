@@ -155,17 +155,18 @@ On the one-clamp drawing the rails and gate wiring cost 0.13 V at 1 A
 at slow, 105 C, 1.32 V), hbm_peak read 2.88 V at worst with resistance and
 cdm_on_rc 157 ps.
 
-On the macro (`signoff run signoff/sevrail_layout.toml`, *rc*) the rails
-cost more. function_rc reads 3.19 V at slow, 105 C, 1.32 V, against 2.65 V
+On the macro (`signoff run signoff/sevrail_layout.toml` in `.ci/run` of
+commit 53096db, *rc*) the rails cost more. function_rc reads 3.21 V at
+slow, 105 C, 1.32 V, against 2.65 V
 on the separately extracted trigger and slices with capacitance only
 (function, `signoff run signoff/sevrail.toml`), so the macro's rails and
-gate wiring take 0.54 V at 1 A where the one-clamp drawing took 0.13 V.
-hbm_peak reads 3.04 V at the same point (2.88 V on the one-clamp drawing)
-and cdm_on_rc 144 ps unpowered. The extracted netlist has one port point a
+gate wiring take 0.56 V at 1 A where the one-clamp drawing took 0.13 V.
+hbm_peak reads 3.06 V at the same point (2.88 V on the one-clamp drawing)
+and cdm_on_rc 143 ps unpowered. The extracted netlist has one port point a
 rail, at the pin labels, which lie on two TopMetal1 stripes at the seam
 below the trigger, so the current of the far slices runs the length of
 the stripes and across the seams from there. The hand figures of section 3
 were not redone for the macro, so the split between the stripes, the
-seams and the slices' straps is not known. The row holds with 0.11 V to
+seams and the slices' straps is not known. The row holds with 0.09 V to
 spare; a chip's bus that meets every stripe along the macro's edge would
 shorten those paths, which no run here covers.
