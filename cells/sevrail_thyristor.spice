@@ -111,9 +111,9 @@ XB2N  HOLD_N KB VSS  VSS  sg13_hv_nmos w=2u   l=0.6u ng=1
 * rails, so neither output device drives HOLD_N. A HOLD_N bus's capacitance
 * to VSS then held it low, every slice pulled its gate down and the network
 * drew 15.5 mA on a 1e6 V/s ramp (slow, -40 C). C_HN couples HOLD_N up
-* with the rail instead, 0.26 mA at fast, 105 C. One 20 um finger, 2 um
-* long, is what the VDD shelf has room for (design note on the network,
-* section 5). Once powered, XB2P holds HOLD_N at VDD.
+* with the rail instead, at most 0.28 mA (fast, 105 C, 1.08 V). One 20 um
+* finger, 2 um long, is what the VDD shelf has room for (design note on
+* the network, section 5). Once powered, XB2P holds HOLD_N at VDD.
 XCHN  VDD  HOLD_N VDD VDD sg13_hv_pmos w=20u  l=2u   ng=1
 
 * test input
