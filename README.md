@@ -93,7 +93,7 @@ trigger at one end of a line of four slices, with 0.25 ohm (at 27 C, 1.28
 times at 105 C) in each rail and 1 mm of 2 um Metal2 on TRIG and HOLD_N
 between neighbours, the stress at the far slice and the supply at the
 trigger's end (design note on the network). The rows read the far slice's
-own gate against its local rails.
+own gate against its local rails. Its verdict was SIGNOFF PASS.
 
 | Row | Limit | Worst | Netlist | Where |
 |---|---|---|---|---|

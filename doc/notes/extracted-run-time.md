@@ -219,3 +219,10 @@ that carry the time are the main configuration's tlp, testmode, hbm,
 dip and cycle runs, 160 runs that averaged 49 to 75 s each on the *c*
 netlist in the run of 0be7002, and the macro's hbm, cdm and tlp on its
 flat *rc* netlist.
+
+A last run in a fresh clone of commit 78e7743 (one comment changed in
+the thyristor netlist) also exited 0 with every configuration SIGNOFF
+PASS, after 59.3 minutes of wall time and 422 processor-minutes (25,206 s
+user and 94 s system). Its figures equal those of 53096db, apart from the
+macro's *rc* runs, whose cdm_on_rc read 145 ps against 143 ps and whose
+hbm_peak and function_rc moved in the fourth digit.
