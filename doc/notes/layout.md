@@ -70,29 +70,30 @@ match the drawn ones; total W, L and R_U's length are unchanged.
 The trigger keeps the shelves of the one-clamp drawing: a VDD shelf (C_D,
 MT, the VDD-bodied buffers and C_HN), mirrored, over a capacitor band (C_W
 and C_T in one row of fingers, with R_K, R_P and R_D turned beside them),
-and a logic shelf below with the wells on W and A and the small NMOS. Every
-terminal meets its track over the band, on Metal2 stubs and Metal4 risers.
-The resistors' stubs rise at the band's right end, beyond the logic shelf's
-stubs. The band's body strips run up to its top ring whatever the fingers'
-height, so a smaller C_T (the planted fault timing_cap_quarter) is drawn
-with its strips and the resistors' VSS ends still joined. The VDD shelf
-sets the trigger's width. A p+ ring on VSS runs on the outline, and the rails cross the
-trigger in the same stripes as two abutted slices. TM, TRIG and HOLD_N run
-across the whole width on Metal3, and their pins sit at the left edge.
+and a logic shelf below with the wells on W and A and the small NMOS.
+Every terminal meets its track over the band, on Metal2 stubs and Metal4
+risers. The resistors' stubs rise at the band's right end, beyond the
+logic shelf's stubs. The band's body strips run up to its top ring
+whatever the fingers' height, so a smaller C_T (the planted fault
+timing_cap_quarter) is drawn with its strips and the resistors' VSS ends
+still joined. The VDD shelf sets the trigger's width. A p+ ring on VSS
+runs on the outline, and the rails cross the trigger in the same stripes
+as two abutted slices. TM, TRIG and HOLD_N run across the whole width on
+Metal3, and their pins sit at the left edge.
 
 ### 1.3 Macro
 
 The macro references the slice cell four times and the trigger once. The
 slices form two mirrored pairs, one above the trigger and one below it
 (the lower pair mirrored in y), so that each slice's driver band faces the
-trigger. Neighbours in a pair share their side ring and VSS stripe. A slice
-ring and the trigger's ring stay 0.3 um apart, because their contacts lie on
-different grids; one pSD implant covers each seam and the stripes continue
-across it. TRIG and HOLD_N run on Metal4 from the trigger's tracks to each
-slice's tracks at free columns that the script finds within 10 um of
-their nominal place, with no router. The
-VDD and VSS pins lie on TopMetal1 stripes at the trigger's lower edge, TM
-at its left edge.
+trigger. Neighbours in a pair share their side ring and VSS stripe. A
+slice ring and the trigger's ring stay 0.3 um apart, because their
+contacts lie on different grids; one pSD implant covers each seam and the
+stripes continue across it. TRIG and HOLD_N run on Metal4 from the
+trigger's tracks to each slice's tracks at free columns that the script
+finds within 10 um of their nominal place, with no router. The VDD and VSS
+pins lie on TopMetal1 stripes at the trigger's lower edge, TM at its left
+edge.
 
 The three cells pass the kit's DRC deck, which holds LU.a and the
 wide-line spacing rules, and match their schematics in LVS and in the LEF

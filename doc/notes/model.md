@@ -38,11 +38,12 @@ model's threshold is the lower of the two paths' rates.
 
 ## 2. Parameters
 
-The command bench (model/bench.py, the bench model of signoff/sevrail.toml)
-runs these decks at each corner through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST. No result passes between benches or runs, and nothing is
-cached. The decks are independent, so the bench runs up to four of them at
-once, one single-threaded ngspice process each, the longest first. The bench prints the ramp threshold at its corner, and the
+The command bench (model/bench.py, the bench model of
+signoff/sevrail.toml) runs these decks at each corner through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST. No result passes between benches or
+runs, and nothing is cached. The decks are independent, so the bench runs
+up to four of them at once, one single-threaded ngspice process each, the
+longest first. The bench prints the ramp threshold at its corner, and the
 trigger's decks run again at each point of the map, outside CI
 (model/trigger.py, bench trigger of model/map.toml).
 

@@ -347,9 +347,10 @@ The trigger's width is set by its VDD shelf, and the compact macro had
 5.6 um of width left under 35,000 um2, so C_HN is one finger of 20 um by
 2 um beside XB2P (XCHN in the thyristor). The trigger grows to 174.92 um by
 70.08 um (12,258 um2) and the macro to 174.92 um by 198.52 um (34,725 um2).
-The macro's Metal4 feeds of TRIG and HOLD_N may now sit up to 10 um from
-their nominal place, since the shifted shelf moved the VDD via stack into
-the old 6 um window.
+With C_HN drawn, the Metal4 feed of HOLD_N to one upper slice found no
+free column within 6 um of its nominal place, where the trigger's TRIG
+riser, its shifted VDD via stack and the feeds already placed lay, so the
+script now searches up to 10 um either side.
 
 With C_HN drawn, `signoff run signoff/sevrail_network.toml` (*rc*) meets
 network_ramp_quiet at every point, at most 0.277 mA at fast, 105 C,
