@@ -64,9 +64,10 @@ test: check signoff
 # Block and whole-clamp benches at the corner crossings, outside CI. The
 # first call extracts the drawn clamp once for every bench and crossing, the
 # next two repeat the release benches on a stiff supply (0.1 ohm), hbm with
-# the longer run that its release figure needs. clamp_iv has no supply,
-# which signoff refuses at a corner that sets one, and the function row
-# covers the clamp at 1 A there.
+# the longer run that its release figure needs, and the last runs the far
+# HBM on the network with the trigger's pad decoupled, for its hold.
+# clamp_iv has no supply, which signoff refuses at a corner that sets one,
+# and the function row covers the clamp at 1 A there.
 CROSSINGS := fast_low,slow_fastpass,fast_slowpass
 CROSS_BENCHES := driver_kick detect_tau thyristor_hold thyristor_stiff hbm tlp testmode ramp leak cdm
 CROSS_LOG := build/crossings/crossings.log
@@ -78,6 +79,9 @@ crossings: layout
 	  --at rsup=0.1 --out build/crossings/stiff >> $(CROSS_LOG) 2>&1 || true
 	signoff sim benches/crossings.toml hbm --corner $(CROSSINGS) --samples 0 \
 	  --at rsup=0.1 --at trun=16e-6 --out build/crossings/stiff_hbm >> $(CROSS_LOG) 2>&1 || true
+	signoff sim benches/network.toml network_decap --corner $(CROSSINGS) --samples 0 \
+	  --at vdd=1.08,1.32 --at temp=-40,105 --at rsup=0.1,1 --at trun=8e-6 \
+	  --out build/crossings/decap >> $(CROSS_LOG) 2>&1 || true
 	if grep -qi 'not measured\|gave no value\|error' $(CROSS_LOG); then \
 	  cat $(CROSS_LOG); exit 1; fi
 	grep -E '^(row|[a-z_]+ (fast_low|slow_fastpass|fast_slowpass))' $(CROSS_LOG)
@@ -163,7 +167,8 @@ release-plot: layout
 
 # Network records, outside CI: the far HBM on the four-slice network, on
 # eight slices on one trigger and with the supply pad between slices 2 and
-# 3, the test mode through the network, and the largest ring segment that
+# 3, the test mode through the network, the far HBM with the trigger's pad
+# decoupled on four and on eight slices, and the largest ring segment that
 # keeps network_hbm_peak. Every call extracts the trigger and the slice
 # again. signoff sim exits 1 wherever a row is judged away from its own
 # corner, so a record fails only on a run that gave no figure.
@@ -183,8 +188,14 @@ network: layout
 	signoff sim benches/network.toml network_testmode $(NETWORK_RUN) $(NETWORK_FLAGS) \
 	  --at vdd=1.08,1.32 --at temp=-40,105 --at rsup=10,0.1 \
 	  --out $(NETWORK)/testmode >> $(NETWORK_LOG) 2>&1 || true
+	signoff sim benches/network.toml network_decap $(NETWORK_RUN) $(NETWORK_FLAGS) \
+	  --at vdd=1.08,1.32 --at temp=-40,105 --at rsup=0.1,0.3,1 --at trun=8e-6 \
+	  --out $(NETWORK)/decap >> $(NETWORK_LOG) 2>&1 || true
+	signoff sim benches/network.toml network_eight_decap $(NETWORK_RUN) $(NETWORK_FLAGS) \
+	  --at vdd=1.08,1.32 --at temp=-40,105 --at rsup=0.3 --at trun=8e-6 \
+	  --out $(NETWORK)/eight_decap >> $(NETWORK_LOG) 2>&1 || true
 	if grep -qi 'not measured\|gave no value\|error' $(NETWORK_LOG); then cat $(NETWORK_LOG); exit 1; fi
-	grep -E '^network_(hbm|eight|midsupply|testmode) ' $(NETWORK_LOG)
+	grep -E '^network_(hbm|eight|midsupply|testmode|decap|eight_decap) ' $(NETWORK_LOG)
 	$(PYTHON) benches/network_rseg.py --config signoff/sevrail_network.toml --out $(NETWORK)/rseg \
 	  $(NETWORK_FLAGS)
 

@@ -26,10 +26,16 @@ let trig_near = v(trig1) - v(vss1)
 meas tran trig_near_v max trig_near from=$tstress to=5.1u
 
 * TRIG's lag from the trigger to the far kick, at 0.5 V
+* With the trigger's pad decoupled TRIG may stay under 0.5 V at the trigger,
+* and then no lag is printed.
+let t_trig_near = 0
+let t_trig_far = 0
 meas tran t_trig_near when trig_near=0.5 rise=1 from=$tstress
 meas tran t_trig_far when trig_far=0.5 rise=1 from=$tstress
-let trig_lag_ps = (t_trig_far - t_trig_near)*1e12
-echo "trig_lag_ps = $&trig_lag_ps"
+if t_trig_near gt 0 and t_trig_far gt 0
+  let trig_lag_ps = (t_trig_far - t_trig_near)*1e12
+  echo "trig_lag_ps = $&trig_lag_ps"
+end
 
 * far gate margin 600 ns into the stress, less |Vtp|
 meas tran margin_600_v find margin at=5.6u
