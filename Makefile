@@ -11,8 +11,8 @@ HBM_RUN := build/signoff/sevrail.sim.hbm/spec/hbm
 setup:
 	bash scripts/setup
 
-# layout of the slice, the trigger and the macro from the cell netlists, and their abstracts
-DRAWN := sevrail sevrail_slice sevrail_trigger
+# layout of the slice, the trigger, the sense cell and the macro from the cell netlists, and their abstracts
+DRAWN := sevrail sevrail_slice sevrail_trigger sevrail_sense
 
 layout:
 	$(PYTHON) layout/sevrail.py --cells cells --out build/gds

@@ -1,7 +1,7 @@
 # ==========================================================================
-# sevrail.py : layout of the sevrail slice, trigger and macro
+# sevrail.py : layout of the sevrail slice, trigger, sense and macro
 # ==========================================================================
-"""Draws sevrail_slice, sevrail_trigger and the macro sevrail from the cell netlists into three GDS files."""
+"""Draws sevrail_slice, sevrail_trigger, sevrail_sense and the macro sevrail from the cell netlists into four GDS files."""
 
 import argparse
 import os
@@ -619,6 +619,107 @@ def draw_trigger(pcells, devices, pair_stripes, pair_width):
 
 
 # --------------------------------------------------------------------------
+# Sense: R_S and the inverter's NMOS beside one n-well of PMOS
+# --------------------------------------------------------------------------
+# The PMOS stand in one row inside an n+ ring, gate bars below as on a
+# shelf, and their drain stubs and gate risers meet Metal3 tracks over the
+# upper ends of the fingers. R_S and XSIN lie in the substrate between the
+# outline ring and the well, their VSS ends on Metal1 to the outline ring.
+# The stripes keep the x of a slice's left stripes, so that a sense cell
+# placed above or below a slice continues its rails.
+SENSE_WELL = ["XSIP", "XSPU", "XSC"]
+SENSE_TRACKS = [("TRIG", 1.0), ("SN", 0.6), ("SD", 0.6)]      # top to bottom
+SUBSTRATE_GAP = 0.6      # outline ring to R_S, R_S to the NMOS's riser
+STRIPE_END = 2.0         # a stripe stops short of an outline it does not share
+
+
+def draw_sense(pcells, devices, slice_stripes):
+    cell = gdstk.Cell("sevrail_sense")
+    tall = max(devices[name].um("w") / devices[name].fingers for name in SENSE_WELL)
+    span = sum(width for _, width in SENSE_TRACKS) + SPACE * (len(SENSE_TRACKS) - 1)
+    y_ring = EDGE_RING + NW_GAP + NW_EDGE
+    oy = y_ring + OY
+    y_tie = oy + max(tall + 1.0, span + 0.9)      # the n ring's top side; the tracks clear the gate bars
+
+    # R_S turned so that an end faces the tracks
+    resistor = pcells.place(cell, devices["XSR"], 0, 0)
+    (bx1, by1), (bx2, by2) = resistor.bounding_box()
+    if max(p.bounding_box()[1][1] for p in resistor.get_polygons(layer=8, datatype=0)) < (by1 + by2) / 2:
+        resistor.rotation = 3.141592653589793
+        (bx1, by1), (bx2, by2) = resistor.bounding_box()
+    resistor.origin = (EDGE_RING + SUBSTRATE_GAP - bx1, y_ring - by1)
+    res_right, res_top = EDGE_RING + SUBSTRATE_GAP + bx2 - bx1, y_ring + by2 - by1
+    height = snap(max(y_tie + RING, res_top) + NW_EDGE + NW_GAP + EDGE_RING)
+
+    # inverter NMOS, its source up to the outline ring
+    nmos = devices["XSIN"]
+    reach = height - EDGE_RING / 2 - oy - nmos.um("w") / nmos.fingers
+    right, stubs = draw_mos(cell, pcells, nmos, res_right + SUBSTRATE_GAP, oy, reach, "VSS")
+
+    # PMOS in one n+ ring, body strips up to its top side
+    x_ring = right + 2 * NW_EDGE
+    cursor = x_ring + RING + 0.5
+    for device in (devices[name] for name in SENSE_WELL):
+        right, new = draw_mos(cell, pcells, device, cursor, oy, y_tie - oy - device.um("w") / device.fingers, "VDD")
+        stubs, cursor = stubs + new, right + DEVICE_GAP
+    x_end = right + 1.0 + RING
+    ring(cell, "n", x_ring, y_ring, x_end, y_tie + RING, RING)
+    rect(cell, NWELL, x_ring - NW_EDGE, y_ring - NW_EDGE, x_end + NW_EDGE, y_tie + RING + NW_EDGE)
+    width = snap(x_end + NW_EDGE + NW_GAP + EDGE_RING)
+
+    # R_S ends: SD rises from the highest, VSS runs to the nearer outline side
+    ends = [p.bounding_box() for p in resistor.get_polygons(layer=8, datatype=0)]
+    highest = max(box[1][1] for box in ends)
+    rising = max((box for box in ends if box[1][1] > highest - 0.1), key=lambda box: box[0][0])
+    (sx1, sy1), (sx2, sy2) = rising
+    (vx1, vy1), (vx2, vy2) = next(box for box in ends if box != rising)
+    x, y = (sx1 + sx2) / 2, (sy1 + sy2) / 2
+    rect(cell, VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    stubs.append(Stub("SD", x, y - 0.15, pad=0.3))
+    if vy1 + vy2 > height:
+        rect(cell, METAL[1], vx1, vy1, vx2, height - EDGE_RING / 2)
+    else:
+        rect(cell, METAL[1], vx1, EDGE_RING / 2, vx2, vy2)
+
+    # tracks over the fingers, TRIG across the whole width
+    y, tracks = y_tie - 0.3, {}
+    for net, track_width in SENSE_TRACKS:
+        tracks[net] = (y - track_width, y)
+        y -= track_width + SPACE
+    for net, (y1, y2) in tracks.items():
+        ends = [x for s in stubs if s.net == net for x in (s.x - s.width / 2 - 0.3, s.x + s.width / 2 + 0.3)]
+        rect(cell, METAL[3], 0 if net == "TRIG" else min(ends), y1, width if net == "TRIG" else max(ends), y2)
+    for stub in stubs:
+        y1, y2 = tracks[stub.net]
+        x1, x2 = stub.x - stub.width / 2, stub.x + stub.width / 2
+        low_y, high_y = (stub.y, y2) if stub.y < y1 else (y1, stub.y + stub.pad)
+        rect(cell, METAL[stub.level], x1, low_y, x2, high_y)
+        if stub.level == 2:
+            via_column(cell, 2, stub.x, y1 + 0.05, y2 - 0.05)
+        else:
+            via_array(cell, 3, x1, y1, x2, y2)
+
+    # rails: a slice's stripes, VDD down to the n ring's lower side
+    stripes = [(net, x1, min(x2, width - STRIPE_END)) for net, x1, x2 in slice_stripes if x1 < width - STRIPE_END - 2.0]
+    patches = [(max(x1, x_ring + RING), min(x2, x_end - RING)) for net, x1, x2 in stripes if net == "VDD"]
+    patches = [(max(a, (a + b) / 2 - 2.0), min(b, (a + b) / 2 + 2.0)) for a, b in patches if b - a > 1.0]
+    if not patches or {net for net, _, _ in stripes} != {"VDD", "VSS"}:
+        raise ValueError(f"sevrail_sense: {width:.2f} um leaves no VDD stripe over the n ring")
+    for a, b in patches:
+        stack(cell, 1, 5, a, y_ring, b, y_ring + RING)
+    rails(cell, stripes, width, height)
+    ring(cell, "p", 0.03, 0.03, width - 0.03, height - 0.03, EDGE_RING - 0.06, flush=True)
+    rect(cell, TGO, TGO_INSET, TGO_INSET, width - TGO_INSET, height - TGO_INSET)
+
+    # ports
+    label(cell, 3, 1.0, sum(tracks["TRIG"]) / 2, "TRIG", half=0.25)
+    for net in ("VDD", "VSS"):
+        label(cell, 6, sum(next(s for s in stripes if s[0] == net)[1:]) / 2, height / 2, net, half=1.0)
+    pcells.check("sevrail_sense", devices)
+    return cell
+
+
+# --------------------------------------------------------------------------
 # Macro: the trigger between two mirrored pairs of slices, and main
 # --------------------------------------------------------------------------
 def draw_macro(slice_cell, piece, trigger, info):
@@ -680,9 +781,10 @@ def main():
     pair = stripes[:-1] + [("VSS", stripes[-1][1], shifted[0][2])] + shifted[1:]
     trigger, info = draw_trigger(pcells, block_devices(cells, "sevrail_trigger"), pair, 2 * width - EDGE_RING)
     macro = draw_macro(slice_cell, piece, trigger, info)
+    sense = draw_sense(pcells, cells["sevrail_sense"]["devices"], stripes)
 
     os.makedirs(args.out, exist_ok=True)
-    for cell in (slice_cell, trigger, macro):
+    for cell in (slice_cell, trigger, macro, sense):
         library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
         library.write_gds(os.path.join(args.out, cell.name + ".gds"))

@@ -35,6 +35,7 @@ PORTS = {
     "sevrail_slice":   RAILS + [("TRIG", "INPUT", "SIGNAL"), ("HOLD_N", "INPUT", "SIGNAL")],
     "sevrail_trigger": RAILS + [("TM", "INPUT", "SIGNAL"), ("TRIG", "OUTPUT", "SIGNAL"),
                                 ("HOLD_N", "OUTPUT", "SIGNAL")],
+    "sevrail_sense":   RAILS + [("TRIG", "OUTPUT", "SIGNAL")],
 }
 
 
