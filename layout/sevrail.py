@@ -701,12 +701,14 @@ def draw_sense(pcells, devices, slice_stripes):
 
     # rails: a slice's stripes, VDD down to the n ring's lower side
     stripes = [(net, x1, min(x2, width - STRIPE_END)) for net, x1, x2 in slice_stripes if x1 < width - STRIPE_END - 2.0]
-    patches = [(max(x1, x_ring + RING), min(x2, x_end - RING)) for net, x1, x2 in stripes if net == "VDD"]
-    patches = [(max(a, (a + b) / 2 - 2.0), min(b, (a + b) / 2 + 2.0)) for a, b in patches if b - a > 1.0]
-    if not patches or {net for net, _, _ in stripes} != {"VDD", "VSS"}:
-        raise ValueError(f"sevrail_sense: {width:.2f} um leaves no VDD stripe over the n ring")
-    for a, b in patches:
-        stack(cell, 1, 5, a, y_ring, b, y_ring + RING)
+    if [net for net, _, _ in stripes][:2] != ["VSS", "VDD"]:
+        raise ValueError(f"sevrail_sense: {width:.2f} um leaves no room for a VDD stripe")
+    for net, x1, x2 in stripes:
+        a, b = max(x1, x_ring + RING), min(x2, x_end - RING)
+        if net == "VDD" and b - a < 1.0:
+            raise ValueError(f"sevrail_sense: the VDD stripe at {x1:.2f} um misses the n ring")
+        if net == "VDD":
+            stack(cell, 1, 5, max(a, (a + b) / 2 - 2.0), y_ring, min(b, (a + b) / 2 + 2.0), y_ring + RING)
     rails(cell, stripes, width, height)
     ring(cell, "p", 0.03, 0.03, width - 0.03, height - 0.03, EDGE_RING - 0.06, flush=True)
     rect(cell, TGO, TGO_INSET, TGO_INSET, width - TGO_INSET, height - TGO_INSET)
