@@ -2,14 +2,15 @@
 
 ## 1. Structure
 
-layout/sevrail.py draws three cells from the cell netlists, every device a
+layout/sevrail.py draws four cells from the cell netlists, every device a
 kit PCell made through KLayout's Python module with the w, l, ng and b of
 its line, and `make layout` writes build/gds/sevrail_slice.gds,
-build/gds/sevrail_trigger.gds and build/gds/sevrail.gds with their LEF
-abstracts under build/lef/. The script counts the fingers and width it
-places of every device of the slice's blocks (sevrail_driver,
-sevrail_clamp) and of the trigger's (sevrail_detect, sevrail_thyristor),
-and stops unless each is drawn exactly once.
+build/gds/sevrail_trigger.gds, build/gds/sevrail_sense.gds and
+build/gds/sevrail.gds with their LEF abstracts under build/lef/. The script
+counts the fingers and width it places of every device of the slice's
+blocks (sevrail_driver, sevrail_clamp), of the trigger's (sevrail_detect,
+sevrail_thyristor) and of the sense cell, and stops unless each is drawn
+exactly once.
 
 The floor plan was set before the devices were drawn. The table gives each
 cell's outline and budget; the figures are sevrail_slice.area_um2,
@@ -102,6 +103,66 @@ tests/faults/clamp_finger_off_bus.patch stops the rows' gate bar one finger
 short; LVS then fails on the macro with four floating gates
 (`make layout` and `signoff run signoff/sevrail_layout.toml --only lvs` on a
 patched copy).
+
+### 1.4 Sense cell
+
+The sense cell is drawn from cells/sevrail_sense.spice, whose devices the
+script reads directly because the cell has no blocks. A p+ ring on VSS, 0.5 um wide, lies on the
+outline. The three hv PMOS, whose bodies are all on VDD, stand in one row
+in a single n-well inside an n+ ring on VDD (XSIP, then XSPU, then XSC),
+with their gate bars below the fingers as on the trigger's shelves. R_S
+(XSR) and the inverter's NMOS (XSIN) lie in the substrate left of the well,
+inside the outline ring, which is the substrate tie for LU.b. R_S is turned
+over when its bends leave both ends at the bottom, so that an end faces the
+tracks. Its VSS end and the source of XSIN reach the outline ring on
+Metal1.
+
+SD, SN and TRIG run on Metal3 tracks over the upper ends of the PMOS
+fingers. Drain strips reach them on Metal2 stubs and gate bars on Metal4
+risers. TRIG touches only the pull-up's p+ drains and metal, and its track
+spans the whole width of the cell. The rails are vertical stripes on
+Metal5 and TopMetal1 at the x of a slice's left stripes, VSS from 0 to
+10 um and VDD from 13 um to 2 um short of the right edge. A sense cell
+placed above or below a slice with their left edges aligned therefore
+continues the slice's VSS edge stripe and its left VDD stripe. The VSS
+stripe meets the outline ring through via stacks at the top and bottom
+edges, and the VDD stripe meets the lower side of the n+ ring through a
+4 um via stack.
+
+Every position follows from the w, l, ng and b of the devices. The height
+is set by the tallest PMOS finger or by R_S, whichever is taller, and the
+width by the fingers in the row. The script stops if the cell grows too
+narrow for a VDD stripe over the n+ ring. The table gives the pins for the
+first-cut sizes.
+
+| Pin | Layer | Place |
+|---|---|---|
+| VDD | TopMetal1 | VDD stripe, x from 13 to 30.11 um, full height |
+| VSS | TopMetal1 | VSS stripe, x from 0 to 10 um, full height |
+| TRIG | Metal3 | full-width track, y from 13.47 to 14.47 um, label at the left edge |
+
+The cell has no configuration of its own yet. Its figures come from
+`signoff run CONFIG --only drc,lvs,pex,lef -j 2` on a configuration of kind
+analog written like signoff/sevrail_slice.toml, with the same three
+corners, sevrail_sense alone with its layout, LEF, schematic
+cells/sevrail_sense.spice and parasitics = "rc", and an area row on
+sevrail_sense.area_um2 with a maximum of 1,500 um2. Both size sets in the
+table below pass DRC with no violation, match in LVS (5 devices and
+3 ports) and pass the LEF check. Magic's resistance extraction runs on the
+cell in about a second, and the first cut carries 52.3 fF of wiring
+capacitance.
+
+| Sizes | Outline (um) | Area (um2) | Budget (um2) |
+|---|---|---|---|
+| first cut, XSC 20 um in 2 fingers, XSPU 30 um in 3, R_S b = 3 | 32.11 x 16.94 | 544 | 1,500 |
+| XSC 30 um in 3 fingers, XSPU 40 um in 4, R_S b = 5 | 39.73 x 16.94 | 673 | 1,500 |
+
+The same checks passed on scratch copies of the netlist with R_S straight,
+with b = 2 and with b = 4 at l = 20 um (32.79 x 25.30 um), with R_S
+straight at l = 30 um (30.07 x 34.16 um), with XSC in fingers of 20 um
+(32.11 x 26.94 um), with two-finger inverter devices, and with XSC 40 um in
+4 fingers, XSPU 60 um in 6 and R_S b = 7 (48.23 x 16.94 um). No drawing
+error came up in these runs.
 
 ## 2. Gate lag to the farthest finger
 
