@@ -636,7 +636,13 @@ STRIPE_END = 2.0         # a stripe stops short of an outline it does not share
 def draw_sense(pcells, devices, slice_stripes):
     cell = gdstk.Cell("sevrail_sense")
     tall = max(devices[name].um("w") / devices[name].fingers for name in SENSE_WELL)
-    span = sum(width for _, width in SENSE_TRACKS) + SPACE * (len(SENSE_TRACKS) - 1)
+
+    # A gate or drain on a rail, as a planted fault draws it, gets a track of
+    # its own above the others, where no riser of another net reaches.
+    stubbed = {net for device in devices.values() if device.model != "rhigh" for net in
+               {device.terminals["g"]} | {device.terminals["d"], device.terminals["s"]} - {device.terminals["b"]}}
+    sense_tracks = [(net, 0.6) for net in sorted(stubbed & {"VDD", "VSS"})] + SENSE_TRACKS
+    span = sum(width for _, width in sense_tracks) + SPACE * (len(sense_tracks) - 1)
     y_ring = EDGE_RING + NW_GAP + NW_EDGE
     oy = y_ring + OY
     y_tie = oy + max(tall + 1.0, span + 0.9)      # the n ring's top side; the tracks clear the gate bars
@@ -666,8 +672,11 @@ def draw_sense(pcells, devices, slice_stripes):
     ring(cell, "n", x_ring, y_ring, x_end, y_tie + RING, RING)
     rect(cell, NWELL, x_ring - NW_EDGE, y_ring - NW_EDGE, x_end + NW_EDGE, y_tie + RING + NW_EDGE)
     width = snap(x_end + NW_EDGE + NW_GAP + EDGE_RING)
+    stripes = [(net, x1, min(x2, width - STRIPE_END)) for net, x1, x2 in slice_stripes if x1 < width - STRIPE_END - 2.0]
+    if [net for net, _, _ in stripes][:2] != ["VSS", "VDD"]:
+        raise ValueError(f"sevrail_sense: {width:.2f} um leaves no room for a VDD stripe")
 
-    # R_S ends: SD rises from the highest, VSS runs to the nearer outline side
+    # R_S ends: the highest rises to its track, VSS runs to the nearer outline side
     ends = [p.bounding_box() for p in resistor.get_polygons(layer=8, datatype=0)]
     highest = max(box[1][1] for box in ends)
     rising = max((box for box in ends if box[1][1] > highest - 0.1), key=lambda box: box[0][0])
@@ -675,19 +684,27 @@ def draw_sense(pcells, devices, slice_stripes):
     (vx1, vy1), (vx2, vy2) = next(box for box in ends if box != rising)
     x, y = (sx1 + sx2) / 2, (sy1 + sy2) / 2
     rect(cell, VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    stubs.append(Stub("SD", x, y - 0.15, pad=0.3))
+    stubs.append(Stub(devices["XSR"].terminals["p"], x, y - 0.15, pad=0.3))
     if vy1 + vy2 > height:
         rect(cell, METAL[1], vx1, vy1, vx2, height - EDGE_RING / 2)
     else:
         rect(cell, METAL[1], vx1, EDGE_RING / 2, vx2, vy2)
 
-    # tracks over the fingers, TRIG across the whole width
+    # tracks over the fingers, TRIG across the whole width, a rail's track up to its stripe
     y, tracks = y_tie - 0.3, {}
-    for net, track_width in SENSE_TRACKS:
+    for net, track_width in sense_tracks:
         tracks[net] = (y - track_width, y)
         y -= track_width + SPACE
     for net, (y1, y2) in tracks.items():
         ends = [x for s in stubs if s.net == net for x in (s.x - s.width / 2 - 0.3, s.x + s.width / 2 + 0.3)]
+        for a, b in ((max(x1, 0.6), min(x2, width - 0.6)) for n, x1, x2 in stripes[:2] if n == net):
+            risers = [(s.x - s.width / 2 - 0.3, s.x + s.width / 2 + 0.3) for s in stubs if s.level == 4]
+            free = [x for x in (a + 0.5 * i for i in range(int((b - a - 2.0) / 0.5) + 1))
+                    if all(x2 < x or x1 > x + 2.0 for x1, x2 in risers)]
+            if not free:
+                raise ValueError(f"sevrail_sense: no room for the {net} track's via stack")
+            stack(cell, 3, 5, free[0], y1, free[0] + 2.0, y2)
+            ends += [free[0], free[0] + 2.0]
         rect(cell, METAL[3], 0 if net == "TRIG" else min(ends), y1, width if net == "TRIG" else max(ends), y2)
     for stub in stubs:
         y1, y2 = tracks[stub.net]
@@ -700,9 +717,6 @@ def draw_sense(pcells, devices, slice_stripes):
             via_array(cell, 3, x1, y1, x2, y2)
 
     # rails: a slice's stripes, VDD down to the n ring's lower side
-    stripes = [(net, x1, min(x2, width - STRIPE_END)) for net, x1, x2 in slice_stripes if x1 < width - STRIPE_END - 2.0]
-    if [net for net, _, _ in stripes][:2] != ["VSS", "VDD"]:
-        raise ValueError(f"sevrail_sense: {width:.2f} um leaves no room for a VDD stripe")
     for net, x1, x2 in stripes:
         a, b = max(x1, x_ring + RING), min(x2, x_end - RING)
         if net == "VDD" and b - a < 1.0:

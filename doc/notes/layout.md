@@ -129,6 +129,13 @@ stripe meets the outline ring through via stacks at the top and bottom
 edges, and the VDD stripe meets the lower side of the n+ ring through a
 4 um via stack.
 
+A gate or drain tied to a rail, as the planted fault on the pull-up's gate
+draws it, gets a Metal3 track of its own above the others, with a 2 um via
+stack up to its stripe. No riser of another net reaches that high. The
+stack's first place, in the middle of the VSS stripe, put its Via3 over
+the gate riser of XSIN when that gate was tied to VSS, and DRC failed on
+V3.a and V3.b. The script now puts the stack where no Metal4 riser runs.
+
 Every position follows from the w, l, ng and b of the devices. The height
 is set by the tallest PMOS finger or by R_S, whichever is taller, and the
 width by the fingers in the row. The script stops if the cell grows too
@@ -161,8 +168,8 @@ The same checks passed on scratch copies of the netlist with R_S straight,
 with b = 2 and with b = 4 at l = 20 um (32.79 x 25.30 um), with R_S
 straight at l = 30 um (30.07 x 34.16 um), with XSC in fingers of 20 um
 (32.11 x 26.94 um), with two-finger inverter devices, and with XSC 40 um in
-4 fingers, XSPU 60 um in 6 and R_S b = 7 (48.23 x 16.94 um). No drawing
-error came up in these runs.
+4 fingers, XSPU 60 um in 6 and R_S b = 7 (48.23 x 16.94 um), and with the
+gate of XSPU on VDD, the gate of XSIN on VSS or the drain of XSIP on VSS.
 
 ## 2. Gate lag to the farthest finger
 
