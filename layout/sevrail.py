@@ -677,6 +677,8 @@ def draw_sense(pcells, devices, slice_stripes):
         raise ValueError(f"sevrail_sense: {width:.2f} um leaves no room for a VDD stripe")
 
     # R_S ends: the highest rises to its track, VSS runs to the nearer outline side
+    if devices["XSR"].terminals["n"] != "VSS":
+        raise ValueError("sevrail_sense: R_S must end on VSS")
     ends = [p.bounding_box() for p in resistor.get_polygons(layer=8, datatype=0)]
     highest = max(box[1][1] for box in ends)
     rising = max((box for box in ends if box[1][1] > highest - 0.1), key=lambda box: box[0][0])
@@ -700,7 +702,7 @@ def draw_sense(pcells, devices, slice_stripes):
         for a, b in ((max(x1, 0.6), min(x2, width - 0.6)) for n, x1, x2 in stripes[:2] if n == net):
             risers = [(s.x - s.width / 2 - 0.3, s.x + s.width / 2 + 0.3) for s in stubs if s.level == 4]
             free = [x for x in (a + 0.5 * i for i in range(int((b - a - 2.0) / 0.5) + 1))
-                    if all(x2 < x or x1 > x + 2.0 for x1, x2 in risers)]
+                    if all(right < x or left > x + 2.0 for left, right in risers)]
             if not free:
                 raise ValueError(f"sevrail_sense: no room for the {net} track's via stack")
             stack(cell, 3, 5, free[0], y1, free[0] + 2.0, y2)
