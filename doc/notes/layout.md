@@ -107,8 +107,8 @@ patched copy).
 ### 1.4 Sense cell
 
 The sense cell is drawn from cells/sevrail_sense.spice, whose devices the
-script reads directly because the cell has no blocks. A p+ ring on VSS, 0.5 um wide, lies on the
-outline. The three hv PMOS, whose bodies are all on VDD, stand in one row
+script reads directly because the cell has no blocks. A p+ ring on VSS,
+0.5 um wide, lies on the outline. The three hv PMOS, whose bodies are all on VDD, stand in one row
 in a single n-well inside an n+ ring on VDD (XSIP, then XSPU, then XSC),
 with their gate bars below the fingers as on the trigger's shelves. R_S
 (XSR) and the inverter's NMOS (XSIN) lie in the substrate left of the well,
