@@ -4,6 +4,7 @@ sevrail network_cdm: 3 V, 100 ps step through 10 ohm on the far pad pair
 * ==========================================================================
 .include ../cells/sevrail_trigger.spice
 .include ../cells/sevrail_slice.spice
+.include ../cells/sevrail_sense.spice
 .param rsup  = 10
 .param rfix  = {rsup}
 .param rseg  = 0.25

@@ -4,6 +4,7 @@ sevrail network_hbm: 1.5 kV HBM on the far slice's pad pair
 * ==========================================================================
 .include ../cells/sevrail_trigger.spice
 .include ../cells/sevrail_slice.spice
+.include ../cells/sevrail_sense.spice
 .param rsup  = 10
 .param rfix  = {rsup}
 .param rseg  = 0.25

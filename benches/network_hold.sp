@@ -4,6 +4,7 @@ sevrail network_hold: far HBM to 700 ns, zapped pad and far gate hold
 * ==========================================================================
 .include ../cells/sevrail_trigger.spice
 .include ../cells/sevrail_slice.spice
+.include ../cells/sevrail_sense.spice
 .param rsup  = 10
 .param rfix  = {rsup}
 .param rseg  = 0.25

@@ -4,6 +4,7 @@ sevrail network_kick: far HBM edge, far slice's kicked gate
 * ==========================================================================
 .include ../cells/sevrail_trigger.spice
 .include ../cells/sevrail_slice.spice
+.include ../cells/sevrail_sense.spice
 .param rsup  = 10
 .param rfix  = {rsup}
 .param rseg  = 0.25

@@ -4,6 +4,7 @@ sevrail network_midsupply: far HBM, supply pad between slices 2 and 3
 * ==========================================================================
 .include ../cells/sevrail_trigger.spice
 .include ../cells/sevrail_slice.spice
+.include ../cells/sevrail_sense.spice
 .param rsup  = 10
 .param rfix  = {rsup}
 .param rseg  = 0.25

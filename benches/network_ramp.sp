@@ -4,6 +4,7 @@ sevrail network_ramp: power-up ramp of the four-slice network, peak supply curre
 * ==========================================================================
 .include ../cells/sevrail_trigger.spice
 .include ../cells/sevrail_slice.spice
+.include ../cells/sevrail_sense.spice
 .param rate  = 1e6
 .param rsup  = 10
 .param rfix  = {rsup}

@@ -25,6 +25,29 @@ if t_turn_on eq 0
 end
 echo "t_hold_ns = $&t_hold_ns"
 
+* TRIG after the reset, the higher of the trigger's and the far kick's
+* Read from the reset, or from 300 ns (7 detector time constants) after the
+* stress where the thyristor reset earlier, so the stress's own TRIG and the
+* sense cells' lift are out. A pair that never reset is read over the last
+* 2 us.
+let t_after = t_reset
+let t_quiet = $tend + 3e-7
+if t_after lt t_quiet
+  let t_after = t_quiet
+end
+if t_after gt $ttail
+  let t_after = $ttail
+end
+let trig_near_rest = v(trig1) - v(vss1)
+let trig_far_rest = v(trigfar) - v(vssfar)
+meas tran trig_near_after_v max trig_near_rest from=$&t_after to=$tstop
+meas tran trig_far_after_v max trig_far_rest from=$&t_after to=$tstop
+let trig_after_v = trig_near_after_v
+if trig_far_after_v gt trig_after_v
+  let trig_after_v = trig_far_after_v
+end
+echo "trig_after_v = $&trig_after_v"
+
 * release, the last falling crossing of 10 uA in the supply current
 let isup = i(vsense)
 let t_fall = $tstop

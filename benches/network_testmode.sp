@@ -4,6 +4,7 @@ sevrail network_testmode: tester pulse on TM, sink current and far release
 * ==========================================================================
 .include ../cells/sevrail_trigger.spice
 .include ../cells/sevrail_slice.spice
+.include ../cells/sevrail_sense.spice
 .param rsup  = 10
 .param rfix  = {rsup}
 .param rseg  = 0.25
