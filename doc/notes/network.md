@@ -6,7 +6,10 @@ The network bench (benches/network.inc) places the trigger beside slice 1
 at the first supply pad pair and three more slices along the core ring, one
 beside each further pad pair, with slice 4 the far slice. The elements
 between neighbouring slices are listed below. The trigger abuts slice 1, so
-TRIG and HOLD_N reach the far slice through three bus segments.
+TRIG and HOLD_N reach the far slice through three bus segments. A sense
+cell is placed beside slices 2, 3 and 4. The figures of sections 2 to 5
+were run before the sense cells were placed, and the design note on the
+sense cell gives the rows with them.
 
 | Element | Value at 27 C | Model |
 |---|---|---|
