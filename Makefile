@@ -43,10 +43,11 @@ check:
 	$(PYTHON) -m unittest discover -s tables -p 'test_*.py'
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# sign-off, whole: the drawn cells, then the compact macro and the network
-# beside every row of the main configuration. The two streams share the
-# cores, so the macro's and the network's runs fill the cores that the
-# planted faults, one core each, leave idle.
+# sign-off, whole: the drawn cells, then the compact macro, the network and
+# the sense cell beside every row of the main configuration. The two
+# streams share the cores, so the macro's, the network's and the sense
+# cell's runs fill the cores that the planted faults, one core each, leave
+# idle.
 signoff: layout
 	signoff run signoff/sevrail_slice.toml
 	signoff run signoff/sevrail_trigger.toml
@@ -55,6 +56,7 @@ signoff: layout
 signoff-macro-network:
 	signoff run signoff/sevrail_layout.toml
 	signoff run signoff/sevrail_network.toml
+	signoff run signoff/sevrail_sense.toml
 
 signoff-rows:
 	signoff run $(CONFIG)

@@ -67,4 +67,4 @@ Xtrg7f trig7   trigfar vss7    vssfar  network_wire
 Xhld7f hold7   holdfar vss7    vssfar  network_wire
 Vifar  vddfar  vddpin  0
 XFAR   vddpin  vssfar  trigfar holdfar sevrail_slice
-XSNF   vddpin  vssfar  trigfar sevrail_sense
+XSN8   vddpin  vssfar  trigfar sevrail_sense
