@@ -660,3 +660,94 @@ the schematic.
        signoff/sevrail_network.toml`` (1e5 and 1e6 V/s, 1.08 and 1.32 V,
        -40 and 105 C, every corner, *rc*): at most 0.277 mA at fast, 105
        C, 1.08 V, 1e6 V/s.
+
+8. Review of the network on a decoupled supply
+----------------------------------------------
+
+D1 was found on the landed schematic cells with the network's own topology
+and a supply at the trigger's pad that sinks as well as sources. The plan
+of the sense cell was then read against the specification, the landed
+cells and the device tables by hand calculation, and S1 to S4 are the
+estimates of that reading, except where a run is named. In the Covering
+run column, figures marked *rc* come from the trigger, slices and sense
+cells extracted with wiring resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covering run
+   * - D1
+     - A far 1.5 kV HBM on the four-slice network with the trigger's pad
+       decoupled. The trigger's rail barely moves, TRIG at the trigger
+       peaks at 0.18 to 0.45 V and the thyristor never sets. The far
+       slices turn on from their own kicks only and let go before 600 ns:
+       the far gate's margin less V_tp reads -0.854 V at slow, -40 C,
+       1.08 V behind 0.3 ohm and -0.083 V at slow, 105 C, 1.32 V behind
+       1 ohm (network_decap on the cells without sense cells, *rc*).
+     - serious
+     - TRIG is a wired-OR bus. A sense cell beside every slice that does
+       not abut the trigger lifts it on a fast rise of its own rail, and
+       the trigger's thyristor then holds every slice (design note on the
+       sense cell; design note on the network, section 6).
+     - Own rows network_decap_hold_margin and network_decap_peak of
+       ``signoff run signoff/sevrail_network.toml`` (every corner, 1.08
+       and 1.32 V, -40 and 105 C, behind 0.1 and 1 ohm, *rc*): margin at
+       least 0.276 V (slow, -40 C, 1.08 V, 1 ohm), far pad at most
+       2.764 V (slow, 105 C, 1.32 V, 1 ohm).
+   * - S1
+     - A sense PMOS whose gate lags its rail through an RC gets only the
+       rail's rise above the supply as V_SG on a powered chip, 1.3 to
+       1.7 V at ss, -40 C, and would need 85 to 270 um to lift TRIG to the
+       set level in time.
+     - serious
+     - The sense cell has its own detector and an inverter, so the
+       pull-up's gate goes to the local VSS and its V_SG is the whole
+       local rail. The pull-up is 30 um, the inverter's NMOS 90 times
+       stronger than its PMOS, so that its threshold tracks V_tn on a
+       lifted rail (design note on the sense cell, sections 2 and 6).
+     - Own row sense_lift of ``signoff run signoff/sevrail_sense.toml``
+       (every corner, 1.08 and 1.32 V, -40 and 105 C, sense cell and
+       trigger *rc*): G1 past 0.5 V at most 11.7 ns after a 1.3 V step of
+       the sense cell's rail, against 20 ns. Own rows sense_quiet_trig and
+       sense_quiet_set: a 0.5 V step lifts TRIG by at most 0.93 mV and G1
+       to at most 0.075 mV.
+   * - S2
+     - Decoupled rows behind 1 ohm alone. There the trigger's own detector
+       already lifts TRIG part of the way, and a design can pass at 1 ohm
+       and fail on a stiffer supply.
+     - serious
+     - The decoupled rows run behind 0.1 and 1 ohm, at 1.08 and 1.32 V.
+     - network_decap_hold_margin and network_decap_peak behind 0.1 ohm:
+       TRIG at the trigger peaks at least at 1.268 V and G1 at 1.096 V
+       there (fast, *rc*), against at least 1.547 V and 1.366 V behind
+       1 ohm.
+   * - S3
+     - A planted fault on the far sense cell alone is not caught, because
+       the sense cells beside slices 2 and 3 see the rise too and set the
+       thyristor by themselves.
+     - serious
+     - The fault is a patch to the sense cell, so every instance loses
+       its pull-up at once (XSPU's gate on VDD), aimed at the short bench
+       of sense_lift.
+     - Fault check of ``signoff run signoff/sevrail_sense.toml``: with
+       sense_pullup_gate_high.patch the thyristor never sets within the
+       100 ns run at 12 of 12 conditions.
+   * - S4
+     - The hold from an anode near the supply. With the trigger's pad
+       decoupled the anode starts near vdd, not at the stress's peak. On
+       the landed trigger behind 0.1 ohm, with TRIG lifted from outside
+       for 30 ns, HOLD_N stayed low 618 ns at fast, 105 C, 1.08 V, and 414
+       and 460 ns at the crossing of ss devices with bcs passives.
+     - serious
+     - The decoupled hold row runs at 1.08 V as well as 1.32 V. The hold
+       from the decoupled far zap is recorded at the corners and the
+       crossings and stated in the datasheet. The release rows stay met
+       with the sense cells in place.
+     - network_decap_hold_margin at 1.08 and 1.32 V (above). Decoupled
+       hold records of ``make network`` and ``make crossings`` (design
+       note on the network, section 6.3; datasheet, section 12).

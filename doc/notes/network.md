@@ -364,6 +364,71 @@ network_kick_gate 0.480 V (fast, -40 C, 1.32 V), network_hold_margin
 and network_release_stiff 3.14 us (slow), and both planted faults are
 caught. The records of section 4 were run before C_HN and were not rerun.
 
+## 6. Trigger's pad decoupled
+
+On a powered chip the trigger's own pad pair usually carries the board's
+decoupling, which sinks as well as sources. The network_decap bench
+(benches/network_decap.sp with benches/network_decoupled.inc) holds the
+trigger's pad pair at vdd behind rsup through a plain source and resistor,
+so that the supply takes its share of a far discharge, and applies the far
+1.5 kV HBM of section 1. It prints the far pad's peak, the far gate's
+margin at 600 ns less V_tp, TRIG at the trigger and at the far kick, the
+thyristor's G1 and its hold from the stress's start. The row runs stop
+700 ns into the stress, so a hold still running there reads 700 ns.
+
+### 6.1 Without sense cells
+
+The bench was first run on the network of section 1, before the sense
+cells were placed, at the two conditions below (`signoff sim
+signoff/sevrail_network.toml network_decap --corner slow --samples 0 --at
+vdd=... --at temp=... --at rsup=... --at trun=8e-6`, *rc*).
+
+| Condition | TRIG at the trigger | G1 | Far gate margin at 600 ns | Less V_tp | Far pad |
+|---|---|---|---|---|---|
+| slow, -40 C, 1.08 V, 0.3 ohm | 0.184 V | 0.124 V | -0.080 V | -0.854 V | 2.397 V |
+| slow, 105 C, 1.32 V, 1 ohm | 0.453 V | 0.252 V | 0.529 V | -0.083 V | 3.121 V |
+
+The thyristor never set. The trigger's rail rose to only 1.35 and 1.93 V,
+and TRIG stayed far under the set level. The far slices turned on from
+their own kicks and let go before 600 ns, and the far gate's margin less
+V_tp fell below zero at both conditions. The pad stayed under 3.3 V because
+the supply sank part of the discharge.
+
+### 6.2 With sense cells
+
+A sense cell beside slices 2, 3 and 4 lifts TRIG from its own rail (design
+note on the sense cell). The rows network_decap_hold_margin (at least 0 V)
+and network_decap_peak (at most 3.3 V) run the bench at every corner, 1.08
+and 1.32 V, -40 and 105 C, behind 0.1 and 1 ohm, 24 runs. The table gives
+the worst of each figure (`signoff run signoff/sevrail_network.toml -j 4`,
+the trigger, slices and sense cells extracted with wiring resistance).
+
+| Figure | Worst | Where |
+|---|---|---|
+| Far gate margin less V_tp at 600 ns | 0.276 V | slow, -40 C, 1.08 V, 1 ohm |
+| Far pad peak | 2.764 V | slow, 105 C, 1.32 V, 1 ohm |
+| TRIG at the trigger, lowest peak | 1.268 V | fast, -40 C, 1.08 V, 0.1 ohm |
+| G1, lowest peak | 1.096 V | fast, 105 C, 1.08 V, 0.1 ohm |
+
+The thyristor sets in every run, so every slice is held, and the far pad
+reads 0.36 V lower than without sense cells at slow, 105 C, 1.32 V behind
+1 ohm. The stiffer supply lifts TRIG less, because the trigger's own
+detector then sees almost no edge, and it leaves the anode nearer the
+supply, so it gives the shorter hold (section 6.3). The lowest margin still
+comes behind 1 ohm, at slow, -40 C, where V_tp is largest.
+
+The same run reads every other network row met with the sense cells in
+place: network_hbm_peak 3.010 V (slow, 105 C, 1.32 V), network_kick_gate
+0.043 V (slow, 105 C, 1.32 V), network_hold_margin 0.151 V (fast, -40 C,
+unpowered), network_cdm_on 149 ps (slow, unpowered), network_release_stiff
+2.84 us (slow) and network_ramp_quiet 0.278 mA (fast, 105 C, 1.08 V,
+1e6 V/s). The far sense cell drives TRIG at the far kick from the start of
+the far zap, so the kicked far gate reads 0.043 V at 5 ns against 0.480 V
+without sense cells. Both planted bench faults are still caught: with the
+far TRIG input on its VSS, network_kick_gate reads 1.049 to 1.944 V, and
+with the far HOLD_N input on its VDD, network_hold_margin reads -0.454 to
+-0.176 V.
+
 ## 6. Not yet run
 
 The records of section 4 (`make network`) were run on the trigger before
