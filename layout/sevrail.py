@@ -15,14 +15,15 @@ import gdstk
 # Layers (IHP SG13G2 GDS numbers)
 # --------------------------------------------------------------------------
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2), 7: (134, 2)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25), 7: (134, 25)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
 
-# via size, space in arrays, and the larger enclosure: contact, Via1 to Via4, TopVia1
+# via size, space in arrays, and the larger enclosure: contact, Via1 to Via4, TopVia1, TopVia2
 VIA_RULES = {0: (0.16, 0.20, 0.07), 1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05),
-             3: (0.19, 0.29, 0.05), 4: (0.19, 0.29, 0.05), 5: (0.42, 0.42, 0.42)}
+             3: (0.19, 0.29, 0.05), 4: (0.19, 0.29, 0.05), 5: (0.42, 0.42, 0.42),
+             6: (0.90, 1.06, 0.50)}
 GRID = 0.005
 EDGE_RING = 0.5          # p+ ring on a cell outline
 TGO_INSET = 0.77         # thick-oxide edge inside it, 0.27 um off its Activ (TGO.b)
@@ -146,7 +147,7 @@ def rect(cell, layer, x1, y1, x2, y2):
 
 
 def via_array(cell, level, x1, y1, x2, y2):
-    """Fills a box with cuts of one level (0 contact, 1 to 4 Via1 to Via4, 5 TopVia1)."""
+    """Fills a box with cuts of one level (0 contact, 1 to 4 Via1 to Via4, 5 TopVia1, 6 TopVia2)."""
     (size, space, margin), layer = VIA_RULES[level], CONT if level == 0 else VIA[level]
     pitch = size + space
     nx, ny = (int((b - a - 2 * margin + space) // pitch) for a, b in ((x1, x2), (y1, y2)))
@@ -212,6 +213,28 @@ def rails(cell, stripes, width, height, low=None):
         for y1, y2 in ((0, 1.2), (height - 1.2, height)) if net == "VSS" else ():
             rect(cell, METAL[1], x1, y1, x2, y2)
             stack(cell, 1, 5, a, max(y1, 0.55), b, min(y2, height - 0.55))
+
+
+# TopMetal2 over the macro: a pin bar on each of two opposite edges, VDD below
+# and VSS above, with fingers over its rail's stripes
+BAR = 10.0
+BAR_GAP = 3.0            # a finger's end to the other rail's bar
+WIDE_SPACE = 5.0         # TM2.bR, beside lines over 5 um wide along more than 50 um
+
+
+def straps(cell, stripes, width, height):
+    """TopMetal2 fingers on TopVia2 over the stripes, each rail's joined by its bar."""
+    bars = {"VDD": (0, BAR), "VSS": (height - BAR, height)}
+    for net, x1, x2 in stripes:
+        left = max([0.0] + [(WIDE_SPACE - x1 + b) / 2 for n, a, b in stripes if n != net and 0 <= x1 - b < WIDE_SPACE])
+        right = max([0.0] + [(WIDE_SPACE - a + x2) / 2 for n, a, b in stripes if n != net and 0 <= a - x2 < WIDE_SPACE])
+        y1, y2 = (0, height - BAR - BAR_GAP) if net == "VDD" else (BAR + BAR_GAP, height)
+        rect(cell, METAL[7], x1 + left, y1, x2 - right, y2)
+        via_array(cell, 6, x1 + left, y1, x2 - right, y2)
+    for net, (y1, y2) in bars.items():
+        rect(cell, METAL[7], 0, y1, width, y2)
+        rect(cell, PIN[7], 0, y1, width, y2)
+        label(cell, 7, width / 2, (y1 + y2) / 2, net, port=False)
 
 
 # --------------------------------------------------------------------------
@@ -657,10 +680,8 @@ def draw_macro(slice_cell, piece, trigger, info):
         for level, (net, x1, x2) in ((level, s) for level in (5, 6) for s in info["stripes"]):
             rect(top, METAL[level], x1, y - SEAM - 1.0, x2, y + 1.0)
 
-    # ports
-    for net, x in (("VSS", dx + width - EDGE_RING / 2), ("VDD", dx + 1.5 * width - 10.25)):
-        rect(top, METAL[6], x - 1.0, y_trigger - 2.0, x + 1.0, y_trigger + 2.0)
-        label(top, 6, x, y_trigger, net, half=1.0)
+    # rails strapped on TopMetal2, and the ports
+    straps(top, info["stripes"], info["width"], y_upper + height)
     label(top, 3, 1.0, y_trigger + sum(info["tracks"]["TM"]) / 2, "TM", half=0.25)
     return top
 

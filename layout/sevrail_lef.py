@@ -23,7 +23,7 @@ LAYERS = {
     "Metal4":    METAL[4],
     "Metal5":    METAL[5],
     "TopMetal1": METAL[6],
-    "TopMetal2": (134, 0),
+    "TopMetal2": METAL[7],
 }
 TEXT_LEVELS = {TEXT[level]: level for level in TEXT}
 LAYER_NAMES = {level: name for name, level in zip(LAYERS, range(1, 8))}
