@@ -91,9 +91,15 @@ slice ring and the trigger's ring stay 0.3 um apart, because their
 contacts lie on different grids; one pSD implant covers each seam and the
 stripes continue across it. TRIG and HOLD_N run on Metal4 from the
 trigger's tracks to each slice's tracks at free columns that the script
-finds within 10 um of their nominal place, with no router. The VDD and VSS
-pins lie on TopMetal1 stripes at the trigger's lower edge, TM at its left
-edge.
+finds within 10 um of their nominal place, with no router. TopMetal2
+straps the rails over the whole macro (section 3), and the macro's pins are
+given below.
+
+| Pin | Layer | Place |
+|---|---|---|
+| VDD | TopMetal2 | bar 10 um high along the lower edge, with a finger over each of the four VDD stripes |
+| VSS | TopMetal2 | bar 10 um high along the upper edge, with a finger over each of the three VSS stripes |
+| TM | Metal3 | full-width track, labelled at the left edge |
 
 The three cells pass the kit's DRC deck, which holds LU.a and the
 wide-line spacing rules, and match their schematics in LVS and in the LEF
@@ -131,11 +137,148 @@ slice's spine is shorter and its strap carries a quarter of the load.
 
 ## 3. Rails at 1 A
 
-The hand figures of the one-clamp drawing (about 45 mV at 27 C for both
-rails) no longer apply to the macro and have not been repeated for it. At
-1 A each slice carries about 0.25 A through its own stripes; the rail drop
-of the extracted macro is judged by the function_rc row of
-signoff/sevrail_layout.toml, which has not yet been run on the macro.
+TopMetal2 straps both rails over the whole macro. Each of the seven rail
+stripes (Metal5 and TopMetal1 over the full height) carries a TopMetal2
+finger of its own rail, tied to it by TopVia2 along its whole length. The
+four VDD fingers join a bar 10 um high along the macro's lower edge and the
+three VSS fingers a bar along its upper edge. The two bars are the macro's
+VDD and VSS pins, so a core-ring bus meets each rail along a whole edge. A
+finger ends 3 um short of the other rail's bar, and where it faces a stripe
+of the other rail 3 um away it is drawn 1 um inside its stripe, to keep the
+wide-line space of TM2.bR. The straps lie over the array, so the outline
+stays 174.92 x 198.52 um. The drawn TopMetal2 and TopVia2 follow the rules
+of the kit's DRC deck given below.
+
+| Rule | Value (um) |
+|---|---|
+| TM2.a, TopMetal2 width | 2.0 |
+| TM2.b, TopMetal2 space | 2.0 |
+| TM2.bR, space beside a line over 5 um wide along more than 50 um | 5.0 |
+| TV2.a, TopVia2 size | 0.9 |
+| TV2.b, TopVia2 space | 1.06 |
+| TV2.c and TV2.d, enclosure by TopMetal1 and by TopMetal2 | 0.5 |
+
+The fingers are 20.58 um wide on VDD, 9 and 17.5 um on VSS, and hold 5,264
+TopVia2 cuts in all (940 on each VDD finger).
+
+### 3.1 Values
+
+The hand figures use the values of the extract section of the kit's Magic
+technology file (ihp-sg13g2-extract.tech, style ngspice, typical variant).
+These are the values that the extraction of the rc netlist writes at every
+corner, so they carry no temperature or corner factor.
+
+| Layer | Sheet (mohm/sq) | Cut | Per cut (ohm) |
+|---|---|---|---|
+| Metal1 | 110 | contact | 17 |
+| Metal2 to Metal5 | 88 | Via1 to Via4 | 9 |
+| TopMetal1 | 18 | TopVia1 | 2.2 |
+| TopMetal2 | 11 | TopVia2 | 1.1 |
+
+Each figure below is the drop seen by the mean finger of the clamp, with
+1 A shared evenly by the 640 fingers unless a split is stated. A slice's
+fingers reach its Metal3 row straps through their source or drain strips
+(Metal1 and Metal2 0.3 um wide, a Via2 column of 18 cuts over the strap),
+and the straps reach the stripes through a 4 um Via3 patch of 144 cuts at
+each crossing, with Via4 and TopVia1 above it (about 0.13 ohm a crossing).
+The VDD straps cross both VDD stripes of their slice. The upper row's VSS
+strap crosses both VSS stripes, but the lower row's stops short of the
+outer one, so it is fed from the shared stripe alone (0.63 ohm over 64 um).
+
+### 3.2 Before the straps
+
+The VDD and VSS pins were two labels on TopMetal1 at the seam below the
+trigger, on the VDD stripe at x = 100.21 um and the shared VSS stripe at
+x = 77.71 um. The stripes of a rail were joined only inside the slices, by
+the row straps, and in the trigger. The left pair's VDD stripes reached the
+pin's stripe only through the trigger's VDD track (Metal3 1 um wide, with
+8 Via3 and 8 Via4 where it meets a stripe) and the VDD shelf's ring
+(Metal1 0.7 um wide, with 4 um via stacks), about 4.5 ohm by hand from
+the left pair to the right pair. The right pair's second VDD stripe had
+no path to the pin but its own row straps.
+
+The left pair therefore could not carry its share. With the clamp's own
+slope (0.89 ohm from 1 to 2.5 A on the TLP curve, datasheet section 5.3,
+and 2.65 V at 1 A from the capacitance-only function row), the hand split
+puts about 0.25 A through the left pair and 0.75 A through the right
+pair. The 0.56 V that the wiring costs at slow, 105 C, 1.32 V is then
+shared as given below.
+
+| Part | Drop at 1 A (mV) |
+|---|---|
+| right pair's fingers at 1.5 times their share, clamp slope | 450 |
+| VDD, strips, straps fed from one stripe, two crossings a slice | 45 |
+| VDD, pin stripe from the rows to the seam (Metal5 and TopMetal1) | 20 |
+| VSS, strips, straps and crossings | 45 |
+| VSS, stripes from the rows to the seam | 22 |
+| seams, 0.3 um of stripe | under 1 |
+| in all, by hand | about 580 |
+
+The rail lines follow a right-pair slice at its 0.375 A. The rails take
+about 0.13 V, and most of the loss is the idle half of the clamp.
+
+### 3.3 With the TopMetal2 straps
+
+Every stripe now reaches its rail's bar over the TopMetal2 finger above
+it, so each pair carries its own share and every VDD stripe serves its
+slice's straps. A rail's four (VDD) or three (VSS) stripes with their
+fingers have 0.075 mohm/um (VDD) and 0.17 mohm/um (VSS) along the height.
+The table gives the drop of each part with 0.25 A a slice.
+
+| Part | VDD (mV) | VSS (mV) |
+|---|---|---|
+| finger strips, contacts, Via1 and Via2 | 3 | 3 |
+| row straps, Metal3 | 2 | 15 |
+| crossings, strap to stripe | 8 | 12 |
+| stripes and fingers, rows to the bar | 4 | 15 |
+| TopVia2 | 1 | 1 |
+| bar, from the fingers to the pin label at its middle | 17 | 4 |
+| in all, by hand | 35 | 50 |
+
+The two rails take about 85 mV at 1 A. The VSS rail's largest part is the
+lower row's strap, fed from one end only (section 3.1), which lies in the
+slice cell and is left as drawn. The bar's share is that of a source at
+the label's point. A bus that meets the bar along the whole edge would
+take most of it away (section 3.4).
+
+### 3.4 Pins in the rc netlist
+
+The extraction keeps one label for each connected piece of a port. A pin
+drawn in several places on one piece of metal gets its port node at one
+of its labels, and the other labels are dropped. The bench's source then
+connects at that point, so extra labels along the bar neither help nor
+show a bus along the edge. This was checked on a build with three labels
+along each bar: the flattened layout that Magic extracted held one VDD
+and one VSS label, at the middle of each bar, and the netlist was the
+same. Each bar therefore carries one label, at its middle. The figures
+below include the bar's own drop from the outer fingers to that point,
+which is more than a bus that meets the bar along the edge would see.
+
+### 3.5 Extracted figures
+
+The figures below are from `signoff run signoff/sevrail_layout.toml -j 3`
+on the layout extracted with wiring resistance (*rc*), before the straps
+(commit e7278b6) and with them (commit 1329edd). Each is the worst of its
+row at the corner named, which was at 105 C and 1.32 V in every case.
+
+| Row | Corner | Before | With straps | Target |
+|---|---|---|---|---|
+| function_rc | slow | 3.21 V | 2.71 V | at most 2.95 V |
+| function_rc | tt | 3.01 V | 2.54 V | at most 2.95 V |
+| function_rc | fast | 2.85 V | 2.40 V | at most 2.95 V |
+| hbm_peak | slow | 3.06 V | 2.86 V | at most 2.9 V |
+| hbm_peak | tt | 2.96 V | 2.76 V | at most 2.9 V |
+| hbm_peak | fast | 2.96 V | 2.65 V | at most 2.9 V |
+
+Both targets are met at every corner. With the capacitance-only figure of
+2.65 V (section 4), the wiring now takes 0.06 V at 1 A, against about
+0.085 V by hand, which assumes an even split and the whole bar drop.
+cdm_on_rc reads 150 ps unpowered at slow, -40 C (145 ps before), against
+500 ps. DRC, LVS, the LEF check and the planted layout fault pass in both
+runs, the area stays 34,725 um2, and the slice and trigger cells are
+unchanged. The straps add about 900 resistors to the rc netlist (14,910
+against 14,020). One cdm run of each netlist, started together on the same
+machine, took 105 s with the straps and 82 s without.
 
 ## 4. What the extracted runs show
 
@@ -163,11 +306,8 @@ on the separately extracted trigger and slices with capacitance only
 (function, `signoff run signoff/sevrail.toml`), so the macro's rails and
 gate wiring take 0.56 V at 1 A where the one-clamp drawing took 0.13 V.
 hbm_peak reads 3.06 V at the same point (2.88 V on the one-clamp drawing)
-and cdm_on_rc 143 ps unpowered. The extracted netlist has one port point a
-rail, at the pin labels, which lie on two TopMetal1 stripes at the seam
-below the trigger, so the current of the far slices runs the length of
-the stripes and across the seams from there. The hand figures of section 3
-were not redone for the macro, so the split between the stripes, the
-seams and the slices' straps is not known. The row holds with 0.09 V to
-spare; a chip's bus that meets every stripe along the macro's edge would
-shorten those paths, which no run here covers.
+and cdm_on_rc 143 ps unpowered. The pins were then two labels on
+TopMetal1 at the seam below the trigger, and the left pair of slices
+reached the VDD pin only through the trigger's own VDD wiring. Section 3
+gives the split of that drop by hand and the TopMetal2 straps that
+followed it, with the rows' figures before and after.
