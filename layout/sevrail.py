@@ -224,14 +224,18 @@ WIDE_SPACE = 5.0         # TM2.bR, beside lines over 5 um wide along more than 5
 
 def straps(cell, stripes, width, height):
     """TopMetal2 fingers on TopVia2 over the stripes, each rail's joined by its bar."""
-    bars = {"VDD": (0, BAR), "VSS": (height - BAR, height)}
+    def inset(net, gaps):
+        return max([0.0] + [(WIDE_SPACE - gap) / 2 for other, gap in gaps if other != net and 0 <= gap < WIDE_SPACE])
+
     for net, x1, x2 in stripes:
-        left = max([0.0] + [(WIDE_SPACE - x1 + b) / 2 for n, a, b in stripes if n != net and 0 <= x1 - b < WIDE_SPACE])
-        right = max([0.0] + [(WIDE_SPACE - a + x2) / 2 for n, a, b in stripes if n != net and 0 <= a - x2 < WIDE_SPACE])
+        left, right = inset(net, [(n, x1 - b) for n, a, b in stripes]), inset(net, [(n, a - x2) for n, a, b in stripes])
         y1, y2 = (0, height - BAR - BAR_GAP) if net == "VDD" else (BAR + BAR_GAP, height)
         rect(cell, METAL[7], x1 + left, y1, x2 - right, y2)
         via_array(cell, 6, x1 + left, y1, x2 - right, y2)
-    for net, (y1, y2) in bars.items():
+
+    # The extraction keeps one label of a connected pin and puts the port
+    # node there, so each bar gets one label, at its middle.
+    for net, (y1, y2) in {"VDD": (0, BAR), "VSS": (height - BAR, height)}.items():
         rect(cell, METAL[7], 0, y1, width, y2)
         rect(cell, PIN[7], 0, y1, width, y2)
         label(cell, 7, width / 2, (y1 + y2) / 2, net, port=False)
