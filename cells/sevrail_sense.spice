@@ -13,12 +13,14 @@ XSC   VDD  SD   VDD  VDD  sg13_hv_pmos w=20u l=5u ng=2
 XSR   SD   VSS  VSS  rhigh w=0.5u l=6.3u b=3
 
 * inverter, threshold near the NMOS's Vth
-* The NMOS has about 90 times the drive of the long PMOS, so SN falls once
+* The NMOS has about 450 times the drive of the long PMOS, so SN falls once
 * SD passes Vtn by a little, whatever the lifted rail. A local step of
-* 1.0 V in 1 ns sets the thyristor at every corner and 0.8 V at none, so a
-* 0.5 V step leaves the pull-up off.
-XSIP  SN   SD   VDD  VDD  sg13_hv_pmos w=0.5u l=2u   ng=1
-XSIN  SN   SD   VSS  VSS  sg13_hv_nmos w=4u   l=0.6u ng=1
+* 0.9 V in 1 ns sets the thyristor at every corner and 0.7 V at none, so a
+* 0.5 V step leaves the pull-up off. At 90 times, ss devices with bcs
+* passives at -40 C did not set on a far zap with the trigger's pad held
+* behind 0.1 ohm.
+XSIP  SN   SD   VDD  VDD  sg13_hv_pmos w=0.5u l=5u   ng=1
+XSIN  SN   SD   VSS  VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
 
 * TRIG pull-up
 * 30 um with the whole local rail as V_SG (about 2.4 V at slow, 1.08 V)
