@@ -696,9 +696,11 @@ cells extracted with wiring resistance.
        sense cell; design note on the network, section 6).
      - Own rows network_decap_hold_margin and network_decap_peak of
        ``signoff run signoff/sevrail_network.toml`` (every corner, 1.08
-       and 1.32 V, -40 and 105 C, behind 0.1 and 1 ohm, *rc*): margin at
-       least 0.276 V (slow, -40 C, 1.08 V, 1 ohm), far pad at most
-       2.764 V (slow, 105 C, 1.32 V, 1 ohm).
+       and 1.32 V, -40 and 105 C, behind 0.1 and 1 ohm, *rc*, ``.ci/run`` of commit
+       76adb84): margin at least 0.276 V (slow, -40 C, 1.08 V, 1 ohm),
+       far pad at most 2.705 V (slow, 105 C, 1.32 V, 1 ohm). At the three
+       corner crossings (``make crossings``, *rc*) the margin is at
+       least 0.276 V.
    * - S1
      - A sense PMOS whose gate lags its rail through an RC gets only the
        rail's rise above the supply as V_SG on a powered chip, 1.3 to
@@ -712,10 +714,10 @@ cells extracted with wiring resistance.
        lifted rail (design note on the sense cell, sections 2 and 6).
      - Own row sense_lift of ``signoff run signoff/sevrail_sense.toml``
        (every corner, 1.08 and 1.32 V, -40 and 105 C, sense cell and
-       trigger *rc*): G1 past 0.5 V at most 11.7 ns after a 1.3 V step of
+       trigger *rc*): G1 past 0.5 V at most 11.3 ns after a 1.3 V step of
        the sense cell's rail, against 20 ns. Own rows sense_quiet_trig and
-       sense_quiet_set: a 0.5 V step lifts TRIG by at most 0.93 mV and G1
-       to at most 0.075 mV.
+       sense_quiet_set: a 0.5 V step lifts TRIG by at most 0.95 mV and G1
+       to at most 0.076 mV.
    * - S2
      - Decoupled rows behind 1 ohm alone. There the trigger's own detector
        already lifts TRIG part of the way, and a design can pass at 1 ohm
@@ -723,9 +725,11 @@ cells extracted with wiring resistance.
      - serious
      - The decoupled rows run behind 0.1 and 1 ohm, at 1.08 and 1.32 V.
      - network_decap_hold_margin and network_decap_peak behind 0.1 ohm:
-       TRIG at the trigger peaks at least at 1.268 V and G1 at 1.096 V
-       there (fast, *rc*), against at least 1.547 V and 1.366 V behind
-       1 ohm.
+       TRIG at the trigger peaks at least at 1.315 V and G1 at 1.096 V
+       there (fast, *rc*), against at least 1.578 V and 1.366 V behind
+       1 ohm. At ss devices with bcs passives, -40 C, behind 0.1 ohm the
+       first sized sense cell did not set the thyristor, and its inverter
+       was strengthened (design note on the sense cell, section 6.2).
    * - S3
      - A planted fault on the far sense cell alone is not caught, because
        the sense cells beside slices 2 and 3 see the rise too and set the
@@ -749,5 +753,10 @@ cells extracted with wiring resistance.
        crossings and stated in the datasheet. The release rows stay met
        with the sense cells in place.
      - network_decap_hold_margin at 1.08 and 1.32 V (above). Decoupled
-       hold records of ``make network`` and ``make crossings`` (design
-       note on the network, section 6.3; datasheet, section 12).
+       hold, ``make network`` (schematic): at least 610 ns behind 0.1 ohm
+       (fast, 105 C, 1.08 V). ``make crossings`` (*rc*): 458 ns at ss
+       devices with bcs passives, 105 C, 1.08 V, behind 0.1 ohm, where the
+       far gate's margin at 600 ns still reads 0.437 V (design note on the
+       network, section 6.3; datasheet, section 12). The release rows of
+       the network stay met with the sense cells (network_release_stiff
+       2.75 us, *rc*).

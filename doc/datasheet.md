@@ -113,6 +113,15 @@ The pins of sevrail_slice are listed below.
 | TRIG | input | from the trigger, turns the slice's kick on |
 | HOLD_N | input | from the trigger, holds the slice's clamp gate at VSS while low |
 
+The pins of sevrail_sense, which is placed only in the network (section
+12), are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | inout | the local rail, beside a slice's VDD |
+| VSS | inout | the local ground, beside a slice's VSS |
+| TRIG | output | pulled up to the local VDD for tens of nanoseconds on a fast rise of the local rail, and otherwise left to the trigger |
+
 ## 3. Operating conditions
 
 The clamp is specified over the conditions below. The three sign-off
@@ -132,7 +141,7 @@ that carry their own supplies and temperatures run them at each corner.
 The rows of the specification and the project's own rows are given below
 with their limits and their worst figures over every corner, supply,
 temperature and mismatch sample that the row runs, from the runs of
-`.ci/run` in a fresh clone of commit 53096db. The first table comes
+`.ci/run` in a fresh clone of commit 76adb84. The first table comes
 from `signoff run signoff/sevrail_layout.toml` (verdict SIGNOFF PASS), which
 judges the rows whose figures depend on wiring resistance on the compact
 macro extracted flat with resistance (*rc*). The cells' own rows and the
@@ -140,9 +149,9 @@ network's rows are in section 12 and in the README.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 3.06 V | slow, 105 C, 1.32 V | rc |
-| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 143 ps | slow, unpowered | rc |
-| function_rc (own row), rail at 1 A, 100 ns | at most 3.3 V | 3.21 V | slow, 105 C, 1.32 V | rc |
+| hbm_peak, peak rail, 1.5 kV HBM | at most 3.3 V | 2.86 V | slow, 105 C, 1.32 V | rc |
+| cdm_on_rc (own row), gate past threshold after the CDM step | at most 500 ps | 150 ps | slow, unpowered | rc |
+| function_rc (own row), rail at 1 A, 100 ns | at most 3.3 V | 2.71 V | slow, 105 C, 1.32 V | rc |
 
 The second table comes from `signoff run signoff/sevrail.toml` (verdict
 SIGNOFF PASS), which judges every row on the trigger and the four slices,
@@ -303,9 +312,10 @@ are in section 4).
 | fast, 105 C | unpowered | 110 ps | 1.83 V |
 | fast, 105 C | 1.32 V | 97 ps | 2.92 V |
 
-With wiring resistance the gate passes threshold in 157 ps unpowered and
-136 ps powered at slow, and the powered rail peaks at 3.18 V at 1.32 V
-(`signoff run signoff/sevrail_layout.toml`, *rc*). The rail's peak follows
+With wiring resistance the gate passes threshold in 150 ps unpowered and
+128 ps powered at slow, and the powered rail peaks at 3.11 V at 1.32 V
+(`signoff run signoff/sevrail_layout.toml` in `.ci/run` of commit 76adb84,
+*rc*, with the rails strapped on TopMetal2). The rail's peak follows
 the 3 V step through the rail's own capacitance before the clamp conducts,
 so a powered rail adds its supply to it.
 
@@ -476,14 +486,16 @@ which rises by about a decade every 30 C.
 
 ## 9. Layout and area
 
-The clamp is drawn as three cells by layout/sevrail.py from the cell
-netlists with the kit's PCells: the slice, the trigger, and the macro
-sevrail, which places the trigger once and the slice four times. The
+The clamp is drawn as four cells by layout/sevrail.py from the cell
+netlists with the kit's PCells: the slice, the trigger, the sense cell for
+the network, and the macro sevrail, which places the trigger once and the
+slice four times. The
 floor plan set each cell's budget before any device was drawn. The
 outlines and areas are given below, from the drawn layout:
 sevrail_slice.area_um2 of `signoff run signoff/sevrail_slice.toml` and
-sevrail_trigger.area_um2 of `signoff run signoff/sevrail_trigger.toml`
-(both SIGNOFF PASS), and sevrail.area_um2 of `signoff run
+sevrail_trigger.area_um2 of `signoff run signoff/sevrail_trigger.toml`,
+sevrail_sense.area_um2 of `signoff run signoff/sevrail_sense.toml` (each
+SIGNOFF PASS), and sevrail.area_um2 of `signoff run
 signoff/sevrail_layout.toml --only drc,lvs,pex,lef`, the figure that the
 rows area, width and height of that configuration judge.
 
@@ -491,6 +503,7 @@ rows area, width and height of that configuration judge.
 |---|---|---|---|
 | sevrail_slice | 77.16 um by 63.92 um | 4,932 um2 | at most 5,000 um2 |
 | sevrail_trigger | 174.92 um by 70.08 um | 12,258 um2 | at most 14,000 um2 |
+| sevrail_sense | 36.21 um by 16.94 um | 613 um2 | at most 1,500 um2 |
 | sevrail | 174.92 um by 198.52 um | 34,725 um2 | at most 35,000 um2, each side at least 118.33 um |
 
 A slice is one p+ ring on VSS along its outline, so that a mirrored
@@ -517,16 +530,30 @@ The macro, 1.16 times as high as it is wide, places a mirrored pair of
 slices above the trigger and another below it, so that each slice's driver
 band faces the trigger. Neighbours in a pair share their side ring and VSS
 stripe. TRIG and HOLD_N run on Metal4 from the trigger's tracks to each
-slice's tracks. The three cells pass the kit's DRC deck and match their
-schematics in LVS (the runs above).
+slice's tracks. TopMetal2 straps both rails over the whole macro: a finger
+over each of the seven rail stripes, tied to it by TopVia2 along its
+length, joins a VDD bar along the lower edge or a VSS bar along the upper
+edge, and the two bars are the macro's pins (section 10).
+
+The sense cell is a p+ ring on VSS along its outline with one n-well on
+VDD inside, which holds the detector's capacitor, the inverter's PMOS and
+the pull-up in one row. R_S and the inverter's NMOS sit in the substrate
+beside the well. TRIG runs across the cell on Metal3 and touches only the
+pull-up's p+ drains, and the rails are TopMetal1 stripes at the same x as a
+slice's left stripes, so a sense cell placed above or below a slice, left
+edges aligned, continues them. The four cells pass the kit's DRC deck and
+match their schematics in LVS (the runs above).
 
 Each slice's kick drives only its own 160 fingers. By hand, from the
 geometry that `make layout` draws and the kit's Magic extraction values,
 the gate lag from the kick to the farthest finger is about 8.5 ps at 27 C
 and about 11 ps at 105 C, against a budget of 40 ps (layout note,
-section 2). The drop of the rails
-at 1 A has not been worked out by hand for the macro. The row function_rc
-judges it on the macro extracted with wiring resistance (section 4).
+section 2). By hand the macro's rails take about 85 mV at 1 A with the
+TopMetal2 straps, against about 0.58 V before them, when the left pair of
+slices reached the pins only through the trigger's own wiring and the
+right pair carried three quarters of the current (layout note, section 3).
+The row function_rc judges the rails on the macro extracted with wiring
+resistance (section 4).
 
 ![Layout](sevrail_layout.png)
 
@@ -540,29 +567,29 @@ each shape measured from the macro's lower-left corner.
 
 | Pin | Direction | Use | Layer | Shape |
 |---|---|---|---|---|
-| VDD | INOUT | POWER | TopMetal1 | a stripe 21.58 um wide at x = 100.21 um, over the whole height |
-| VSS | INOUT | GROUND | TopMetal1 | a stripe 19.5 um wide at x = 77.71 um, over the whole height |
+| VDD | INOUT | POWER | TopMetal2 | a bar 10 um high along the lower edge, y = 0 to 10 um, and four fingers 20.58 um wide up to y = 185.52 um |
+| VSS | INOUT | GROUND | TopMetal2 | a bar 10 um high along the upper edge, y = 188.52 to 198.52 um, and three fingers 9 to 17.5 um wide down to y = 13 um |
 | TM | INPUT | SIGNAL | Metal3 | a track 0.6 um wide at y = 98.76 um, over the whole width |
 
-The macro's TopMetal1 carries seven stripes over its whole height, four on
-VDD and three on VSS, which are joined inside the macro. The abstract
-names the two at its middle as the pins, the ones that the layout's pin
-labels lie on (build/gds/sevrail.gds from `make layout`).
+Each finger lies over one of the seven rail stripes of Metal5 and
+TopMetal1 (four on VDD, three on VSS) and is tied to it by TopVia2 along
+its whole length, so each rail is strapped over the whole macro and met
+at one edge.
 
 The abstract obstructs the whole macro, 174.92 um by 198.52 um, on every
-metal layer that the layout draws: Metal1, Metal2, Metal3, Metal4, Metal5
-and TopMetal1. The layers are read from the GDS whenever the LEF is
-written. No wire of the chip may cross the clamp on these layers, because
-a wire over the rail stripes would couple to the discharge. TopMetal2 is
-not drawn and carries no obstruction. The pins lie inside the blockage:
-the VDD and VSS stripes reach the upper and lower edges, and TM's track
-reaches the left and right edges.
+metal layer that the layout draws: Metal1 to Metal5, TopMetal1 and
+TopMetal2. The layers are read from the GDS whenever the LEF is written.
+No wire of the chip may cross the clamp on these layers, because a wire
+over the rail stripes would couple to the discharge. The pins lie inside
+the blockage: the VDD bar on the lower edge, the VSS bar on the upper
+edge, and TM's track on the left and right edges.
 
-The trigger and the slice have abstracts of their own, written the same
-way (build/lef/sevrail_trigger.lef and build/lef/sevrail_slice.lef,
-`make lef`), with the same whole-cell obstruction on Metal1 to TopMetal1,
-and Verilog black boxes (cells/sevrail_trigger.v, cells/sevrail_slice.v).
-Both are of class BLOCK. Their sizes and pins are given below, each shape
+The trigger, the slice and the sense cell have abstracts of their own,
+written the same way (build/lef/sevrail_trigger.lef,
+build/lef/sevrail_slice.lef and build/lef/sevrail_sense.lef, `make lef`),
+with the same whole-cell obstruction on Metal1 to TopMetal1, and Verilog
+black boxes (cells/sevrail_trigger.v, cells/sevrail_slice.v,
+cells/sevrail_sense.v). Each is of class BLOCK. Their sizes and pins are given below, each shape
 measured from the cell's lower-left corner.
 
 | Cell | Size | Pin | Direction | Layer | Shape |
@@ -576,12 +603,15 @@ measured from the cell's lower-left corner.
 | | | VSS | INOUT | TopMetal1 | a stripe 10 um wide at x = 0, over the whole height |
 | | | TRIG | INPUT | Metal3 | a track 0.6 um wide at y = 11.45 um, over the whole width |
 | | | HOLD_N | INPUT | Metal3 | a track 0.6 um wide at y = 22.41 um, over the whole width |
+| sevrail_sense | 36.21 um by 16.94 um | VDD | INOUT | TopMetal1 | a stripe 21.21 um wide at x = 13 um, over the whole height |
+| | | VSS | INOUT | TopMetal1 | a stripe 10 um wide at x = 0, over the whole height |
+| | | TRIG | OUTPUT | Metal3 | a track 1 um wide at y = 13.47 um, over the whole width |
 
 The clamp is placed beside the VDD and VSS pad pair of the supply that it
 protects, and both rails are run from the pads to the clamp's pins on
-short, wide buses. A bus meets its pin stripe at the macro's upper or
-lower edge on TopMetal1, or from above on TopMetal2 through TopVia2, which
-the blockage leaves free. TM is reached on Metal3 at either side edge. The
+short, wide buses. The VDD bus meets the VDD bar along the macro's lower
+edge and the VSS bus the VSS bar along its upper edge, both on TopMetal2.
+TM is reached on Metal3 at either side edge. The
 discharge flows out through the VDD bus and back through the VSS bus, so
 the pads see the clamp's rail plus the drop on both buses.
 
@@ -707,11 +737,12 @@ and their sizes (section 10).
 |---|---|---|---|
 | sevrail_trigger | once, beside a supply pad pair | 174.92 um by 70.08 um | VDD VSS TM TRIG HOLD_N |
 | sevrail_slice | four times, one beside each supply pad pair | 77.16 um by 63.92 um | VDD VSS TRIG HOLD_N |
+| sevrail_sense | beside every slice that does not abut the trigger, on that slice's rails and TRIG | 36.21 um by 16.94 um | VDD VSS TRIG |
 
 The runs below use the network bench. It places the trigger beside
 slice 1 at the first supply pad pair and three more slices along the ring,
 one beside each further pad pair, with slice 4 the far slice, three
-segments from the trigger. The 1.5 kV HBM and the CDM step
+segments from the trigger, and a sense cell beside slices 2, 3 and 4. The 1.5 kV HBM and the CDM step
 enter at the far slice's pads, and the supply enters at the trigger's pad
 pair behind 10 ohm unless stated. The elements between neighbouring slices
 are listed below.

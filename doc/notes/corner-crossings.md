@@ -111,3 +111,27 @@ passives grew from 3.90 to 4.04 us on the compact layout, and TRIG after
 that release reads 0.097 V against 0.1 V, the narrowest margin of the
 crossings.
 
+
+## 6. Network with the trigger's pad decoupled
+
+`make crossings` also runs the far HBM on the four-slice network with its
+sense cells, with the trigger's pad held at vdd behind 0.1 and 1 ohm
+(network_decap of benches/network.toml, at 1.08 and 1.32 V, -40 and 105 C,
+trun = 8 us), on the trigger, slices and sense cells extracted with
+wiring resistance (*rc*). Every figure is met at every crossing. The
+table gives the worst of each.
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| Far gate margin less V_tp at 600 ns (network_decap_hold_margin) | at least 0 V | 0.276 V | slow_fastpass, -40 C, 1.08 V, 1 ohm |
+| Far pad (network_decap_peak) | at most 3.3 V | 2.720 V | slow_fastpass, 105 C, 1.32 V, 1 ohm |
+| Thyristor's hold from the stress's start | none | 458 ns | slow_fastpass, 105 C, 1.08 V, 0.1 ohm |
+
+The hold from an anode near the supply is shortest at ss devices with bcs
+passives, 458 ns, where the far gate still holds 0.437 V of margin at
+600 ns (design note on the network, section 6.3). The first sized sense
+cell did not set the thyristor at slow_fastpass, -40 C, behind 0.1 ohm
+(margin -0.716 V at 1.08 V and -0.854 V at 1.32 V), which led to the
+stronger inverter of the design note on the sense cell, section 6.2. Two
+runs at fast_low, 105 C, behind 0.1 ohm, timed out while the CI run held
+the cores and were run again on their own.

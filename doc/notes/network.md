@@ -142,11 +142,15 @@ far gate's own margin shows the fault.
 ## 4. Records
 
 `make network` runs the records below at every corner, outside CI, and
-writes them to build/network/. Every figure in this section comes from
-`make network` on the trigger and the slices extracted with wiring
-resistance (*rc*), with the supply behind 10 ohm and 16 us runs unless
-stated. The schematic figures kept beside them come from `make -o layout
-network NETWORK_FLAGS=--schematic` and are marked as such.
+writes them to build/network/. The records were first run on the trigger
+before C_HN and without sense cells, with the trigger and slices extracted
+with wiring resistance (*rc*). They were run again on the trigger with
+C_HN and with a sense cell beside every slice that does not abut the
+trigger, on the schematic (`make -o layout network
+NETWORK_FLAGS=--schematic`, commit 76adb84), with the supply behind 10 ohm
+and 16 us runs unless stated. The tables give both, the earlier figures
+marked as such. The *rc* records were not repeated with C_HN and the sense
+cells, because they take about two hours on three cores.
 
 ### 4.1 Four slices, far HBM
 
@@ -154,88 +158,77 @@ The far HBM on the four-slice network (network_hbm) gives the figures
 below, each the worst over the three corners, vdd at 0, 1.08 and 1.32 V
 and temperature at -40 and 105 C.
 
-| Figure | Worst, *rc* | Where | Worst, schematic |
+| Figure | Now, schematic | Where | Earlier, *rc* |
 |---|---|---|---|
-| Zapped pad peak | 3.095 V | slow, 1.32 V, 105 C | 2.957 V |
-| Far gate 5 ns into the stress | 0.480 V | fast, 1.32 V, -40 C | 0.372 V |
-| TRIG at the far kick, against the far VSS, lowest | 1.141 V | fast, 1.32 V, -40 C | 1.080 V |
-| TRIG at the trigger, against its VSS, lowest | 1.164 V | fast, 1.32 V, -40 C | 1.060 V |
-| TRIG lag to the far kick, at 0.5 V | 89 ps | fast, 1.08 and 1.32 V, 105 C | 95 ps |
+| Zapped pad peak | 2.947 V | slow, 0 V, 105 C | 3.095 V |
+| Far gate 5 ns into the stress | 0.018 V | slow, 1.08 V, 105 C | 0.480 V |
+| TRIG at the far kick, against the far VSS, lowest | 2.156 V | fast, 1.32 V, -40 C | 1.141 V |
+| TRIG at the trigger, against its VSS, lowest | 1.877 V | fast, 1.32 V, -40 C | 1.164 V |
+| TRIG lag to the far kick, at 0.5 V | 94 ps | fast, 1.08 V, 105 C | 89 ps |
 | Far gate margin less Vtp at 600 ns | 0.150 V | fast, 0 V, -40 C | 0.150 V |
 | Hold | 891 ns | fast, 0 V, -40 C | 891 ns |
-| Release | 3.62 us | slow, 1.32 V, -40 C | 2.87 us |
+| Release | 2.55 us | slow, 1.32 V, -40 C | 3.62 us |
+| TRIG after the reset | 0.084 V | fast, 1.32 V, -40 C | not printed |
 
-The extracted cells read the zapped pad 0.14 V higher than the schematic
-and release 0.75 us later, while the hold and the margin at 600 ns read the
-same. Each figure that a network row bounds stays within its limit.
-
-The far gate fell once in every run except at tt and fast, -40 C, 1.32 V,
-where gate_falls counts two. The second fall is the stress. The first is a
-short pass of |Vtp| during the bench's own power-up ramp (1.32 V in 2 us,
-6.6e5 V/s), at 1.36 to 1.40 us and 0.875 V of rail, where the supply draws
-2.5 mA at tt, -40 C, 1.32 V (a scratch copy of the bench that saved the far
-gate, *rc*, not kept). It comes from the same power-up path as the failure
-of section 5.
+The far sense cell lifts TRIG at the far kick from the start of the far
+zap, so the far kick sees nearly the whole far rail and the far gate is
+down within 5 ns. The far gate falls once in every run. The earlier
+double falls came from the power-up path of section 5, which C_HN mends.
 
 ### 4.2 Eight slices on one trigger
 
 The network_eight bench places eight slices along the ring, the far slice
-seven segments from the trigger, with the same segments, stress and
-supply. The table compares it with four slices, each figure the worst over
-the same 18 conditions.
+seven segments from the trigger, with a sense cell beside every slice from
+the second on, and the same segments, stress and supply. Each figure is
+the worst over the same 18 conditions.
 
-| Figure | Four slices, *rc* | Eight slices, *rc* | Eight, where | Eight, schematic |
+| Figure | Four slices, schematic | Eight slices, schematic | Eight, where | Eight, earlier, *rc* |
 |---|---|---|---|---|
-| Zapped pad peak | 3.095 V | 3.295 V | slow, 1.32 V, 105 C | 3.306 V |
-| Far gate 5 ns into the stress | 0.480 V | 0.770 V | fast, 1.32 V, -40 C | 0.734 V |
-| TRIG at the far kick, against the far VSS, lowest | 1.141 V | 1.036 V | fast, 0 V, -40 C | 1.046 V |
-| TRIG lag to the far kick, at 0.5 V | 89 ps | 333 ps | fast, 1.32 V, 105 C | 366 ps |
+| Zapped pad peak | 2.947 V | 2.973 V | slow, 1.32 V, 105 C | 3.295 V |
+| Far gate 5 ns into the stress | 0.018 V | 0.017 V | slow, 0 V, 105 C | 0.770 V |
+| TRIG at the far kick, against the far VSS, lowest | 2.156 V | 1.908 V | fast, 1.32 V, -40 C | 1.036 V |
+| TRIG at the trigger, against its VSS, lowest | 1.877 V | 1.274 V | fast, 0 V, 105 C | |
+| TRIG lag to the far kick, at 0.5 V | 94 ps | 350 ps | fast, 1.32 V, 105 C | 333 ps |
 | Far gate margin less Vtp at 600 ns | 0.150 V | 0.095 V | fast, 0 V, -40 C | 0.095 V |
-| Hold | 891 ns | 645 ns | fast, 0 V, 105 C | 527 ns |
-| Release | 3.62 us | 4.14 us | slow, 1.32 V, -40 C | 3.35 us |
+| Hold | 891 ns | 600 ns | fast, 0 V, 105 C | 645 ns |
+| Release | 2.55 us | 2.43 us | slow, 1.32 V, -40 C | 4.14 us |
 
-With eight slices the far gate 5 ns into the stress stands above the kick
-row's 0.6 V at five of the 18 conditions, all at 1.32 V (tt at -40 and
-105 C, slow at -40 C, fast at -40 and 105 C). The zapped pad stays under
-3.3 V by only 5 mV at slow, 1.32 V, 105 C, where the schematic exceeds it.
-TRIG at the far kick stands about 9 % lower than with four slices and
-reaches 0.5 V up to 333 ps after TRIG at the trigger, against 89 ps. The
-unpowered hold falls from about 890 ns to between 645 and 801 ns. The far
-gate counts two falls at all 12 powered conditions, and these runs were
-not examined further. One trigger is therefore rated for the four slices
-it is sized for.
+With sense cells the far kick no longer waits for TRIG from the trigger,
+so eight slices meet the kick and peak figures that they missed before.
+What the trigger's own capacitors set does not improve: the unpowered hold
+falls to 600 ns at fast, 105 C, at the hold row's floor, because eight
+slices' kicks and bus load C_D, and TRIG at the trigger stands about a
+third lower than with four. One trigger therefore stays rated for the four
+slices it is sized for.
 
 ### 4.3 Supply pad between slices
 
 The network_midsupply bench moves the supply pad pair to the middle of the
 ring segment between slices 2 and 3, with no slice of its own, and keeps
 the trigger at the end of the line. Every figure agrees with section 4.1
-within 14 mV, 0.014 us and 8 ns. At worst the zapped pad reads 3.095 V, the
-far gate margin at 600 ns 0.150 V and the release 3.64 us. The far gate
-counts two falls at the same two conditions as in section 4.1. Behind
-10 ohm the supply carries little of the discharge, so its place along the
-ring does not matter to the far zap.
+within 5 mV and 0.01 us on the schematic: the zapped pad reads 2.947 V,
+the far gate margin at 600 ns 0.150 V and the release 2.56 us at worst.
+Behind 10 ohm the supply carries little of the discharge, so its place
+along the ring does not matter to the far zap.
 
 ### 4.4 Test mode through the network
 
 The network_testmode bench drives TM at the trigger for 2 us at the supply
 level through 50 ohm, with the supply at the trigger's end, at 1.08 and
 1.32 V, -40 and 105 C, behind 10 and 0.1 ohm. The table gives the least
-and the greatest figures over the 24 runs.
+and the greatest figures over the 24 runs on the schematic.
 
 | Figure | Least | Greatest |
 |---|---|---|
-| Sink current before TM falls | 15.90 mA (slow, 1.08 V, -40 C, 10 ohm) | 185.2 mA (fast, 1.32 V, -40 C, 0.1 ohm) |
-| Far slice's share of it | 3.80 mA | 40.5 mA |
-| Far gate margin over Vtp before TM falls | 0.138 V (slow, 1.08 V, -40 C, 10 ohm) | 0.658 V (fast, 1.32 V, 105 C, 0.1 ohm) |
-| Release, supply current below 10 uA | 1.25 us (fast, 1.08 V, 105 C, 10 ohm) | 2.15 us (slow, 1.32 V, -40 C, 0.1 ohm) |
-| Release, far slice's current below 10 uA | 0.93 us (fast, 1.08 V, -40 C, 10 ohm) | 1.83 us (slow, 1.32 V, 105 C, 0.1 ohm) |
+| Sink current before TM falls | 15.96 mA (slow, 1.08 V, -40 C, 10 ohm) | 190.8 mA (fast, 1.32 V, -40 C, 0.1 ohm) |
+| Far slice's share of it | 3.81 mA | 41.5 mA |
+| Far gate margin over Vtp before TM falls | 0.138 V (slow, 1.08 V, -40 C, 10 ohm) | 0.660 V (fast, 1.32 V, 105 C, 0.1 ohm) |
+| Release, supply current below 10 uA | 1.09 us (fast, 1.08 V, -40 C, 10 ohm) | 1.93 us (slow, 1.32 V, -40 C, 0.1 ohm) |
+| Release, far slice's current below 10 uA | 0.70 us (fast, 1.08 V, -40 C, 10 ohm) | 1.65 us (slow, 1.32 V, 105 C, 0.1 ohm) |
 
-The far slice carries 21 to 24 % of the sink current, about its quarter.
-The longest release is 0.22 us longer than on the schematic (1.93 us). The
-far gate counts two falls at tt and fast, -40 C, 1.32 V behind either
-supply resistance, the conditions at which the four-slice record shows the
-power-up pass of section 4.1, and once in every other run.
+The earlier *rc* record gave 15.90 to 185.2 mA and releases of at most
+2.15 us. The far gate falls once in every run. The sense cells take no
+part in test mode (design note on the sense cell, section 5.2).
 
 ### 4.5 Largest ring segment
 
@@ -400,43 +393,87 @@ A sense cell beside slices 2, 3 and 4 lifts TRIG from its own rail (design
 note on the sense cell). The rows network_decap_hold_margin (at least 0 V)
 and network_decap_peak (at most 3.3 V) run the bench at every corner, 1.08
 and 1.32 V, -40 and 105 C, behind 0.1 and 1 ohm, 24 runs. The table gives
-the worst of each figure (`signoff run signoff/sevrail_network.toml -j 4`,
-the trigger, slices and sense cells extracted with wiring resistance).
+the worst of each figure (`signoff run signoff/sevrail_network.toml` in
+`.ci/run` of commit 76adb84, the trigger, slices and sense cells extracted
+with wiring resistance).
 
 | Figure | Worst | Where |
 |---|---|---|
 | Far gate margin less V_tp at 600 ns | 0.276 V | slow, -40 C, 1.08 V, 1 ohm |
-| Far pad peak | 2.764 V | slow, 105 C, 1.32 V, 1 ohm |
-| TRIG at the trigger, lowest peak | 1.268 V | fast, -40 C, 1.08 V, 0.1 ohm |
+| Far pad peak | 2.705 V | slow, 105 C, 1.32 V, 1 ohm |
+| TRIG at the trigger, lowest peak | 1.315 V | fast, -40 C, 1.08 V, 0.1 ohm |
 | G1, lowest peak | 1.096 V | fast, 105 C, 1.08 V, 0.1 ohm |
 
 The thyristor sets in every run, so every slice is held, and the far pad
-reads 0.36 V lower than without sense cells at slow, 105 C, 1.32 V behind
+reads 0.42 V lower than without sense cells at slow, 105 C, 1.32 V behind
 1 ohm. The stiffer supply lifts TRIG less, because the trigger's own
 detector then sees almost no edge, and it leaves the anode nearer the
 supply, so it gives the shorter hold (section 6.3). The lowest margin still
 comes behind 1 ohm, at slow, -40 C, where V_tp is largest.
 
 The same run reads every other network row met with the sense cells in
-place: network_hbm_peak 3.010 V (slow, 105 C, 1.32 V), network_kick_gate
+place: network_hbm_peak 3.005 V (slow, 105 C, unpowered), network_kick_gate
 0.043 V (slow, 105 C, 1.32 V), network_hold_margin 0.151 V (fast, -40 C,
 unpowered), network_cdm_on 149 ps (slow, unpowered), network_release_stiff
-2.84 us (slow) and network_ramp_quiet 0.278 mA (fast, 105 C, 1.08 V,
+2.75 us (slow) and network_ramp_quiet 0.278 mA (fast, 105 C, 1.08 V,
 1e6 V/s). The far sense cell drives TRIG at the far kick from the start of
 the far zap, so the kicked far gate reads 0.043 V at 5 ns against 0.480 V
 without sense cells. Both planted bench faults are still caught: with the
 far TRIG input on its VSS, network_kick_gate reads 1.049 to 1.944 V, and
-with the far HOLD_N input on its VDD, network_hold_margin reads -0.454 to
--0.176 V.
+with the far HOLD_N input on its VDD, network_hold_margin reads -0.442 to
+-0.168 V.
 
-## 6. Not yet run
+The sense cell's inverter was strengthened after the first run of these
+rows, because at ss devices with bcs passives the far zap behind 0.1 ohm
+did not set the thyristor (design note on the sense cell, section 6.2).
+The figures above are from the cell as it now stands.
 
-The records of section 4 (`make network`) were run on the trigger before
-C_HN and not repeated with it. No HOLD_N bus between the compact macro's
-drawn one and the three 1 mm segments of the bench has been run on the
-ramp, and no rate between 1e5 and 1e6 V/s. The double falls of the
-eight-slice and test-mode records were not examined. The bisection covers
-the three conditions of section 4.5, not the fast corner. The supply
-between slices was run only at the one position and behind 10 ohm. The
-metal values of the ring and the bus stay at the kit's nominal values at
-every corner.
+### 6.3 Hold from an anode near the supply
+
+With the trigger's pad decoupled the trigger's rail barely moves, so the
+anode starts near vdd and not at the stress's peak, and the hold is the
+timer's shortest. The table gives the thyristor's hold, from the stress's
+start to its reset, over the three corners, 1.08 and 1.32 V, -40 and
+105 C, from runs of 3 us past the stress (`make network`, network_decap
+and network_eight_decap with trun = 8 us, schematic).
+
+| Supply at the trigger | Shortest hold | Where | Least margin at 600 ns | Highest far pad |
+|---|---|---|---|---|
+| behind 0.1 ohm | 610 ns | fast, 105 C, 1.08 V | 0.296 V | 2.618 V |
+| behind 0.3 ohm | 646 ns | fast, 105 C, 1.08 V | 0.291 V | 2.647 V |
+| behind 1 ohm | 732 ns | fast, 105 C, 1.08 V | 0.277 V | 2.709 V |
+| eight slices, behind 0.3 ohm | 602 ns | fast, 105 C, 1.08 V | 0.243 V | 2.865 V |
+
+The stiffer the supply, the shorter the hold, and 1.08 V holds shorter
+than 1.32 V. After the reset the far gate rises through R_U over a few
+hundred nanoseconds, so the margin at 600 ns stays positive even where the
+hold ends near 600 ns.
+
+The same bench was run at the three corner crossings (`make crossings`,
+network_decap at 1.08 and 1.32 V, -40 and 105 C, behind 0.1 and 1 ohm,
+trun = 8 us, *rc*). The table gives each crossing's worst.
+
+| Crossing | Shortest hold | Where | Least margin at 600 ns | Highest far pad |
+|---|---|---|---|---|
+| fast_low (ff, bcs, 1.08 V, 105 C) | 709 ns | -40 C, 1.08 V, 0.1 ohm | 0.350 V | 2.551 V |
+| slow_fastpass (ss, bcs) | 458 ns | 105 C, 1.08 V, 0.1 ohm | 0.276 V | 2.720 V |
+| fast_slowpass (ff, wcs) | 1148 ns | 105 C, 1.08 V, 0.1 ohm | 0.350 V | 2.540 V |
+
+At ss devices with bcs passives the hold from an anode near the supply is
+458 ns, under 600 ns, as the review of the plan estimated (414 to 460 ns on
+the trigger alone). The far gate's margin at 600 ns still reads 0.437 V
+there, because the gate's slow release outlasts the hold, and the margin
+row is met at every crossing. No row bounds the hold itself.
+
+## 7. Not yet run
+
+The records of section 4 were run again with C_HN and the sense cells on
+the schematic. Their runs on the cells extracted with wiring resistance
+are in section 4 where they were finished. No HOLD_N bus between the
+compact macro's drawn one and the three 1 mm segments of the bench has
+been run on the ramp, and no rate between 1e5 and 1e6 V/s. The bisection
+covers the three conditions of section 4.5, not the fast corner. The
+supply between slices was run only at the one position and behind 10 ohm.
+The metal values of the ring and the bus stay at the kit's nominal values
+at every corner. No stress at a pad between slices, and no sense cell
+beside the trigger's own slice, was run.
