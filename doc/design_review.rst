@@ -753,7 +753,7 @@ cells extracted with wiring resistance.
        crossings and stated in the datasheet. The release rows stay met
        with the sense cells in place.
      - network_decap_hold_margin at 1.08 and 1.32 V (above). Decoupled
-       hold, ``make network`` (schematic): at least 610 ns behind 0.1 ohm
+       hold, ``make network`` (*rc*): at least 654 ns behind 0.1 ohm
        (fast, 105 C, 1.08 V). ``make crossings`` (*rc*): 458 ns at ss
        devices with bcs passives, 105 C, 1.08 V, behind 0.1 ohm, where the
        far gate's margin at 600 ns still reads 0.437 V (design note on the

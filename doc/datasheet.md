@@ -756,93 +756,105 @@ are listed below.
 
 Every ring and line resistance follows metal's temperature coefficient,
 1.28 times the 27 C value at 105 C and 0.76 times at -40 C. The metal
-values stay at the kit's nominal values at every corner. The records of `make network` (sections 12.1 to 12.5) were run on the
-trigger before its start-up capacitor C_HN was added and were not
-repeated with it. The rows were run again with C_HN (section 12.6).
+values stay at the kit's nominal values at every corner.
+
+A sense cell is placed beside every slice that does not abut the trigger,
+on that slice's VDD and VSS and on TRIG. On a powered chip the trigger's
+own pad pair usually carries the board's decoupling, so a zap at a far pad
+barely moves the trigger's rail and its detector does not fire. The sense
+cell then lifts TRIG from its own rail, the trigger's thyristor sets, and
+HOLD_N holds every slice (section 12.7). TRIG is a wired-OR line: the
+trigger's detector and every sense cell pull it up, and the trigger's R_D
+pulls it down. The compact macro needs no sense cell, because its slices
+abut the trigger.
 
 ### 12.1 Slices on one trigger
 
-One trigger drives four slices. With four slices on 0.25 ohm segments,
-every stress row of the network is met on the trigger and slices extracted
-with wiring resistance (*rc*, `signoff run signoff/sevrail_network.toml`
-in `.ci/run` of commit 53096db) and on the schematic (`signoff sim
-signoff/sevrail_network.toml network_kick network_hold network_cdm
-network_hbm --samples 0 -j 3 --schematic`, before the start-up capacitor
-C_HN was added to the trigger). The rows read the far slice's own gate against its own
-rails, and the far pad as V(VDD) - V(VSS) at the far slice. The power-up
-row network_ramp_quiet is given in section 12.6.
+One trigger drives four slices. With four slices and their sense cells on
+0.25 ohm segments, every row of the network is met on the trigger, slices
+and sense cells extracted with wiring resistance (*rc*, `signoff run
+signoff/sevrail_network.toml` in `.ci/run` of commit 76adb84). The rows
+read the far slice's own gate against its own rails, and the far pad as
+V(VDD) - V(VSS) at the far slice. The power-up row network_ramp_quiet is
+given in section 12.6 and the decoupled rows in section 12.7.
 
-| Row | Limit | Worst, *rc* | Worst, schematic |
-|---|---|---|---|
-| network_hbm_peak, far pad under the far 1.5 kV HBM | at most 3.3 V | 3.097 V (slow, 1.32 V, 105 C) | 2.957 V (slow, 1.32 V, 105 C) |
-| network_kick_gate, far gate 5 ns into the far HBM | at most 0.6 V | 0.480 V (fast, 1.32 V, -40 C) | 0.372 V (fast, 1.32 V, 105 C) |
-| network_hold_margin, far gate margin less V_tp at 600 ns | at least 0 V | 0.150 V (fast, unpowered, -40 C) | 0.150 V (fast, unpowered, -40 C) |
-| network_cdm_on, far gate past threshold after the far CDM step | at most 500 ps | 148 ps (slow, unpowered) | 106 ps (slow, unpowered) |
-| network_release_stiff, release after a powered far HBM behind 0.1 ohm | at most 5 us | 3.14 us (slow) | 2.49 us (slow) |
+| Row | Limit | Worst, *rc* |
+|---|---|---|
+| network_hbm_peak, far pad under the far 1.5 kV HBM | at most 3.3 V | 3.005 V (slow, unpowered, 105 C) |
+| network_kick_gate, far gate 5 ns into the far HBM | at most 0.6 V | 0.043 V (slow, 1.32 V, 105 C) |
+| network_hold_margin, far gate margin less V_tp at 600 ns | at least 0 V | 0.151 V (fast, unpowered, -40 C) |
+| network_cdm_on, far gate past threshold after the far CDM step | at most 500 ps | 149 ps (slow, unpowered) |
+| network_release_stiff, release after a powered far HBM behind 0.1 ohm | at most 5 us | 2.75 us (slow) |
 
-Eight slices on one trigger are too many. The eight-slice record places
-the far slice seven segments from the trigger, with the same segments,
-stresses and supply. Its figures are compared below with the four-slice
-record, each the worst over the three corners, 0, 1.08 and 1.32 V, -40 and
-105 C (`make network`, *rc*, on the trigger before C_HN).
+Eight slices on one trigger, with a sense cell beside each from the second
+on, were run as a record that places the far slice seven segments from the
+trigger, with the same segments, stresses and supply. Its figures are
+compared below with the four-slice record, each the worst over the three
+corners, 0, 1.08 and 1.32 V, -40 and 105 C (`make network`, *rc*).
 
 | Figure | Four slices | Eight slices | Eight, where |
 |---|---|---|---|
-| Far pad peak | 3.095 V | 3.295 V | slow, 1.32 V, 105 C |
-| Far gate 5 ns into the stress | 0.480 V | 0.770 V | fast, 1.32 V, -40 C |
-| TRIG at the far kick against the far VSS, lowest | 1.141 V | 1.036 V | fast, 0 V, -40 C |
-| TRIG lag from the trigger to the far kick, at 0.5 V | 89 ps | 333 ps | fast, 1.32 V, 105 C |
-| Far gate margin less V_tp at 600 ns | 0.150 V | 0.095 V | fast, 0 V, -40 C |
-| Hold | 891 ns | 645 ns | fast, 0 V, 105 C |
-| Release | 3.62 us | 4.14 us | slow, 1.32 V, -40 C |
+| Far pad peak | 3.005 V | 3.081 V | slow, 1.32 V, 105 C |
+| Far gate 5 ns into the stress | 0.043 V | 0.036 V | fast, unpowered, 105 C |
+| TRIG at the trigger against its VSS, lowest | 1.931 V | 1.299 V | fast, unpowered, 105 C |
+| TRIG lag from the trigger to the far kick, at 0.5 V | 88 ps | 299 ps | fast, 1.32 V, 105 C |
+| Far gate margin less V_tp at 600 ns | 0.151 V | 0.095 V | fast, unpowered, -40 C |
+| Hold | 891 ns | 653 ns | fast, unpowered, 105 C |
+| Release | 3.09 us | 2.93 us | slow, 1.32 V, -40 C |
+| TRIG after the reset | 0.093 V | 0.104 V | fast, 1.32 V, -40 C |
 
-With eight slices the far gate 5 ns into the stress stands above the kick
-row's 0.6 V at five of the 18 conditions, all at 1.32 V, and the far pad
-keeps only 5 mV under 3.3 V (on the schematic it exceeds 3.3 V, with
-3.306 V). TRIG at the far kick stands about 9 % lower and arrives late
-through seven segments. One trigger is therefore rated for four slices.
+With sense cells eight slices meet the far pad's and the far kick's
+figures, because each far kick is driven from its own sense cell. What the
+trigger's capacitors set gets worse: eight slices' kicks and bus load C_D,
+TRIG at the trigger stands a third lower, the unpowered hold falls to
+653 ns (600 ns on the schematic), TRIG after the reset exceeds 0.1 V, and
+the far gate falls twice at fast, 105 C, 1.32 V. One trigger is therefore
+rated for four slices, with the trigger's pad decoupled or not. With the
+pad decoupled behind 0.3 ohm, eight slices keep a margin of 0.242 V at
+600 ns and a hold of at least 646 ns (section 12.7, *rc*), so a decoupled
+trigger pad does not change the rating.
 
 ### 12.2 Ring resistance
 
 The largest R_seg, at 27 C, at which the far HBM still meets the 3.3 V of
 network_hbm_peak is given below. It comes from the bisection in `make
-network` on the network_hold bench, to within 0.02 ohm, on the extracted
-cells (*rc*).
+network` on the network_hold bench, to within 0.02 ohm, on the network with
+its sense cells.
 
-| Corner | Temperature | Supply | Largest R_seg met | Far pad there |
+| Corner | Temperature | Supply | Largest R_seg met, schematic | Far pad there |
 |---|---|---|---|---|
-| slow | -40 C | 1.32 V | 0.970 ohm | 3.298 V |
-| slow | 105 C | 1.32 V | 0.377 ohm | 3.297 V |
-| tt | 27 C | 1.2 V | 0.911 ohm | 3.296 V |
+| slow | -40 C | 1.32 V | 1.688 ohm | 3.298 V |
+| slow | 105 C | 1.32 V | 0.555 ohm | 3.295 V |
+| tt | 27 C | 1.2 V | 1.484 ohm | 3.295 V |
 
-The binding case is slow, 105 C, 1.32 V, where each segment of each rail
-may have at most 0.377 ohm at 27 C (0.48 ohm at 105 C). The ring is rated
-at 0.25 ohm a segment in each rail at 27 C, two thirds of that limit,
-where network_hbm_peak reads 3.097 V (section 12.1) and every stress row of
-the network is met on the extracted cells.
+The binding case is slow, 105 C, 1.32 V. Before the sense cells, the same
+bisection on the cells extracted with wiring resistance gave 0.377 ohm
+there, 0.16 ohm under its schematic figure. The ring is rated at 0.25 ohm
+a segment in each rail at 27 C, where network_hbm_peak reads 3.005 V
+(section 12.1) and every row of the network is met on the extracted
+cells.
 
 ### 12.3 Routing TRIG and HOLD_N
 
 The runs cover each line as 2 um Metal2 over field, 1 mm between
 neighbouring slices and three segments from the trigger to the far slice,
 about 132 ohm and 0.32 pF in all at 27 C. Over the conditions of
-network_hbm_peak the far kick sees at least 1.141 V of TRIG against its
-own VSS, and TRIG reaches 0.5 V there at most 89 ps after it does at the
-trigger (four-slice record of `make network`, *rc*). The far discharge
-returns through the far VSS pad, so the far slice's VSS is the lowest
-point of the VSS ring, and TRIG, read against it, does not lose the drop
-of the three segments.
+network_hbm_peak the far kick sees at least 2.212 V of TRIG against its
+own VSS, most of it from the far sense cell, and TRIG at the trigger
+reaches 0.5 V at most 88 ps before it does at the far kick (four-slice
+record of `make network`, *rc*). The far discharge returns through the far
+VSS pad, so the far slice's VSS is the lowest point of the VSS ring, and
+TRIG, read against it, does not lose the drop of the three segments.
 
 Each line should therefore stay within what the runs cover, which is at
 most the 44 ohm and 0.106 pF at 27 C of 1 mm of 2 um Metal2 between
 neighbouring slices and at most three such segments from the trigger. A
-route beyond that has not been run. The eight-slice record shows the
-direction. With seven segments and eight kicks, TRIG reaches 0.5 V at the
-far kick up to 333 ps after the trigger, against 89 ps, and stands 9 %
-lower. The HOLD_N line of the runs is already long enough to fire the
-clamp on a fast power-up ramp (section 12.6). The cells' TRIG and HOLD_N
-pins are Metal3 tracks that reach the cells' side edges (section 10), so
-each line leaves and enters a cell there.
+route beyond that has not been run. The HOLD_N line of the runs is
+already long enough to fire the clamp on a fast power-up ramp without
+C_HN (section 12.6). The cells' TRIG and HOLD_N pins are Metal3 tracks
+that reach the cells' side edges (section 10), so each line leaves and
+enters a cell there, and a sense cell's TRIG track joins the line beside
+its slice.
 
 The bench couples neither line to the other or to any other net. As advice
 that no run covers, TRIG and HOLD_N should be kept away from switching
@@ -855,12 +867,12 @@ set the thyristor on a powered rail.
 The supply pad pair need not carry a slice of its own. The record with the
 supply pad pair in the middle of the segment between slices 2 and 3, and
 the trigger still at the end of the line, agrees with the four-slice
-record within 14 mV, 0.014 us and 8 ns. The far pad reads 3.095 V at
-worst, the far gate margin at 600 ns 0.150 V and the release 3.64 us
-(`make network`, *rc*, supply behind 10 ohm). Behind 10 ohm the supply
-carries little of the discharge, so its place along the ring does not
-matter to the far zap. No other position and no stiffer supply was run
-with the supply between slices.
+record within 3 mV and 0.011 us. The far pad reads 3.005 V at worst, the
+far gate margin at 600 ns 0.151 V and the release 3.10 us (`make network`,
+*rc*, supply behind 10 ohm). Behind 10 ohm the supply carries little of
+the discharge, so its place along the ring does not matter to the far
+zap. No other position was run with the supply between slices, and the
+decoupled supply only at the trigger's pad (section 12.7).
 
 ### 12.5 Test mode through the network
 
@@ -875,13 +887,12 @@ are the least and the greatest over every corner, 1.08 and 1.32 V, -40 and
 | Sink current before TM falls | 15.90 mA (slow, 1.08 V, -40 C, 10 ohm) | 185.2 mA (fast, 1.32 V, -40 C, 0.1 ohm) |
 | Far slice's share of it | 3.80 mA | 40.5 mA |
 | Far gate margin over V_tp before TM falls | 0.138 V (slow, 1.08 V, -40 C, 10 ohm) | 0.658 V (fast, 1.32 V, 105 C, 0.1 ohm) |
-| Release, supply current below 10 uA | 1.25 us (fast, 1.08 V, 105 C, 10 ohm) | 2.15 us (slow, 1.32 V, -40 C, 0.1 ohm) |
-| Release, far slice's current below 10 uA | 0.93 us (fast, 1.08 V, -40 C, 10 ohm) | 1.83 us (slow, 1.32 V, 105 C, 0.1 ohm) |
+| Release, supply current below 10 uA | 1.26 us (fast, 1.08 V, 105 C, 10 ohm) | 2.16 us (slow, 1.32 V, -40 C, 0.1 ohm) |
+| Release, far slice's current below 10 uA | 0.94 us (fast, 1.08 V, -40 C, 10 ohm) | 1.83 us (slow, 1.32 V, 105 C, 0.1 ohm) |
 
-The far slice carries 21 to 24 % of the sink current, about its quarter.
-Its gate falls once in each run, and twice at tt and fast, -40 C, 1.32 V,
-the conditions at which the four-slice record shows a short turn-on during
-the bench's own power-up ramp (section 12.6).
+The far slice carries 21 to 24 % of the sink current, about its quarter,
+and its gate falls once in each run. The sense cells take no part in test
+mode.
 
 ### 12.6 Power-up ramp
 
@@ -889,8 +900,8 @@ The row network_ramp_quiet applies ramp_quiet (section 6) to the network.
 It ramps the supply from 0 to vdd at the trigger's end behind 10 ohm, at
 1e5 and 1e6 V/s, 1.08 and 1.32 V, -40 and 105 C and every corner, and
 holds the peak supply current under 1 mA. It is met at every point, at
-most 0.277 mA at fast, 105 C, 1.08 V, 1e6 V/s (`signoff run
-signoff/sevrail_network.toml`, *rc*).
+most 0.278 mA at fast, 105 C, 1.08 V, 1e6 V/s (`signoff run
+signoff/sevrail_network.toml` in `.ci/run` of commit 76adb84, *rc*).
 
 While the rail is below about 1 V the thyristor's anode is still empty,
 its buffer reads the pair as set, and neither of its output transistors
@@ -899,5 +910,45 @@ PMOS from HOLD_N to VDD) couples HOLD_N up with the rail meanwhile, so
 that the slices' hold paths stay off. Without it the HOLD_N line's
 capacitance to VSS held HOLD_N low, and the network drew up to 15.5 mA at
 slow, -40 C, 1.32 V, 1e6 V/s (design note on the network, section 5).
-A HOLD_N line longer than the three 1 mm segments of the runs has not
-been run on the ramp, and no rate between 1e5 and 1e6 V/s.
+A sense cell's detector ignores the ramp as the trigger's does. A HOLD_N
+line longer than the three 1 mm segments of the runs has not been run on
+the ramp, and no rate between 1e5 and 1e6 V/s.
+
+### 12.7 Trigger's pad decoupled
+
+With the trigger's pad pair held at vdd behind 0.1 to 1 ohm by a supply
+that sinks as well as sources, a far 1.5 kV HBM moves the trigger's rail
+by only 0.1 to 0.7 V. Without sense cells TRIG at the trigger then peaked
+at 0.18 to 0.45 V, the thyristor never set, and the far slices let go
+before 600 ns: the far gate's margin less V_tp at 600 ns read -0.854 V at
+slow, -40 C, 1.08 V behind 0.3 ohm (*rc*, design note on the network,
+section 6.1). With the sense cells the rows below are met at every corner,
+1.08 and 1.32 V, -40 and 105 C, behind 0.1 and 1 ohm (`signoff run
+signoff/sevrail_network.toml` in `.ci/run` of commit 76adb84, *rc*).
+
+| Row | Limit | Worst, *rc* |
+|---|---|---|
+| network_decap_hold_margin, far gate margin less V_tp at 600 ns | at least 0 V | 0.276 V (slow, -40 C, 1.08 V, 1 ohm) |
+| network_decap_peak, far pad | at most 3.3 V | 2.705 V (slow, 105 C, 1.32 V, 1 ohm) |
+
+TRIG at the trigger peaks at 1.315 V or more and G1 at 1.096 V or more in
+every run. The trigger's rail barely moves, so the thyristor's anode
+starts near vdd, and the hold is the shortest that the timer gives. The
+decoupled hold is given below, from the stress's start to the thyristor's
+reset, each the shortest over the conditions named (`make network` and
+`make crossings`, runs of 3 us past the stress, *rc*).
+
+| Supply at the trigger | Corners or crossings | Shortest hold | Where | Least margin at 600 ns |
+|---|---|---|---|---|
+| behind 0.1 ohm | tt, slow, fast | 654 ns | fast, 105 C, 1.08 V | 0.295 V |
+| behind 0.3 ohm | tt, slow, fast | 693 ns | fast, 105 C, 1.08 V | 0.290 V |
+| behind 1 ohm | tt, slow, fast | 787 ns | fast, 105 C, 1.08 V | 0.276 V |
+| behind 0.1 and 1 ohm | ss devices with bcs passives | 458 ns | 105 C, 1.08 V, 0.1 ohm | 0.276 V |
+| behind 0.1 and 1 ohm | ff devices with bcs or wcs passives | 654 ns | ff, bcs, 105 C, 1.08 V, 0.1 ohm | 0.350 V |
+| behind 0.3 ohm, eight slices | tt, slow, fast | 646 ns | fast, 105 C, 1.08 V | 0.242 V |
+
+At ss devices with bcs passives the decoupled hold, 458 ns, is shorter
+than the 600 ns that the specification asks of a discharge. The far gate
+still holds 0.437 V of margin at 600 ns there, because the gate rises
+slowly through R_U after the reset, so every slice conducts through the
+600 ns.

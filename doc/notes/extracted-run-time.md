@@ -226,3 +226,21 @@ PASS, after 59.3 minutes of wall time and 422 processor-minutes (25,206 s
 user and 94 s system). Its figures equal those of 53096db, apart from the
 macro's *rc* runs, whose cdm_on_rc read 145 ps against 143 ps and whose
 hbm_peak and function_rc moved in the fourth digit.
+
+With the sense cell's own configuration, the decoupled network rows and
+the TopMetal2 straps on the macro, the whole `.ci/run` in a fresh clone of
+commit 76adb84, with an empty HOME and nothing beside it, exited 0 with
+all six configurations SIGNOFF PASS after 56.3 minutes of wall time on
+this 8-core machine. Its processor time was not measured. Records outside
+CI (`make network` on the schematic and the decoupled crossings on *rc*)
+ran beside it at the lowest priority and took what the run left idle.
+signoff printed these times: the macro, 101 s of extraction, 2267 s of
+rows and 28 s for its fault; the network, 710 s of rows and 234 s for its
+faults; the sense cell, 20 s of rows and 20 s for its fault; the main
+configuration, 1901 s of rows and 1064 s of faults. The macro's rows took
+1.4 times the 1600 s of the last record, because the straps add about 900
+resistors to its *rc* netlist and its tlp runs took up to 6 minutes each
+while both streams and the records shared the cores. The network's 24
+decoupled runs stop 700 ns into the stress. The run stays about twice the
+30-minute aim on 8 cores, and a 2-core machine would not finish it inside
+CI's 120 minutes (an estimate that was not run).

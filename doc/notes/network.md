@@ -146,11 +146,12 @@ writes them to build/network/. The records were first run on the trigger
 before C_HN and without sense cells, with the trigger and slices extracted
 with wiring resistance (*rc*). They were run again on the trigger with
 C_HN and with a sense cell beside every slice that does not abut the
-trigger, on the schematic (`make -o layout network
-NETWORK_FLAGS=--schematic`, commit 76adb84), with the supply behind 10 ohm
-and 16 us runs unless stated. The tables give both, the earlier figures
-marked as such. The *rc* records were not repeated with C_HN and the sense
-cells, because they take about two hours on three cores.
+trigger, at commit 76adb84, once with the cells extracted with wiring
+resistance (`make -o layout network NETWORK=build/network_rc
+NETWORK_RUN="--corner tt,slow,fast --samples 0 -j 6"`, *rc*) and once on
+the schematic (`make -o layout network NETWORK_FLAGS=--schematic`), with
+the supply behind 10 ohm and 16 us runs unless stated. The tables give
+the new figures and the earlier ones, marked as such.
 
 ### 4.1 Four slices, far HBM
 
@@ -158,17 +159,17 @@ The far HBM on the four-slice network (network_hbm) gives the figures
 below, each the worst over the three corners, vdd at 0, 1.08 and 1.32 V
 and temperature at -40 and 105 C.
 
-| Figure | Now, schematic | Where | Earlier, *rc* |
-|---|---|---|---|
-| Zapped pad peak | 2.947 V | slow, 0 V, 105 C | 3.095 V |
-| Far gate 5 ns into the stress | 0.018 V | slow, 1.08 V, 105 C | 0.480 V |
-| TRIG at the far kick, against the far VSS, lowest | 2.156 V | fast, 1.32 V, -40 C | 1.141 V |
-| TRIG at the trigger, against its VSS, lowest | 1.877 V | fast, 1.32 V, -40 C | 1.164 V |
-| TRIG lag to the far kick, at 0.5 V | 94 ps | fast, 1.08 V, 105 C | 89 ps |
-| Far gate margin less Vtp at 600 ns | 0.150 V | fast, 0 V, -40 C | 0.150 V |
-| Hold | 891 ns | fast, 0 V, -40 C | 891 ns |
-| Release | 2.55 us | slow, 1.32 V, -40 C | 3.62 us |
-| TRIG after the reset | 0.084 V | fast, 1.32 V, -40 C | not printed |
+| Figure | Now, *rc* | Where | Now, schematic | Earlier, *rc* |
+|---|---|---|---|---|
+| Zapped pad peak | 3.005 V | slow, 0 V, 105 C | 2.947 V | 3.095 V |
+| Far gate 5 ns into the stress | 0.043 V | slow, 1.32 V, 105 C | 0.018 V | 0.480 V |
+| TRIG at the far kick, against the far VSS, lowest | 2.212 V | fast, 1.32 V, -40 C | 2.156 V | 1.141 V |
+| TRIG at the trigger, against its VSS, lowest | 1.931 V | fast, 1.32 V, -40 C | 1.877 V | 1.164 V |
+| TRIG lag to the far kick, at 0.5 V | 88 ps | fast, 1.08 V, 105 C | 94 ps | 89 ps |
+| Far gate margin less Vtp at 600 ns | 0.151 V | fast, 0 V, -40 C | 0.150 V | 0.150 V |
+| Hold | 891 ns | fast, 0 V, -40 C | 891 ns | 891 ns |
+| Release | 3.09 us | slow, 1.32 V, -40 C | 2.55 us | 3.62 us |
+| TRIG after the reset | 0.093 V | fast, 1.32 V, -40 C | 0.084 V | not printed |
 
 The far sense cell lifts TRIG at the far kick from the start of the far
 zap, so the far kick sees nearly the whole far rail and the far gate is
@@ -182,53 +183,57 @@ seven segments from the trigger, with a sense cell beside every slice from
 the second on, and the same segments, stress and supply. Each figure is
 the worst over the same 18 conditions.
 
-| Figure | Four slices, schematic | Eight slices, schematic | Eight, where | Eight, earlier, *rc* |
-|---|---|---|---|---|
-| Zapped pad peak | 2.947 V | 2.973 V | slow, 1.32 V, 105 C | 3.295 V |
-| Far gate 5 ns into the stress | 0.018 V | 0.017 V | slow, 0 V, 105 C | 0.770 V |
-| TRIG at the far kick, against the far VSS, lowest | 2.156 V | 1.908 V | fast, 1.32 V, -40 C | 1.036 V |
-| TRIG at the trigger, against its VSS, lowest | 1.877 V | 1.274 V | fast, 0 V, 105 C | |
-| TRIG lag to the far kick, at 0.5 V | 94 ps | 350 ps | fast, 1.32 V, 105 C | 333 ps |
-| Far gate margin less Vtp at 600 ns | 0.150 V | 0.095 V | fast, 0 V, -40 C | 0.095 V |
-| Hold | 891 ns | 600 ns | fast, 0 V, 105 C | 645 ns |
-| Release | 2.55 us | 2.43 us | slow, 1.32 V, -40 C | 4.14 us |
+| Figure | Four slices, *rc* | Eight slices, *rc* | Eight, where | Eight, schematic | Eight, earlier, *rc* |
+|---|---|---|---|---|---|
+| Zapped pad peak | 3.005 V | 3.081 V | slow, 1.32 V, 105 C | 2.973 V | 3.295 V |
+| Far gate 5 ns into the stress | 0.043 V | 0.036 V | fast, 0 V, 105 C | 0.017 V | 0.770 V |
+| TRIG at the far kick, against the far VSS, lowest | 2.212 V | 1.941 V | fast, 1.32 V, -40 C | 1.908 V | 1.036 V |
+| TRIG at the trigger, against its VSS, lowest | 1.931 V | 1.299 V | fast, 0 V, 105 C | 1.274 V | |
+| TRIG lag to the far kick, at 0.5 V | 88 ps | 299 ps | fast, 1.32 V, 105 C | 350 ps | 333 ps |
+| Far gate margin less Vtp at 600 ns | 0.151 V | 0.095 V | fast, 0 V, -40 C | 0.095 V | 0.095 V |
+| Hold | 891 ns | 653 ns | fast, 0 V, 105 C | 600 ns | 645 ns |
+| Release | 3.09 us | 2.93 us | slow, 1.32 V, -40 C | 2.43 us | 4.14 us |
+| TRIG after the reset | 0.093 V | 0.104 V | fast, 1.32 V, -40 C | 0.094 V | not printed |
 
 With sense cells the far kick no longer waits for TRIG from the trigger,
 so eight slices meet the kick and peak figures that they missed before.
-What the trigger's own capacitors set does not improve: the unpowered hold
-falls to 600 ns at fast, 105 C, at the hold row's floor, because eight
-slices' kicks and bus load C_D, and TRIG at the trigger stands about a
-third lower than with four. One trigger therefore stays rated for the four
-slices it is sized for.
+What the trigger's own capacitors set does not improve: TRIG at the
+trigger stands about a third lower than with four slices, because eight
+slices' kicks and bus load C_D, the unpowered hold falls to 653 ns at
+fast, 105 C (600 ns on the schematic, at the hold row's floor), TRIG after
+the reset reaches 0.104 V, over the 0.1 V that the compact clamp's
+release rows allow, and the far gate falls twice at fast, 105 C, 1.32 V.
+One trigger therefore stays rated for the four slices it is sized for.
 
 ### 4.3 Supply pad between slices
 
 The network_midsupply bench moves the supply pad pair to the middle of the
 ring segment between slices 2 and 3, with no slice of its own, and keeps
 the trigger at the end of the line. Every figure agrees with section 4.1
-within 5 mV and 0.01 us on the schematic: the zapped pad reads 2.947 V,
-the far gate margin at 600 ns 0.150 V and the release 2.56 us at worst.
-Behind 10 ohm the supply carries little of the discharge, so its place
-along the ring does not matter to the far zap.
+within 3 mV and 0.011 us on *rc*: the zapped pad reads 3.005 V, the far
+gate margin at 600 ns 0.151 V and the release 3.10 us at worst. Behind
+10 ohm the supply carries little of the discharge, so its place along the
+ring does not matter to the far zap.
 
 ### 4.4 Test mode through the network
 
 The network_testmode bench drives TM at the trigger for 2 us at the supply
 level through 50 ohm, with the supply at the trigger's end, at 1.08 and
 1.32 V, -40 and 105 C, behind 10 and 0.1 ohm. The table gives the least
-and the greatest figures over the 24 runs on the schematic.
+and the greatest figures over the 24 runs on *rc*.
 
 | Figure | Least | Greatest |
 |---|---|---|
-| Sink current before TM falls | 15.96 mA (slow, 1.08 V, -40 C, 10 ohm) | 190.8 mA (fast, 1.32 V, -40 C, 0.1 ohm) |
-| Far slice's share of it | 3.81 mA | 41.5 mA |
-| Far gate margin over Vtp before TM falls | 0.138 V (slow, 1.08 V, -40 C, 10 ohm) | 0.660 V (fast, 1.32 V, 105 C, 0.1 ohm) |
-| Release, supply current below 10 uA | 1.09 us (fast, 1.08 V, -40 C, 10 ohm) | 1.93 us (slow, 1.32 V, -40 C, 0.1 ohm) |
-| Release, far slice's current below 10 uA | 0.70 us (fast, 1.08 V, -40 C, 10 ohm) | 1.65 us (slow, 1.32 V, 105 C, 0.1 ohm) |
+| Sink current before TM falls | 15.90 mA (slow, 1.08 V, -40 C, 10 ohm) | 185.2 mA (fast, 1.32 V, -40 C, 0.1 ohm) |
+| Far slice's share of it | 3.80 mA | 40.5 mA |
+| Far gate margin over Vtp before TM falls | 0.138 V (slow, 1.08 V, -40 C, 10 ohm) | 0.658 V (fast, 1.32 V, 105 C, 0.1 ohm) |
+| Release, supply current below 10 uA | 1.26 us (fast, 1.08 V, 105 C, 10 ohm) | 2.16 us (slow, 1.32 V, -40 C, 0.1 ohm) |
+| Release, far slice's current below 10 uA | 0.94 us (fast, 1.08 V, -40 C, 10 ohm) | 1.83 us (slow, 1.32 V, 105 C, 0.1 ohm) |
 
-The earlier *rc* record gave 15.90 to 185.2 mA and releases of at most
-2.15 us. The far gate falls once in every run. The sense cells take no
-part in test mode (design note on the sense cell, section 5.2).
+The figures agree with the earlier *rc* record within 0.01 us and 0.1 mA,
+and the schematic gives 15.96 to 190.8 mA and releases of at most 1.93 us.
+The far gate falls once in every run. The sense cells take no part in
+test mode (design note on the sense cell, section 5.2).
 
 ### 4.5 Largest ring segment
 
@@ -435,19 +440,20 @@ anode starts near vdd and not at the stress's peak, and the hold is the
 timer's shortest. The table gives the thyristor's hold, from the stress's
 start to its reset, over the three corners, 1.08 and 1.32 V, -40 and
 105 C, from runs of 3 us past the stress (`make network`, network_decap
-and network_eight_decap with trun = 8 us, schematic).
+and network_eight_decap with trun = 8 us, *rc*, and the schematic beside
+it).
 
-| Supply at the trigger | Shortest hold | Where | Least margin at 600 ns | Highest far pad |
-|---|---|---|---|---|
-| behind 0.1 ohm | 610 ns | fast, 105 C, 1.08 V | 0.296 V | 2.618 V |
-| behind 0.3 ohm | 646 ns | fast, 105 C, 1.08 V | 0.291 V | 2.647 V |
-| behind 1 ohm | 732 ns | fast, 105 C, 1.08 V | 0.277 V | 2.709 V |
-| eight slices, behind 0.3 ohm | 602 ns | fast, 105 C, 1.08 V | 0.243 V | 2.865 V |
+| Supply at the trigger | Shortest hold, *rc* | Where | Least margin at 600 ns | Highest far pad | Shortest hold, schematic |
+|---|---|---|---|---|---|
+| behind 0.1 ohm | 654 ns | fast, 105 C, 1.08 V | 0.295 V | 2.614 V | 610 ns |
+| behind 0.3 ohm | 693 ns | fast, 105 C, 1.08 V | 0.290 V | 2.642 V | 646 ns |
+| behind 1 ohm | 787 ns | fast, 105 C, 1.08 V | 0.276 V | 2.705 V | 732 ns |
+| eight slices, behind 0.3 ohm | 646 ns | fast, 105 C, 1.08 V | 0.242 V | 2.863 V | 602 ns |
 
 The stiffer the supply, the shorter the hold, and 1.08 V holds shorter
 than 1.32 V. After the reset the far gate rises through R_U over a few
 hundred nanoseconds, so the margin at 600 ns stays positive even where the
-hold ends near 600 ns.
+hold ends before 600 ns (the crossing below).
 
 The same bench was run at the three corner crossings (`make crossings`,
 network_decap at 1.08 and 1.32 V, -40 and 105 C, behind 0.1 and 1 ohm,
@@ -455,7 +461,7 @@ trun = 8 us, *rc*). The table gives each crossing's worst.
 
 | Crossing | Shortest hold | Where | Least margin at 600 ns | Highest far pad |
 |---|---|---|---|---|
-| fast_low (ff, bcs, 1.08 V, 105 C) | 709 ns | -40 C, 1.08 V, 0.1 ohm | 0.350 V | 2.551 V |
+| fast_low (ff, bcs) | 654 ns | 105 C, 1.08 V, 0.1 ohm | 0.350 V | 2.551 V |
 | slow_fastpass (ss, bcs) | 458 ns | 105 C, 1.08 V, 0.1 ohm | 0.276 V | 2.720 V |
 | fast_slowpass (ff, wcs) | 1148 ns | 105 C, 1.08 V, 0.1 ohm | 0.350 V | 2.540 V |
 
@@ -467,9 +473,7 @@ row is met at every crossing. No row bounds the hold itself.
 
 ## 7. Not yet run
 
-The records of section 4 were run again with C_HN and the sense cells on
-the schematic. Their runs on the cells extracted with wiring resistance
-are in section 4 where they were finished. No HOLD_N bus between the
+No HOLD_N bus between the
 compact macro's drawn one and the three 1 mm segments of the bench has
 been run on the ramp, and no rate between 1e5 and 1e6 V/s. The bisection
 covers the three conditions of section 4.5, not the fast corner. The
