@@ -15,7 +15,8 @@ release rows are run at both ends of that range (section 2).
 
 ## 1. Block diagram
 
-sevrail is drawn as two cells. The trigger (sevrail_trigger) holds the
+sevrail is drawn as two cells, and a third serves the network mode. The
+trigger (sevrail_trigger) holds the
 detector and the thyristor, and a slice (sevrail_slice) holds a driver and
 a quarter of the clamp PMOS. The compact macro sevrail is the trigger with
 four slices on one TRIG line and one HOLD_N line, which run across every

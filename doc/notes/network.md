@@ -242,21 +242,27 @@ benches/network_rseg.py bisects rseg (at 27 C, so 1.28 times that at
 sim signoff/sevrail_network.toml network_hold`, until the largest passing
 and the smallest failing value lie within 0.02 ohm.
 
-| Corner | Temperature | Supply | Largest rseg met, *rc* | Smallest rseg failed, *rc* | Largest met, schematic |
-|---|---|---|---|---|---|
-| slow | -40 C | 1.32 V | 0.970 ohm (3.298 V) | 0.985 ohm (3.305 V) | 1.672 ohm |
-| slow | 105 C | 1.32 V | 0.377 ohm (3.297 V) | 0.391 ohm (3.318 V) | 0.540 ohm |
-| tt | 27 C | 1.2 V | 0.911 ohm (3.296 V) | 0.926 ohm (3.303 V) | 1.469 ohm |
+The table gives the earlier bisection, on the cells extracted with
+wiring resistance before C_HN and the sense cells, and the bisection with
+them on the schematic (`make -o layout network NETWORK_FLAGS=--schematic`).
+
+| Corner | Temperature | Supply | Earlier, largest met, *rc* | Earlier, smallest failed, *rc* | Earlier, largest met, schematic | Now, largest met, schematic | Now, smallest failed, schematic |
+|---|---|---|---|---|---|---|---|
+| slow | -40 C | 1.32 V | 0.970 ohm (3.298 V) | 0.985 ohm (3.305 V) | 1.672 ohm | 1.688 ohm (3.298 V) | 1.703 ohm (3.303 V) |
+| slow | 105 C | 1.32 V | 0.377 ohm (3.297 V) | 0.391 ohm (3.318 V) | 0.540 ohm | 0.555 ohm (3.295 V) | 0.570 ohm (3.309 V) |
+| tt | 27 C | 1.2 V | 0.911 ohm (3.296 V) | 0.926 ohm (3.303 V) | 1.469 ohm | 1.484 ohm (3.295 V) | 1.500 ohm (3.301 V) |
 
 The binding condition is slow, 105 C, 1.32 V, where the ring may have at
-most 0.377 ohm a segment at 27 C (0.48 ohm at 105 C), 1.5 times the 0.25
-ohm of the bench. There the peak climbs steeply, from 2.962 V at 0.05 ohm
-to 3.159 V at 0.2875 ohm and 3.485 V at 0.525 ohm. At -40 C the powered
-pad peaks about 1 ns after the step, before much current flows
-(network_hbm, section 4.1), and the peak rises only 0.37 V from 0.05 to
-0.97 ohm. The extracted limits lie 0.16 to 0.70 ohm below the schematic's.
-The script writes every run to build/network/rseg/runs.csv and the table
-to build/network/rseg/table.txt.
+most 0.377 ohm a segment at 27 C on the extracted cells (0.48 ohm at
+105 C), 1.5 times the 0.25 ohm of the bench. There the peak climbs
+steeply, from 2.962 V at 0.05 ohm to 3.159 V at 0.2875 ohm and 3.485 V at
+0.525 ohm (earlier, *rc*). At -40 C the powered pad peaks about 1 ns after
+the step, before much current flows (network_hbm, section 4.1), and the
+peak rises only 0.37 V from 0.05 to 0.97 ohm. The extracted limits lay
+0.16 to 0.70 ohm below the schematic's. With the sense cells the
+schematic limits rose by 0.015 to 0.016 ohm, within one step of the
+bisection. The script writes every run to build/network/rseg/runs.csv and
+the table to build/network/rseg/table.txt.
 
 ## 5. Power-up ramp
 
