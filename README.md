@@ -16,12 +16,11 @@ release rows are run at both ends of that range (section 2).
 ## 1. Block diagram
 
 sevrail is drawn as two cells, and a third serves the network mode. The
-trigger (sevrail_trigger) holds the
-detector and the thyristor, and a slice (sevrail_slice) holds a driver and
-a quarter of the clamp PMOS. The compact macro sevrail is the trigger with
-four slices on one TRIG line and one HOLD_N line, which run across every
-slice to the next. The drawing shows the trigger and one slice, with VDD
-and VSS left out.
+trigger (sevrail_trigger) holds the detector and the thyristor, and a
+slice (sevrail_slice) holds a driver and a quarter of the clamp PMOS. The
+compact macro sevrail is the trigger with four slices on one TRIG line and
+one HOLD_N line, which run across every slice to the next. The drawing
+shows the trigger and one slice, with VDD and VSS left out.
 
 ```
  ╔═ sevrail_trigger ══════════════════╗ ╔═ sevrail_slice, one of four ═══════════════╗
