@@ -244,3 +244,17 @@ while both streams and the records shared the cores. The network's 24
 decoupled runs stop 700 ns into the stress. The run stays about twice the
 30-minute aim on 8 cores, and a 2-core machine would not finish it inside
 CI's 120 minutes (an estimate that was not run).
+
+A second run, in a fresh clone of commit 8211d47 (the same code as
+76adb84, with documents changed after it), with an empty HOME, nothing
+beside it and nothing else running on the machine, exited 0 with all six
+configurations SIGNOFF PASS and the same figures, after 40.3 minutes of
+wall time on this 8-core machine. It used 303 processor-minutes (18,075 s
+user and 84 s system, from /usr/bin/time around the run). signoff printed
+these times: the macro, 87 s of extraction, 1528 s of rows and 28 s for
+its fault; the network, 556 s of rows and 199 s for its faults; the sense
+cell, 16 s of rows and 15 s for its fault; the main configuration, 1499 s
+of rows and 765 s of faults. The run is 1.3 times the 30-minute aim on 8
+cores, and on a 2-core machine of this speed the 303 processor-minutes
+would take about 150 minutes, over CI's 120 (an estimate that was not
+run).
