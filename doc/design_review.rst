@@ -709,9 +709,9 @@ cells extracted with wiring resistance.
      - serious
      - The sense cell has its own detector and an inverter, so the
        pull-up's gate goes to the local VSS and its V_SG is the whole
-       local rail. The pull-up is 30 um, the inverter's NMOS 90 times
-       stronger than its PMOS, so that its threshold tracks V_tn on a
-       lifted rail (design note on the sense cell, sections 2 and 6).
+       local rail. The pull-up is 30 um, the inverter's NMOS about 450
+       times stronger than its PMOS, so that its threshold tracks V_tn on
+       a lifted rail (design note on the sense cell, sections 2 and 6).
      - Own row sense_lift of ``signoff run signoff/sevrail_sense.toml``
        (every corner, 1.08 and 1.32 V, -40 and 105 C, sense cell and
        trigger *rc*): G1 past 0.5 V at most 11.3 ns after a 1.3 V step of
