@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/sevrail.toml
 HBM_RUN := build/signoff/sevrail.sim.hbm/spec/hbm
 
-.PHONY: setup hbm layout lef layout-png tables check test signoff signoff-macro-network signoff-rows crossings sweeps model-map rbus clean
+.PHONY: setup hbm layout lef lu-b layout-png tables check test signoff signoff-macro-network signoff-rows crossings sweeps model-map rbus clean
 
 # tools the project needs beyond the machine's EDA set
 setup:
@@ -24,6 +24,11 @@ lef:
 	  $(PYTHON) layout/sevrail_lef.py --cell $$cell --gds build/gds/$$cell.gds \
 	    --spice cells/$$cell.spice --out build/lef/$$cell.lef || exit 1; \
 	done
+
+# LU.b on every part of the drawn cells' N+ Activ; the kit's deck flags an
+# N+ area only when all of it lies beyond the 20 um
+lu-b: layout
+	$(PYTHON) layout/lu_b.py $(DRAWN:%=build/gds/%.gds)
 
 # picture of the macro for the documents
 layout-png: layout
@@ -61,7 +66,7 @@ signoff-macro-network:
 signoff-rows:
 	signoff run $(CONFIG)
 
-test: check signoff
+test: check lu-b signoff
 
 # Block and whole-clamp benches at the corner crossings, outside CI. The
 # first call extracts the drawn clamp once for every bench and crossing, the

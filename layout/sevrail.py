@@ -377,6 +377,16 @@ def draw_slice(pcells, devices):
             poly_bar(cell, gate - 0.3, gate + 0.3, y_small + h + 0.18, [gate], metal=False)
             riser(cell, gate, y_small + h + 0.4, tracks["HOLD_N"], y_small + h + 0.4)
     rect(cell, METAL[1], ru_x + 7.5, y_small - 0.7, x_cap + 0.3, y_small - 0.4)
+
+    # substrate ties inside the band
+    # The tops of C_G's 20 um fingers lie up to 20.8 um from the outline
+    # ring, past LU.b's 20 um, so a tie column beside R_U and a tie strip
+    # under the hold devices' source bar cover the middle of the band.
+    cap_edge = band_x + half * (cap.um("l") + 0.38) + 0.3
+    tie(cell, "p", cap_edge + 0.41, kick_top + 1.1, cap_edge + 1.01, y_top - 0.4)
+    rect(cell, METAL[1], cap_edge - 0.3, y_small, cap_edge + 0.5, y_small + 1.0)
+    tie(cell, "p", ru_x + 7.8, y_small - 1.9, x_cap - 0.46, y_small - 1.3)
+    rect(cell, METAL[1], ru_x + 7.75, y_small - 1.95, x_cap - 0.41, y_small - 0.4)
     h_gates = [ru_x + 7.84 + devices["XMD"].um("l") / 2] + [ru_x + 11.74 + i for i in range(5)]
     poly_bar(cell, h_gates[0] - 0.3, ru_x + 11.24 + devices["XCH"].um("l"), y_top + 0.18, h_gates)
     riser(cell, h_gates[-1] - 1.5, y_top + 0.4, tracks["H"], y_top + 0.55)

@@ -242,7 +242,9 @@ slices sits above the trigger and another below it. Each slice, 77.16 um
 by 63.92 um and 4,932 um2 (`signoff run signoff/sevrail_slice.toml`),
 holds its 160 clamp fingers in two rows in one n-well and its driver in a
 band under them, inside one p+ ring on its outline that a mirrored
-neighbour shares. The trigger, 174.92 um by 70.08 um and 12,258 um2
+neighbour shares, with two more substrate ties inside the band. No part of
+any N+ Activ in the drawn cells lies farther than 14.85 um from a
+substrate tie, against the 20 um of LU.b (`make lu-b`, drawn layout). The trigger, 174.92 um by 70.08 um and 12,258 um2
 (`signoff run signoff/sevrail_trigger.toml`), holds C_D on a VDD shelf,
 C_T and C_W in a band below it and the thyristor's logic on a shelf under
 that, with the thyristor's wells kept apart (layout note).
@@ -273,7 +275,10 @@ writes build/hbm_tt.png. The second passes the tests.
 
 `make test` runs the unit tests of the project's own measurement code,
 draws the layout (`make layout`, the four cells' GDS under build/gds/ from
-layout/sevrail.py) and then runs `signoff run` whole on each of the six
+layout/sevrail.py), measures LU.b on every part of their N+ Activ
+(`make lu-b`, which fails if any part lies over 20 um from a substrate tie,
+because the kit's LU.b in signoff's DRC flags an N+ area only when none of
+it is in reach) and then runs `signoff run` whole on each of the six
 configurations in signoff/: the slice and the trigger alone, then the
 compact macro, the network and the sense cell beside the main
 configuration signoff/sevrail.toml. `bash .ci/run` does the same
@@ -333,11 +338,11 @@ The tree is laid out as follows.
 | Path | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and Verilog black boxes of the macro and of the trigger, slice and sense cells |
-| layout/ | the layout script, which draws the whole clamp from the cell netlists with the kit's PCells, the LEF writer and the script for the picture |
+| layout/ | the layout script, which draws the whole clamp from the cell netlists with the kit's PCells, the LEF writer, the LU.b measurement and the script for the picture |
 | benches/ | ngspice decks: leak, hbm, hbm_neg, cdm, ramp, tlp, testmode, dip, cycle, ramp_tm, tlp_iv, the block benches clamp_iv, driver_kick, detect_tau, thyristor_hold, thyristor_stiff, slice_tlp, trigger_hold, sense_lift, sense_quiet, the network decks (network_*), their measurement includes, the crossing, network and plot configurations, and the plot scripts |
 | model/ | the Python model, its command bench and block decks, and the trigger map |
 | tables/ | gm/ID, threshold, leakage, capacitance and delay tables of sg13_hv devices, with their generator |
 | xschem/ | the symbol of sevrail |
 | signoff/ | the six configurations (main, macro, network, slice, trigger, sense), the locked limits copies and the pending list |
 | doc/ | datasheet, design review table, design notes and plots |
-| tests/ | tests of the benches' measurements on known waveforms (cases/) and of the model, and deliberate test bugs that signoff applies to a copy (faults/) |
+| tests/ | tests of the benches' measurements on known waveforms (cases/), of the model and of the LU.b measurement on small drawn cases, and deliberate test bugs that signoff applies to a copy (faults/) |

@@ -542,7 +542,12 @@ beside the well. TRIG runs across the cell on Metal3 and touches only the
 pull-up's p+ drains, and the rails are TopMetal1 stripes at the same x as a
 slice's left stripes, so a sense cell placed above or below a slice, left
 edges aligned, continues them. The four cells pass the kit's DRC deck and
-match their schematics in LVS (the runs above).
+match their schematics in LVS (the runs above). No part of any N+ Activ
+outside the n-wells lies farther than 14.85 um from a substrate tie (LU.b
+asks for 20 um), which `make lu-b` measures on every part of the drawn
+cells, because the kit's deck flags an N+ area only when none of it is in
+reach. The slice's driver band holds two substrate ties of its own for
+this, beside the outline ring (layout note, section 1.5).
 
 Each slice's kick drives only its own 160 fingers. By hand, from the
 geometry that `make layout` draws and the kit's Magic extraction values,

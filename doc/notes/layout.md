@@ -43,6 +43,16 @@ on a Metal3 track over the kick's drains and rises on a Metal4 and Metal5
 spine, 4 um wide, at the middle of the slice to the rows' shared gate bar,
 which is strapped on Metal2 and Metal3 along the rows.
 
+C_G's fingers are 20 um high, so the outline ring alone leaves the upper
+0.8 um of the band's middle, from about 20.5 to 56.7 um across, beyond the
+20 um of LU.b. Two substrate ties on VSS inside the band cover it: a
+column 0.6 um wide between the left half of C_G and R_U, joined on Metal1
+to the last source strip of C_G, and a strip 0.6 um high under the Metal1
+bar that carries the sources of XMD, XIHN and C_H. The kit's deck flags an
+N+ area only when none of it lies within 20 um of a tie, so it passes the
+band with or without them, and layout/lu_b.py (`make lu-b`) measures
+every part instead (section 1.5).
+
 TRIG and HOLD_N run on Metal3 tracks across the whole width of the slice,
 so that abutted slices join them. The rails are vertical stripes on
 Metal5 and TopMetal1 (Metal4 over the rows): VSS 10 um wide on each edge,
@@ -102,8 +112,9 @@ given below.
 | VSS | TopMetal2 | bar 10 um high along the upper edge, with a finger over each of the three VSS stripes |
 | TM | Metal3 | full-width track, labelled at the left edge |
 
-The three cells pass the kit's DRC deck, which holds LU.a and the
-wide-line spacing rules, and match their schematics in LVS and in the LEF
+The three cells pass the kit's DRC deck, which holds LU.a, LU.b and the
+wide-line spacing rules, meet LU.b on every part of their N+ Activ
+(section 1.5), and match their schematics in LVS and in the LEF
 check (the commands in the table's introduction). The planted fault
 tests/faults/clamp_finger_off_bus.patch stops the rows' gate bar one finger
 short; LVS then fails on the macro with four floating gates
@@ -176,6 +187,30 @@ straight at l = 30 um (30.07 x 34.16 um), with XSC in fingers of 20 um
 (32.11 x 26.94 um), with two-finger inverter devices, and with XSC 40 um in
 4 fingers, XSPU 60 um in 6 and R_S b = 7 (48.23 x 16.94 um), and with the
 gate of XSPU on VDD, the gate of XSIN on VSS or the drain of XSIP on VSS.
+
+### 1.5 Substrate ties (LU.b)
+
+LU.b asks that every part of an N+ Activ area outside NWell lie within
+20 um of a substrate tie. The kit's deck, which signoff runs, sizes the
+ties by 20 um and flags only the N+ areas that do not touch the sized
+ties, so an area with one corner near a tie passes however far its other
+parts reach. layout/lu_b.py measures every part instead. It takes N+ Activ
+outside NWell (Activ without pSD) and the contacted P+ Activ outside NWell
+as the ties, grows the ties by a polygon of 128 sides inscribed in the
+radius, so that no reach is overstated, and bisects the radius to 0.01 um
+until the grown ties cover all N+. `make lu-b` runs it on the four drawn
+cells, and `make test` runs it before the sign-off. The table gives the
+figures of `make lu-b` on the cells as drawn.
+
+| Cell | Farthest N+ from a tie (um) | Where |
+|---|---|---|
+| sevrail_slice | 14.85 | driver band |
+| sevrail_trigger | 11.31 | capacitor band |
+| sevrail_sense | 6.45 | inverter NMOS |
+| sevrail (macro) | 14.85 | the slices' driver bands |
+
+The script measures LU.b only. LU.a and the wide-line spacing rules are
+judged by the kit's deck in signoff's DRC alone.
 
 ## 2. Gate lag to the farthest finger
 
