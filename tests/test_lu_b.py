@@ -45,7 +45,9 @@ def n_plus(x1, y1, x2, y2):
 
 class Farthest(unittest.TestCase):
     def setUp(self):
-        self.folder = tempfile.mkdtemp()
+        scratch = tempfile.TemporaryDirectory()
+        self.addCleanup(scratch.cleanup)
+        self.folder = scratch.name
 
     def measure(self, boxes, name="case"):
         return lu_b.farthest(write_case(self.folder, name, boxes))[1]
@@ -91,7 +93,9 @@ class Farthest(unittest.TestCase):
 
 class Inputs(unittest.TestCase):
     def setUp(self):
-        self.folder = tempfile.mkdtemp()
+        scratch = tempfile.TemporaryDirectory()
+        self.addCleanup(scratch.cleanup)
+        self.folder = scratch.name
 
     def run_main(self, *paths):
         out, err = io.StringIO(), io.StringIO()
