@@ -760,3 +760,36 @@ cells extracted with wiring resistance.
        network, section 6.3; datasheet, section 12). The release rows of
        the network stay met with the sense cells (network_release_stiff
        2.75 us, *rc*).
+
+9. Latch-up ties on the drawn cells
+-----------------------------------
+
+L1 was found on the drawn cells of the landed macro, by measuring LU.b on
+every part of their N+ Activ rather than on each N+ area as a whole.
+Figures come from the drawn layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covering run
+   * - L1
+     - In each slice the tops of C_G's 20 um fingers, and of XMD and C_H
+       above the kick, lie up to 20.82 um from the outline ring, the
+       slice's only substrate tie, against LU.b's 20 um (four places in a
+       slice, sixteen in the macro). The kit's LU.b in signoff's DRC flags
+       an N+ area only when none of it is within 20 um of a tie, so it
+       passes them.
+     - serious
+     - Two substrate ties on VSS inside the driver band, a column between
+       C_G's left half and R_U and a strip under the hold devices' source
+       bar (layout note, sections 1.1 and 1.5).
+     - ``make lu-b``, run by ``make test`` before the sign-off, on the
+       four drawn cells (``.ci/run`` of commit 667c1ca): farthest N+
+       14.85 um from a tie in the slice and the macro, 11.31 um in the
+       trigger, 6.45 um in the sense cell. tests/test_lu_b.py checks the
+       measurement on small drawn cases.
